@@ -1,0 +1,192 @@
+* comp_offset: input-referred offset of rhoda_comp, kickback included (schematic)
+*
+* The comparator with its level shifters and input networks, clocked at 10 MHz (CKC from a
+* VDDD-level pulse through 50 ohm, 200 ps edges, high 50 ns of each 100 ns), DONE low.
+* OUTP is driven as the array presents it: a source behind a 250 ohm kit rppd (22 x 21 um) with
+* a 2 pF cap_cmim to ground at OUTP; OUTN alike at 250 mV; VREF = 250 mV through 10 ohm; VBPC
+* from a diode-connected sg13_hv_pmos W=4u L=1u fed 10 uA, as rhoda_bias presents it.
+*
+* Method: a bisection in the control section. Each trial is one transient from reset with the
+* OUTP source held at one voltage (changed with alter, so the mismatch draw stays the same
+* across trials): three comparisons, CMP read 40 ns after the third ends (the calibration logic
+* reads it 50 ns after CKC falls). The kickback of every comparison into both real input
+* networks is inside each trial. Two end trials at VREF -/+ 5 mV, then 8 halvings: 0.04 mV.
+* Printed:
+*   offset_mv   = trip point of OUTP minus VREF, signed; -99 / 99 when outside +-5 mV
+*   decision_ns = CKC rising (VDDD/2) to CMP crossing VDDD/2 with OUTP stepped from trip -1 mV
+*                 to trip +1 mV and back (worse of the rising and the falling decision)
+*   idle_ua     = VDDA + VDDD current of the comparator with CKC low (from reset)
+*   idle_after_ua = VDDA current 15..40 ns after a comparison (recovery of VBPC's decoupling)
+*   iso_cap_ff  = capacitance into the OUTP pin with DONE high (isolated), .ac at 1 MHz
+
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../ip/rhoda_comp.spice
+
+.param vdd=3.3 vddd=1.2
+
+* supplies (the bias diode has its own copy of VDDA, so idle_ua is the comparator's alone)
+VDDA vdda 0 {vdd}
+VDDB vddb 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* clock and DONE: VDDD level through 50 ohm, 200 ps edges
+VCK ckc_s 0 pulse(0 {vddd} 50n 200p 200p 49.8n 100n)
+RCK ckc_s ckc 50
+VDN done_s 0 0
+RDN done_s done 50
+
+* VBPC: a bench copy of rhoda_bias's diode (W=4u L=1u) fed 10 uA with 10 MOhm || 0.2 pF
+IB vbpc 0 10u
+RIB vbpc 0 10meg
+CIB vbpc 0 0.2p
+XDB vbpc vbpc vddb vddb sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* OUTP: source behind 250 ohm with 2 pF at OUTP (the array's load and output capacitance);
+* VAM is the ammeter and stimulus of the isolated-capacitance check (0 V in the transient)
+VOP op_s 0 pulse(0.25 0.25 200n 200p 200p 99.8n 400n)
+XRP op_s outp 0 rppd w=22u l=21u b=0
+XCP outp 0 cap_cmim w=36.5u l=36.5u
+VAM outp outp_c 0 ac 1
+* OUTN: the array's other output at 250 mV, alike
+VON on_s 0 0.25
+XRN on_s outn 0 rppd w=22u l=21u b=0
+XCN outn 0 cap_cmim w=36.5u l=36.5u
+* VREF: 250 mV through a small source resistance
+VRF vref_s 0 0.25
+RRF vref_s vref 10
+
+XC outp_c outn vref ckc done vbpc cmp vdda vddd 0 rhoda_comp
+* the comparator's SR latch has no reset and is only written by the first comparison; its
+* symmetric DC solution (Q = QB at mid-supply, both shifter loads on) is a valid operating point
+* that the solver can land on, so each transient starts with Q held low (CMP low)
+.ic v(xc.q)=0
+
+.options method=gear reltol=1e-4
+.save v(ckc) v(cmp) i(vdda) i(vddd) i(vam) v(outp_c)
+
+.control
+set num_threads=1
+* Each analysis makes a new plot and its vectors are gone in the next one, so the state of the
+* search is kept in shell variables (set) and turned into vectors (let) where it is used.
+let vd = @vddd[dc]
+set vd = $&vd
+set vr = 0.25
+* set to 1 when a transient stops short (timestep too small): the figure is then not trusted
+set tfail = 0
+set lo = 0.245
+set hi = 0.255
+
+* end trials: CMP must be low at VREF - 5 mV and high at VREF + 5 mV
+alter @vop[pulse] = [ $lo $lo 200n 200p 200p 99.8n 400n ]
+tran 0.1n 340n 0 1n
+let tend = time[length(time) - 1]
+if tend < 339e-9
+  set tfail = 1
+end
+let c = v(cmp)[length(v(cmp)) - 1] gt ($vd / 2)
+set clo = $&c
+* idle current: CKC low from reset, before the first comparison (20..45 ns), both supplies
+meas tran iddal avg i(vdda) from=20n to=45n
+meas tran idddl avg i(vddd) from=20n to=45n
+let idle = (abs(iddal) + abs(idddl)) * 1e6
+set idle = $&idle
+* and just after a comparison (VBPC and the bias decoupling still recovering): 315..340 ns
+meas tran iddap avg i(vdda) from=315n to=340n
+let idlep = abs(iddap) * 1e6
+set idlep = $&idlep
+alter @vop[pulse] = [ $hi $hi 200n 200p 200p 99.8n 400n ]
+tran 0.1n 340n 0 1n
+let tend = time[length(time) - 1]
+if tend < 339e-9
+  set tfail = 1
+end
+let c = v(cmp)[length(v(cmp)) - 1] gt ($vd / 2)
+set chi = $&c
+
+set ok = 1
+if $clo > 0.5
+  echo "comp_offset: CMP high at VREF - 5 mV: trip point below the window"
+  set offset = -99
+  set ok = 0
+end
+if $chi < 0.5
+  echo "comp_offset: CMP low at VREF + 5 mV: trip point above the window"
+  set offset = 99
+  set ok = 0
+end
+
+if $ok > 0.5
+  * 8 halvings of the 10 mV window: 0.04 mV
+  repeat 8
+    let vx = ($lo + $hi) / 2
+    set vx = $&vx
+    alter @vop[pulse] = [ $vx $vx 200n 200p 200p 99.8n 400n ]
+    tran 0.1n 340n 0 1n
+    let tend = time[length(time) - 1]
+    if tend < 339e-9
+      set tfail = 1
+    end
+    let c = v(cmp)[length(v(cmp)) - 1] gt ($vd / 2)
+    set c = $&c
+    if $c > 0.5
+      set hi = $vx
+    else
+      set lo = $vx
+    end
+  end
+  let trip = ($lo + $hi) / 2
+  let offset = (trip - $vr) * 1000
+  set offset = $&offset
+  set trip = $&trip
+
+  * decision time at 1 mV overdrive: trip - 1 mV for two comparisons, trip + 1 mV from 200 ns
+  * (CMP rises at the 250 ns comparison), trip - 1 mV again from 300 ns (CMP falls at 350 ns)
+  let va = $trip - 1m
+  let vb = $trip + 1m
+  set va = $&va
+  set vb = $&vb
+  alter @vop[pulse] = [ $va $vb 200n 200p 200p 99.8n 400n ]
+  tran 0.1n 400n 0 1n
+  * a failed measurement keeps its -1 here and is reported as 999 ns, never as an old value
+  let tck1 = -1
+  let tcm1 = -1
+  let tck2 = -1
+  let tcm2 = -1
+  meas tran tck1 when v(ckc)=$vd/2 rise=3
+  meas tran tcm1 when v(cmp)=$vd/2 rise=1 from=250n
+  meas tran tck2 when v(ckc)=$vd/2 rise=4
+  meas tran tcm2 when v(cmp)=$vd/2 fall=1 from=350n
+  let dec1 = (tcm1 - tck1) * 1e9
+  let dec2 = (tcm2 - tck2) * 1e9
+  if tcm1 < 0
+    let dec1 = 999
+  end
+  if tcm2 < 0
+    let dec2 = 999
+  end
+  let dec = dec1
+  if dec2 > dec1
+    let dec = dec2
+  end
+  echo "decision_rise_ns = $&dec1"
+  echo "decision_fall_ns = $&dec2"
+  echo "decision_ns = $&dec"
+end
+if $tfail > 0.5
+  echo "comp_offset: a transient stopped short: no offset figure"
+  set offset = 99
+end
+echo "offset_mv = $offset"
+echo "idle_ua = $idle"
+echo "idle_after_ua = $idlep"
+
+* isolated input capacitance: DONE high, CKC low, 1 MHz
+alter vdn dc = $vd
+ac lin 1 1meg 1meg
+let ciso = abs(imag(i(vam) / v(outp_c))) / (2 * pi * 1meg) * 1e15
+echo "iso_cap_ff = $&ciso"
+.endc
+.end

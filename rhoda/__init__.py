@@ -1,0 +1,1 @@
+"""RHODA measurement code: the figures that the benches compute outside ngspice."""

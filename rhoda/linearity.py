@@ -1,0 +1,59 @@
+"""Static linearity of the DAC: DNL and INL of the differential output against the end-point line.
+
+For codes k = 0..255 with differential outputs v[k]:
+    LSB    = (v[255] - v[0]) / 255                 (the end-point line's step)
+    INL[k] = (v[k] - (v[0] + k LSB)) / LSB
+    DNL[k] = (v[k] - v[k-1]) / LSB - 1             (k = 1..255)
+The figures are the largest magnitudes, dnl_lsb and inl_lsb.
+
+usage: python3 -m rhoda.linearity [FILE]   (default: $SIGNOFF_DIR/linearity.txt, as the
+linearity bench writes it: `wrdata linearity.txt v(outp) v(outn)` after `dc vcode 0 255 1`)
+"""
+import os
+import sys
+
+import numpy as np
+
+from .wrdata import MeasureError, read
+
+CODES = 256
+
+
+def inl_dnl(vdiff):
+    """INL (256 values) and DNL (255 values) in LSB of the end-point line."""
+    v = np.asarray(vdiff, dtype=float)
+    if v.shape != (CODES,):
+        raise MeasureError(f"expected {CODES} codes, got {v.size}")
+    lsb = (v[-1] - v[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise MeasureError(f"the full-scale step is not positive ({lsb:g} V per code): code order or sign is wrong")
+    inl = (v - (v[0] + lsb * np.arange(CODES))) / lsb
+    dnl = np.diff(v) / lsb - 1.0
+    return inl, dnl
+
+
+def from_file(path):
+    codes, (outp, outn) = read(path, 2)
+    if [round(c) for c in codes] != list(range(CODES)) or any(abs(c - round(c)) > 1e-6 for c in codes):
+        raise MeasureError(f"{path}: the sweep is not the codes 0..255 in order")
+    return inl_dnl(np.asarray(outp) - np.asarray(outn))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1:
+        print("usage: python3 -m rhoda.linearity [FILE]", file=sys.stderr)
+        return 2
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "linearity.txt")
+    try:
+        inl, dnl = from_file(path)
+    except MeasureError as error:
+        print(f"rhoda.linearity: {error}", file=sys.stderr)
+        return 1
+    print(f"dnl_lsb = {np.max(np.abs(dnl)):.6g}")
+    print(f"inl_lsb = {np.max(np.abs(inl)):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

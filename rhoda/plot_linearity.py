@@ -1,0 +1,58 @@
+"""Plot of INL and DNL against code, one line per mismatch sample, for the datasheet.
+
+usage: python3 -m rhoda.plot_linearity --out FILE.png --title TEXT RUN_FOLDER...
+Each RUN_FOLDER holds linearity.txt as the linearity bench writes it (a signoff run folder such
+as build/signoff/NAME/spec/linearity/tt_sample_1). The figures are of the schematic.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .linearity import from_file
+from .wrdata import MeasureError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rhoda.plot_linearity")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--title", default="RHODA static linearity (schematic)")
+    parser.add_argument("runs", nargs="+")
+    args = parser.parse_args(argv)
+    curves = []
+    try:
+        for run in args.runs:
+            inl, dnl = from_file(Path(run) / "linearity.txt")
+            curves.append((Path(run).name, inl, dnl))
+    except MeasureError as error:
+        print(f"rhoda.plot_linearity: {error}", file=sys.stderr)
+        return 1
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    codes = np.arange(256)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    for name, inl, dnl in curves:
+        top.plot(codes, inl, lw=0.8, label=name)
+        bottom.plot(codes[1:], dnl, lw=0.8)
+    top.set_ylabel("INL (LSB)")
+    bottom.set_ylabel("DNL (LSB)")
+    bottom.set_xlabel("code")
+    for axis, limit in ((top, 1.0), (bottom, 0.6)):
+        axis.axhline(limit, color="k", ls=":", lw=0.8)
+        axis.axhline(-limit, color="k", ls=":", lw=0.8)
+        axis.grid(alpha=0.3)
+    top.set_title(args.title, fontsize=9)
+    if len(curves) <= 10:
+        top.legend(fontsize=6, ncol=5)
+    fig.tight_layout()
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(args.out, dpi=90)
+    print(f"rhoda.plot_linearity: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

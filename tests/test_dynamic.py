@@ -1,0 +1,88 @@
+"""Known answers for rhoda.dynamic: settling time and glitch area."""
+import numpy as np
+import pytest
+
+from rhoda.dynamic import glitch_area, main, rising_edges, settle_time
+from rhoda.wrdata import MeasureError
+
+LSB = 2e-3
+
+
+def exp_step(t, t0, v0, v1, tau):
+    return np.where(t < t0, v0, v1 + (v0 - v1) * np.exp(-(t - t0) / tau))
+
+
+def test_settle_first_order():
+    # a 255-LSB step with tau = 1 ns enters 0.5 LSB after tau ln(510) = 6.234 ns
+    t = np.linspace(0, 20e-9, 40001)
+    v = exp_step(t, 2e-9, 0.0, 255 * LSB, 1e-9)
+    s = settle_time(t, v, 2e-9, 19e-9, LSB, tail=1e-9)
+    assert s == pytest.approx(1e-9 * np.log(510), rel=2e-3)
+    # a falling step settles alike (the band is about the final value, either sign)
+    s2 = settle_time(t, 255 * LSB - v, 2e-9, 19e-9, LSB, tail=1e-9)
+    assert s2 == pytest.approx(s, rel=1e-6)
+
+
+def test_settle_late_ring_counts():
+    # a ring that leaves the band again at 8 ns must set the figure, not the first entry
+    t = np.linspace(0, 20e-9, 40001)
+    v = exp_step(t, 0, 0.0, 255 * LSB, 0.5e-9) + np.where((t > 8e-9) & (t < 8.2e-9), 2 * LSB, 0)
+    assert settle_time(t, v, 0, 19e-9, LSB) == pytest.approx(8.2e-9, abs=2e-11)
+
+
+def test_settle_never_settles_fails():
+    t = np.linspace(0, 20e-9, 2001)
+    v = 255 * LSB * t / 20e-9  # a ramp: still moving at the end
+    with pytest.raises(MeasureError):
+        settle_time(t, v, 0, 20e-9, LSB, tail=1e-9)
+
+
+def test_glitch_doublet_known_area():
+    # a 1-LSB step at 1 ns plus a triangle of 10 mV peak and 0.4 ns base before it: area 2 pV*s
+    t = np.linspace(0, 10e-9, 100001)
+    step = np.where(t >= 1e-9, LSB, 0.0)
+    tri = np.clip(10e-3 * (1 - np.abs(t - 0.5e-9) / 0.2e-9), 0, None)
+    area = glitch_area(t, step + tri, 0.0, 10e-9, 0.0, LSB)
+    # the triangle crosses the midpoint early, so the ideal steps there: the area is the triangle
+    # above LSB after that crossing plus below it... compute independently on the same grid
+    mid_cross = t[np.argmax(step + tri >= LSB / 2)]
+    ideal = np.where(t < mid_cross, 0.0, LSB)
+    expected = np.trapezoid(np.abs(step + tri - ideal), t)
+    assert area == pytest.approx(expected, rel=1e-3)
+    assert 1.5e-12 < area < 2.5e-12
+    # the same glitch mirrored (a falling code) gives the same area
+    assert glitch_area(t, -(step + tri), 0.0, 10e-9, 0.0, -LSB) == pytest.approx(area, rel=1e-6)
+
+
+def test_glitch_clean_step_is_small():
+    t = np.linspace(0, 10e-9, 100001)
+    v = exp_step(t, 1e-9, 0.0, LSB, 0.1e-9)
+    # first order: area = 2 * LSB * tau * (1 - ln 2)... about 0.123 pV*s for these values
+    area = glitch_area(t, v, 0.0, 10e-9, 0.0, LSB)
+    # first order: LSB tau (ln 2 - 1/2) before the midpoint plus LSB tau / 2 after it = LSB tau ln 2
+    assert area == pytest.approx(LSB * 0.1e-9 * np.log(2), rel=0.01)
+
+
+def test_edges_and_files(tmp_path, capsys):
+    # a synthetic run: clock 100 MHz starting high, so edge 0 is at 10 ns; 0 -> 255 at edge 1
+    # (20 ns, tau 1 ns), 127 -> 128 at edge 4 (50 ns)
+    t = np.linspace(0, 80e-9, 80001)
+    clk = 1.2 * ((t % 10e-9) < 5e-9)
+    edges = rising_edges(t, clk)
+    assert edges[0] == pytest.approx(10e-9, abs=2e-12) and edges[1] == pytest.approx(20e-9, abs=2e-12)
+    v = exp_step(t, 20e-9, -255 * LSB / 2, 255 * LSB / 2, 1e-9)
+    v = np.where(t >= 40e-9, -0.5 * LSB, v)
+    v = np.where(t >= 50e-9, exp_step(t, 51e-9, -0.5 * LSB, 0.5 * LSB, 0.2e-9), v)
+    path = tmp_path / "dynamic.txt"
+    path.write_text("".join(f"{a:.9e} {b:.9e} {a:.9e} {c:.9e}\n" for a, b, c in zip(t, v, clk)))
+    assert main(["--settle-edge", "1", "--glitch-edge", "4", str(path)]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    # the final value is the mean of the last ns, still 0.02 LSB short of the end: ln(490), not ln(510)
+    assert float(out["settle_ns"]) == pytest.approx(np.log(510), rel=1e-2)
+    assert float(out["lsb_mv"]) == pytest.approx(LSB * 1e3, rel=1e-3)
+    # swapping the two edges must fail: the 'glitch' step is then 255 LSB, not 1
+    assert main(["--settle-edge", "4", "--glitch-edge", "1", str(path)]) == 1
+    # missing file, garbled file, too few edges
+    assert main(["--settle-edge", "1", "--glitch-edge", "4", str(tmp_path / "x.txt")]) == 1
+    path.write_text("1 2 3\n")
+    assert main(["--settle-edge", "1", "--glitch-edge", "4", str(path)]) == 1

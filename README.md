@@ -1,0 +1,73 @@
+# RHODA
+
+RHODA is an 8-bit, 100 MS/s differential current-steering transmit DAC on IHP SG13G2
+(sg13_hv devices at 3.3 V, sg13g2_stdcell logic at 1.2 V). Its full scale is 1 mA per side
+into 250 ohm (250 mV), trimmed at start-up by a successive-approximation search of a 5-bit
+plus half-step bias trim against an external 250 mV reference. Its current cells are
+threshold-voltage compensated: a diode PMOS beside each source transistor shifts that
+transistor's gate by its own threshold, so threshold shifts that the two share cancel
+(D.-H. Lee et al., "A 10-bit 75-MHz CMOS current-mode D/A converter for HDTV applications",
+section III).
+
+State: first cut of the whole circuit at transistor level (schematic with junction areas and
+estimated wire loads). Nothing is drawn yet; the Python model and the logic's place-and-route
+flow are not built yet. What is not met or not built stands in `signoff/pending`.
+
+## Block diagram
+
+```
+ D[7:0] ──► rhoda_decoder ──T/TB[18:0]──► rhoda_lsl x19 ──SP/SN[18:0]──► rhoda_array ──► OUTP ─┬─► rhoda_load
+ (1.2 V)    force 0xFF while CAL_BUSY,    DCVSL up-shift,  (3.3 V)       15 unary + 8,4,2,1  OUTN ─┤   2 x 250 ohm rppd
+            4-to-15 thermometer,          latch, driver                   Vth-compensated cells     │
+            matched binary paths          (drive x weight)                cascode, PMOS switches    │
+ CLK 100 MHz ──► rhoda_clkls (1.2 → 3.3 V, one buffer tree) ──► CKH[18:0] to the latches            │
+ IREF 10 uA ──► rhoda_bias: NMOS cascode mirror, 48 + 5-bit + half-step trim legs,                  │
+                replica low-voltage cascode diode, VB2 follower, VB1, VCAS, VBPC ──► array, comp   │
+ VREF 250 mV ─────────────────────────────────────────────► rhoda_comp ◄── OUTP (isolation switch) ┘
+ CALCLK 10 MHz, RST_N ──► rhoda_cal (SAR, SystemVerilog → sg13g2 cells) ◄── CMP;
+                          ──► TRIM[4:0], TRIM_H, CAL_BUSY, CKC, CAL_DONE
+```
+
+One block a file in `ip/` (hand-written SPICE subcircuits, sizes with their reasons beside the
+devices); `ip/rhoda_core.spice` and `ip/rhoda_top.spice` are the upper levels. The calibration
+search is `rtl/rhoda_cal.sv`, synthesised by Yosys to sg13g2 cells and converted to a SPICE
+subcircuit (`make synth`); it runs as transistors in the whole-circuit bench. Port lists:
+`docs/interfaces.md`.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and commands
+
+The project needs these tools on the machine: ngspice 45, Yosys (with read_slang), Icarus
+Verilog, Python 3 with pip, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and
+**`signoff`**, the sign-off tool that judges every figure against the specification. The
+last line of `signoff run` is its verdict: only **SIGNOFF PASS** is signed off (SIGNOFF OPEN
+means that everything that failed stands on the pending list).
+
+On a fresh machine:
+
+    python3 -m pip install -r requirements.txt && make sim    # the whole circuit at tt
+    python3 -m pip install -r requirements.txt && make test   # what CI runs (.ci/run)
+
+- `make sim` synthesises the calibration logic, runs the whole circuit at tt (reset,
+  calibration, then a code sequence at 100 MS/s), prints its figures and writes
+  `build/sim/top_tt.png` (the calibration and the output). `make sim CORNER=slow_cold` runs
+  another corner.
+- `make test` builds from source, runs the measurement code's tests (pytest) and
+  `signoff run signoff/rhoda.toml`, and prints the pending list.
+- `make sizing` regenerates the gm/ID tables in `sizing/tables/`.
+
+## Layout of the repository
+
+| Path | What |
+|---|---|
+| `ip/` | the blocks, one SPICE subcircuit a file |
+| `rtl/` | calibration logic, its synthesis script and the netlist-to-SPICE converter |
+| `benches/` | plain ngspice decks (and the logic bench), named as the sign-off rows name them |
+| `rhoda/` | measurement code (INL/DNL, settling, glitch) and the plot of the whole-circuit run |
+| `sizing/` | gm/ID sweep script and its generated tables |
+| `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), the locked limits, `pending` |
+| `tests/` | pytest tests of `rhoda/`; `tests/faults/` planted faults (patches) |
+| `docs/` | review table, design notes, interfaces, plots |
