@@ -4,7 +4,7 @@
 * The same circuit and drives as benches/top.sp, but CLK stays low through its 50 ohm and D
 * stays 0: the CLK-edge detector of rhoda_cal never sees CLK, so the calibration must not
 * start. RST_N rises at 150 ns; CALCLK runs from 200 ns. A clocked calibration is done by
-* 4.2 us; this run lasts 6 us.
+* 4.7 us (cycle 45); this run lasts 6 us.
 *
 * Prints (transistors, whole circuit, tt):
 *   cal_done_max_v     highest CAL_DONE voltage over the run (V; low = below VDDD/2)

@@ -20,7 +20,8 @@
 // The CLK detector is set by the first CLK rising edge after release and crosses two CALCLK
 // flops; with m the first CALCLK edge after that CLK edge, settling starts at edge m + 2, the
 // comparator fires in the low phase after edges m + 14 + 5 k (k = 0..5) and CAL_DONE rises at
-// edge m + 40: edge 40, as in the header, when CLK ran between release and edge 0 (m = 0).
+// edge m + 45: edge 45, as in the header, when CLK ran between release and edge 0 (m = 0). The
+// final code (TRIM_H low) is written at edge m + 40 and must hold from there on.
 //
 // Cases (each one failure if any of its checks fails; a check that can't be decided fails):
 //   sweep    x = 64/g - 48 (the real code that gives 250 mV) at every code c = 0..31: x = c,
@@ -32,12 +33,13 @@
 //            even, between release and edge 0; the bench fails if both parities are not met).
 //   clk_low, clk_high  CLK held low (high) from before reset: CAL_DONE low, CKC quiet and TRIM at
 //            its reset value for 1100 CALCLK cycles, then CLK starts and calibration completes.
-//   rereset  a second reset at six points (synchroniser, settling, during a CKC pulse, mid
-//            search, last comparison, after done) with a new g: the second run completes right.
+//   rereset  a second reset at seven points (synchroniser, settling, during a CKC pulse, mid
+//            search, last comparison, while the final code settles, after done) with a new g:
+//            the second run completes right.
 // Every run also checks, at each CALCLK edge and on every event: no unknown output, CAL_BUSY =
 // not CAL_DONE, CAL_DONE low before its edge and high from it, rising exactly once; TRIM = 10000
 // and TRIM_H = 0 until the first decision; CKC rises only with CALCLK low, six times, at the
-// edges above, never after done; TRIM frozen and TRIM_H low after done (20 cycles watched); a
+// edges above, never after done; TRIM frozen and TRIM_H low from the final write on; a
 // reset forces TRIM = 10000, TRIM_H = 0, CAL_BUSY high, CAL_DONE and CKC low at once.
 // Prints one line per failing case, then `cases = N` and `failures = N` last.
 `timescale 1ns / 1ps
@@ -154,6 +156,7 @@ module cal_rtl_tb;
   int         rises_before0 = -1;
   int         m = -1;          // first CALCLK edge after t_clk1
   int         d_exp = -1;      // expected edge of CAL_DONE's rise
+  int         f_exp = -1;      // expected edge of the final trim write (TRIM_H low)
   int         ckc_n = 0;
   int         done_rises = 0;
   realtime    t_done = -1;
@@ -167,6 +170,7 @@ module cal_rtl_tb;
     rises_before0 = -1;
     m = -1;
     d_exp = -1;
+    f_exp = -1;
     ckc_n = 0;
     done_rises = 0;
     t_done = -1;
@@ -184,7 +188,8 @@ module cal_rtl_tb;
     if (n == 0) rises_before0 = clk_rises;
     if (m < 0 && t_clk1 >= 0 && t_clk1 < t_edge) begin
       m = n;
-      d_exp = m + 40;
+      f_exp = m + 40;
+      d_exp = m + 45;
     end
     #1 check_edge();
   end
@@ -205,11 +210,11 @@ module cal_rtl_tb;
     end
     if ((m < 0 || n <= m + 14) && (trim !== TRIM_RESET || trim_h !== 1'b0))
       fail($sformatf("TRIM %b/%b after edge %0d before the first decision", trim, trim_h, n));
-    if (d_exp >= 0 && n >= d_exp) begin
-      if (n == d_exp) trim_final = trim;
+    if (f_exp >= 0 && n >= f_exp) begin
+      if (n == f_exp) trim_final = trim;
       else if (trim !== trim_final)
-        fail($sformatf("TRIM moved after done (edge %0d)", n));
-      if (trim_h !== 1'b0) fail($sformatf("TRIM_H high after done (edge %0d)", n));
+        fail($sformatf("TRIM moved after the final write (edge %0d)", n));
+      if (trim_h !== 1'b0) fail($sformatf("TRIM_H high after the final write (edge %0d)", n));
     end
   endtask
 
@@ -428,7 +433,8 @@ module cal_rtl_tb;
     rereset_case("rereset mid search (edge 27)", 16000, 5400, 27, 33.0, 250.0);
     rereset_case("rereset during the last CKC pulse (edge 39), 3 ns pulse", 600, 31000, 39, 60.0,
                  3.0);
-    rereset_case("rereset after done (edge 45)", 24000, 9600, 45, 10.0, 100.0);
+    rereset_case("rereset while the final code settles (edge 42)", 12000, 29000, 42, 30.0, 100.0);
+    rereset_case("rereset after done (edge 50)", 24000, 9600, 50, 10.0, 100.0);
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

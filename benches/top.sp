@@ -4,9 +4,9 @@
 * VDDD-level sources through 50 ohm with 200 ps edges; IREF = 10 uA from a source of 100 MOhm
 * || 1 pF; VREF = 250 mV through 50 ohm; 2 pF on each output. RST_N rises at 150 ns; the first
 * CALCLK rising edge with RST_N high is at 200 ns (cycle 0). D changes on CLK's falling edges.
-* After the calibration (done at cycle 40, 4.2 us) the code sequence
+* After the calibration (done at cycle 45, 4.7 us) the code sequence
 *   0 255 0 1 2 4 8 16 32 64 128 127 128 255
-* runs at 100 MS/s from 4227.5 ns, one code per CLK period: every bit weight and the major carry.
+* runs at 100 MS/s from 4727.5 ns, one code per CLK period: every bit weight and the major carry.
 *
 * Prints (transistors, whole circuit):
 *   fs_error_pct             full-scale error after calibration, worse of OUTP at code 255 and
@@ -31,9 +31,11 @@
 * solver, reltol 1e-3 and trtol 10 cut the run time about 6 times against SPARSE with reltol
 * 1e-4 (the first 0.6 us of this circuit at tt, other runs sharing the machine: about 4.5 min,
 * against 20 min for the first 0.36 us; the 100 MHz clock tree and latches set the time step
-* while calibration runs). Every figure is read in a settled window (an average
-* over the last nanosecond of a code, or a level), where these tolerances act on the time step only.
-.options klu reltol=1e-3 trtol=10
+* while calibration runs). Every figure is read in a settled window (an average over the last
+* nanosecond of a code, or a level), where these tolerances act on the time step only.
+* rshunt (1 TOhm from every node to ground, 1e-4 of the IREF source's own 100 MOhm) keeps the
+* matrix regular while the weak latches of the trim shifters switch.
+.options klu reltol=1e-3 trtol=10 rshunt=1e12
 * A starting guess for the operating point's Newton iteration, not a held value: the IREF pin
 * (the reference diode stack) lies at 1.53 .. 1.96 V over the corners. Without it, the operating
 * point at slow_cold fails with reltol 1e-3 (gmin and source stepping both give up at this node).
@@ -56,14 +58,14 @@ vcal calclks 0 pulse(0 {vddd} 200n 0.2n 0.2n 49.8n 100n)
 rcal calclks calclk 50
 vrst rsts 0 pwl(0 0 150n 0 150.2n {vddd})
 rrst rsts rst_n 50
-vd0 d0s 0 pwl(0 0 4237.5n 0 4237.7n {vddd} 4247.5n {vddd} 4247.7n 0 4257.5n 0 4257.7n {vddd} 4267.5n {vddd} 4267.7n 0 4337.5n 0 4337.7n {vddd} 4347.5n {vddd} 4347.7n 0 4357.5n 0 4357.7n {vddd})
-vd1 d1s 0 pwl(0 0 4237.5n 0 4237.7n {vddd} 4247.5n {vddd} 4247.7n 0 4267.5n 0 4267.7n {vddd} 4277.5n {vddd} 4277.7n 0 4337.5n 0 4337.7n {vddd} 4347.5n {vddd} 4347.7n 0 4357.5n 0 4357.7n {vddd})
-vd2 d2s 0 pwl(0 0 4237.5n 0 4237.7n {vddd} 4247.5n {vddd} 4247.7n 0 4277.5n 0 4277.7n {vddd} 4287.5n {vddd} 4287.7n 0 4337.5n 0 4337.7n {vddd} 4347.5n {vddd} 4347.7n 0 4357.5n 0 4357.7n {vddd})
-vd3 d3s 0 pwl(0 0 4237.5n 0 4237.7n {vddd} 4247.5n {vddd} 4247.7n 0 4287.5n 0 4287.7n {vddd} 4297.5n {vddd} 4297.7n 0 4337.5n 0 4337.7n {vddd} 4347.5n {vddd} 4347.7n 0 4357.5n 0 4357.7n {vddd})
-vd4 d4s 0 pwl(0 0 4237.5n 0 4237.7n {vddd} 4247.5n {vddd} 4247.7n 0 4297.5n 0 4297.7n {vddd} 4307.5n {vddd} 4307.7n 0 4337.5n 0 4337.7n {vddd} 4347.5n {vddd} 4347.7n 0 4357.5n 0 4357.7n {vddd})
-vd5 d5s 0 pwl(0 0 4237.5n 0 4237.7n {vddd} 4247.5n {vddd} 4247.7n 0 4307.5n 0 4307.7n {vddd} 4317.5n {vddd} 4317.7n 0 4337.5n 0 4337.7n {vddd} 4347.5n {vddd} 4347.7n 0 4357.5n 0 4357.7n {vddd})
-vd6 d6s 0 pwl(0 0 4237.5n 0 4237.7n {vddd} 4247.5n {vddd} 4247.7n 0 4317.5n 0 4317.7n {vddd} 4327.5n {vddd} 4327.7n 0 4337.5n 0 4337.7n {vddd} 4347.5n {vddd} 4347.7n 0 4357.5n 0 4357.7n {vddd})
-vd7 d7s 0 pwl(0 0 4237.5n 0 4237.7n {vddd} 4247.5n {vddd} 4247.7n 0 4327.5n 0 4327.7n {vddd} 4337.5n {vddd} 4337.7n 0 4347.5n 0 4347.7n {vddd})
+vd0 d0s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4757.5n 0 4757.7n {vddd} 4767.5n {vddd} 4767.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
+vd1 d1s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4767.5n 0 4767.7n {vddd} 4777.5n {vddd} 4777.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
+vd2 d2s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4777.5n 0 4777.7n {vddd} 4787.5n {vddd} 4787.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
+vd3 d3s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4787.5n 0 4787.7n {vddd} 4797.5n {vddd} 4797.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
+vd4 d4s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4797.5n 0 4797.7n {vddd} 4807.5n {vddd} 4807.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
+vd5 d5s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4807.5n 0 4807.7n {vddd} 4817.5n {vddd} 4817.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
+vd6 d6s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4817.5n 0 4817.7n {vddd} 4827.5n {vddd} 4827.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
+vd7 d7s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4827.5n 0 4827.7n {vddd} 4837.5n {vddd} 4837.7n 0 4847.5n 0 4847.7n {vddd})
 rd0 d0s d0 50
 rd1 d1s d1 50
 rd2 d2s d2 50
@@ -86,7 +88,7 @@ ccd cal_done 0 10f
 set num_threads=1
 save vdda vddd outp outn cal_done calclk rst_n i(vdda) i(vddd) i(vip) i(vin)
 + xcore.trim0 xcore.trim1 xcore.trim2 xcore.trim3 xcore.trim4
-tran 0.5n 4.4u
+tran 0.5n 4.9u
 let vd = v(outp) - v(outn)
 let pw = -(v(vdda) * i(vdda) + v(vddd) * i(vddd))
 let hv = vecmax(v(vddd)) / 2
@@ -101,20 +103,20 @@ let t2 = t_c0 + 899n
 meas tran v_untrim avg v(outp) from=$&t1 to=$&t2
 let fs_error_untrimmed_pct = (v_untrim / 0.25 - 1) * 100
 * trim code at the end
-meas tran tb0 find v(xcore.trim0) at=4.39u
-meas tran tb1 find v(xcore.trim1) at=4.39u
-meas tran tb2 find v(xcore.trim2) at=4.39u
-meas tran tb3 find v(xcore.trim3) at=4.39u
-meas tran tb4 find v(xcore.trim4) at=4.39u
+meas tran tb0 find v(xcore.trim0) at=4.89u
+meas tran tb1 find v(xcore.trim1) at=4.89u
+meas tran tb2 find v(xcore.trim2) at=4.89u
+meas tran tb3 find v(xcore.trim3) at=4.89u
+meas tran tb4 find v(xcore.trim4) at=4.89u
 let trim_code = (tb0 gt hv) + 2 * (tb1 gt hv) + 4 * (tb2 gt hv) + 8 * (tb3 gt hv) + 16 * (tb4 gt hv)
-* the code sequence: code j is applied at 4227.5 ns + 10 ns j, sampled 5 ns later and judged
+* the code sequence: code j is applied at 4727.5 ns + 10 ns j, sampled 5 ns later and judged
 * over the last nanosecond before the next sampling edge
 compose seq values 0 255 0 1 2 4 8 16 32 64 128 127 128 255
 let n = length(seq)
 let vset = vector(n)
 let j = 0
 while j < n
-  let t1 = 4227.5n + 10n * j + 13.5n
+  let t1 = 4727.5n + 10n * j + 13.5n
   let t2 = t1 + 1n
   meas tran vj avg vd from=$&t1 to=$&t2
   let vset[j] = vj
@@ -125,10 +127,10 @@ let v255 = vset[n - 1]
 let lsb = (v255 - v0) / 255
 let code_error_lsb = vecmax(abs((vset - v0) / lsb - seq))
 * full scale per side after calibration: OUTP at code 255 (last), OUTN at code 0 (first)
-meas tran vp255 avg v(outp) from=4371n to=4372n
-meas tran vn0 avg v(outn) from=4241n to=4242n
-meas tran ip255 avg i(vip) from=4371n to=4372n
-meas tran in255 avg i(vin) from=4371n to=4372n
+meas tran vp255 avg v(outp) from=4871n to=4872n
+meas tran vn0 avg v(outn) from=4741n to=4742n
+meas tran ip255 avg i(vip) from=4871n to=4872n
+meas tran in255 avg i(vin) from=4871n to=4872n
 let ep = (vp255 / 0.25 - 1) * 100
 let en = (vn0 / 0.25 - 1) * 100
 let fs_error_pct = ep
@@ -136,7 +138,7 @@ if abs(en) > abs(ep)
   let fs_error_pct = en
 end
 let ifs_ma = (ip255 + in255) * 1e3
-meas tran pavg avg pw from=4237.5n to=4377.5n
+meas tran pavg avg pw from=4737.5n to=4877.5n
 let power_mw = pavg * 1e3
 echo "fs_error_pct = $&fs_error_pct"
 echo "fs_error_untrimmed_pct = $&fs_error_untrimmed_pct"

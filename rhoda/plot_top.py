@@ -30,7 +30,9 @@ def main(argv=None):
     import matplotlib.pyplot as plt
 
     t = np.asarray(t) * 1e6
-    half = max(bits[0].max() if len(bits[0]) else 0, np.max(done)) / 2
+    done = np.asarray(done)
+    bits = [np.asarray(b) for b in bits]
+    half = max(max(b.max() for b in bits), done.max()) / 2
     code = sum((np.asarray(b) > half) * 2**k for k, b in enumerate(bits))
     fig, axes = plt.subplots(3, 1, figsize=(8, 7), sharex=False)
     axes[0].plot(t, np.asarray(outp) * 1e3, label="OUTP")

@@ -13,7 +13,9 @@
 //          and CMP is read at the next rising edge. Comparisons 1-5 decide TRIM[4]..TRIM[0]: a bit is
 //          kept while OUTP < VREF (CMP = 0). The sixth turns on TRIM_H (half a step) and adds one to
 //          the code if OUTP is still below VREF, saturating at 31.
-//   40     TRIM final, CAL_BUSY low, CAL_DONE high; the comparator clock stays off.
+//   40-44  TRIM final and TRIM_H low: the bias settles to the final full scale (TRIM_H's half
+//          step decays in about 300 ns at every corner) while CAL_BUSY still forces 0xFF.
+//   45     CAL_BUSY low, CAL_DONE high: the full scale is final; the comparator clock stays off.
 // A new reset re-calibrates.
 //
 // Ports: calclk (10 MHz), rst_n (asynchronous assert, released synchronously here), cmp (1 when
@@ -34,6 +36,7 @@ module rhoda_cal (
   localparam int SETTLE_CYCLES = 8;  // cycles 2..9
   localparam int PHASES = 5;         // cycles per comparison
   localparam int STEPS = 6;          // five bits and the half step
+  localparam int FINAL_CYCLES = 5;   // cycles 40..44: the final code settles before CAL_DONE
 
   // Reset synchroniser: asynchronous assert, release after two CALCLK edges.
   logic [1:0] rst_sync;
@@ -57,7 +60,7 @@ module rhoda_cal (
   logic clk_seen;
   assign clk_seen = seen_sync[1];
 
-  typedef enum logic [1:0] {WAIT_CLK, SETTLE, SEARCH, DONE} state_t;
+  typedef enum logic [2:0] {WAIT_CLK, SETTLE, SEARCH, FINAL, DONE} state_t;
   state_t     state;
   logic [2:0] count;   // settling cycles, then the phase within a comparison
   logic [2:0] step;    // comparison 0..5
@@ -103,9 +106,13 @@ module rhoda_cal (
             end else begin
               trim_h <= 1'b0;
               if (!cmp && trim != 5'd31) trim <= trim + 5'd1;
-              state <= DONE;
+              state <= FINAL;
             end
           end
+        end
+        FINAL: begin
+          if (count == 3'(FINAL_CYCLES - 1)) state <= DONE;
+          else                               count <= count + 3'd1;
         end
         DONE: ;
         default: state <= WAIT_CLK;

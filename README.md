@@ -36,7 +36,28 @@ subcircuit (`make synth`); it runs as transistors in the whole-circuit bench. Po
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim` runs of 2026-12-22 on this machine (schematic: the transistor netlists
+of `ip/` with junction areas and estimated wire loads; nothing is drawn or extracted yet; the
+model is not built yet). Samples: 10 fixed mismatch seeds per corner where the row asks for
+them; the figure is the worst sample.
+
+| Row (limit) | tt | slow_cold | fast_hot | Source, run |
+|---|---|---|---|---|
+TOP_ROWS
+| Comparator offset (±4 mV) | -1.50 .. 1.62 mV | -1.35 .. 1.43 mV | -1.74 .. 1.93 mV | schematic, `signoff sim … comp_offset` |
+| DNL (≤ 0.6 LSB) | 0.158 | 0.163 | 0.149 | schematic, `signoff sim … linearity` |
+| INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.175 | 0.177 | 0.169 | schematic, `signoff sim … linearity` |
+| Settling, 0 → 255, to 0.5 LSB (≤ 8 ns at slow_cold) | 7.40 ns | 7.67 ns | not run | schematic array (the row asks for the extracted array), `signoff sim … dynamic` |
+| Glitch, 127 → 128 (≤ 10 pV·s at tt) | 0.69 pV·s | 0.82 pV·s | not run | schematic array, `signoff sim … dynamic` |
+| Switch-gate edge spread (design review R7, ≤ 100 ps) | 12.7 ps SP, 50.8 ps SN | — | — | schematic, `signoff sim … dynamic` |
+| Output capacitance of the IP, less the 2 pF load (R8) | 77 fF OUTP, 86 fF OUTN | — | — | schematic, `signoff sim … dynamic` |
+| Trim codes within 1 % of (48 + c)/64 (own row, R1) | 0.041 % | 0.022 % | 0.066 % | schematic, `signoff sim … bias_trim` |
+| Calibration logic bench (0 failures) | 0 of 155 cases | — | — | RTL in Icarus, `signoff sim … cal_rtl` |
+| SFDR (≥ 48 dBc; stretch 56) | not built | not built | not built | model (pending) |
+
+![Calibration and output of the whole circuit at tt](docs/img/top_tt.png)
+![INL and DNL at tt over 10 seeds](docs/img/linearity_tt.png)
+
 
 ## Set-up and commands
 

@@ -70,3 +70,16 @@ Each design failure met while building RHODA: what failed, its cause, its fix. N
 - **A `let` with `>` wrote a file instead of comparing.** Cause: in ngspice's control language
   `>` on a `let` line is output redirection, so the trim code of the top bench read as an
   invalid expression. Fix: the comparison operators `gt` and `lt`.
+
+## Calibration logic (the end of the search)
+
+- **The whole circuit missed function_tt by a little: 0.60 LSB against 0.5 at tt (first
+  whole-circuit run, signoff sim top, 2026-12-22).** Cause: CAL_DONE rose at the same edge
+  that released TRIM_H (the half step of the rounding comparison), and the bias settles a
+  step in about 300 to 450 ns; the full scale (OUTP + OUTN) was still falling by 1.3 mV over
+  the 140 ns of the code sequence, which bent the end-point line. The same run met every other
+  row at tt (calibration in 40 clocks, trim code 16, full-scale error 0.66 %, 6.26 mW), and a
+  run at fast_hot met all its rows (code error 0.42 LSB, trim code 22). Fix: the logic writes
+  the final code with TRIM_H low at cycle 40 and raises CAL_DONE at cycle 45, after five
+  cycles of settling with the code still forced to 0xFF; calibration now takes 45 clocks
+  (46 at one phase of reset release) against the limit of 48.

@@ -7,8 +7,11 @@
   synthesised sg13g2 cells, every analog block as transistors, schematic with estimated wire
   loads), IREF 10 uA from 100 MOhm || 1 pF, VREF 250 mV through 50 ohm, 2 pF on each output.
 - Stimulus: RST_N rises at 150 ns, CALCLK (10 MHz) runs from 200 ns; CLK is held at 0 V through
-  its 50 ohm and D at 0 for the whole 6 us. With CLK running, the same circuit is done by 4.2 us.
-- Run: 2026-12-22, 748 s of wall time on this machine (other runs sharing it).
+  its 50 ohm and D at 0 for the whole 6 us. With CLK running, that circuit was done by 4.2 us.
+- Run: 2026-12-22, 748 s of wall time on this machine (other runs sharing it), with the
+  calibration logic as it then was: CAL_DONE at cycle 40. The logic now waits 5 more cycles for
+  the final code to settle (CAL_DONE at cycle 45); the CLK-edge detector and the wait for CLK,
+  which this run exercises, did not change, and the run has not been repeated since.
 
 | Figure (transistors, whole circuit, tt) | Value | Meaning |
 |---|---|---|
