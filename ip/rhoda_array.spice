@@ -44,14 +44,15 @@
 *   M7u  sg13_hv_nmos W=0.5u L=16u at 0.119 uA (0.24 uA/um at L 16u, gm/ID 6.1 simulated):
 *        sigma(Ib) = 6.1 x 7 mV/sqrt(8) = 1.5 % -> 0.22 % of I1. Its gate sits on VB1.
 *   Unit estimate: sqrt(0.41^2 + 0.39^2 + 0.22^2 + 0.12^2 + 0.1^2) = 0.63 % (budget 1.5 %).
-*   Simulated (benches/linearity.sp, 10 seeds x 15 unary cells, tt): unary sigma 0.22 %
+*   Simulated while sizing (variants of benches/linearity.sp, not kept and not repeated since;
+*   10 seeds x 15 unary cells, tt): unary sigma 0.22 %
 *   (0.90 % unit-equivalent, which includes the kit's 3 nm dW/dL draws that m does not divide:
 *   3 nm / 2.7 um and 3 nm / 4 um = 0.13 % per cell); with mismatch on one role at a time,
 *   unit-equivalent M1 0.65 %, M6 0.38 %, M7 0.44 %: M7's share of the variance 25 % (<= 1/3).
 *   M3u  sg13_hv_pmos W=2u L=0.5u cascode: 1.96 uA/um, gm/ID ~ 6.7 (table sg13_hv_pmos_tt,
 *        L 0.6u row), VDsat 0.21 V, gm/gds 100 (simulated); VSD 0.83 V at tt, 0.42 V at
 *        slow_cold. Small gate: VCAS carries 255 of them and must slew at start-up.
-*   M2u/M5u sg13_hv_pmos W=0.5u L=0.4u switch (fixed with the latch designer): 7.8 uA/um at
+*   M2u/M5u sg13_hv_pmos W=0.5u L=0.4u switch (sized with the latch driver): 7.8 uA/um at
 *        L 0.4u -> VSG ~ 1.0 V without body effect (table sg13_hv_pmos_tt); with its body at
 *        VDDA, Vth 1.15 V and the switch source sits at 1.57 V (tt). In saturation it is a
 *        second cascode. Drain junction per unit ad = 0.17 um^2, pd = 1.68 um, 255 units per

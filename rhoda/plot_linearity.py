@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .linearity import from_file
+from .plotting import pyplot, save
 from .wrdata import MeasureError
 
 
@@ -28,9 +29,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"rhoda.plot_linearity: {error}", file=sys.stderr)
         return 1
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     codes = np.arange(256)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
@@ -47,11 +46,7 @@ def main(argv=None):
     top.set_title(args.title, fontsize=9)
     if len(curves) <= 10:
         top.legend(fontsize=6, ncol=5)
-    fig.tight_layout()
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(args.out, dpi=90)
-    print(f"rhoda.plot_linearity: wrote {args.out}")
-    return 0
+    return save(fig, args.out, "rhoda.plot_linearity")
 
 
 if __name__ == "__main__":

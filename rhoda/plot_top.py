@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .plotting import pyplot, save
 from .wrdata import MeasureError, read
 
 
@@ -25,9 +26,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"rhoda.plot_top: {error}", file=sys.stderr)
         return 1
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     t = np.asarray(t) * 1e6
     done = np.asarray(done)
@@ -51,11 +50,7 @@ def main(argv=None):
     axes[2].set_ylabel("OUTP - OUTN (mV)")
     axes[2].set_xlabel("time (ns)")
     axes[2].set_title("code sequence 0 255 0 1 2 4 8 16 32 64 128 127 128 255", fontsize=9)
-    fig.tight_layout()
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(args.out, dpi=90)
-    print(f"rhoda.plot_top: wrote {args.out}")
-    return 0
+    return save(fig, args.out, "rhoda.plot_top")
 
 
 if __name__ == "__main__":

@@ -36,27 +36,47 @@ subcircuit (`make synth`); it runs as transistors in the whole-circuit bench. Po
 
 ## Results
 
-Figures from `signoff sim` runs of 2026-12-22 on this machine (schematic: the transistor netlists
-of `ip/` with junction areas and estimated wire loads; nothing is drawn or extracted yet; the
-model is not built yet). Samples: 10 fixed mismatch seeds per corner where the row asks for
-them; the figure is the worst sample.
+Every figure below comes from one run: the CI sign-off of commit 76c1c5c on 2026-12-22
+(`.ci/run` in a fresh clone on this machine, 8 cores, 63 min; `signoff run signoff/rhoda.toml`).
+All are schematic figures: the transistor netlists of `ip/` with junction areas and estimated
+wire loads, the calibration logic as synthesised sg13g2 cells. Nothing is drawn or extracted
+yet, and the model is not built yet. Where a row asks for mismatch, 10 fixed seeds per corner;
+the figure is the range over them.
 
-| Row (limit) | tt | slow_cold | fast_hot | Source, run |
+| Row (limit) | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-TOP_ROWS
-| Comparator offset (±4 mV) | -1.50 .. 1.62 mV | -1.35 .. 1.43 mV | -1.74 .. 1.93 mV | schematic, `signoff sim … comp_offset` |
-| DNL (≤ 0.6 LSB) | 0.158 | 0.163 | 0.149 | schematic, `signoff sim … linearity` |
-| INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.175 | 0.177 | 0.169 | schematic, `signoff sim … linearity` |
-| Settling, 0 → 255, to 0.5 LSB (≤ 8 ns at slow_cold) | 7.40 ns | 7.67 ns | not run | schematic array (the row asks for the extracted array), `signoff sim … dynamic` |
-| Glitch, 127 → 128 (≤ 10 pV·s at tt) | 0.69 pV·s | 0.82 pV·s | not run | schematic array, `signoff sim … dynamic` |
-| Switch-gate edge spread (design review R7, ≤ 100 ps) | 12.7 ps SP, 50.8 ps SN | — | — | schematic, `signoff sim … dynamic` |
-| Output capacitance of the IP, less the 2 pF load (R8) | 77 fF OUTP, 86 fF OUTN | — | — | schematic, `signoff sim … dynamic` |
-| Trim codes within 1 % of (48 + c)/64 (own row, R1) | 0.041 % | 0.022 % | 0.066 % | schematic, `signoff sim … bias_trim` |
-| Calibration logic bench (0 failures) | 0 of 155 cases | — | — | RTL in Icarus, `signoff sim … cal_rtl` |
-| SFDR (≥ 48 dBc; stretch 56) | not built | not built | not built | model (pending) |
+| Full-scale error after calibration, worse side (±3 %) | -0.09 % | 0.20 % | 0.41 % | top, whole circuit |
+| Full-scale error before calibration (reported) | -0.08 % | 8.71 % | -8.19 % | top |
+| Full-scale current after calibration (reported) | 1.000 mA | 0.921 mA | 1.094 mA | top |
+| Calibration clocks from reset release (≤ 48) | 45 | 45 | 45 | top |
+| Trim code left by calibration (1 .. 30) | 16 | 11 | 22 | top |
+| Power, both supplies, converting at 100 MS/s (≤ 9 mW at tt) | 6.25 mW | — | — | top |
+| Worst settled code error, end-point line (≤ 0.5 LSB) | 0.012 LSB | 0.040 LSB | 0.037 LSB | top |
+| Comparator offset (±4 mV) | -1.50 .. 1.62 mV | -1.35 .. 1.43 mV | -1.74 .. 1.93 mV | comp_offset |
+| Largest abs DNL (≤ 0.6 LSB) | 0.055 .. 0.158 | 0.058 .. 0.163 | 0.051 .. 0.149 | linearity |
+| Largest abs INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.059 .. 0.175 | 0.066 .. 0.177 | 0.054 .. 0.169 | linearity |
+| Settling 0 → 255 to 0.5 LSB (≤ 8 ns at slow_cold; the row asks for the extracted array) | 7.40 ns | 7.67 ns | not run | dynamic |
+| Glitch 127 → 128 (≤ 10 pV·s at tt; extracted array asked) | 0.69 pV·s | 0.82 pV·s | not run | dynamic |
+| Spread of switch-gate edges, SP / SN (design review R7, budget 100 ps) | 12.7 / 50.8 ps | 13.4 / 58.0 ps | not run | dynamic |
+| Output capacitance of the IP less the 2 pF load, OUTP / OUTN (R8) | 77 / 86 fF | 88 / 79 fF | not run | dynamic |
+| Every trim code within 1 % of (48 + c)/64 (own row, R1) | 0.041 % | 0.022 % | 0.066 % | bias_trim |
+| Calibration logic bench (0 failures) | 0 of 155 cases | — | — | cal_rtl (RTL in Icarus) |
+| SFDR (≥ 48 dBc; stretch 56), model agreement (≤ 0.15 LSB) | not built | not built | not built | model (pending) |
+
+One `top` run (4.9 us of the whole circuit) took about 60 minutes of wall time at each corner
+in that CI run, the three corners side by side. The calibration logic's own reset test and its
+place-and-route flow are not built yet (`signoff/pending`).
 
 ![Calibration and output of the whole circuit at tt](docs/img/top_tt.png)
+
+*The whole circuit at tt (schematic): reset, calibration (trim code against time, CAL_DONE at
+cycle 45), then the code sequence at 100 MS/s. From the `top` run of the CI sign-off above,
+drawn by `python3 -m rhoda.plot_top`.*
+
 ![INL and DNL at tt over 10 seeds](docs/img/linearity_tt.png)
+
+*INL and DNL against code at tt, 10 mismatch seeds (schematic), from the `linearity` runs of
+the same CI sign-off, drawn by `python3 -m rhoda.plot_linearity`.*
 
 
 ## Set-up and commands

@@ -34,6 +34,24 @@ Each design failure met while building RHODA: what failed, its cause, its fix. N
   analysis made a new plot, and the vector of the first was no longer in reach when it was
   printed. Fix: each figure is printed right after its own analysis.
 
+## Level-shifting latch (rhoda_lsl)
+
+These were met while the latch was sized on its block bench (benches/switch_path.sp); the
+runs themselves were not kept.
+
+- **A shorting device between the flip-flop's X1 and X2 nodes left its evaluated state
+  ambiguous at DC.** Cause: with X1 and X2 joined, the two sides of the StrongARM have no
+  imbalance to settle on once the clock is high and the inputs are static. Fix: no shorting
+  device; the inputs swing full rail, so the offset it would have removed does not matter.
+- **An interlock taken from SP/SN themselves let both switches go off together.** Cause: the
+  PMOS of the interlock turned on at about 2.6 V, while the switch turns on only below about
+  0.35 V (VSG 1.15 V with body effect): the rising gate started too early. Fix: the interlock
+  reads SP/SN through two minimum inverters, so the rising gate starts about two inverter
+  delays after the falling one has crossed 1.4 V, when it is below about 0.2 V.
+- **The switch gates swing 0 .. VDDA, more than the switch needs, and above the kit's rating at
+  fast_hot (design review R9).** Cause: the block has no lower rail for the high level. Fix not
+  made yet: open with R9 on the pending list.
+
 ## Bias
 
 - **The bias does not settle from 0 V within the plan's 700 ns budget.** Cause: after VN and VB1
@@ -83,3 +101,12 @@ Each design failure met while building RHODA: what failed, its cause, its fix. N
   the final code with TRIM_H low at cycle 40 and raises CAL_DONE at cycle 45, after five
   cycles of settling with the code still forced to 0xFF; calibration now takes 45 clocks
   (46 at one phase of reset release) against the limit of 48.
+  Result (CI sign-off of commit 76c1c5c, 2026-12-22, schematic): code error 0.012 LSB at tt,
+  0.040 at slow_cold, 0.037 at fast_hot; 45 calibration clocks at every corner.
+- **CI takes 63 minutes against the aim of 30.** Cause: one whole-circuit `top` run (4.9 us,
+  about 2700 PSP transistors, the 100 MHz clock running all through the calibration) takes
+  about 60 minutes at each corner even with the faster solver settings; the three corners run
+  side by side on 8 cores, and on a 2-core machine they would queue. Fix not made yet: the
+  candidates are fewer transistors evaluated per step (the decoder's load-matching dummies, the
+  logic) and a calibration that needs fewer CLK periods in the bench, neither without changing
+  what the bench proves.
