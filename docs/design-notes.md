@@ -88,6 +88,20 @@ runs themselves were not kept.
 - **A `let` with `>` wrote a file instead of comparing.** Cause: in ngspice's control language
   `>` on a `let` line is output redirection, so the trim code of the top bench read as an
   invalid expression. Fix: the comparison operators `gt` and `lt`.
+- **With KLU, reltol 1e-3 and the starting guess, the run at tt stopped at 0.92 us**
+  ("timestep too small ... trouble with node iref"), while the same settings without the
+  guess had run through; the operating points of the two were the same to 0.1 uV, so the stop
+  was a numerical event in the transient, not a different state. Cause not isolated. Fix: 1 TOhm
+  from every node to ground (`rshunt`), which keeps the matrix regular while the trim
+  shifters' weak latches switch; with it the three corners of the CI sign-off of commit
+  76c1c5c ran through. Whether rshunt alone mended it was not tried apart.
+- **CI takes 63 minutes against the aim of 30.** Cause: one whole-circuit `top` run (4.9 us,
+  about 2700 PSP transistors, the 100 MHz clock running all through the calibration) takes
+  about 60 minutes at each corner even with the faster solver settings; the three corners run
+  side by side on 8 cores, and on a 2-core machine they would queue. Fix not made yet: the
+  candidates are fewer transistors evaluated per step (the decoder's load-matching dummies, the
+  logic) and a calibration that needs fewer CLK periods in the bench, neither without changing
+  what the bench proves.
 
 ## Calibration logic (the end of the search)
 
@@ -103,10 +117,3 @@ runs themselves were not kept.
   (46 at one phase of reset release) against the limit of 48.
   Result (CI sign-off of commit 76c1c5c, 2026-12-22, schematic): code error 0.012 LSB at tt,
   0.040 at slow_cold, 0.037 at fast_hot; 45 calibration clocks at every corner.
-- **CI takes 63 minutes against the aim of 30.** Cause: one whole-circuit `top` run (4.9 us,
-  about 2700 PSP transistors, the 100 MHz clock running all through the calibration) takes
-  about 60 minutes at each corner even with the faster solver settings; the three corners run
-  side by side on 8 cores, and on a 2-core machine they would queue. Fix not made yet: the
-  candidates are fewer transistors evaluated per step (the decoder's load-matching dummies, the
-  logic) and a calibration that needs fewer CLK periods in the bench, neither without changing
-  what the bench proves.
