@@ -95,7 +95,7 @@ runs themselves were not kept.
   from every node to ground (`rshunt`), which keeps the matrix regular while the trim
   shifters' weak latches switch; with it the three corners of the CI sign-off of commit
   76c1c5c ran through. Whether rshunt alone mended it was not tried apart.
-- **CI takes 63 minutes against the aim of 30.** Cause: one whole-circuit `top` run (4.9 us,
+- **CI takes 63 to 66 minutes against the aim of 30** (CI sign-offs of 76c1c5c and a3ae85a). Cause: one whole-circuit `top` run (4.9 us,
   about 2700 PSP transistors, the 100 MHz clock running all through the calibration) takes
   about 60 minutes at each corner even with the faster solver settings; the three corners run
   side by side on 8 cores, and on a 2-core machine they would queue. Fix not made yet: the
