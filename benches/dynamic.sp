@@ -36,7 +36,7 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * references and static controls: IREF 10 uA (100 MOhm || 1 pF), VREF 250 mV through 50 ohm,
-* trim code 16, CAL_BUSY low, comparator isolated (DONE high) and idle (CKC low)
+* trim code 16, comparator isolated (DONE high) and idle (CKC low)
 vrefsup refsup 0 {vdd}
 iiref refsup iref 10u
 riref refsup iref 100meg
@@ -51,7 +51,6 @@ rlow1 lows trim1 50
 rlow2 lows trim2 50
 rlow3 lows trim3 50
 rlowh lows trimh 50
-rlowb lows cal_busy 50
 rlowc lows ckc 50
 vdone dones 0 {vddd}
 rdone dones done 50
@@ -76,7 +75,7 @@ rd6 d6s d6 50
 rd7 d7s d7 50
 
 xbias iref trim0 trim1 trim2 trim3 trim4 trimh vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
-xdec d0 d1 d2 d3 d4 d5 d6 d7 cal_busy t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
+xdec d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17 tb18 vddd 0 rhoda_decoder
 xclk clk ckh0 ckh1 ckh2 ckh3 ckh4 ckh5 ckh6 ckh7 ckh8 ckh9 ckh10 ckh11 ckh12 ckh13 ckh14 ckh15 ckh16 ckh17 ckh18 vdda vddd 0 rhoda_clkls
 xl0 t0 tb0 ckh0 sp0 sn0 vdda 0 rhoda_lsl k=1

@@ -1,7 +1,7 @@
 * switch_path: decoder, clock shifter and 19 level-shifting latches of RHODA, switch stand-ins
 *
 * Drives D[7:0] and CLK (VDDD level, 50 ohm, 200 ps edges; D changes on CLK's falling edge),
-* CAL_BUSY low, with the code sequence 0 -> 255 -> 0 -> 127 -> 128 -> 255 (the first code
+* with the code sequence 0 -> 255 -> 0 -> 127 -> 128 -> 255 (the first code
 * is the reset state, set by .ic on the driver latches and sampled by the first CLK edge).
 * Each cell's SP/SN drive a stand-in of the array's switch pair: sg13_hv_pmos W=0.5u L=0.4u m=k,
 * bulk at VDDA (as in rhoda_array), common source fed by the cell current k x 3.92 uA (a stimulus standing in for the cascode) with
@@ -40,8 +40,6 @@ VS VSS 0 0
 * clock: 100 MHz, rises at 2.5 ns (samples the reset code), falls at 7.5 ns, rises at 12.5 ns ...
 VCK ck0 0 PULSE(0 {vddd} 2.4n 200p 200p 4.8n 10n)
 RCK ck0 CLK 50
-VCB cb0 0 0
-RCB cb0 CAL_BUSY 50
 * data: code n set at the n-th falling CLK edge (50% at 7.5, 17.5, 27.5 ... ns)
 VD0 d0s 0 PWL(0 0 7.40n 0 7.60n {vddd} 17.40n {vddd} 17.60n 0 27.40n 0 27.60n {vddd} 37.40n {vddd} 37.60n 0 47.40n 0 47.60n {vddd})
 RD0 d0s D0 50
@@ -74,7 +72,7 @@ RON ON VOUT 1k
 * so every sense amplifier is precharged, and the first CLK edge samples code 0 again
 .ic v(SP0)={vdd} v(SN0)=0 v(SP1)={vdd} v(SN1)=0 v(SP2)={vdd} v(SN2)=0 v(SP3)={vdd} v(SN3)=0 v(SP4)={vdd} v(SN4)=0 v(SP5)={vdd} v(SN5)=0 v(SP6)={vdd} v(SN6)=0 v(SP7)={vdd} v(SN7)=0 v(SP8)={vdd} v(SN8)=0 v(SP9)={vdd} v(SN9)=0 v(SP10)={vdd} v(SN10)=0 v(SP11)={vdd} v(SN11)=0 v(SP12)={vdd} v(SN12)=0 v(SP13)={vdd} v(SN13)=0 v(SP14)={vdd} v(SN14)=0 v(SP15)={vdd} v(SN15)=0 v(SP16)={vdd} v(SN16)=0 v(SP17)={vdd} v(SN17)=0 v(SP18)={vdd} v(SN18)=0
 * the path
-XDEC D0 D1 D2 D3 D4 D5 D6 D7 CAL_BUSY T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
+XDEC D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 + TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 TB16 TB17 TB18 VDDD VSS rhoda_decoder
 XCK CLK CKH0 CKH1 CKH2 CKH3 CKH4 CKH5 CKH6 CKH7 CKH8 CKH9 CKH10 CKH11 CKH12 CKH13 CKH14 CKH15 CKH16 CKH17 CKH18 VDDA VDDD VSS rhoda_clkls
 XL0 T0 TB0 CKH0 SP0 SN0 VDDA VSS rhoda_lsl k=1

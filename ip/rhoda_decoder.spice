@@ -1,6 +1,6 @@
 * rhoda_decoder: input decoder of the RHODA DAC, VDDD domain, hand-instantiated sg13g2_stdcell gates.
 *
-* Function: forces the code to 0xFF while CAL_BUSY is high; decodes D[7:4] into the 15-cell
+* Function: decodes D[7:4] into the 15-cell
 * thermometer code in the parallel-output form (each output its own function of the 4 bits, after
 * Morozov and Yenuchenko, "Digital-to-analog converters with unary and segmented architectures",
 * the 4-to-15 decoder with parallel output functions), and passes D[3:0] through gates of the same
@@ -8,7 +8,6 @@
 *
 * Ports (all VDDD-level logic):
 *   D0..D7     in   offset-binary code, changes on the falling edge of CLK
-*   CAL_BUSY   in   high forces the code to 0xFF (calibration at all-ones)
 *   T0..T18    out  Ti = 1: cell i to OUTP. T0..T3 = D0..D3; T(3+k) = (D[7:4] >= k), k = 1..15
 *   TB0..TB18  out  not Ti (one inverter after Ti)
 *   VDDD       supply 1.08..1.32 V;  VSS ground
@@ -19,7 +18,7 @@
 * slow (1.08 V, ss, -40 C and 125 C).
 *
 * Structure. Every path from a D pin to Ti is 6 inverting gates:
-*   F   NOR2(D, CAL_BUSY)                                    (the force, on every bit)
+*   F   inv_1 on every bit (the code is forced at the latches, not here)
 *   bit line: inv_2 ending stages, each driving 15 NAND2/NOR2-sized inputs (dummies fill up)
 *   chain stages A, B, C: 2-input NAND2 / NOR2 (tie-offs where a bit is not used)
 *   out inv_1 -> Ti, then inv_1 -> TBi
@@ -30,19 +29,19 @@
 * The bits enter at stages A, B, C; their lines carry 1, 2 and 3 gates so that each bit sees
 * 6 gates in all. The binary bits pass three NAND2 with one input tied high.
 * All cells are the _1 size except the inv_2 line drivers (15 inputs, about 40 fF at 1.08 V).
-.subckt rhoda_decoder D0 D1 D2 D3 D4 D5 D6 D7 CAL_BUSY
+.subckt rhoda_decoder D0 D1 D2 D3 D4 D5 D6 D7
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 + TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 TB16 TB17 TB18
 + VDDD VSS
-* ---- stage F: force the code to 0xFF while CAL_BUSY is high: NB<i> = NOR(D<i>, CAL_BUSY) = not b<i>
-XF0 NB0 D0 CAL_BUSY VDDD VSS sg13g2_nor2_1
-XF1 NB1 D1 CAL_BUSY VDDD VSS sg13g2_nor2_1
-XF2 NB2 D2 CAL_BUSY VDDD VSS sg13g2_nor2_1
-XF3 NB3 D3 CAL_BUSY VDDD VSS sg13g2_nor2_1
-XF4 NB4 D4 CAL_BUSY VDDD VSS sg13g2_nor2_1
-XF5 NB5 D5 CAL_BUSY VDDD VSS sg13g2_nor2_1
-XF6 NB6 D6 CAL_BUSY VDDD VSS sg13g2_nor2_1
-XF7 NB7 D7 CAL_BUSY VDDD VSS sg13g2_nor2_1
+* ---- stage F: input inverters, NB<i> = not D<i>
+XF0 NB0 D0 VDDD VSS sg13g2_inv_1
+XF1 NB1 D1 VDDD VSS sg13g2_inv_1
+XF2 NB2 D2 VDDD VSS sg13g2_inv_1
+XF3 NB3 D3 VDDD VSS sg13g2_inv_1
+XF4 NB4 D4 VDDD VSS sg13g2_inv_1
+XF5 NB5 D5 VDDD VSS sg13g2_inv_1
+XF6 NB6 D6 VDDD VSS sg13g2_inv_1
+XF7 NB7 D7 VDDD VSS sg13g2_inv_1
 * ---- bit lines: each ends in one inv_2 that drives 15 gate inputs; the extra inv_1 stages make every
 * ---- bit reach the output through 6 gates (b0/b1 enter chain stage 1, nb2 stage 2, b3 stage 3)
 XL0 BL0 NB0 VDDD VSS sg13g2_inv_2
