@@ -12,7 +12,7 @@ CONFIG     := signoff/rhoda.toml
 CORNER     ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all sizing synth sim record-cal-no-clk signoff pending pytest test clean
+.PHONY: all sizing synth sim records crossings signoff pending pytest test clean
 
 all: synth
 
@@ -36,13 +36,53 @@ sim: synth
 	set -o pipefail; signoff sim $(CONFIG) top --corner $(CORNER) | tee build/sim_top_$(CORNER).log
 	$(PYTHON) -m rhoda.plot_top --corner $(CORNER) --out build/sim/top_$(CORNER).png
 
-## record-cal-no-clk: the recorded run of design review R6, outside CI: the whole circuit at tt
-## with CLK held low (benches/cal_no_clk.sp); the record is runs/cal_no_clk.md
+## record-*: recorded runs outside CI (runs/*.md); each prints its figures, the folder
+## build/runs/NAME keeps the deck and log. RUN drives plain ngspice at a corner.
+RUN       := $(PYTHON) runs/run_deck.py
+SLOW_COLD := --process ss --res wcs --cap wcs --temp -40 --param vdd=3.0 --param vddd=1.08
+FAST_HOT  := --process ff --res bcs --cap bcs --temp 125 --param vdd=3.6 --param vddd=1.32
+RECORDS   := record-cal-no-clk record-clk-high record-ramp record-iref-late record-drift record-soa
+.PHONY: $(RECORDS)
+
+records: $(RECORDS)
+
+# design review R6: CLK held low through reset and calibration
 record-cal-no-clk: synth
-	@mkdir -p build/runs/cal_no_clk
-	cp $(KIT)/libs.tech/ngspice/.spiceinit build/runs/cal_no_clk/
-	set -o pipefail; cd build/runs/cal_no_clk && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b $(CURDIR)/benches/cal_no_clk.sp 2>&1 | tee run.log
-	@grep -q '^trim_moves = ' build/runs/cal_no_clk/run.log || { echo "record-cal-no-clk: the run printed no figures" >&2; exit 1; }
+	$(RUN) benches/record_top.sp build/runs/cal_no_clk --param clk_mode=1 --param t_stop=4.2u
+
+# R19: a conversion, CLK parked high while the latches hold code 0, then a second calibration
+record-clk-high: synth
+	$(RUN) benches/record_top.sp build/runs/clk_high --param clk_mode=3 --param t_park=3.864u \
+	    --param t_rst2=3.92u --param t_rst2_end=3.97u --param t_stop=7.75u
+
+# R11: supplies and IREF ramp from 0 V in 100 ns at slow_cold, reset released at the ramp's end
+record-ramp: synth
+	$(RUN) benches/record_top.sp build/runs/ramp $(SLOW_COLD) --param ramp=1 --param t_rst=100n
+
+record-iref-late: synth
+	$(RUN) benches/record_top.sp build/runs/iref_late $(SLOW_COLD) --param ramp=1 --param t_rst=100n \
+	    --param iref_delay=1u
+
+# R12 and R10: calibrate at one end of the temperature range, convert at the other
+record-drift: synth
+	set -e; for pair in "-40 125" "125 -40"; do set -- $$pair; \
+	  $(RUN) benches/record_top.sp build/runs/drift_cal$$1 --temp $$1; \
+	  code=$$(sed -n 's/^trim_code = //p' build/runs/drift_cal$$1/figures.txt); \
+	  [ -n "$$code" ] || { echo "record-drift: no trim code at $$1 C" >&2; exit 1; }; \
+	  $(RUN) benches/record_fs.sp build/runs/drift_fs$$1_at$$1 --temp $$1 --param trim_code=$$code; \
+	  $(RUN) benches/record_fs.sp build/runs/drift_fs$$1_at$$2 --temp $$2 --param trim_code=$$code; \
+	done
+
+# R9: fast_hot with the kit's safe-operating-area checks on, over the converting circuit, the
+# comparator deciding and the bias at every trim code; warnings folded into soa.txt
+record-soa:
+	$(RUN) benches/dynamic.sp build/runs/soa_dynamic $(FAST_HOT) --soa
+	$(RUN) benches/comp_offset.sp build/runs/soa_comp $(FAST_HOT) --soa
+	$(RUN) benches/bias_trim.sp build/runs/soa_bias $(FAST_HOT) --soa
+
+## crossings: each block's shortest bench at the crossings of the ranges (runs/crossings.md)
+crossings: synth
+	$(PYTHON) runs/crossings.py
 
 ## signoff: every check of the sign-off on the configuration; only SIGNOFF PASS is signed off
 signoff: synth

@@ -1,25 +1,7 @@
-* RHODA top: the whole circuit at transistor level, reset, calibration, then codes at 100 MS/s
-*
-* Drives: VDDA = {vdd}, VDDD = {vddd}; CLK (100 MHz), CALCLK (10 MHz), RST_N and D[7:0] from
-* VDDD-level sources through 50 ohm with 200 ps edges; IREF = 10 uA from a source of 100 MOhm
-* || 1 pF; VREF = 250 mV through 50 ohm; 2 pF on each output. RST_N rises at 150 ns; the first
-* CALCLK rising edge with RST_N high is at 200 ns (cycle 0). D changes on CLK's falling edges.
-* After the calibration (done at cycle 45, 4.7 us) the code sequence
-*   0 255 0 1 2 4 8 16 32 64 128 127 128 255
-* runs at 100 MS/s from 4727.5 ns, one code per CLK period: every bit weight and the major carry.
-*
-* Prints (transistors, whole circuit):
-*   fs_error_pct             full-scale error after calibration, worse of OUTP at code 255 and
-*                            OUTN at code 0, against 250 mV, in % (signed)
-*   fs_error_untrimmed_pct   OUTP against 250 mV in cycle 9, at the reset trim code 16, forced 0xFF
-*   ifs_ma                   full-scale current after calibration (OUTP + OUTN at code 255), mA
-*   cal_clocks               CALCLK cycles from cycle 0 to CAL_DONE's rise
-*   trim_code                TRIM[4:0] left by the calibration
-*   power_mw                 VDDA and VDDD power averaged over the code sequence, mW
-*   code_error_lsb           worst settled error of the sequence against the end-point line of
-*                            its codes 0 and 255 (the first 0 and the last 255), LSB
-* The core and the loads are the two instances of rhoda_top, placed here apart so that 0 V
-* sources in the output wires read the load currents.
+* rhoda top bench
+*==============================================================================
+* top.sp   Whole circuit: reset, calibration, codes at 100 MS/s
+*==============================================================================
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -27,45 +9,47 @@
 .include sg13g2_stdcell.spice
 .include ../ip/rhoda_top.spice
 .param vdd=3.3 vddd=1.2
-* Simulator settings of this bench alone (they follow the sign-off's own options line): the KLU
-* solver, reltol 1e-3 and trtol 10 cut the run time about 6 times against SPARSE with reltol
-* 1e-4 (the first 0.6 us of this circuit at tt, other runs sharing the machine: about 4.5 min,
-* against 20 min for the first 0.36 us; the 100 MHz clock tree and latches set the time step
-* while calibration runs). Every figure is read in a settled window (an average over the last
-* nanosecond of a code, or a level), where these tolerances act on the time step only.
-* rshunt (1 TOhm from every node to ground, 1e-4 of the IREF source's own 100 MOhm) keeps the
-* matrix regular while the weak latches of the trim shifters switch.
+
+* KLU, reltol 1e-3 and trtol 10 cut the run time several times against the sign-off's own
+* options. Every figure is read in a settled window, where these tolerances act on the time
+* step only. rshunt keeps the matrix regular while the trim shifters' weak latches switch.
 .options klu reltol=1e-3 trtol=10 rshunt=1e12
-* A starting guess for the operating point's Newton iteration, not a held value: the IREF pin
-* (the reference diode stack) lies at 1.53 .. 1.96 V over the corners. Without it, the operating
-* point at slow_cold fails with reltol 1e-3 (gmin and source stepping both give up at this node).
+* starting guess for the IREF pin, which lies at 1.5 .. 2.0 V over the corners; the operating
+* point at slow_cold fails without it
 .nodeset v(iref)=1.9
 
-* supplies
+*---- supplies and references ---------------------------------------------------
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-* references: IREF from its own supply so that the power figure holds only the IP's supplies
+* IREF from its own supply, so the power figure holds the IP's supplies alone
 vrefsup refsup 0 {vdd}
 iiref refsup iref 10u
 riref refsup iref 100meg
 ciref iref 0 1p
 vvref vrefs 0 0.25
 rvref vrefs vref 50
-* clocks, reset and data through 50 ohm, 200 ps edges
-vclk clks 0 pulse(0 {vddd} 2.5n 0.2n 0.2n 4.8n 10n)
+
+*---- clocks, reset and data, 50 ohm and 200 ps edges ---------------------------
+* RST_N rises at 150 ns, CALCLK edge 0 is at 200 ns, CAL_DONE follows edge 36 (3.8 us) and
+* the cells are released 3 to 4 CLK cycles later. D changes on falling CLK edges: code j of
+* the sequence from 3837.5 ns + 10 ns j.
+* CLK starts at 3.3525 us, so the last comparison and the release run with CLK toggling into
+* the closed clock gate. A running CLK doubles the simulation time of the still circuit, and
+* the calibration does not need it; the recorded clk_high run calibrates with CLK running.
+vclk clks 0 pulse(0 {vddd} 3352.5n 0.2n 0.2n 4.8n 10n)
 rclk clks clk 50
 vcal calclks 0 pulse(0 {vddd} 200n 0.2n 0.2n 49.8n 100n)
 rcal calclks calclk 50
 vrst rsts 0 pwl(0 0 150n 0 150.2n {vddd})
 rrst rsts rst_n 50
-vd0 d0s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4757.5n 0 4757.7n {vddd} 4767.5n {vddd} 4767.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
-vd1 d1s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4767.5n 0 4767.7n {vddd} 4777.5n {vddd} 4777.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
-vd2 d2s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4777.5n 0 4777.7n {vddd} 4787.5n {vddd} 4787.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
-vd3 d3s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4787.5n 0 4787.7n {vddd} 4797.5n {vddd} 4797.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
-vd4 d4s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4797.5n 0 4797.7n {vddd} 4807.5n {vddd} 4807.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
-vd5 d5s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4807.5n 0 4807.7n {vddd} 4817.5n {vddd} 4817.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
-vd6 d6s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4817.5n 0 4817.7n {vddd} 4827.5n {vddd} 4827.7n 0 4837.5n 0 4837.7n {vddd} 4847.5n {vddd} 4847.7n 0 4857.5n 0 4857.7n {vddd})
-vd7 d7s 0 pwl(0 0 4737.5n 0 4737.7n {vddd} 4747.5n {vddd} 4747.7n 0 4827.5n 0 4827.7n {vddd} 4837.5n {vddd} 4837.7n 0 4847.5n 0 4847.7n {vddd})
+vd0 d0s 0 pwl(0 0 3847.5n 0 3847.7n {vddd} 3857.5n {vddd} 3857.7n 0 3867.5n 0 3867.7n {vddd} 3877.5n {vddd} 3877.7n 0 3947.5n 0 3947.7n {vddd} 3957.5n {vddd} 3957.7n 0 3967.5n 0 3967.7n {vddd})
+vd1 d1s 0 pwl(0 0 3847.5n 0 3847.7n {vddd} 3857.5n {vddd} 3857.7n 0 3877.5n 0 3877.7n {vddd} 3887.5n {vddd} 3887.7n 0 3947.5n 0 3947.7n {vddd} 3957.5n {vddd} 3957.7n 0 3967.5n 0 3967.7n {vddd})
+vd2 d2s 0 pwl(0 0 3847.5n 0 3847.7n {vddd} 3857.5n {vddd} 3857.7n 0 3887.5n 0 3887.7n {vddd} 3897.5n {vddd} 3897.7n 0 3947.5n 0 3947.7n {vddd} 3957.5n {vddd} 3957.7n 0 3967.5n 0 3967.7n {vddd})
+vd3 d3s 0 pwl(0 0 3847.5n 0 3847.7n {vddd} 3857.5n {vddd} 3857.7n 0 3897.5n 0 3897.7n {vddd} 3907.5n {vddd} 3907.7n 0 3947.5n 0 3947.7n {vddd} 3957.5n {vddd} 3957.7n 0 3967.5n 0 3967.7n {vddd})
+vd4 d4s 0 pwl(0 0 3847.5n 0 3847.7n {vddd} 3857.5n {vddd} 3857.7n 0 3907.5n 0 3907.7n {vddd} 3917.5n {vddd} 3917.7n 0 3947.5n 0 3947.7n {vddd} 3957.5n {vddd} 3957.7n 0 3967.5n 0 3967.7n {vddd})
+vd5 d5s 0 pwl(0 0 3847.5n 0 3847.7n {vddd} 3857.5n {vddd} 3857.7n 0 3917.5n 0 3917.7n {vddd} 3927.5n {vddd} 3927.7n 0 3947.5n 0 3947.7n {vddd} 3957.5n {vddd} 3957.7n 0 3967.5n 0 3967.7n {vddd})
+vd6 d6s 0 pwl(0 0 3847.5n 0 3847.7n {vddd} 3857.5n {vddd} 3857.7n 0 3927.5n 0 3927.7n {vddd} 3937.5n {vddd} 3937.7n 0 3947.5n 0 3947.7n {vddd} 3957.5n {vddd} 3957.7n 0 3967.5n 0 3967.7n {vddd})
+vd7 d7s 0 pwl(0 0 3847.5n 0 3847.7n {vddd} 3857.5n {vddd} 3857.7n 0 3937.5n 0 3937.7n {vddd} 3947.5n {vddd} 3947.7n 0 3957.5n 0 3957.7n {vddd})
 rd0 d0s d0 50
 rd1 d1s d1 50
 rd2 d2s d2 50
@@ -87,8 +71,8 @@ ccd cal_done 0 10f
 .control
 set num_threads=1
 save vdda vddd outp outn cal_done calclk rst_n i(vdda) i(vddd) i(vip) i(vin)
-+ xcore.trim0 xcore.trim1 xcore.trim2 xcore.trim3 xcore.trim4
-tran 0.5n 4.9u
++ xcore.trim0 xcore.trim1 xcore.trim2 xcore.trim3 xcore.trim4 xcore.force_fs
+tran 0.5n 3.99u 0 2n
 let vd = v(outp) - v(outn)
 let pw = -(v(vdda) * i(vdda) + v(vddd) * i(vddd))
 let hv = vecmax(v(vddd)) / 2
@@ -97,26 +81,26 @@ meas tran t_rst when v(rst_n)=$&hv rise=1
 meas tran t_c0 when v(calclk)=$&hv rise=1 from=$&t_rst
 meas tran t_done when v(cal_done)=$&hv rise=1
 let cal_clocks = floor((t_done - t_c0) / 100n + 1e-3)
-* untrimmed: OUTP in cycle 9 (the last 10 ns before the cycle-10 edge), code 16, forced 0xFF
-let t1 = t_c0 + 890n
-let t2 = t_c0 + 899n
+* untrimmed: OUTP at code 16 in the 10 ns before the first comparison (CKC after edge 18)
+let t1 = t_c0 + 1839n
+let t2 = t_c0 + 1849n
 meas tran v_untrim avg v(outp) from=$&t1 to=$&t2
 let fs_error_untrimmed_pct = (v_untrim / 0.25 - 1) * 100
 * trim code at the end
-meas tran tb0 find v(xcore.trim0) at=4.89u
-meas tran tb1 find v(xcore.trim1) at=4.89u
-meas tran tb2 find v(xcore.trim2) at=4.89u
-meas tran tb3 find v(xcore.trim3) at=4.89u
-meas tran tb4 find v(xcore.trim4) at=4.89u
+meas tran tb0 find v(xcore.trim0) at=3.98u
+meas tran tb1 find v(xcore.trim1) at=3.98u
+meas tran tb2 find v(xcore.trim2) at=3.98u
+meas tran tb3 find v(xcore.trim3) at=3.98u
+meas tran tb4 find v(xcore.trim4) at=3.98u
 let trim_code = (tb0 gt hv) + 2 * (tb1 gt hv) + 4 * (tb2 gt hv) + 8 * (tb3 gt hv) + 16 * (tb4 gt hv)
-* the code sequence: code j is applied at 4727.5 ns + 10 ns j, sampled 5 ns later and judged
-* over the last nanosecond before the next sampling edge
+* the code sequence: code j is sampled 5 ns after it is applied and judged over the last
+* nanosecond before the next sampling edge
 compose seq values 0 255 0 1 2 4 8 16 32 64 128 127 128 255
 let n = length(seq)
 let vset = vector(n)
 let j = 0
 while j < n
-  let t1 = 4727.5n + 10n * j + 13.5n
+  let t1 = 3837.5n + 10n * j + 13.5n
   let t2 = t1 + 1n
   meas tran vj avg vd from=$&t1 to=$&t2
   let vset[j] = vj
@@ -127,10 +111,10 @@ let v255 = vset[n - 1]
 let lsb = (v255 - v0) / 255
 let code_error_lsb = vecmax(abs((vset - v0) / lsb - seq))
 * full scale per side after calibration: OUTP at code 255 (last), OUTN at code 0 (first)
-meas tran vp255 avg v(outp) from=4871n to=4872n
-meas tran vn0 avg v(outn) from=4741n to=4742n
-meas tran ip255 avg i(vip) from=4871n to=4872n
-meas tran in255 avg i(vin) from=4871n to=4872n
+meas tran vp255 avg v(outp) from=3981n to=3982n
+meas tran vn0 avg v(outn) from=3851n to=3852n
+meas tran ip255 avg i(vip) from=3981n to=3982n
+meas tran in255 avg i(vin) from=3981n to=3982n
 let ep = (vp255 / 0.25 - 1) * 100
 let en = (vn0 / 0.25 - 1) * 100
 let fs_error_pct = ep
@@ -138,7 +122,7 @@ if abs(en) > abs(ep)
   let fs_error_pct = en
 end
 let ifs_ma = (ip255 + in255) * 1e3
-meas tran pavg avg pw from=4737.5n to=4877.5n
+meas tran pavg avg pw from=3847.5n to=3987.5n
 let power_mw = pavg * 1e3
 echo "fs_error_pct = $&fs_error_pct"
 echo "fs_error_untrimmed_pct = $&fs_error_untrimmed_pct"

@@ -1,8 +1,6 @@
-* rhoda_top: the RHODA IP, the core with its two output loads.
-*
-* Ports: as rhoda_core (D0..D7, CLK, CALCLK, RST_N, IREF, VREF, OUTP, OUTN, CAL_DONE, VDDA,
-*   VDDD, VSS). OUTP and OUTN are the voltages across the two 250 ohm rppd loads (0 .. 250 mV);
-*   the 2 pF per output of the specification is the user's load, outside the IP.
+*==============================================================================
+* rhoda_top.spice   RHODA IP, the core with its output loads
+*==============================================================================
 .include rhoda_core.spice
 .include rhoda_load.spice
 

@@ -7,8 +7,8 @@ set out $::env(OUT)
 read_liberty -lib $lib
 read_slang rtl/rhoda_cal.sv
 hierarchy -check -top rhoda_cal
-# Keep the state encoding of the source: CAL_DONE and CAL_BUSY decode it, and a one-bit change
-# from SEARCH to DONE keeps them free of glitches.
+# Keep the state encoding of the source: CAL_DONE decodes it, and a one-bit change
+# from FINAL to DONE keeps it free of glitches.
 synth -top rhoda_cal -flatten -nofsm
 dfflibmap -liberty $lib
 abc -liberty $lib

@@ -5,7 +5,7 @@ usage: python3 rtl/v2spice.py NETLIST.v KIT_CELLS.spice OUT.spice
 
 The pin order of every cell instance is read from the kit's own .subckt lines, so the result
 simulates with the kit's transistor netlists. Supplies are VDDD and VSS. The subcircuit's ports
-are, in this order: CALCLK RST_N CMP CLK TRIM0..TRIM4 TRIM_H CAL_BUSY CKC CAL_DONE VDDD VSS.
+are, in this order: CALCLK RST_N CMP CLK TRIM0..TRIM4 TRIM_H CKC CAL_DONE CKEN FORCE_FS VDDD VSS.
 Anything the script does not understand in the netlist stops it with an error.
 """
 import re
@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 PORTS = ["calclk", "rst_n", "cmp", "clk", "trim[0]", "trim[1]", "trim[2]", "trim[3]", "trim[4]",
-         "trim_h", "cal_busy", "ckc", "cal_done"]
+         "trim_h", "ckc", "cal_done", "cken", "force_fs"]
 SUPPLY = {"VDD": "VDDD", "VSS": "VSS"}
 
 
@@ -90,7 +90,7 @@ def main():
     inner_to_port = {right: left for left, right in alias.items() if left in PORTS}
     lines = ["* rhoda_cal: the calibration search, synthesized from rtl/rhoda_cal.sv by Yosys (rtl/synth.tcl)",
              "* to sg13g2_stdcell cells; written by rtl/v2spice.py. Generated: do not edit.",
-             "* Ports: CALCLK RST_N CMP CLK (in, VDDD), TRIM0..TRIM4 TRIM_H CAL_BUSY CKC CAL_DONE (out, VDDD), VDDD VSS.",
+             "* Ports: CALCLK RST_N CMP CLK (in, VDDD), TRIM0..TRIM4 TRIM_H CKC CAL_DONE CKEN FORCE_FS (out, VDDD), VDDD VSS.",
              ".subckt rhoda_cal " + " ".join(spice_name(p) for p in PORTS) + " VDDD VSS"]
     driven = set()
     for kind, name, conns in cells:

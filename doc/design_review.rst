@@ -1,0 +1,165 @@
+=====================
+RHODA design review
+=====================
+
+The plan was reviewed before design work by reviewers who had no part in it (R1 to R10), the
+first built circuit was reviewed against its netlists, benches and CI waveforms (R11 to R16),
+and the plan's changes were reviewed again (R17 to R20). A second reading of the plan found S1.
+No limit was eased. The table gives, for each finding, the failing case, its severity, the fix
+or the reason for none, and the test or run that covers it with its result.
+
+Severity is high where the case fails a row of the specification, medium where it erodes a
+row's margin or leaves a requirement unshown, and low where it concerns form.
+
+Unless a row says otherwise, the figures are schematic figures (transistor netlists with
+junction areas and estimated wire loads, the calibration logic as synthesised sg13g2 cells)
+from the runs named in the row. The array is not drawn yet, so nothing here is extracted.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - R1
+     - A diode-connected replica in series with a cascode on VCAS fixes one current, about
+       half of nominal, so the search climbs to code 31 at every corner.
+     - high
+     - The replica is a low-voltage cascode diode whose node sits near VDDA - 1 V.
+     - Row ``bias_trim`` (all 32 codes within 1 % at every corner). RESULT_R1
+   * - R2
+     - The full-scale budget left out the half step at code 9, the load match and the OUTN
+       side; with a 4 mV comparator offset the worse side reaches 3.7 %.
+     - medium
+     - Worse-side budget of 2.0 % with a 1.5 mV offset target. The top bench judges the worse
+       of OUTP and OUTN.
+     - Row ``fs_error`` (top bench, worse side). RESULT_R2 The replay of the calibration over
+       the mismatch seeds belongs to the model, which is not built yet (pending).
+   * - R3
+     - A switched tail gives the PMOS pair 2 V of overdrive and kicks OUTP's network but not
+       a stiff VREF, a dynamic offset of several mV that a bench with stiff sources hides.
+     - high
+     - Current-limited tail, VREF through an rppd and MIM network matching OUTP, isolation
+       switch on OUTP with a dummy on OUTN.
+     - Row ``comp_offset`` (both inputs through their real networks, 10 seeds, every corner).
+       RESULT_R3
+   * - R4
+     - One M6 per cell beside a common-centroid M1 grid adds back the gradient, and M6 and M7
+       not scaled with the weight give a unary sigma of 1.2 %.
+     - high
+     - The unit tile is M1u with its own M6u and M7u; a cell of weight k is k tiles.
+     - Rows ``dnl`` and ``inl`` over 10 seeds at every corner. RESULT_R4 The gradient run on the
+       drawn array waits for the layout.
+   * - R5
+     - The trim window was stated as plus and minus 20 %, but -20 % needs code 32.
+     - medium
+     - Window restated as codes 1 to 30 (-18 % to +30 %), expected codes 6 to 28.
+     - Row ``trim_code`` at every corner; the top bench at the passive crossings in
+       ``make crossings``. RESULT_R5
+   * - R6
+     - Without CLK, or with the bias still charging, the forced code never reached the
+       switches and the search ended at code 31 with CAL_DONE high.
+     - high
+     - Calibration no longer needs CLK (see R14 and R19): FORCE_FS holds every cell on OUTP in
+       its latch.
+     - Recorded run ``make record-cal-no-clk`` (runs/cal_no_clk.md). RESULT_R6
+   * - R7
+     - Identical drivers on switches scaled 1 to 16 give unequal gate edges, and the glitch
+       definition leaves about 0.8 pV*s at zero skew.
+     - medium
+     - Each driver is the unit driver times the cell's weight.
+     - Row ``glitch``; the dynamic bench prints the spread of switch-gate edges. RESULT_R7
+   * - R8
+     - Switch drains and the comparator input add 0.5 to 1 pF per output, so settling at
+       slow_cold approaches 8 ns.
+     - medium
+     - Output capacitance budget of 2.5 pF per output; switches sized against it.
+     - The dynamic bench carries the isolated comparator and its dummy and prints the output
+       capacitance; row ``settling``. RESULT_R8
+   * - R9
+     - At fast_hot every full-swing node puts 3.6 V across hv gates and drains, above the
+       kit's 3.3 V rating (its SOA checks warn above 3.0 V).
+     - medium
+     - None in this design: the specification allows 3.6 V. The conflict is stated in the
+       datasheet, with the list of warnings.
+     - Recorded run ``make record-soa`` (runs/soa.md). RESULT_R9
+   * - R10
+     - Calibrated at 27 C and run at 125 C, the full scale rises about 2.1 % with the loads.
+     - medium
+     - The rows calibrate and measure at one temperature, as start-up calibration does.
+     - Recorded run ``make record-drift`` (runs/drift.md), with R12.
+   * - R11
+     - From supplies and IREF ramping at slow_cold, OUTP settled 40 ns before the first
+       comparison could go wrong; a late IREF left +8.7 % with CAL_DONE high.
+     - high
+     - A bias and array that start within 0.9 us, and a 14-cycle wait before the first
+       comparison (margin 1.5).
+     - Rows ``startup_time`` and ``trim_step`` of the startup bench at every corner; recorded
+       runs ``make record-ramp`` and ``make record-iref-late`` (runs/ramp.md). RESULT_R11
+   * - R12
+     - The loads rise 2.8 % from -40 C to 125 C while the current holds, so a part calibrated
+       cold and run hot reaches the 3 % limit.
+     - medium
+     - None within the specification's architecture, whose bias is an IREF mirror. The drift is
+       measured both ways and stated with the advice to recalibrate by reset.
+     - Recorded run ``make record-drift`` (runs/drift.md). RESULT_R12
+   * - R13
+     - With the code held, the output jumped up to 0.8 LSB after every CLK edge, and the
+       settling figure was that spur's exit.
+     - medium
+     - A static SR latch between the flip-flop and the drivers, so the drivers' inputs change
+       only with the data.
+     - The dynamic bench prints the largest excursion over a period with the code held
+       (budget 0.1 LSB); row ``settling``. RESULT_R13
+   * - R14
+     - One whole-circuit run took 60 minutes per corner and the sign-off about 230
+       CPU-minutes, more than CI's 120 minutes on two cores.
+     - high
+     - Calibration without the sample clock (clock tree still, code forced at the latches), a
+       shorter sequence, and a late CLK in the top bench.
+     - CI's log of the sign-off. RESULT_R14
+   * - R15
+     - The comparator was a double-tail latch; the specification names a PMOS-input
+       StrongARM.
+     - medium
+     - A PMOS-input StrongARM with the current-limited tail and the matched input networks.
+     - Row ``comp_offset`` at every corner over 10 seeds. RESULT_R15
+   * - R16
+     - The review table was kept elsewhere than the specification names.
+     - low
+     - This document.
+     - This document.
+   * - R17
+     - With a 7-cycle wait the first comparison fired before each cell's gate node had
+       slewed down on its own Ib, and the code ended near 28.
+     - high
+     - Start-up made a bias-and-array item; 14-cycle wait.
+     - Row ``startup_time``; recorded run ``make record-ramp``. RESULT_R17
+   * - R18
+     - A trim step took 66 to 83 ns of dominant time constant at fast_hot, so a 150 ns step
+       was compared 1.9 % low.
+     - medium
+     - Three cycles per comparison (250 ns) and a dominant time constant of at most 50 ns.
+     - Row ``trim_step`` at every corner. RESULT_R18
+   * - R19
+     - CLK stopped high leaves the clock gate's latch closed and every flip-flop on its last
+       decision; a FORCE that only sets the latch leaves data-0 cells split.
+     - high
+     - FORCE_FS sets the latch and disables its reset.
+     - Logic bench ``cal_rtl`` (CLK parked high through reset and calibration); recorded run
+       ``make record-clk-high`` (runs/clk_high.md). RESULT_R19
+   * - R20
+     - The clock gate and the SR stage lengthen CLK to switch gate to about 2.0 ns.
+     - low
+     - Budget of 2.0 ns with both stages counted.
+     - The dynamic bench's ``clk_to_gate_ns``; row ``settling``. RESULT_R20
+   * - S1
+     - A CLK-edge detector built as a toggle flop and sampled by CALCLK shows the same value
+       at every sample, so one parity of reset release never starts the calibration.
+     - medium
+     - The detector was replaced by a flop set by the first CLK edge, and is gone since the
+       calibration needs no CLK.
+     - Logic bench ``cal_rtl`` (reset released at ten phases, CLK at five phases). RESULT_S1

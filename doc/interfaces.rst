@@ -1,0 +1,93 @@
+======================
+RHODA block interfaces
+======================
+
+The IP is split into one leaf block a file in ``ip/``; ``rhoda_core`` (everything but the loads)
+and ``rhoda_top`` (the core with its loads) are the upper levels. Cell index i of the latches
+and the array is 0 to 3 for the binary cells of weight 1, 2, 4 and 8 LSB (bits D0 to D3) and 4
+to 18 for the 15 unary cells of 16 LSB (thermometer outputs T1 to T15 of D[7:4]).
+
+1. Top level
+============
+
+The top-level ports are listed below in the order of the subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 8 12 65
+
+   * - Port
+     - Dir
+     - Domain
+     - Function
+   * - D0 .. D7
+     - in
+     - VDDD
+     - offset-binary code, changed on the falling CLK edge
+   * - CLK
+     - in
+     - VDDD
+     - 100 MHz sample clock; the latches sample on its rising edge
+   * - CALCLK
+     - in
+     - VDDD
+     - 10 MHz calibration clock
+   * - RST_N
+     - in
+     - VDDD
+     - active low; asserted asynchronously, released inside rhoda_cal after two CALCLK edges
+   * - IREF
+     - in
+     - VDDA
+     - 10 uA sunk by the bias block
+   * - VREF
+     - in
+     - analog
+     - 250 mV, to the comparator's reference network only
+   * - OUTP, OUTN
+     - out
+     - analog
+     - voltages across the two 250 ohm loads, 0 to 250 mV
+   * - CAL_DONE
+     - out
+     - VDDD
+     - high once the trim code is final
+   * - VDDA, VDDD, VSS
+     - supply
+     -
+     - 3.0 to 3.6 V, 1.08 to 1.32 V, ground
+
+2. Leaf blocks
+==============
+
+Each leaf block's subcircuit line is given with a note on the ports that are not obvious.
+
+``rhoda_cal CALCLK RST_N CMP CLK TRIM0 .. TRIM4 TRIM_H CKC CAL_DONE CKEN FORCE_FS VDDD VSS``
+   Synthesised from ``rtl/rhoda_cal.sv``. CKC clocks the comparator (high = evaluate).
+   CKEN opens the clock gate and FORCE_FS holds every cell on OUTP; both are in the CLK domain.
+
+``rhoda_bias IREF TRIM0 .. TRIM4 TRIM_H VB2 VB1 VCAS VBPC VDDA VDDD VSS``
+   Trim code c sets the full scale to (48 + c)/64 of nominal, code 16 being 1.0 mA; TRIM_H adds
+   half a step. VBPC is the gate of a 10 uA diode PMOS W=4u L=1u for the comparator's tail.
+
+``rhoda_decoder D0 .. D7 T0 .. T18 TB0 .. TB18 VDDD VSS``
+   Ti = 1 steers cell i to OUTP; TBi is its complement. All 19 outputs pass six gates.
+
+``rhoda_clkls CLK CKEN FORCE CKH0 .. CKH18 FRC FRCB VDDA VDDD VSS``
+   CLK passes the kit's clock gate (enable CKEN) and a level shifter into one buffer tree, one
+   leaf per latch. FORCE is shifted to VDDA as FRC and FRCB.
+
+``rhoda_lsl D DB CKH FRC FRCB SP SN VDDA VSS`` with parameter k, the cell's weight
+   Samples D at the rising edge of CKH. SP low steers the cell to OUTP, SN low to OUTN. FRC
+   high steers it to OUTP whatever the flip-flop holds.
+
+``rhoda_array SP0 .. SP18 SN0 .. SN18 VB2 VB1 VCAS OUTP OUTN VDDA VSS``
+   VB2 feeds the sources of the compensation diodes, VB1 the gates of the Ib sinks and VCAS
+   the cascodes.
+
+``rhoda_comp OUTP OUTN VREF CKC DONE VBPC CMP VDDA VDDD VSS``
+   CMP = 1 when OUTP > VREF at the last evaluation, held until the next one. DONE high opens
+   the isolation switch on OUTP and its dummy on OUTN.
+
+``rhoda_load OUTP OUTN VSS``
+   Two rppd resistors of 250 ohm to VSS.

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+#==============================================================================
+# run_deck.py   Plain ngspice run of a bench at any corner
+#==============================================================================
+"""Runs one bench deck in plain ngspice at a corner of process, passives, temperature and
+supply, with parameter overrides, for the recorded runs and crossings outside the sign-off.
+
+usage: python3 runs/run_deck.py DECK OUT [--process tt] [--res typ] [--cap typ] [--temp 27]
+                                [--param NAME=VALUE ...] [--soa]
+
+The deck keeps its own model lines (.lib cornerMOShv.lib mos_tt and so on); they are replaced by
+the corner's. Relative .include paths are made absolute, .temp and the parameters are added
+after everything else (the last .param wins in ngspice). With --soa the kit's safe-operating-
+area checks are switched on (SWSOA = 1) and their warnings are folded into soa.txt: one line per
+device and quantity with the largest value and the count. The printed figures (name = value)
+go to figures.txt; a run that prints none, or whose ngspice fails, exits non-zero.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+PROCESSES = {"tt", "ss", "ff", "sf", "fs"}
+PASSIVES = {"typ", "bcs", "wcs"}
+MODEL_LINE = re.compile(r"^\.lib\s+(cornerMOShv|cornerMOSlv|cornerRES|cornerCAP)\.lib\s+(\w+)\s*$", re.I)
+SOA_LINE = re.compile(r"OSDI\(debug\)\s+(\S+):\s+\S+:\s+(\w+)=(\S+) has exceeded (\w+)=(\S+)")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def fail(message):
+    sys.exit(f"run_deck.py: {message}")
+
+
+def corner_deck(text, deck_dir, args):
+    sections = {"cornerMOShv": f"mos_{args.process}", "cornerMOSlv": f"mos_{args.process}",
+                "cornerRES": f"res_{args.res}", "cornerCAP": f"cap_{args.cap}"}
+    lines, seen = [], set()
+    for line in text.split("\n"):
+        match = MODEL_LINE.match(line.strip())
+        if match:
+            seen.add(match[1])
+            lines.append(f".lib {match[1]}.lib {sections[match[1]]}")
+            continue
+        include = re.match(r"^(\.include|\.inc)\s+(\S+)\s*$", line.strip(), re.I)
+        if include and not Path(include[2]).is_absolute() and (deck_dir / include[2]).exists():
+            line = f"{include[1]} {(deck_dir / include[2]).resolve()}"
+        lines.append(line)
+    if "cornerMOShv" not in seen:
+        fail("the deck has no '.lib cornerMOShv.lib ...' line to set the corner")
+    while lines and not lines[-1].strip():
+        lines.pop()
+    end = [".end"] if lines and lines[-1].strip().lower() == ".end" else []
+    if end:
+        lines.pop()
+    tail = [f".temp {args.temp:g}"] + [f".param {p}" for p in args.param]
+    if args.soa:
+        tail += [".param SWSOA=1"]
+    return "\n".join(lines + ["", "* corner and parameters of this run"] + tail + end) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="run_deck.py", description=__doc__.split("\n")[0])
+    parser.add_argument("deck")
+    parser.add_argument("out")
+    parser.add_argument("--process", default="tt")
+    parser.add_argument("--res", default="typ")
+    parser.add_argument("--cap", default="typ")
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--param", action="append", default=[])
+    parser.add_argument("--soa", action="store_true")
+    args = parser.parse_args(argv)
+    if args.process not in PROCESSES:
+        fail(f"unknown process {args.process!r}: one of {sorted(PROCESSES)}")
+    for kind in ("res", "cap"):
+        if getattr(args, kind) not in PASSIVES:
+            fail(f"unknown {kind} corner {getattr(args, kind)!r}: one of {sorted(PASSIVES)}")
+    for item in args.param:
+        if not re.fullmatch(r"\w+=\S+", item):
+            fail(f"a parameter is NAME=VALUE, got {item!r}")
+    deck = Path(args.deck)
+    if not deck.is_file():
+        fail(f"no deck {deck}")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    spiceinit = kit / "libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        fail(f"no {spiceinit}: the IHP SG13G2 kit is not installed")
+    if shutil.which("ngspice") is None:
+        fail("ngspice is not on PATH")
+
+    out = Path(args.out)
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    shutil.copy(spiceinit, out / ".spiceinit")
+    (out / "deck.sp").write_text(corner_deck(deck.read_text(), deck.parent.resolve(), args))
+
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent))
+    soa = {}
+    figures = []
+    with open(out / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=out, env=env, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        for line in process.stdout:
+            match = SOA_LINE.search(line)
+            if match:
+                device, quantity, value, limit = match[1], match[2], float(match[3]), float(match[5])
+                key = (device, quantity, limit)
+                worst, count = soa.get(key, (value, 0))
+                soa[key] = (max(worst, value, key=abs), count + 1)
+                continue
+            log.write(line)
+            figure = FIGURE.match(line.strip())
+            if figure:
+                figures.append(line.strip())
+                print(line.strip())
+        status = process.wait()
+    (out / "figures.txt").write_text("\n".join(figures) + "\n")
+    if args.soa:
+        rows = [f"{device} {quantity} {worst:.4g} limit {limit:g} ({count} evaluations)"
+                for (device, quantity, limit), (worst, count) in sorted(soa.items())]
+        (out / "soa.txt").write_text("\n".join(rows) + "\n")
+        print(f"soa_devices = {len({key[0] for key in soa})}")
+        print(f"soa_warnings = {len(rows)}")
+    if status != 0:
+        fail(f"ngspice exited with status {status}; see {out / 'run.log'}")
+    if not figures:
+        fail(f"the run printed no figures; see {out / 'run.log'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
