@@ -1,19 +1,6 @@
-"""Settling time and glitch area of the DAC's differential output, from a transient.
-
-Definitions (as the datasheet states them):
-- settle_ns: from the clock edge (CLK's 50 % crossing at the IP's pin) to the last exit of the
-  differential output from a band of +-0.5 LSB about its final value. The final value is the
-  mean over the last `tail` seconds before the end of the window; LSB = (V(255) - V(0)) / 255 of
-  the settled differential values before and after the 0 -> 255 step.
-- glitch_pvs: the integral of |v(t) - v_ideal(t)| over one clock period from the clock edge,
-  where v_ideal steps from the old to the new settled value when v first crosses their midpoint.
-
-usage: python3 -m rhoda.dynamic --settle-edge N --glitch-edge M [--tail 1e-9] [FILE]
-FILE (default $SIGNOFF_DIR/dynamic.txt) is `wrdata dynamic.txt vdiff v(clk)`: the differential
-output and the IP's CLK pin. N and M count CLK's rising edges from 0: the code 0 -> 255 is
-sampled at edge N, 127 -> 128 at edge M; each code before and after holds until the next edge
-at least.
-"""
+# ==============================================================================
+# dynamic.py   Settling, glitch and held-code excursion of the output
+# ==============================================================================
 import argparse
 import os
 import sys
@@ -22,27 +9,35 @@ import numpy as np
 
 from .wrdata import MeasureError, read
 
+# A hold window must sit this close to the code 0 or code 255 level.
+END_TOLERANCE_LSB = 2.0
+
 
 def rising_edges(t, clk):
-    """Times of the rising 50 % crossings of a clock, linearly interpolated."""
+    """Rising mid-level crossings of a clock, linearly interpolated."""
     t, clk = np.asarray(t, float), np.asarray(clk, float)
-    mid = (clk.max() + clk.min()) / 2
     if clk.max() - clk.min() <= 0:
         raise MeasureError("the clock does not move")
+    mid = (clk.max() + clk.min()) / 2
     above = clk > mid
     index = np.nonzero(~above[:-1] & above[1:])[0]
     return t[index] + (mid - clk[index]) * (t[index + 1] - t[index]) / (clk[index + 1] - clk[index])
 
 
-def _mean(t, v, start, end):
+def _window(t, start, end):
     window = (t >= start) & (t <= end)
     if np.count_nonzero(window) < 2:
         raise MeasureError(f"too few points between {start:.4g} s and {end:.4g} s")
+    return window
+
+
+def _mean(t, v, start, end):
+    window = _window(t, start, end)
     return float(np.trapezoid(v[window], t[window]) / (t[window][-1] - t[window][0]))
 
 
 def settle_time(t, v, t_edge, t_end, lsb, tail=1e-9):
-    """Seconds from t_edge to the last exit from final +- lsb/2, final = mean of the last `tail`."""
+    """Seconds from t_edge to the last exit from final +- lsb/2; final is the mean of the last `tail`."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     if not lsb > 0:
         raise MeasureError(f"LSB must be positive, got {lsb:g}")
@@ -57,13 +52,17 @@ def settle_time(t, v, t_edge, t_end, lsb, tail=1e-9):
     last = outside[-1]
     if last == tw.size - 1:
         raise MeasureError("the output is still outside the band at the end of the window")
-    # interpolate the exit between the last point outside and the next one inside
+
+    # exit between the last point outside and the next one inside
     t_exit = tw[last] + ew[last] * (tw[last + 1] - tw[last]) / (ew[last] - ew[last + 1])
     return float(t_exit - t_edge)
 
 
 def glitch_area(t, v, t_edge, period, v_old, v_new):
-    """Integral over [t_edge, t_edge + period] of |v - v_ideal| in V*s."""
+    """Integral of |v - v_ideal| over one period from t_edge, in V*s.
+
+    v_ideal steps from v_old to v_new where v first crosses their midpoint.
+    """
     t, v = np.asarray(t, float), np.asarray(v, float)
     if t_edge < t[0] or t_edge + period > t[-1]:
         raise MeasureError("the glitch window lies outside the run")
@@ -72,53 +71,96 @@ def glitch_area(t, v, t_edge, period, v_old, v_new):
     grid = np.linspace(t_edge, t_edge + period, 20001)
     vg = np.interp(grid, t, v)
     mid = (v_old + v_new) / 2
-    side = np.sign(v_new - v_old) * (vg - mid) >= 0
-    crossed = np.nonzero(side)[0]
+    crossed = np.nonzero(np.sign(v_new - v_old) * (vg - mid) >= 0)[0]
     if crossed.size == 0:
         raise MeasureError("the output never crosses the midpoint of its old and new values")
-    t_cross = grid[crossed[0]]
-    ideal = np.where(grid < t_cross, v_old, v_new)
+    ideal = np.where(grid < grid[crossed[0]], v_old, v_new)
     return float(np.trapezoid(np.abs(vg - ideal), grid))
 
 
-def measure(path, settle_edge, glitch_edge, tail=1e-9):
+def excursion(t, v, start, end):
+    """Largest |v - v_mean| over [start, end], v_mean being the time average of that window, in V."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if not end > start or start < t[0] or end > t[-1]:
+        raise MeasureError("the hold window lies outside the run")
+    grid = np.union1d(t[_window(t, start, end)], [start, end])
+    vg = np.interp(grid, t, v)
+    v_mean = np.trapezoid(vg, grid) / (end - start)
+    return float(np.max(np.abs(vg - v_mean)))
+
+
+def worst_excursion(t, v, windows):
+    """The largest excursion over a list of (start, end) windows, in V."""
+    if not windows:
+        raise MeasureError("no hold window given")
+    return max(excursion(t, v, start, end) for start, end in windows)
+
+
+def measure(path, settle_edge, glitch_edge, hold_edges, tail=1e-9):
+    """settle (s), glitch (V*s), LSB (V) and the worst held-code excursion (LSB) of one run."""
     t, (vdiff, clk) = read(path, 2)
     t, vdiff = np.asarray(t), np.asarray(vdiff)
     edges = rising_edges(t, clk)
-    need = max(settle_edge, glitch_edge) + 1
+    need = max(settle_edge, glitch_edge, *hold_edges) + 1
     if edges.size <= need:
         raise MeasureError(f"{edges.size} rising CLK edges in the run, the bench needs more than {need}")
-    # settling, 0 -> 255 at edge N: V(0) settled before edge N, V(255) at the end of its period
+
+    # settling, 0 -> 255 at the settle edge
     e0, e1 = edges[settle_edge], edges[settle_edge + 1]
     v0 = _mean(t, vdiff, e0 - tail, e0)
     v255 = _mean(t, vdiff, e1 - tail, e1)
     lsb = (v255 - v0) / 255
     settle = settle_time(t, vdiff, e0, e1, lsb, tail)
-    # glitch, 127 -> 128 at edge M: old value before the edge, new at the end of the next period
+
+    # glitch, 127 -> 128 at the glitch edge
     g0, g1 = edges[glitch_edge], edges[glitch_edge + 1]
-    period = g1 - g0
     v_old = _mean(t, vdiff, g0 - tail, g0)
     v_new = _mean(t, vdiff, g1 - tail, g1)
-    if abs((v_new - v_old) / lsb - 1) > 0.5:
-        raise MeasureError(f"the 127 -> 128 step is {(v_new - v_old) / lsb:.3g} LSB, not about 1: the code sequence is wrong")
-    return settle, glitch_area(t, vdiff, g0, period, v_old, v_new), lsb
+    step = (v_new - v_old) / lsb
+    if abs(step - 1) > 0.5:
+        raise MeasureError(f"the 127 -> 128 step is {step:.3g} LSB, not about 1: the code sequence is wrong")
+    glitch = glitch_area(t, vdiff, g0, g1 - g0, v_old, v_new)
+
+    # excursion over whole periods that hold code 0 or 255
+    windows = [(edges[n], edges[n + 1]) for n in hold_edges]
+    for n, (start, end) in zip(hold_edges, windows):
+        code = (_mean(t, vdiff, start, end) - v0) / lsb
+        if min(abs(code), abs(code - 255)) > END_TOLERANCE_LSB:
+            raise MeasureError(f"the period after edge {n} holds code {code:.1f}, not an end of the range")
+    return settle, glitch, lsb, worst_excursion(t, vdiff, windows) / lsb
+
+
+def _edge_list(text):
+    try:
+        edges = [int(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of edge numbers: {text!r}") from None
+    if not edges or min(edges) < 0:
+        raise argparse.ArgumentTypeError(f"not a list of edge numbers: {text!r}")
+    return edges
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rhoda.dynamic", description=__doc__.split("\n")[0])
-    parser.add_argument("--settle-edge", type=int, required=True)
-    parser.add_argument("--glitch-edge", type=int, required=True)
-    parser.add_argument("--tail", type=float, default=1e-9)
-    parser.add_argument("file", nargs="?")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m rhoda.dynamic",
+        description="Settling, glitch and held-code excursion from `wrdata dynamic.txt vdiff v(clk)`. "
+        "Edges count CLK's rising edges from 0.")
+    parser.add_argument("--settle-edge", type=int, required=True, help="edge that samples 0 -> 255")
+    parser.add_argument("--glitch-edge", type=int, required=True, help="edge that samples 127 -> 128")
+    parser.add_argument("--hold-edges", type=_edge_list, required=True,
+                        help="comma-separated edges whose following period holds code 0 or 255")
+    parser.add_argument("--tail", type=float, default=1e-9, help="averaging time of a settled value, s")
+    parser.add_argument("file", nargs="?", help="default $SIGNOFF_DIR/dynamic.txt")
     args = parser.parse_args(argv)
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dynamic.txt")
     try:
-        settle, glitch, lsb = measure(path, args.settle_edge, args.glitch_edge, args.tail)
+        settle, glitch, lsb, excursion_lsb = measure(path, args.settle_edge, args.glitch_edge, args.hold_edges, args.tail)
     except MeasureError as error:
         print(f"rhoda.dynamic: {error}", file=sys.stderr)
         return 1
     print(f"settle_ns = {settle * 1e9:.6g}")
     print(f"glitch_pvs = {glitch * 1e12:.6g}")
+    print(f"excursion_lsb = {excursion_lsb:.6g}")
     print(f"lsb_mv = {lsb * 1e3:.6g}")
     return 0
 

@@ -1,8 +1,10 @@
-"""Known answers for rhoda.dynamic: settling time and glitch area."""
+# ==============================================================================
+# test_dynamic.py   Known answers for the settling, glitch and excursion measures
+# ==============================================================================
 import numpy as np
 import pytest
 
-from rhoda.dynamic import glitch_area, main, rising_edges, settle_time
+from rhoda.dynamic import excursion, glitch_area, main, rising_edges, settle_time, worst_excursion
 from rhoda.wrdata import MeasureError
 
 LSB = 2e-3
@@ -43,8 +45,7 @@ def test_glitch_doublet_known_area():
     step = np.where(t >= 1e-9, LSB, 0.0)
     tri = np.clip(10e-3 * (1 - np.abs(t - 0.5e-9) / 0.2e-9), 0, None)
     area = glitch_area(t, step + tri, 0.0, 10e-9, 0.0, LSB)
-    # the triangle crosses the midpoint early, so the ideal steps there: the area is the triangle
-    # above LSB after that crossing plus below it... compute independently on the same grid
+    # the triangle crosses the midpoint early, so the ideal steps there
     mid_cross = t[np.argmax(step + tri >= LSB / 2)]
     ideal = np.where(t < mid_cross, 0.0, LSB)
     expected = np.trapezoid(np.abs(step + tri - ideal), t)
@@ -57,32 +58,81 @@ def test_glitch_doublet_known_area():
 def test_glitch_clean_step_is_small():
     t = np.linspace(0, 10e-9, 100001)
     v = exp_step(t, 1e-9, 0.0, LSB, 0.1e-9)
-    # first order: area = 2 * LSB * tau * (1 - ln 2)... about 0.123 pV*s for these values
     area = glitch_area(t, v, 0.0, 10e-9, 0.0, LSB)
-    # first order: LSB tau (ln 2 - 1/2) before the midpoint plus LSB tau / 2 after it = LSB tau ln 2
+    # LSB tau (ln 2 - 1/2) before the midpoint plus LSB tau / 2 after it
     assert area == pytest.approx(LSB * 0.1e-9 * np.log(2), rel=0.01)
 
 
 def test_edges_and_files(tmp_path, capsys):
-    # a synthetic run: clock 100 MHz starting high, so edge 0 is at 10 ns; 0 -> 255 at edge 1
-    # (20 ns, tau 1 ns), 127 -> 128 at edge 4 (50 ns)
+    # clock at 100 MHz starting high, so edge 0 is at 10 ns; 0 -> 255 at edge 1 (20 ns, tau 1 ns),
+    # code 255 held through the period after edge 2 with a 0.5 LSB, 1 ns spur at 33 ns, 127 from
+    # 41 ns (the output answers 1 ns after an edge),
+    # 127 -> 128 at edge 4 (50 ns)
     t = np.linspace(0, 80e-9, 80001)
     clk = 1.2 * ((t % 10e-9) < 5e-9)
     edges = rising_edges(t, clk)
     assert edges[0] == pytest.approx(10e-9, abs=2e-12) and edges[1] == pytest.approx(20e-9, abs=2e-12)
     v = exp_step(t, 20e-9, -255 * LSB / 2, 255 * LSB / 2, 1e-9)
-    v = np.where(t >= 40e-9, -0.5 * LSB, v)
+    v = v + np.where((t >= 33e-9) & (t < 34e-9), 0.5 * LSB, 0.0)
+    v = np.where(t >= 41e-9, -0.5 * LSB, v)
     v = np.where(t >= 50e-9, exp_step(t, 51e-9, -0.5 * LSB, 0.5 * LSB, 0.2e-9), v)
     path = tmp_path / "dynamic.txt"
     path.write_text("".join(f"{a:.9e} {b:.9e} {a:.9e} {c:.9e}\n" for a, b, c in zip(t, v, clk)))
-    assert main(["--settle-edge", "1", "--glitch-edge", "4", str(path)]) == 0
+    args = ["--settle-edge", "1", "--glitch-edge", "4", "--hold-edges", "0,2"]
+    assert main(args + [str(path)]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    # the final value is the mean of the last ns, still 0.02 LSB short of the end: ln(490), not ln(510)
+    # the final value is the mean of the last ns, 0.012 LSB short of the end
     assert float(out["settle_ns"]) == pytest.approx(np.log(510), rel=1e-2)
     assert float(out["lsb_mv"]) == pytest.approx(LSB * 1e3, rel=1e-3)
-    # swapping the two edges must fail: the 'glitch' step is then 255 LSB, not 1
-    assert main(["--settle-edge", "4", "--glitch-edge", "1", str(path)]) == 1
-    # missing file, garbled file, too few edges
-    assert main(["--settle-edge", "1", "--glitch-edge", "4", str(tmp_path / "x.txt")]) == 1
+    # the spur less its tenth that the mean takes up
+    assert float(out["excursion_lsb"]) == pytest.approx(0.45, abs=0.015)
+
+    # swapped edges: the 'glitch' step is then 255 LSB, not 1
+    assert main(["--settle-edge", "4", "--glitch-edge", "1", "--hold-edges", "0,2", str(path)]) == 1
+    # a hold window at code 127 is not an end of the range
+    assert main(["--settle-edge", "1", "--glitch-edge", "4", "--hold-edges", "0,3", str(path)]) == 1
+    # a hold window past the last edge
+    assert main(["--settle-edge", "1", "--glitch-edge", "4", "--hold-edges", "0,9", str(path)]) == 1
+    with pytest.raises(SystemExit):
+        main(["--settle-edge", "1", "--glitch-edge", "4", "--hold-edges", "two", str(path)])
+
+    # missing file, garbled file
+    assert main(args + [str(tmp_path / "x.txt")]) == 1
     path.write_text("1 2 3\n")
-    assert main(["--settle-edge", "1", "--glitch-edge", "4", str(path)]) == 1
+    assert main(args + [str(path)]) == 1
+
+
+def spur(t, start, width, height):
+    return np.where((t >= start) & (t < start + width), height, 0.0)
+
+
+def test_excursion_known_answer():
+    # a 2 ns spur of 1 mV in 10 ns on 0.25 V: the mean rises by 0.2 mV, so 0.8 mV
+    t = np.linspace(0, 10e-9, 100001)
+    v = 0.25 + spur(t, 3e-9, 2e-9, 1e-3)
+    assert excursion(t, v, 0, 10e-9) == pytest.approx(0.8e-3, rel=2e-3)
+    # a dip of the same size reads the same
+    assert excursion(t, 0.5 - v, 0, 10e-9) == pytest.approx(0.8e-3, rel=2e-3)
+    # a flat output has none
+    assert excursion(t, np.full_like(t, 0.25), 0, 10e-9) == pytest.approx(0, abs=1e-12)
+
+
+def test_excursion_worst_in_either_order():
+    # the period from 10 ns carries twice the spur of the one before
+    t = np.linspace(0, 20e-9, 200001)
+    v = 0.1 + spur(t, 2e-9, 1e-9, 0.5e-3) - spur(t, 14e-9, 1e-9, 1e-3)
+    first, second = (0, 10e-9), (10e-9, 20e-9)
+    assert excursion(t, v, *first) == pytest.approx(0.45e-3, rel=2e-3)
+    assert worst_excursion(t, v, [first, second]) == pytest.approx(0.9e-3, rel=2e-3)
+    assert worst_excursion(t, v, [second, first]) == pytest.approx(0.9e-3, rel=2e-3)
+
+
+def test_excursion_bad_window_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        excursion(t, v, 5e-9, 15e-9)
+    with pytest.raises(MeasureError):
+        excursion(t, v, 5e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        worst_excursion(t, v, [])
