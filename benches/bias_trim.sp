@@ -1,18 +1,7 @@
-* bias_trim: full-scale trim of rhoda_bias, measured through the array into the loads.
-*
-* Circuit: rhoda_bias + rhoda_array + rhoda_load. Every cell steered to OUTP: SPi at 0 V and
-*   SNi at vdd, each through the driver's output resistance (2 kOhm / k for a cell of weight k).
-*   IREF: 10 uA with 100 MOhm and 1 pF in parallel. Trim inputs: VDDD-level sources through 50 ohm.
-*   A 0 V source in series with each load reads the output current.
-* Runs: an operating point for each of the 32 trim codes (TRIM_H low) and for code 16 with
-*   TRIM_H high; then a transient with a trim step 16 -> 31 (TRIM[3:0] rise at 100 ns, 200 ps).
-* Prints:
-*   ifs_nom_ma     full-scale current into OUTP at code 16, in mA
-*   trim_err_pct   largest |I(c) / (I(16) (48 + c)/64) - 1| x 100 over the 32 codes (magnitude)
-*   half_step_pct  (I(16, TRIM_H = 1) / I(16) - 1) x 100 (nominal 0.78 %)
-*   vb2_settle_ns  from the trim step to the last exit of VB2 from 0.1 % of its final value
-*   ifs_settle_ns  from the trim step to the last exit of the output current from 0.1 % of its
-*                  final value (what the calibration sees)
+* rhoda bias_trim bench
+*==============================================================================
+* bias_trim.sp   Full-scale trim codes and a 16 -> 31 trim step
+*==============================================================================
 
 .param vdd=3.3 vddd=1.2
 .lib cornerMOShv.lib mos_tt
@@ -22,15 +11,15 @@
 .include ../ip/rhoda_bias.spice
 .include ../ip/rhoda_load.spice
 
-* supplies and reference
+*---- supplies and reference --------------------------------------------------
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdda iref dc 10u
 rirf vdda iref 100meg
 cirf iref 0 1p
 
-* trim inputs through 50 ohm: dc values set per code in .control; the transient steps
-* TRIM[3:0] from 0 to 1 at 100 ns (code 16 -> 31)
+*---- trim inputs, VDDD level through 50 ohm ----------------------------------
+* the operating points set the code through the dc values, the transient steps 16 -> 31
 vt0 t0s 0 dc 0 pwl(0 0 100n 0 100.2n {vddd})
 vt1 t1s 0 dc 0 pwl(0 0 100n 0 100.2n {vddd})
 vt2 t2s 0 dc 0 pwl(0 0 100n 0 100.2n {vddd})
@@ -46,7 +35,8 @@ rth ths th 50
 
 xb iref t0 t1 t2 t3 t4 th vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
 
-* switch gates: all cells to OUTP (SP low, SN high) through 2 kOhm / k
+*---- switch gates ------------------------------------------------------------
+* every cell on OUTP through the driver's 2 kOhm / k
 vgl gl 0 0
 vgh gh 0 {vdd}
 rp0  gl sp0  2k
@@ -92,7 +82,7 @@ xa sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18
 + vb2 vb1 vcas outp outn vdda 0 rhoda_array
 
-* loads with current meters, 2 pF each as in the specification
+*---- loads, 2 pF each --------------------------------------------------------
 vmp outp outpl 0
 vmn outn outnl 0
 xl outpl outnl 0 rhoda_load
@@ -177,12 +167,14 @@ if tvb > 0
   echo "vb2_settle_ns = $&vb2_settle"
 else
   echo "bias_trim: VB2 settling not found"
+  quit 1
 end
 if tio > 0
   let ifs_settle = (tio - 100n)*1e9
   echo "ifs_settle_ns = $&ifs_settle"
 else
   echo "bias_trim: output settling not found"
+  quit 1
 end
 .endc
 .end
