@@ -64,6 +64,9 @@ rd4 d4s d4 50
 rd5 d5s d5 50
 rd6 d6s d6 50
 rd7 d7s d7 50
+* time points inside every averaging window, which a 2 ns maximum step could skip
+vmark mark 0 pwl(0 0 {t_seq + 13.5n} 0 {t_seq + 14n} 0 {t_seq + 14.5n} 0 {t_seq + 23.5n} 0 {t_seq + 24n} 0 {t_seq + 24.5n} 0 {t_seq + 33.5n} 0 {t_seq + 34n} 0 {t_seq + 34.5n} 0 {t_seq + 43.5n} 0 {t_seq + 44n} 0 {t_seq + 44.5n} 0 {t_seq + 53.5n} 0 {t_seq + 54n} 0 {t_seq + 54.5n} 0 {t_seq + 63.5n} 0 {t_seq + 64n} 0 {t_seq + 64.5n} 0 {t_seq + 73.5n} 0 {t_seq + 74n} 0 {t_seq + 74.5n} 0 {t_seq + 83.5n} 0 {t_seq + 84n} 0 {t_seq + 84.5n} 0 {t_seq + 93.5n} 0 {t_seq + 94n} 0 {t_seq + 94.5n} 0 {t_seq + 103.5n} 0 {t_seq + 104n} 0 {t_seq + 104.5n} 0 {t_seq + 113.5n} 0 {t_seq + 114n} 0 {t_seq + 114.5n} 0 {t_seq + 123.5n} 0 {t_seq + 124n} 0 {t_seq + 124.5n} 0 {t_seq + 133.5n} 0 {t_seq + 134n} 0 {t_seq + 134.5n} 0 {t_seq + 143.5n} 0 {t_seq + 144n} 0 {t_seq + 144.5n} 0)
+rmark mark 0 1meg
 * parameters as levels that the control section can read
 vmode mode 0 {clk_mode}
 rmode mode 0 1meg
@@ -81,7 +84,7 @@ cop outp 0 2p
 con outn 0 2p
 ccd cal_done 0 10f
 
-.tran 0.5n {t_stop}
+.tran 0.5n {t_stop} 0 2n
 
 .control
 set num_threads=1

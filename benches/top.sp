@@ -58,6 +58,9 @@ rd4 d4s d4 50
 rd5 d5s d5 50
 rd6 d6s d6 50
 rd7 d7s d7 50
+* time points inside every averaging window, which a 2 ns maximum step could skip
+vmark mark 0 pwl(0 0 3851n 0 3851.5n 0 3852n 0 3861n 0 3861.5n 0 3862n 0 3871n 0 3871.5n 0 3872n 0 3881n 0 3881.5n 0 3882n 0 3891n 0 3891.5n 0 3892n 0 3901n 0 3901.5n 0 3902n 0 3911n 0 3911.5n 0 3912n 0 3921n 0 3921.5n 0 3922n 0 3931n 0 3931.5n 0 3932n 0 3941n 0 3941.5n 0 3942n 0 3951n 0 3951.5n 0 3952n 0 3961n 0 3961.5n 0 3962n 0 3971n 0 3971.5n 0 3972n 0 3981n 0 3981.5n 0 3982n 0)
+rmark mark 0 1meg
 
 * the IP: core, 0 V sources reading the output currents, loads; 2 pF on each output
 xcore d0 d1 d2 d3 d4 d5 d6 d7 clk calclk rst_n iref vref outpc outnc cal_done vdda vddd 0 rhoda_core

@@ -97,7 +97,7 @@ from the runs named in the row. The array is not drawn yet, so nothing here is e
      - high
      - A bias and array that start within 0.9 us, and a 14-cycle wait before the first
        comparison (margin 1.5).
-     - Rows ``startup_time`` and ``trim_step`` of the startup bench at every corner; recorded
+     - Rows ``startup_time`` and ``trim_settling`` of the startup bench at every corner; recorded
        runs ``make record-ramp`` and ``make record-iref-late`` (runs/ramp.md). RESULT_R11
    * - R12
      - The loads rise 2.8 % from -40 C to 125 C while the current holds, so a part calibrated
@@ -143,7 +143,7 @@ from the runs named in the row. The array is not drawn yet, so nothing here is e
        was compared 1.9 % low.
      - medium
      - Three cycles per comparison (250 ns) and a dominant time constant of at most 50 ns.
-     - Row ``trim_step`` at every corner. RESULT_R18
+     - Row ``trim_settling`` at every corner. RESULT_R18
    * - R19
      - CLK stopped high leaves the clock gate's latch closed and every flip-flop on its last
        decision; a FORCE that only sets the latch leaves data-0 cells split.

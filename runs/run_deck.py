@@ -12,8 +12,12 @@ The deck keeps its own model lines (.lib cornerMOShv.lib mos_tt and so on); they
 the corner's. Relative .include paths are made absolute, .temp and the parameters are added
 after everything else (the last .param wins in ngspice). With --soa the kit's safe-operating-
 area checks are switched on (SWSOA = 1) and their warnings are folded into soa.txt: one line per
-device and quantity with the largest value and the count. The printed figures (name = value)
-go to figures.txt; a run that prints none, or whose ngspice fails, exits non-zero.
+device and quantity with the count of model evaluations that exceeded the limit, the median and
+the largest value. The checks fire on every evaluation, Newton iterates included. Only those
+inside a transient count (after ngspice prints its initial transient solution, until the next
+line of output), because the operating point starts from 0 V and its iterates reach absurd
+voltages; a deck with no transient is refused with --soa. The printed figures (name = value) go to figures.txt; a run
+that prints none, or whose ngspice fails, exits non-zero.
 """
 import argparse
 import os
@@ -26,8 +30,21 @@ from pathlib import Path
 PROCESSES = {"tt", "ss", "ff", "sf", "fs"}
 PASSIVES = {"typ", "bcs", "wcs"}
 MODEL_LINE = re.compile(r"^\.lib\s+(cornerMOShv|cornerMOSlv|cornerRES|cornerCAP)\.lib\s+(\w+)\s*$", re.I)
-SOA_LINE = re.compile(r"OSDI\(debug\)\s+(\S+):\s+\S+:\s+(\w+)=(\S+) has exceeded (\w+)=(\S+)")
+SOA_LINE = re.compile(r"OSDI\(debug\)\s+(\S+):\s+\S+:\s+(\w+)=([-+.\deE]+) has exceeded (\w+)=([-+.\deE]+)")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+BIN = 0.02
+
+
+def median(bins):
+    """The middle value of a histogram of 20 mV bins, at the bin's centre."""
+    half, seen = sum(bins) / 2, 0
+    for index, count in enumerate(bins):
+        seen += count
+        if seen >= half:
+            return (index + 0.5) * BIN
+    return float("nan")
 
 
 def fail(message):
@@ -98,19 +115,36 @@ def main(argv=None):
     (out / "deck.sp").write_text(corner_deck(deck.read_text(), deck.parent.resolve(), args))
 
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent))
+    supply = max([float(p.split("=")[1]) for p in args.param if p.startswith("vdd=")] + [3.6])
     soa = {}
     figures = []
-    with open(out / "run.log", "w") as log:
+    garbled = 0
+    phase = "other"
+    transients = 0
+    # stderr apart: its lines would otherwise cut into the checks' lines on stdout
+    with open(out / "run.log", "w") as log, open(out / "stderr.log", "w") as errors:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=out, env=env, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+                                   stdout=subprocess.PIPE, stderr=errors)
         for line in process.stdout:
-            match = SOA_LINE.search(line)
-            if match:
+            if "has exceeded" in line:
+                match = SOA_LINE.search(line)
+                if not match:
+                    garbled += 1
+                    continue
+                if phase == "table":
+                    phase = "transient"
+                    transients += 1
+                if phase != "transient":
+                    continue
                 device, quantity, value, limit = match[1], match[2], float(match[3]), float(match[5])
-                key = (device, quantity, limit)
-                worst, count = soa.get(key, (value, 0))
-                soa[key] = (max(worst, value, key=abs), count + 1)
+                entry = soa.setdefault((device, quantity, limit), [[0] * (int(2 * supply / BIN) + 2), 0.0])
+                entry[0][min(int(abs(value) / BIN), len(entry[0]) - 1)] += 1
+                entry[1] = max(entry[1], abs(value))
                 continue
+            if "Initial Transient Solution" in line:
+                phase = "table"
+            elif phase == "transient":
+                phase = "other"
             log.write(line)
             figure = FIGURE.match(line.strip())
             if figure:
@@ -119,11 +153,16 @@ def main(argv=None):
         status = process.wait()
     (out / "figures.txt").write_text("\n".join(figures) + "\n")
     if args.soa:
-        rows = [f"{device} {quantity} {worst:.4g} limit {limit:g} ({count} evaluations)"
-                for (device, quantity, limit), (worst, count) in sorted(soa.items())]
+        if transients == 0:
+            fail("--soa needs a transient, and the run had none with a check in it")
+        rows = [f"{device} {quantity} median {median(bins):.2f} V largest {largest:.2f} V limit {limit:g} V"
+                f" ({sum(bins)} evaluations)"
+                for (device, quantity, limit), (bins, largest) in sorted(soa.items())]
         (out / "soa.txt").write_text("\n".join(rows) + "\n")
         print(f"soa_devices = {len({key[0] for key in soa})}")
         print(f"soa_warnings = {len(rows)}")
+        if garbled:
+            fail(f"{garbled} safe-operating-area lines could not be read; see {out / 'run.log'}")
     if status != 0:
         fail(f"ngspice exited with status {status}; see {out / 'run.log'}")
     if not figures:
