@@ -16,7 +16,7 @@
 *   decision_ns = CKC rising (VDDD/2) to CMP crossing VDDD/2 with OUTP stepped from trip -1 mV
 *                 to trip +1 mV and back (worse of the rising and the falling decision)
 *   idle_ua     = VDDA + VDDD current of the comparator with CKC low (from reset)
-*   idle_after_ua = VDDA current 15..40 ns after a comparison (recovery of VBPC's decoupling)
+*   idle_after_ua = VDDA current 15..40 ns after a comparison (recovery of the tail and inputs)
 *   iso_cap_ff  = capacitance into the OUTP pin with DONE high (isolated), .ac at 1 MHz
 
 .lib cornerMOShv.lib mos_tt
@@ -64,7 +64,10 @@ XC outp_c outn vref ckc done vbpc cmp vdda vddd 0 rhoda_comp
 * that the solver can land on, so each transient starts with Q held low (CMP low)
 .ic v(xc.q)=0
 
-.options method=gear reltol=1e-4
+* While CKC is low the comparator's tail node is held only by leakage, far below gmin at
+* -40 C, and about one operating point in 70 failed at slow_cold. A 10 Tohm shunt on every node
+* defines it (none failed in 440) and adds about 0.05 nA to idle_ua.
+.options method=gear reltol=1e-4 rshunt=1e13
 .save v(ckc) v(cmp) i(vdda) i(vddd) i(vam) v(outp_c)
 
 .control
@@ -74,14 +77,18 @@ set num_threads=1
 let vd = @vddd[dc]
 set vd = $&vd
 set vr = 0.25
-* set to 1 when a transient stops short (timestep too small): the figure is then not trusted
+* set to 1 when a transient stops short (timestep too small): the figure is then not trusted.
+* Old plots are destroyed before each trial and tend is preset, so a transient that fails before
+* its first point (no operating point) reads as short instead of as the previous trial.
 set tfail = 0
 set lo = 0.245
 set hi = 0.255
 
 * end trials: CMP must be low at VREF - 5 mV and high at VREF + 5 mV
 alter @vop[pulse] = [ $lo $lo 200n 200p 200p 99.8n 400n ]
+destroy all
 tran 0.1n 340n 0 1n
+let tend = 0
 let tend = time[length(time) - 1]
 if tend < 339e-9
   set tfail = 1
@@ -98,7 +105,9 @@ meas tran iddap avg i(vdda) from=315n to=340n
 let idlep = abs(iddap) * 1e6
 set idlep = $&idlep
 alter @vop[pulse] = [ $hi $hi 200n 200p 200p 99.8n 400n ]
+destroy all
 tran 0.1n 340n 0 1n
+let tend = 0
 let tend = time[length(time) - 1]
 if tend < 339e-9
   set tfail = 1
@@ -124,7 +133,9 @@ if $ok > 0.5
     let vx = ($lo + $hi) / 2
     set vx = $&vx
     alter @vop[pulse] = [ $vx $vx 200n 200p 200p 99.8n 400n ]
+    destroy all
     tran 0.1n 340n 0 1n
+    let tend = 0
     let tend = time[length(time) - 1]
     if tend < 339e-9
       set tfail = 1
@@ -149,6 +160,7 @@ if $ok > 0.5
   set va = $&va
   set vb = $&vb
   alter @vop[pulse] = [ $va $vb 200n 200p 200p 99.8n 400n ]
+  destroy all
   tran 0.1n 400n 0 1n
   * a failed measurement keeps its -1 here and is reported as 999 ns, never as an old value
   let tck1 = -1
