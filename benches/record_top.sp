@@ -27,7 +27,7 @@
 .param t_seq=3837.5n
 .param t_stop=3.99u
 
-.options klu reltol=1e-3 trtol=10 rshunt=1e12
+.options klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
 .nodeset v(iref)=1.9
 
 *---- supplies and references ---------------------------------------------------

@@ -10,10 +10,12 @@
 .include ../ip/rhoda_top.spice
 .param vdd=3.3 vddd=1.2
 
-* KLU, reltol 1e-3 and trtol 10 cut the run time several times against the sign-off's own
-* options. Every figure is read in a settled window, where these tolerances act on the time
-* step only. rshunt keeps the matrix regular while the trim shifters' weak latches switch.
-.options klu reltol=1e-3 trtol=10 rshunt=1e12
+* KLU and reltol 1e-3 cut the run time several times against the sign-off's own options, and
+* every figure is read in a settled window far above abstol and vntol. Keep ngspice's own
+* trtol: at 10 it let a trim flop of the logic flip without a clock edge at fast_hot. With the
+* default abstol and vntol the run stopped on a time step too small at a trim step. rshunt
+* keeps the matrix regular while the trim shifters' weak latches switch.
+.options klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
 * starting guess for the IREF pin, which lies at 1.5 .. 2.0 V over the corners; the operating
 * point at slow_cold fails without it
 .nodeset v(iref)=1.9

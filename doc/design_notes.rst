@@ -58,10 +58,12 @@ are from the schematic unless a note says otherwise.
    The second small-signal analysis made a new plot and the first one's vector was gone. Each
    figure is printed right after its own analysis.
 
-3. Level-shifting latch
-=======================
+3. Level-shifting latch and clock shifter
+=========================================
 
-These were met while the first latch was sized on its block bench; those runs were not kept.
+Notes 3.1 and 3.2 were met while the first latch was sized on its block bench; those runs
+were not kept. The others come from the dynamic and switch_path benches of the latch with the
+static SR stage.
 
 3.1 A shorting device between the flip-flop's X1 and X2 left its state ambiguous at DC
    With X1 and X2 joined the two sides have no imbalance to settle on while the clock is high
@@ -71,22 +73,178 @@ These were met while the first latch was sized on its block bench; those runs we
    The interlock's PMOS turned on at about 2.6 V, while the switch turns on only below about
    0.35 V. The interlock reads SP and SN through two minimum inverters.
 
-4. Whole-circuit bench
+3.3 The output jumped up to 0.8 LSB in every cycle with the code held
+   The flip-flop's set and reset returned to zero in every precharge and kicked the switch-gate
+   drivers, so the settling figure (7.67 ns at slow_cold) was the exit of that spur. A static
+   SR latch now sits between the flip-flop and the drivers and changes only with the data. The
+   excursion over a held period is 0.04 to 0.056 LSB and settling measures the step (5.13 ns at
+   slow_cold). What is left is a small doublet about 0.9 ns after each rising edge, most likely
+   the flip-flop's SB and RB coupling through the latch devices.
+
+3.4 The dynamic bench took 25 minutes at slow_cold
+   The default sparse solver spent 381 of 529 s factoring the matrix in a 10 ns test, and a
+   print step of 20 ps capped every time step. The bench runs KLU with a 0.1 ns print step,
+   about 4 CPU-minutes a corner. Against a run with KLU and a 20 ps step, settling moved by
+   0.035 ns, the glitch by 0.2 % and the excursion by 1.5 % at most.
+
+3.5 Held periods need D held too
+   D changes on the falling CLK edge in the middle of the period after a code's last sample,
+   so that period is not quiet at the latch inputs. The dynamic bench holds 255 one period
+   longer.
+
+3.6 Control variables shadowed decoder nets
+   In the first switch_path deck, variables named t2 and t3 hid the nodes T2 and T3, so
+   measures failed and kept stale values. They were renamed.
+
+3.7 The runt check of the clock gate flagged every leaf
+   CKH falls about 1.7 ns after CLK because of the up-shift's weak pull-up, and the check's
+   window started before that. The window starts at 71 ns.
+
+3.8 The clock gate and the SR stage add 0.46 ns
+   CLK to switch gate went from 1.37 to 1.83 ns at slow_cold, within the 2.0 ns budget.
+
+3.9 Latches, drivers and tree draw 3.64 mW at tt on switch_path's sequence
+   The plan budgets 3.0 mW. The sequence toggles every cell in two of five periods, and most
+   of the switching power is the switch gates swinging the full VDDA. With the code held the
+   path draws 1.20 mW. A smaller gate swing would cut it and would also ease design review
+   R9; it was not tried. The whole circuit stays at 6.3 mW against the 9 mW limit.
+
+4. Bias and array
+=================
+
+4.1 Start-up took 1.85 to 2.0 us
+   Each cell's gate node fell 1.3 V on its own 0.12 uA into about 65 fF, after VN and VB1 had
+   come up one after the other. Ib is now three times larger (M6u and M7u keep their gm/ID and
+   areas), kicks on the IREF pin, VCAS and VB1 end by themselves once the mirrors conduct, and
+   VN is driven by a follower loop. Start-up takes 642 to 669 ns.
+
+4.2 Trim steps settled with 66 to 83 ns of time constant at fast_hot
+   VB2 drags the 17 pF of gate nodes through M6r, and GR carries M6r's gate. M6r now runs at
+   39 uA and the replica has twice the transconductance, so the dominant time constant is 14 to
+   25 ns and a calibration step settles in 129 to 196 ns.
+
+4.3 Feeding M6r's drain current into VB1 rang
+   Two integrators in one loop gave a damping ratio of about 0.5. The loop was dropped.
+
+4.4 Short VN legs doubled their currents
+   Non-critical legs at L = 2u ran at twice their current through short-channel effects, which
+   doubled the power and pulled VCAS to 0.47 V at slow_cold, below M3's saturation. Every VN
+   leg is a unit device at L = 8u.
+
+4.5 The VN follower loop peaked without its own pin capacitor
+   Without the IREF source's capacitance the loop peaked about two times at tt. It has its own
+   capacitor on the pin.
+
+4.6 The start-up kick ended too early or held VCAS too long
+   A slow detector node kept the pin kick below the 2.12 V that the pin needs at slow_cold,
+   and with a large coupling capacitor held VCAS at 0 V for 500 ns. Two inverters buffer the
+   detector. Ending the pin kick on the pull-up mirror overshot VN by 0.22 V, so it ends on
+   VN. A PMOS pull-down of VCAS stalled above VCAS's operating point at slow_cold, so it is an
+   NMOS.
+
+4.7 Trim linearity slipped from 0.05 % to about 0.2 %
+   VB2 moves with the code, which changes the pull-up's source-drain voltage and M7u's drain
+   voltage, so M6r's share drifts with the code. A cascode on the VB1 feed starved that
+   current and was dropped. The row's limit is 1 %.
+
+4.8 With IREF late, VB2 and the gates collapsed
+   The VB1 kick drew more Ib than the partial pull-up could supply, the output reached 6.9 mA
+   and took over 1 us to recover. A pull-up on VB2 is held by the same start-up flag.
+
+4.9 M6r's cascode left it 0.22 V at fast_hot
+   At the new M6r current the cascode was too small; at m = 6 M6r keeps 0.28 V.
+
+4.10 The bias draws 0.77 mW at tt
+   The plan budgets 0.4 mW. Most of it is the VB2 pull-up (133 uA), the replica (31 uA) and the
+   VB1 feed (20 uA). A leaner point (a third of M6r's current at twice the Ib) saves about
+   50 uA but puts the trim step at about 225 ns at fast_hot.
+
+5. Comparator
+=============
+
+5.1 The pair in triode passed the latch's offset through
+   With the pair's wells on TAIL (1.2 V) the pair was in triode once the cross-coupled pair
+   conducted, and one seed fell outside 5 mV (sigma about 2.5 mV). The pair's wells are on
+   VDDA, so the body effect lifts TAIL to 1.8 V.
+
+5.2 Well coupling decided against a 5 mV input
+   With the cross-coupled PMOS wells on their own sources, gate-to-well capacitance coupled DP
+   into ON before conduction. Their wells are on TAIL.
+
+5.3 Drains driven to -0.6 V at tail turn-on
+   The pair's channels drew their charge from DP and DN and forward-biased the reset drains.
+   The reset is released about 2.5 ns after the tail, through 4u switches.
+
+5.4 Small isolation switches turned kickback into offset
+   The pair's gates follow TAIL by about 0.1 V while deciding, and the on-resistance mismatch
+   of 0.6u/0.45u switches turned that kick into 0.6 mV of sigma. The switches are 4u/4u
+   (0.1 mV) and the inner MIMs 3.75 pF.
+
+5.5 The decision took 19.8 ns at fast_hot
+   A 150 uA tail and a 20u/2u latch NMOS were too slow. With 250 uA and L = 1u it takes 12.3 ns.
+
+5.6 Time step too small at the latch flip
+   With one inverter per side the NAND latch flipped on a 1 ns current-limited edge and 3 of 40
+   bench runs stopped. Three inverters per side; none of 40 stopped.
+
+5.7 Cutting the tail after the decision made the offset worse
+   As in the first comparator it stopped TAIL's swing, but it left a differential residue and
+   sigma went from 0.33 to 0.61 mV. It is not used.
+
+5.8 The operating point failed at slow_cold
+   The tail node is held only by leakage while idle and the NAND latch had a floating inner
+   node, so about one operating point in 70 to 100 failed. SB and RB moved to the bottom of the
+   NAND stacks, and the bench adds 10 Tohm from every node to ground. None of 1100 operating
+   points failed since.
+
+5.9 The bench read a failed trial as the previous one
+   A transient that failed at its operating point left the previous plot in place. Each
+   trial destroys the old plot and presets its end time.
+
+6. Whole-circuit bench
 ======================
 
-4.1 The whole-circuit run took hours
+6.1 The whole-circuit run took hours
    About 2700 PSP transistors are evaluated at every time step, and the clock tree set the step
    through all of the calibration. The top bench runs KLU with reltol 1e-3 and trtol 10; its
    figures are read in settled windows.
 
-4.2 The operating point failed at slow_cold with reltol 1e-3
+6.2 The operating point failed at slow_cold with reltol 1e-3
    Newton started far from the reference diode stack at the high-impedance IREF pin. A
    ``.nodeset v(iref)=1.9`` start guess fixed it.
 
-4.3 A ``let`` with ``>`` wrote a file
+6.3 A ``let`` with ``>`` wrote a file
    In ngspice's control language ``>`` redirects output. The bench uses ``gt`` and ``lt``.
 
-4.4 The run at tt stopped at 0.92 us with "timestep too small"
+6.4 The run at tt stopped at 0.92 us with "timestep too small"
    The operating points with and without the start guess agreed to 0.1 uV, so the stop was a
    numerical event. 1 Tohm from every node to ground (``rshunt``) keeps the matrix regular
    while the trim shifters' weak latches switch.
+
+6.5 One whole-circuit run took 25 minutes even with the clock tree still
+   With CLK running into the closed clock gate the run needed about 33 time points per CLK
+   period (gear, 2 ns maximum step, 5.4 minutes per simulated microsecond on this machine with
+   other runs sharing it), against half that with CLK stopped. The calibration does not need
+   CLK, so the top bench starts CLK 0.45 us before CAL_DONE, where the last comparison and the
+   release still run with CLK toggling into the closed gate. The recorded clk_high run
+   calibrates with CLK running from the start.
+
+6.6 A 2 ns maximum step left 1 ns averaging windows empty
+   Some settled windows of the code sequence held no time point, and the averages failed. A
+   flat source with corners at every window forces time points there.
+
+6.7 Trap integration calibrated to the wrong code
+   With method=trap the tt run ended at code 14 (-3.2 %) where gear gives code 16. Gear stays.
+
+6.8 A trim flop flipped without a clock edge at fast_hot
+   The first comparison at fast_hot kept the wrong top bit, so the search ended at code 16
+   with -8.2 %, with the old and the new comparator alike. The TRIM4 flop's state node went
+   from 0 to 1.32 V in one 0.36 ns step while the comparator switched and CALCLK was low.
+   trtol = 10 let that step through the truncation-error check. With ngspice's own trtol the
+   flop holds and the run is no slower.
+
+6.9 Time step too small at a trim step
+   Without trtol = 10 the tt run stopped at 2.9 us, a CALCLK edge with a trim step ("trouble
+   with node clk"), and with an earlier bias at 3.3 us ("node iref"). A 1 ns maximum step, or
+   abstol 1e-10 and vntol 1e-5, ran through; more Newton iterations (itl4 = 50) did not. The
+   bench uses the looser abstol and vntol, which lie far below every figure it reads.

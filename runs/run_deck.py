@@ -13,7 +13,8 @@ the corner's. Relative .include paths are made absolute, .temp and the parameter
 after everything else (the last .param wins in ngspice). With --soa the kit's safe-operating-
 area checks are switched on (SWSOA = 1) and their warnings are folded into soa.txt: one line per
 device and quantity with the count of model evaluations that exceeded the limit, the median and
-the largest value. The checks fire on every evaluation, Newton iterates included. Only those
+the largest value, and soa_groups.txt takes the numbered instances of one device role together
+with the range of their medians. The checks fire on every evaluation, Newton iterates included. Only those
 inside a transient count (after ngspice prints its initial transient solution, until the next
 line of output), because the operating point starts from 0 V and its iterates reach absurd
 voltages; a deck with no transient is refused with --soa. The printed figures (name = value) go to figures.txt; a run
@@ -45,6 +46,22 @@ def median(bins):
         if seen >= half:
             return (index + 0.5) * BIN
     return float("nan")
+
+
+def soa_groups(soa):
+    """One line per device role, with numbered instances (latch k, cell k) taken together."""
+    groups = {}
+    for (device, quantity, _), (bins, _) in soa.items():
+        path = [re.sub(r"^(xl|xc|xls)\d+$", r"\1*", part) for part in device.split(".")[1:-1]]
+        groups.setdefault(".".join(path), {}).setdefault(quantity, []).append(median(bins))
+    lines = []
+    for role in sorted(groups):
+        quantities = groups[role]
+        count = max(len(values) for values in quantities.values())
+        spans = [f"{q} {min(v):.2f}" if min(v) == max(v) else f"{q} {min(v):.2f}-{max(v):.2f}"
+                 for q, v in sorted(quantities.items())]
+        lines.append(f"{role:28s} x{count:<3d} " + ", ".join(spans))
+    return lines
 
 
 def fail(message):
@@ -159,6 +176,7 @@ def main(argv=None):
                 f" ({sum(bins)} evaluations)"
                 for (device, quantity, limit), (bins, largest) in sorted(soa.items())]
         (out / "soa.txt").write_text("\n".join(rows) + "\n")
+        (out / "soa_groups.txt").write_text("\n".join(soa_groups(soa)) + "\n")
         print(f"soa_devices = {len({key[0] for key in soa})}")
         print(f"soa_warnings = {len(rows)}")
         if garbled:
