@@ -55,9 +55,10 @@ record-clk-high: synth
 	$(RUN) benches/record_top.sp build/runs/clk_high --param clk_mode=3 --param t_park=3.864u \
 	    --param t_rst2=3.92u --param t_rst2_end=3.97u --param t_stop=7.75u
 
-# R11: supplies and IREF ramp from 0 V in 100 ns at slow_cold, reset released at the ramp's end
+# R11: supplies and IREF ramp from 0 V in 100 ns at slow_cold, reset released at the ramp's end;
+# with a 2 ns maximum step the ramp stopped on a time step too small at the IREF pin
 record-ramp: synth
-	$(RUN) benches/record_top.sp build/runs/ramp $(SLOW_COLD) --param ramp=1 --param t_rst=100n
+	$(RUN) benches/record_top.sp build/runs/ramp $(SLOW_COLD) --param ramp=1 --param t_rst=100n --param tmax=0.5n
 
 record-iref-late: synth
 	$(RUN) benches/record_top.sp build/runs/iref_late $(SLOW_COLD) --param ramp=1 --param t_rst=100n \

@@ -25,7 +25,7 @@
 .param t_rst2=1 t_rst2_end=1.1
 * D runs the top bench's code sequence from t_seq; the run ends at t_stop
 .param t_seq=3837.5n
-.param t_stop=3.99u
+.param t_stop=3.99u tmax=2n
 
 .options klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
 .nodeset v(iref)=1.9
@@ -84,7 +84,7 @@ cop outp 0 2p
 con outn 0 2p
 ccd cal_done 0 10f
 
-.tran 0.5n {t_stop} 0 2n
+.tran 0.5n {t_stop} 0 {tmax}
 
 .control
 set num_threads=1
@@ -171,8 +171,9 @@ else
   meas tran vp_end avg v(outp) from=$&t1 to=$&t2
   meas tran vn_end avg v(outn) from=$&t1 to=$&t2
   let fs_error_pct = (vp_end / 0.25 - 1) * 100
+  let outn_end_mv = vn_end * 1000
   echo "fs_error_pct = $&fs_error_pct"
-  echo "outn_end_mv = $&vn_end"
+  echo "outn_end_mv = $&outn_end_mv"
 end
 linearize outp outn cal_done xcore.trim0 xcore.trim1 xcore.trim2 xcore.trim3 xcore.trim4
 wrdata record.txt v(outp) v(outn) v(cal_done) v(xcore.trim0) v(xcore.trim1) v(xcore.trim2) v(xcore.trim3) v(xcore.trim4)

@@ -5,7 +5,7 @@
 """Runs each block's shortest bench once at the crossings of the specification's ranges and
 writes build/crossings/summary.md, from which runs/crossings.md is written.
 
-usage: python3 runs/crossings.py [-j JOBS] [BENCH ...]
+usage: python3 runs/crossings.py [-j JOBS] [--only CROSSING,...] [BENCH ...]
 
 Process crossings go through `signoff sim` at a locked corner with --at. The locked corners
 pair typical devices only with typical passives, and signoff sim sets no model section, so the
@@ -23,9 +23,9 @@ from pathlib import Path
 
 BENCHES = ["bias_trim", "startup", "comp_offset", "dynamic"]
 PROCESS_CROSSINGS = {
-    "fast_hot_3v0": ("fast_hot", "vdd=3.0,vddd=1.08"),
-    "slow_hot":     ("slow_cold", "temp=125"),
-    "fast_cold":    ("fast_hot", "temp=-40"),
+    "fast_hot_3v0": ("fast_hot", ["vdd=3.0", "vddd=1.08"]),
+    "slow_hot":     ("slow_cold", ["temp=125"]),
+    "fast_cold":    ("fast_hot", ["temp=-40"]),
 }
 PASSIVE_CROSSINGS = {
     "tt_bcs_cold": ["--process", "tt", "--res", "bcs", "--cap", "bcs", "--temp", "-40"],
@@ -48,13 +48,15 @@ def figures_of(text):
 def run_signoff(bench, crossing):
     corner, at = PROCESS_CROSSINGS[crossing]
     out = OUT / crossing / bench
-    command = ["signoff", "sim", "signoff/rhoda.toml", bench, "--corner", corner, "--at", at,
+    command = ["signoff", "sim", "signoff/rhoda.toml", bench, "--corner", corner,
                "--samples", "0", "--out", str(out)]
+    for setting in at:
+        command += ["--at", setting]
     result = subprocess.run(command, capture_output=True, text=True)
     log = result.stdout + result.stderr
     out.mkdir(parents=True, exist_ok=True)
     (out / "crossing.log").write_text(log)
-    line = re.search(rf"^{bench} \S+: (.*)$", log, re.M)
+    line = re.search(rf"^{bench} [^:]+: (.*)$", log, re.M)
     figures = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", line[1])) if line else {}
     return result.returncode, figures, log
 
@@ -81,8 +83,13 @@ def run_plain(bench, crossing, table):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="crossings.py", description=__doc__.split("\n")[0])
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--only", help="these crossings, with commas between them")
     parser.add_argument("benches", nargs="*")
     args = parser.parse_args(argv)
+    known = list(PROCESS_CROSSINGS) + list(PASSIVE_CROSSINGS)
+    only = args.only.split(",") if args.only else known
+    if any(c not in known for c in only):
+        sys.exit(f"crossings.py: --only takes {', '.join(known)}")
     table = bench_table()
     wanted = args.benches or BENCHES + PASSIVE_ONLY
     unknown = [b for b in wanted if b not in table]
@@ -91,8 +98,8 @@ def main(argv=None):
     jobs = []
     for bench in wanted:
         if bench not in PASSIVE_ONLY:
-            jobs += [(bench, crossing, "signoff") for crossing in PROCESS_CROSSINGS]
-        jobs += [(bench, crossing, "plain") for crossing in PASSIVE_CROSSINGS]
+            jobs += [(bench, crossing, "signoff") for crossing in PROCESS_CROSSINGS if crossing in only]
+        jobs += [(bench, crossing, "plain") for crossing in PASSIVE_CROSSINGS if crossing in only]
     OUT.mkdir(parents=True, exist_ok=True)
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -110,7 +117,8 @@ def main(argv=None):
         status, figures = results[bench, crossing]
         lines.append(f"| {crossing} | {bench} | {'ran' if status == 0 else 'failed'} | "
                      + ", ".join(f"{k} {v}" for k, v in figures.items()) + " |")
-    (OUT / "summary.md").write_text("\n".join(lines) + "\n")
+    name = "summary.md" if not args.only else f"summary_{'_'.join(only)}.md"
+    (OUT / name).write_text("\n".join(lines) + "\n")
     return 1 if any(status for status, _ in results.values()) else 0
 
 

@@ -9,30 +9,39 @@ transistor's gate by its own threshold, so threshold shifts that the two share c
 (D.-H. Lee et al., "A 10-bit 75-MHz CMOS current-mode D/A converter for HDTV applications",
 section III).
 
-State: first cut of the whole circuit at transistor level (schematic with junction areas and
-estimated wire loads). Nothing is drawn yet; the Python model and the logic's place-and-route
-flow are not built yet. What is not met or not built stands in `signoff/pending`.
+State: the whole circuit at transistor level, calibrating without the sample clock, at every
+corner and at the crossings of the ranges (schematic with junction areas and estimated wire
+loads). Nothing is drawn yet; the Python model and the logic's place-and-route flow are not
+built yet. What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
 ```
  D[7:0] ──► rhoda_decoder ──T/TB[18:0]──► rhoda_lsl x19 ──SP/SN[18:0]──► rhoda_array ──► OUTP ─┬─► rhoda_load
- (1.2 V)    force 0xFF while CAL_BUSY,    DCVSL up-shift,  (3.3 V)       15 unary + 8,4,2,1  OUTN ─┤   2 x 250 ohm rppd
-            4-to-15 thermometer,          latch, driver                   Vth-compensated cells     │
-            matched binary paths          (drive x weight)                cascode, PMOS switches    │
- CLK 100 MHz ──► rhoda_clkls (1.2 → 3.3 V, one buffer tree) ──► CKH[18:0] to the latches            │
- IREF 10 uA ──► rhoda_bias: NMOS cascode mirror, 48 + 5-bit + half-step trim legs,                  │
-                replica low-voltage cascode diode, VB2 follower, VB1, VCAS, VBPC ──► array, comp   │
- VREF 250 mV ─────────────────────────────────────────────► rhoda_comp ◄── OUTP (isolation switch) ┘
+ (1.2 V)    4-to-15 thermometer,          DCVSL up-shift,  (3.3 V)       15 unary + 8,4,2,1  OUTN ─┤   2 x 250 ohm rppd
+            matched binary paths          flip-flop, SR latch            Vth-compensated cells     │
+                                          (FRC sets it), driver x weight cascode, PMOS switches    │
+ CLK 100 MHz ──► rhoda_clkls: sg13g2_lgcp_1 (CKEN), 1.2 → 3.3 V, one tree ──► CKH[18:0]            │
+                 FORCE_FS → FRC, FRCB to the 19 latches                                            │
+ IREF 10 uA ──► rhoda_bias: follower-driven mirror, 48 + 5-bit + half-step trim legs, self-ending   │
+                start-up, replica cascode diode, VB2 follower, VB1, VCAS, VBPC ──► array, comp     │
+ VREF 250 mV ─────────────────────────────────────────────► rhoda_comp (PMOS StrongARM) ◄── OUTP ──┘
  CALCLK 10 MHz, RST_N ──► rhoda_cal (SAR, SystemVerilog → sg13g2 cells) ◄── CMP;
-                          ──► TRIM[4:0], TRIM_H, CAL_BUSY, CKC, CAL_DONE
+                          ──► TRIM[4:0], TRIM_H, CKC, CAL_DONE; CKEN, FORCE_FS (CLK domain)
 ```
+
+While calibrating, FORCE_FS holds every cell on OUTP in its latch and CKEN keeps the clock tree
+still, so the calibration needs no sample clock. rhoda_cal waits 14 CALCLK cycles for the bias
+to start, makes six comparisons of three cycles each and raises CAL_DONE at cycle 36. CAL_DONE
+crosses into the CLK domain through two flops and opens the clock gate; FORCE_FS falls two CLK
+cycles later. Without CLK the output stays at full scale.
 
 One block a file in `ip/` (hand-written SPICE subcircuits, sizes with their reasons beside the
 devices); `ip/rhoda_core.spice` and `ip/rhoda_top.spice` are the upper levels. The calibration
-search is `rtl/rhoda_cal.sv`, synthesised by Yosys to sg13g2 cells and converted to a SPICE
+logic is `rtl/rhoda_cal.sv`, synthesised by Yosys to sg13g2 cells and converted to a SPICE
 subcircuit (`make synth`); it runs as transistors in the whole-circuit bench. Port lists:
-`docs/interfaces.md`.
+`doc/interfaces.rst`. The design review is `doc/design_review.rst` and the design failures met
+on the way are in `doc/design_notes.rst`.
 
 ## Results
 
@@ -94,10 +103,15 @@ On a fresh machine:
 
 - `make sim` synthesises the calibration logic, runs the whole circuit at tt (reset,
   calibration, then a code sequence at 100 MS/s), prints its figures and writes
-  `build/sim/top_tt.png` (the calibration and the output). `make sim CORNER=slow_cold` runs
-  another corner.
+  `build/sim/top_tt.png` (the calibration and the output). It takes about 10 to 15 minutes of
+  one core. `make sim CORNER=slow_cold` runs another corner.
 - `make test` builds from source, runs the measurement code's tests (pytest) and
   `signoff run signoff/rhoda.toml`, and prints the pending list.
+- `make records` makes the recorded runs of `runs/` (whole circuit with CLK held low, CLK
+  parked high, supplies ramping, IREF late, calibration at one temperature end and conversion
+  at the other, and the device-stress checks at fast_hot); each also has its own target
+  (`make record-ramp` and so on). `make crossings` runs each block's shortest bench at the
+  crossings of the ranges. Neither is part of CI.
 - `make sizing` regenerates the gm/ID tables in `sizing/tables/`.
 
 ## Layout of the repository
@@ -106,9 +120,10 @@ On a fresh machine:
 |---|---|
 | `ip/` | the blocks, one SPICE subcircuit a file |
 | `rtl/` | calibration logic, its synthesis script and the netlist-to-SPICE converter |
-| `benches/` | plain ngspice decks (and the logic bench), named as the sign-off rows name them |
-| `rhoda/` | measurement code (INL/DNL, settling, glitch) and the plot of the whole-circuit run |
+| `benches/` | plain ngspice decks (and the logic bench), named as the sign-off rows name them, and the decks of the recorded runs |
+| `rhoda/` | measurement code (INL/DNL, settling, glitch, excursion) and the plots |
+| `runs/` | records of the runs outside CI, with their drivers (`run_deck.py`, `crossings.py`) |
 | `sizing/` | gm/ID sweep script and its generated tables |
 | `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), the locked limits, `pending` |
 | `tests/` | pytest tests of `rhoda/`; `tests/faults/` planted faults (patches) |
-| `docs/` | review table, design notes, interfaces, plots |
+| `doc/` | design review, design notes, interfaces, plots |
