@@ -48,11 +48,11 @@ records: $(RECORDS)
 
 # design review R6: CLK held low through reset and calibration
 record-cal-no-clk: synth
-	$(RUN) benches/record_top.sp build/runs/cal_no_clk --param clk_mode=1 --param t_stop=4.2u
+	$(RUN) benches/record_top.sp build/runs/cal_no_clk --param clk_run=0 --param t_stop=4.2u
 
 # R19: a conversion, CLK parked high while the latches hold code 0, then a second calibration
 record-clk-high: synth
-	$(RUN) benches/record_top.sp build/runs/clk_high --param clk_mode=3 --param t_park=3.864u \
+	$(RUN) benches/record_top.sp build/runs/clk_high --param t_park=3.864u \
 	    --param t_rst2=3.92u --param t_rst2_end=3.97u --param t_stop=7.75u
 
 # R11: supplies and IREF ramp from 0 V in 100 ns at slow_cold, reset released at the ramp's end;

@@ -17,8 +17,8 @@
 .param ramp=0
 * IREF starts this late (with ramp = 1)
 .param iref_delay=0
-* CLK: 0 running, 1 held low, 2 held high, 3 running until t_park and parked high from there
-.param clk_mode=0
+* CLK runs (clk_run = 1) or is held low (0), and is parked high from t_park on
+.param clk_run=1
 .param t_park=1
 * RST_N rises at t_rst; a second reset pulse from t_rst2 to t_rst2_end
 .param t_rst=150n
@@ -41,8 +41,9 @@ vvref vrefs 0 pwl(0 {0.25 * (1 - ramp)} 100n 0.25)
 rvref vrefs vref 50
 
 *---- clocks, reset and data ----------------------------------------------------
-bclk clks 0 v = {vddd} * ((clk_mode == 2) ? 1 : (clk_mode == 1) ? 0 : ((clk_mode == 3) && (time > t_park)) ? 1 : v(clkfree) / {vddd})
-vclkf clkfree 0 pulse(0 {vddd} 2.5n 0.2n 0.2n 4.8n 10n)
+vclkf clkfree 0 pulse(0 {vddd * clk_run} 2.5n 0.2n 0.2n 4.8n 10n)
+vpark park 0 pwl(0 0 {t_park} 0 {t_park + 0.2n} {vddd})
+bclk clks 0 v = max(v(clkfree), v(park))
 rclk clks clk 50
 vcal calclks 0 pulse(0 {vddd} 200n 0.2n 0.2n 49.8n 100n)
 rcal calclks calclk 50
@@ -68,8 +69,6 @@ rd7 d7s d7 50
 vmark mark 0 pwl(0 0 {t_seq + 13.5n} 0 {t_seq + 14n} 0 {t_seq + 14.5n} 0 {t_seq + 23.5n} 0 {t_seq + 24n} 0 {t_seq + 24.5n} 0 {t_seq + 33.5n} 0 {t_seq + 34n} 0 {t_seq + 34.5n} 0 {t_seq + 43.5n} 0 {t_seq + 44n} 0 {t_seq + 44.5n} 0 {t_seq + 53.5n} 0 {t_seq + 54n} 0 {t_seq + 54.5n} 0 {t_seq + 63.5n} 0 {t_seq + 64n} 0 {t_seq + 64.5n} 0 {t_seq + 73.5n} 0 {t_seq + 74n} 0 {t_seq + 74.5n} 0 {t_seq + 83.5n} 0 {t_seq + 84n} 0 {t_seq + 84.5n} 0 {t_seq + 93.5n} 0 {t_seq + 94n} 0 {t_seq + 94.5n} 0 {t_seq + 103.5n} 0 {t_seq + 104n} 0 {t_seq + 104.5n} 0 {t_seq + 113.5n} 0 {t_seq + 114n} 0 {t_seq + 114.5n} 0 {t_seq + 123.5n} 0 {t_seq + 124n} 0 {t_seq + 124.5n} 0 {t_seq + 133.5n} 0 {t_seq + 134n} 0 {t_seq + 134.5n} 0 {t_seq + 143.5n} 0 {t_seq + 144n} 0 {t_seq + 144.5n} 0)
 rmark mark 0 1meg
 * parameters as levels that the control section can read
-vmode mode 0 {clk_mode}
-rmode mode 0 1meg
 vtseq tseq 0 {t_seq * 1e9}
 rtseq tseq 0 1meg
 vtstop tstop 0 {t_stop * 1e9}
@@ -88,7 +87,7 @@ ccd cal_done 0 10f
 
 .control
 set num_threads=1
-save vdda vddd outp outn cal_done calclk rst_n clk mode tseq tstop i(vip) i(vin)
+save vdda vddd outp outn cal_done calclk rst_n clk tseq tstop i(vip) i(vin)
 + xcore.trim0 xcore.trim1 xcore.trim2 xcore.trim3 xcore.trim4 xcore.force_fs xcore.cken
 run
 let t_stop = v(tstop)[0] * 1e-9
@@ -98,7 +97,6 @@ if t_last < t_stop * 0.999
   quit 1
 end
 let hv = vecmax(v(vddd)) / 2
-let clk_mode = v(mode)[0]
 let t_seq = v(tseq)[0] * 1e-9
 
 *---- the last calibration -------------------------------------------------------
@@ -132,7 +130,11 @@ echo "force_end_v = $&force_end"
 echo "cken_end_v = $&cken_end"
 
 *---- the output ----------------------------------------------------------------
-if clk_mode lt 0.5
+let t1 = t_stop - 50n
+let t2 = t_stop
+meas tran clk_high max v(clk) from=$&t1 to=$&t2
+meas tran clk_low min v(clk) from=$&t1 to=$&t2
+if clk_high - clk_low gt hv
   * CLK running: the code sequence as the top bench judges it
   let vd = v(outp) - v(outn)
   compose seq values 0 255 0 1 2 4 8 16 32 64 128 127 128 255

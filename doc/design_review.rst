@@ -29,14 +29,14 @@ from the runs named in the row. The array is not drawn yet, so nothing here is e
        half of nominal, so the search climbs to code 31 at every corner.
      - high
      - The replica is a low-voltage cascode diode whose node sits near VDDA - 1 V.
-     - Row ``bias_trim`` (all 32 codes within 1 % at every corner). RESULT_R1
+     - Row ``bias_trim`` (all 32 codes within 1 % at every corner). Met at every corner: largest trim error 0.21 % at tt, 0.17 % at slow_cold and 0.26 % at fast_hot; the planted fault trim3_leg_short_unit (one unit short in the TRIM3 leg) fails the row.
    * - R2
      - The full-scale budget left out the half step at code 9, the load match and the OUTN
        side; with a 4 mV comparator offset the worse side reaches 3.7 %.
      - medium
      - Worse-side budget of 2.0 % with a 1.5 mV offset target. The top bench judges the worse
        of OUTP and OUTN.
-     - Row ``fs_error`` (top bench, worse side). RESULT_R2 The replay of the calibration over
+     - Row ``fs_error`` (top bench, worse side). Met: -0.05 % at tt, +0.24 % at slow_cold, +0.36 % at fast_hot. The replay of the calibration over
        the mismatch seeds belongs to the model, which is not built yet (pending).
    * - R3
      - A switched tail gives the PMOS pair 2 V of overdrive and kicks OUTP's network but not
@@ -45,47 +45,47 @@ from the runs named in the row. The array is not drawn yet, so nothing here is e
      - Current-limited tail, VREF through an rppd and MIM network matching OUTP, isolation
        switch on OUTP with a dummy on OUTN.
      - Row ``comp_offset`` (both inputs through their real networks, 10 seeds, every corner).
-       RESULT_R3
+       Met over 10 seeds: -0.41 to 0.88 mV at tt, -0.53 to 0.76 mV at slow_cold, -0.33 to 1.07 mV at fast_hot (sigma 0.34 to 0.41 mV) against 4 mV.
    * - R4
      - One M6 per cell beside a common-centroid M1 grid adds back the gradient, and M6 and M7
        not scaled with the weight give a unary sigma of 1.2 %.
      - high
      - The unit tile is M1u with its own M6u and M7u; a cell of weight k is k tiles.
-     - Rows ``dnl`` and ``inl`` over 10 seeds at every corner. RESULT_R4 The gradient run on the
+     - Rows ``dnl`` and ``inl`` over 10 seeds at every corner. Met over 10 seeds at every corner: DNL at most 0.164 LSB and INL at most 0.217 LSB in magnitude. The gradient run on the
        drawn array waits for the layout.
    * - R5
      - The trim window was stated as plus and minus 20 %, but -20 % needs code 32.
      - medium
      - Window restated as codes 1 to 30 (-18 % to +30 %), expected codes 6 to 28.
      - Row ``trim_code`` at every corner; the top bench at the passive crossings in
-       ``make crossings``. RESULT_R5
+       ``make crossings``. Codes 16 at tt, 11 at slow_cold and 22 at fast_hot; 24 with bcs passives at -40 C and 9 with wcs passives at 125 C (runs/crossings.md).
    * - R6
      - Without CLK, or with the bias still charging, the forced code never reached the
        switches and the search ended at code 31 with CAL_DONE high.
      - high
      - Calibration no longer needs CLK (see R14 and R19): FORCE_FS holds every cell on OUTP in
        its latch.
-     - Recorded run ``make record-cal-no-clk`` (runs/cal_no_clk.md). RESULT_R6
+     - Recorded run ``make record-cal-no-clk`` (runs/cal_no_clk.md). CAL_DONE at 36 clocks, code 16, OUTP held at full scale and FORCE_FS still high with CLK held low through the run.
    * - R7
      - Identical drivers on switches scaled 1 to 16 give unequal gate edges, and the glitch
        definition leaves about 0.8 pV*s at zero skew.
      - medium
      - Each driver is the unit driver times the cell's weight.
-     - Row ``glitch``; the dynamic bench prints the spread of switch-gate edges. RESULT_R7
+     - Row ``glitch``; the dynamic bench prints the spread of switch-gate edges. Glitch 0.70 pV*s at tt against 10; spread of switch-gate edges 12.8 ps (SP) and 36.8 ps (SN) at tt, 48 ps at slow_cold, against the 100 ps budget.
    * - R8
      - Switch drains and the comparator input add 0.5 to 1 pF per output, so settling at
        slow_cold approaches 8 ns.
      - medium
      - Output capacitance budget of 2.5 pF per output; switches sized against it.
      - The dynamic bench carries the isolated comparator and its dummy and prints the output
-       capacitance; row ``settling``. RESULT_R8
+       capacitance; row ``settling``. The IP's own output capacitance is 87 fF on OUTP and 76 fF on OUTN at tt (2.5 pF budget with the 2 pF load); settling 5.13 ns at slow_cold against 8 ns.
    * - R9
      - At fast_hot every full-swing node puts 3.6 V across hv gates and drains, above the
        kit's 3.3 V rating (its SOA checks warn above 3.0 V).
      - medium
      - None in this design: the specification allows 3.6 V. The conflict is stated in the
        datasheet, with the list of warnings.
-     - Recorded run ``make record-soa`` (runs/soa.md). RESULT_R9
+     - Recorded run ``make record-soa`` (runs/soa.md). Every block at VDDA reports gate, drain or bulk voltages over the kit's checks at 3.6 V; listed device by device in runs/soa.md. Still open (pending).
    * - R10
      - Calibrated at 27 C and run at 125 C, the full scale rises about 2.1 % with the loads.
      - medium
@@ -98,14 +98,14 @@ from the runs named in the row. The array is not drawn yet, so nothing here is e
      - A bias and array that start within 0.9 us, and a 14-cycle wait before the first
        comparison (margin 1.5).
      - Rows ``startup_time`` and ``trim_settling`` of the startup bench at every corner; recorded
-       runs ``make record-ramp`` and ``make record-iref-late`` (runs/ramp.md). RESULT_R11
+       runs ``make record-ramp`` and ``make record-iref-late`` (runs/ramp.md). Start-up 642, 669 and 663 ns at tt, slow_cold and fast_hot against 900 ns. From ramping supplies at slow_cold the output is settled at 0.674 us, 1.38 us before the first comparison, and the calibration ends at code 11 with +0.24 %; with IREF 1 us late it is settled at 1.467 us and ends alike (runs/ramp.md).
    * - R12
      - The loads rise 2.8 % from -40 C to 125 C while the current holds, so a part calibrated
        cold and run hot reaches the 3 % limit.
      - medium
      - None within the specification's architecture, whose bias is an IREF mirror. The drift is
        measured both ways and stated with the advice to recalibrate by reset.
-     - Recorded run ``make record-drift`` (runs/drift.md). RESULT_R12
+     - Recorded run ``make record-drift`` (runs/drift.md). See runs/drift.md.
    * - R13
      - With the code held, the output jumped up to 0.8 LSB after every CLK edge, and the
        settling figure was that spur's exit.
@@ -113,20 +113,20 @@ from the runs named in the row. The array is not drawn yet, so nothing here is e
      - A static SR latch between the flip-flop and the drivers, so the drivers' inputs change
        only with the data.
      - The dynamic bench prints the largest excursion over a period with the code held
-       (budget 0.1 LSB); row ``settling``. RESULT_R13
+       (budget 0.1 LSB); row ``settling``. Excursion 0.048 LSB at tt and 0.040 LSB at slow_cold (row ``excursion``, at most 0.1 LSB), 0.056 LSB at fast_hot; settling now measures the step, 5.13 ns at slow_cold.
    * - R14
      - One whole-circuit run took 60 minutes per corner and the sign-off about 230
        CPU-minutes, more than CI's 120 minutes on two cores.
      - high
      - Calibration without the sample clock (clock tree still, code forced at the latches), a
        shorter sequence, and a late CLK in the top bench.
-     - CI's log of the sign-off. RESULT_R14
+     - CI's log of the sign-off. See the README for the CI run and its time.
    * - R15
      - The comparator was a double-tail latch; the specification names a PMOS-input
        StrongARM.
      - medium
      - A PMOS-input StrongARM with the current-limited tail and the matched input networks.
-     - Row ``comp_offset`` at every corner over 10 seeds. RESULT_R15
+     - Row ``comp_offset`` at every corner over 10 seeds. As for R3.
    * - R16
      - The review table was kept elsewhere than the specification names.
      - low
@@ -137,29 +137,29 @@ from the runs named in the row. The array is not drawn yet, so nothing here is e
        slewed down on its own Ib, and the code ended near 28.
      - high
      - Start-up made a bias-and-array item; 14-cycle wait.
-     - Row ``startup_time``; recorded run ``make record-ramp``. RESULT_R17
+     - Row ``startup_time``; recorded run ``make record-ramp``. As for R11.
    * - R18
      - A trim step took 66 to 83 ns of dominant time constant at fast_hot, so a 150 ns step
        was compared 1.9 % low.
      - medium
      - Three cycles per comparison (250 ns) and a dominant time constant of at most 50 ns.
-     - Row ``trim_settling`` at every corner. RESULT_R18
+     - Row ``trim_settling`` at every corner. Met: a calibration step settles to 0.1 % in 154, 129 and 196 ns at tt, slow_cold and fast_hot (dominant time constant 18, 14 and 25 ns) against 250 ns.
    * - R19
      - CLK stopped high leaves the clock gate's latch closed and every flip-flop on its last
        decision; a FORCE that only sets the latch leaves data-0 cells split.
      - high
      - FORCE_FS sets the latch and disables its reset.
      - Logic bench ``cal_rtl`` (CLK parked high through reset and calibration); recorded run
-       ``make record-clk-high`` (runs/clk_high.md). RESULT_R19
+       ``make record-clk-high`` (runs/clk_high.md). The logic bench passes (165 cases, CLK parked high through a reset after a conversion with code 0 held); the recorded run is in runs/clk_high.md.
    * - R20
      - The clock gate and the SR stage lengthen CLK to switch gate to about 2.0 ns.
      - low
      - Budget of 2.0 ns with both stages counted.
-     - The dynamic bench's ``clk_to_gate_ns``; row ``settling``. RESULT_R20
+     - The dynamic bench's ``clk_to_gate_ns``; row ``settling``. CLK to switch gate 1.44 ns at tt and 1.83 ns at slow_cold against the 2.0 ns budget; 2.30 ns slow and hot at the crossings, where settling is 5.60 ns (runs/crossings.md).
    * - S1
      - A CLK-edge detector built as a toggle flop and sampled by CALCLK shows the same value
        at every sample, so one parity of reset release never starts the calibration.
      - medium
      - The detector was replaced by a flop set by the first CLK edge, and is gone since the
        calibration needs no CLK.
-     - Logic bench ``cal_rtl`` (reset released at ten phases, CLK at five phases). RESULT_S1
+     - Logic bench ``cal_rtl`` (reset released at ten phases, CLK at five phases). 165 cases, 0 failures; the planted fault cal_force_with_cken (FORCE_FS released with CKEN) fails all 165.

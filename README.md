@@ -76,13 +76,13 @@ One `top` run (4.9 us of the whole circuit) took about 60 minutes of wall time a
 in that CI run, the three corners side by side. The calibration logic's own reset test and its
 place-and-route flow are not built yet (`signoff/pending`).
 
-![Calibration and output of the whole circuit at tt](docs/img/top_tt.png)
+![Calibration and output of the whole circuit at tt](doc/img/top_tt.png)
 
 *The whole circuit at tt (schematic): reset, calibration (trim code against time, CAL_DONE at
 cycle 45), then the code sequence at 100 MS/s. From the `top` run of the CI sign-off above,
 drawn by `python3 -m rhoda.plot_top`.*
 
-![INL and DNL at tt over 10 seeds](docs/img/linearity_tt.png)
+![INL and DNL at tt over 10 seeds](doc/img/linearity_tt.png)
 
 *INL and DNL against code at tt, 10 mismatch seeds (schematic), from the `linearity` runs of
 the same CI sign-off, drawn by `python3 -m rhoda.plot_linearity`.*
