@@ -90,7 +90,8 @@ from the runs named in the row. The array is not drawn yet, so nothing here is e
      - Calibrated at 27 C and run at 125 C, the full scale rises about 2.1 % with the loads.
      - medium
      - The rows calibrate and measure at one temperature, as start-up calibration does.
-     - Recorded run ``make record-drift`` (runs/drift.md), with R12.
+     - Recorded run ``make record-drift`` (runs/drift.md), with R12. Calibrated at -40 C (code 16,
+       -0.68 %) and run at 125 C the full scale is +1.55 %; the reverse goes from -0.03 % to -2.22 %.
    * - R11
      - From supplies and IREF ramping at slow_cold, OUTP settled 40 ns before the first
        comparison could go wrong; a late IREF left +8.7 % with CAL_DONE high.
@@ -105,7 +106,8 @@ from the runs named in the row. The array is not drawn yet, so nothing here is e
      - medium
      - None within the specification's architecture, whose bias is an IREF mirror. The drift is
        measured both ways and stated with the advice to recalibrate by reset.
-     - Recorded run ``make record-drift`` (runs/drift.md). See runs/drift.md.
+     - Recorded run ``make record-drift`` (runs/drift.md). About 2.2 % of drift over the range at
+       tt, both ways inside 3 % (+1.55 % and -2.22 %); process, supply and mismatch not included.
    * - R13
      - With the code held, the output jumped up to 0.8 LSB after every CLK edge, and the
        settling figure was that spur's exit.
@@ -150,7 +152,7 @@ from the runs named in the row. The array is not drawn yet, so nothing here is e
      - high
      - FORCE_FS sets the latch and disables its reset.
      - Logic bench ``cal_rtl`` (CLK parked high through reset and calibration); recorded run
-       ``make record-clk-high`` (runs/clk_high.md). The logic bench passes (165 cases, CLK parked high through a reset after a conversion with code 0 held); the recorded run is in runs/clk_high.md.
+       ``make record-clk-high`` (runs/clk_high.md). The logic bench passes (165 cases, CLK parked high through a reset after a conversion with code 0 held). In the recorded run every cell is on OUTP 10 ns after the reset, and the second calibration ends at cycle 36 with code 16 and -0.05 %, FORCE_FS high and the clock gate closed.
    * - R20
      - The clock gate and the SR stage lengthen CLK to switch gate to about 2.0 ns.
      - low

@@ -8,7 +8,7 @@ release it.
 
 - `make record-cal-no-clk` on 2026-12-23, on this machine: `benches/record_top.sp` in plain
   ngspice 45 through `runs/run_deck.py` at tt (mos_tt, res_typ, cap_typ, VDDA 3.3 V, VDDD 1.2 V,
-  27 C), with `clk_mode = 1` (CLK held at 0 V through its 50 ohm for the whole run) and a run of
+  27 C), with `clk_run = 0` (CLK held at 0 V through its 50 ohm for the whole run) and a run of
   4.2 us.
 - The whole circuit at transistor level: ip/rhoda_top.spice with the calibration logic as
   synthesised sg13g2 cells, schematic netlists with estimated wire loads, IREF 10 uA from
@@ -31,4 +31,5 @@ The table gives the run's figures (transistors, whole circuit, schematic).
 With CLK held low the calibration completes and the output stays at full scale. The first
 design's version of this run (CLK-edge detector, forced code through the CLK latches) left
 CAL_DONE low and the code at 16. Not run here: CLK starting after CAL_DONE at transistor level;
-the logic bench covers it (CLK started 200 CALCLK cycles after done, CKEN and FORCE_FS checked).
+the logic bench runs that case on the RTL (CLK started 200 CALCLK cycles after CAL_DONE, CKEN and
+FORCE_FS checked).
