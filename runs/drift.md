@@ -7,7 +7,7 @@ from one end of the range to the other, in both directions.
 
 ## Runs
 
-- `make record-drift` on 2026-12-23, on this machine, through `runs/run_deck.py` in plain
+- The six runs of `make record-drift` on 2026-12-23, on this machine, through `runs/run_deck.py` in plain
   ngspice 45, at tt (mos_tt, res_typ, cap_typ, VDDA 3.3 V, VDDD 1.2 V) with only the
   temperature changed.
 - For each end (-40 C, then 125 C): `benches/record_top.sp`, the whole circuit at transistor
