@@ -115,14 +115,16 @@ from the runs named in the row. The array is not drawn yet, so nothing here is e
      - A static SR latch between the flip-flop and the drivers, so the drivers' inputs change
        only with the data.
      - The dynamic bench prints the largest excursion over a period with the code held
-       (budget 0.1 LSB); row ``settling``. Excursion 0.048 LSB at tt and 0.040 LSB at slow_cold (row ``excursion``, at most 0.1 LSB), 0.056 LSB at fast_hot; settling now measures the step, 5.13 ns at slow_cold.
+       (budget 0.1 LSB); row ``settling``. Excursion 0.048 LSB at tt and 0.041 LSB at slow_cold (row ``excursion``, at most 0.1 LSB), 0.056 LSB at fast_hot; settling now measures the step, 5.13 ns at slow_cold.
    * - R14
      - One whole-circuit run took 60 minutes per corner and the sign-off about 230
        CPU-minutes, more than CI's 120 minutes on two cores.
      - high
      - Calibration without the sample clock (clock tree still, code forced at the latches), a
        shorter sequence, and a late CLK in the top bench.
-     - CI's log of the sign-off. See the README for the CI run and its time.
+     - CI's log of the sign-off. In the CI run of d4a514e (fresh clone, 8 cores) the whole CI took
+       11 min 39 s and 64 CPU-minutes of all its processes, a top run 10 to 11 minutes a corner and
+       the dynamic bench 2.6 minutes at slow_cold.
    * - R15
      - The comparator was a double-tail latch; the specification names a PMOS-input
        StrongARM.

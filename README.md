@@ -45,41 +45,50 @@ on the way are in `doc/design_notes.rst`.
 
 ## Results
 
-Every figure below comes from one run: the CI sign-off of commit 76c1c5c on 2026-12-22
-(`.ci/run` in a fresh clone on this machine, 8 cores, 63 min; `signoff run signoff/rhoda.toml`).
-All are schematic figures: the transistor netlists of `ip/` with junction areas and estimated
-wire loads, the calibration logic as synthesised sg13g2 cells. Nothing is drawn or extracted
-yet, and the model is not built yet. Where a row asks for mismatch, 10 fixed seeds per corner;
-the figure is the range over them.
+Every figure below comes from one run: the CI sign-off of commit d4a514e on 2026-12-23
+(`.ci/run` in a fresh clone with an empty HOME on this machine, 8 cores; `signoff run
+signoff/rhoda.toml`). That run took 11 min 39 s of wall time and 64 CPU-minutes of all its
+processes (user time, ngspice the most of it), against 90 ngspice CPU-minutes allowed. All are
+schematic figures: the transistor netlists of `ip/` with junction areas and estimated wire
+loads, the calibration logic as synthesised sg13g2 cells. Nothing is drawn or extracted yet,
+and the model is not built yet. Where a row asks for mismatch, 10 fixed seeds per corner; the
+figure is the range over them.
 
 | Row (limit) | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| Full-scale error after calibration, worse side (±3 %) | -0.09 % | 0.20 % | 0.41 % | top, whole circuit |
-| Full-scale error before calibration (reported) | -0.08 % | 8.71 % | -8.19 % | top |
-| Full-scale current after calibration (reported) | 1.000 mA | 0.921 mA | 1.094 mA | top |
-| Calibration clocks from reset release (≤ 48) | 45 | 45 | 45 | top |
+| Full-scale error after calibration, worse side (±3 %) | -0.05 % | 0.24 % | 0.36 % | top, whole circuit |
+| Full-scale error before calibration (reported) | -0.05 % | 8.69 % | -8.18 % | top |
+| Full-scale current after calibration (reported) | 1.000 mA | 0.921 mA | 1.093 mA | top |
+| Calibration clocks from reset release (≤ 48) | 36 | 36 | 36 | top |
 | Trim code left by calibration (1 .. 30) | 16 | 11 | 22 | top |
-| Power, both supplies, converting at 100 MS/s (≤ 9 mW at tt) | 6.25 mW | — | — | top |
-| Worst settled code error, end-point line (≤ 0.5 LSB) | 0.012 LSB | 0.040 LSB | 0.037 LSB | top |
-| Comparator offset (±4 mV) | -1.50 .. 1.62 mV | -1.35 .. 1.43 mV | -1.74 .. 1.93 mV | comp_offset |
-| Largest abs DNL (≤ 0.6 LSB) | 0.055 .. 0.158 | 0.058 .. 0.163 | 0.051 .. 0.149 | linearity |
-| Largest abs INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.059 .. 0.175 | 0.066 .. 0.177 | 0.054 .. 0.169 | linearity |
-| Settling 0 → 255 to 0.5 LSB (≤ 8 ns at slow_cold; the row asks for the extracted array) | 7.40 ns | 7.67 ns | not run | dynamic |
-| Glitch 127 → 128 (≤ 10 pV·s at tt; extracted array asked) | 0.69 pV·s | 0.82 pV·s | not run | dynamic |
-| Spread of switch-gate edges, SP / SN (design review R7, budget 100 ps) | 12.7 / 50.8 ps | 13.4 / 58.0 ps | not run | dynamic |
-| Output capacitance of the IP less the 2 pF load, OUTP / OUTN (R8) | 77 / 86 fF | 88 / 79 fF | not run | dynamic |
-| Every trim code within 1 % of (48 + c)/64 (own row, R1) | 0.041 % | 0.022 % | 0.066 % | bias_trim |
-| Calibration logic bench (0 failures) | 0 of 155 cases | — | — | cal_rtl (RTL in Icarus) |
+| Power, both supplies, converting at 100 MS/s (≤ 9 mW at tt) | 6.28 mW | — | — | top |
+| Worst settled code error, end-point line (≤ 0.5 LSB) | 0.0014 LSB | 0.0006 LSB | 0.0025 LSB | top |
+| Comparator offset (±4 mV) | -0.41 .. 0.88 mV | -0.53 .. 0.76 mV | -0.33 .. 1.07 mV | comp_offset |
+| Largest abs DNL (≤ 0.6 LSB) | 0.062 .. 0.157 | 0.068 .. 0.164 | 0.056 .. 0.149 | linearity |
+| Largest abs INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.073 .. 0.204 | 0.079 .. 0.217 | 0.065 .. 0.191 | linearity |
+| Settling 0 → 255 to 0.5 LSB (≤ 8 ns at slow_cold; the row asks for the extracted array) | 4.47 ns | 5.13 ns | not run | dynamic |
+| Glitch 127 → 128 (≤ 10 pV·s at tt; extracted array asked) | 0.70 pV·s | 0.81 pV·s | not run | dynamic |
+| Largest excursion with the code held, 0 and 255 (own row, R13, ≤ 0.1 LSB) | 0.048 LSB | 0.041 LSB | not run | dynamic |
+| CLK to switch gate (R20, budget 2.0 ns at slow_cold) | 1.45 ns | 1.83 ns | not run | dynamic |
+| Spread of switch-gate edges, SP / SN (R7, budget 100 ps) | 12.8 / 39.1 ps | 13.8 / 47.9 ps | not run | dynamic |
+| Output capacitance of the IP less the 2 pF load, OUTP / OUTN (R8) | 89 / 79 fF | 91 / 81 fF | not run | dynamic |
+| Every trim code within 1 % of (48 + c)/64 (own row, R1) | 0.21 % | 0.17 % | 0.26 % | bias_trim |
+| Start-up from supplies and IREF ramping, to 0.1 % (own row, R11, ≤ 900 ns) | 642 ns | 669 ns | 663 ns | startup |
+| Trim step settling to 0.1 % (own row, R18, ≤ 250 ns) | 154 ns | 129 ns | 196 ns | startup |
+| Calibration logic bench (0 failures) | 0 of 165 cases | — | — | cal_rtl (RTL in Icarus) |
 | SFDR (≥ 48 dBc; stretch 56), model agreement (≤ 0.15 LSB) | not built | not built | not built | model (pending) |
 
-One `top` run (4.9 us of the whole circuit) took about 60 minutes of wall time at each corner
-in that CI run, the three corners side by side. The calibration logic's own reset test and its
-place-and-route flow are not built yet (`signoff/pending`).
+One `top` run (3.99 us of the whole circuit, with CLK running only for the last 0.64 us) took
+10 to 11 minutes of wall time at each corner in that CI run, the three corners side by side
+with the other benches, and the dynamic bench 2.6 minutes at slow_cold. Both planted faults of the sign-off were caught. The calibration
+logic's own reset test and its place-and-route flow are not built yet (`signoff/pending`).
+Runs outside CI (CLK held low or parked high, ramping supplies, late IREF, drift over
+temperature, device stress, the crossings of the ranges) are recorded in `runs/`.
 
 ![Calibration and output of the whole circuit at tt](doc/img/top_tt.png)
 
 *The whole circuit at tt (schematic): reset, calibration (trim code against time, CAL_DONE at
-cycle 45), then the code sequence at 100 MS/s. From the `top` run of the CI sign-off above,
+cycle 36), then the code sequence at 100 MS/s. From the `top` run of the CI sign-off above,
 drawn by `python3 -m rhoda.plot_top`.*
 
 ![INL and DNL at tt over 10 seeds](doc/img/linearity_tt.png)
