@@ -12,7 +12,7 @@ CONFIG     := signoff/rhoda.toml
 CORNER     ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all sizing synth sim records crossings signoff pending pytest test clean
+.PHONY: all sizing synth layout extract sim records crossings signoff pending pytest test clean
 
 all: synth
 
@@ -30,9 +30,22 @@ build/rtl/rhoda_cal.v: rtl/rhoda_cal.sv rtl/synth.tcl
 build/rtl/rhoda_cal.spice: build/rtl/rhoda_cal.v rtl/v2spice.py
 	$(PYTHON) rtl/v2spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
+## layout: the array's drawing (gdstk and the kit's PCells) and its tile map, never committed
+layout: build/layout/rhoda_array.gds
+
+build/layout/rhoda_array.gds: layout/rhoda_array.py
+	$(PYTHON) layout/rhoda_array.py --gds $@
+
+## extract: Magic's extraction of the drawn array (signoff extract), parallel tiles merged
+extract: build/extracted/rhoda_array.merged.spice
+
+build/extracted/rhoda_array.merged.spice: build/layout/rhoda_array.gds layout/merge_extracted.py ip/rhoda_array.spice
+	signoff extract signoff/rhoda_array.toml rhoda_array
+	$(PYTHON) layout/merge_extracted.py build/extracted/rhoda_array.spice $@
+
 ## sim: the whole circuit at one corner (default tt): reset, calibration, conversion; its
 ## figures, and a PNG of the calibration and the output in build/sim/
-sim: synth
+sim: synth extract
 	set -o pipefail; signoff sim $(CONFIG) top --corner $(CORNER) | tee build/sim_top_$(CORNER).log
 	$(PYTHON) -m rhoda.plot_top --corner $(CORNER) --out build/sim/top_$(CORNER).png
 
@@ -86,8 +99,9 @@ crossings: synth
 	$(PYTHON) runs/crossings.py
 
 ## signoff: every check of the sign-off on the configuration; only SIGNOFF PASS is signed off
-signoff: synth
+signoff: synth extract
 	signoff run $(CONFIG)
+	signoff run signoff/rhoda_array.toml
 
 ## pending: the list of what is not met yet
 pending:
@@ -97,7 +111,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 ## test: what CI runs: build, unit tests of the measurement code, the sign-off, the pending list
-test: synth pytest signoff pending
+test: synth extract pytest signoff pending
 
 clean:
 	rm -rf build

@@ -58,8 +58,5 @@ cw_t2    TRIM2    VSS 10f
 cw_t3    TRIM3    VSS 10f
 cw_t4    TRIM4    VSS 10f
 cw_th    TRIM_H   VSS 10f
-cw_vb2   VB2      VSS 50f   $ over the array, 250 um
-cw_vb1   VB1      VSS 50f
-cw_vcas  VCAS     VSS 50f
 cw_vbpc  VBPC     VSS 20f   $ bias to comparator, 100 um
 .ends rhoda_core

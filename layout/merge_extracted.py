@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+#==============================================================================
+# merge_extracted.py   Parallel devices of the extracted array as one
+#==============================================================================
+"""usage: python3 layout/merge_extracted.py EXTRACTED OUT
+
+Magic gives every tile and every finger of the array as its own device, 1,737 in all, and the
+dummies with every terminal on one net. Devices with the same four nets, model, w and l are
+taken together as one device with m = their count and their mean junction areas, as the
+schematic has them (their other parameters, pre_layout = 0 among them, kept), and the dummies are dropped as LVS drops them. Capacitors are kept, those
+between the same two nets summed. The whole-circuit benches then simulate the array's
+extracted wiring at about the schematic's device count."""
+import re
+import sys
+from pathlib import Path
+
+DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$")
+CAPACITOR = re.compile(r"^(C\S+)\s+(\S+)\s+(\S+)\s+([-+.\deE]+)\s*$")
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def fail(message):
+    sys.exit(f"merge_extracted.py: {message}")
+
+
+def value(text):
+    match = re.fullmatch(r"([-+.\deE]+)([munpf]?)", text)
+    if not match:
+        fail(f"unreadable value {text!r}")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def main():
+    if len(sys.argv) != 3:
+        fail(__doc__.strip())
+    source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    if not source.is_file():
+        fail(f"no extracted netlist {source}")
+    header, devices, capacitors, order = None, {}, {}, []
+    dropped = 0
+    for number, line in enumerate(source.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("*") or text.startswith(".ends"):
+            continue
+        if text.startswith(".subckt"):
+            if header:
+                fail(f"{source}:{number}: a second subcircuit")
+            header = text
+            continue
+        device = DEVICE.match(text)
+        if device:
+            _, drain, gate, src, bulk, model, rest = device.groups()
+            params = dict(item.split("=", 1) for item in rest.split())
+            if not {"w", "l", "ad", "as", "pd", "ps"} <= set(params):
+                fail(f"{source}:{number}: a device without w, l and junctions")
+            if len({drain, gate, src, bulk}) == 1:
+                dropped += 1
+                continue
+            others = " ".join(f"{name}={text}" for name, text in params.items()
+                              if name not in ("ad", "as", "pd", "ps"))
+            key = (drain, gate, src, bulk, model, others)
+            if key not in devices:
+                devices[key] = []
+                order.append(key)
+            devices[key].append([value(params[name]) for name in ("ad", "as", "pd", "ps")])
+            continue
+        capacitor = CAPACITOR.match(text)
+        if capacitor:
+            pair = tuple(sorted(capacitor.groups()[1:3]))
+            capacitors[pair] = capacitors.get(pair, 0.0) + float(capacitor[4])
+            continue
+        fail(f"{source}:{number}: unread line {text[:60]!r}")
+    if not header or not devices:
+        fail(f"{source}: no subcircuit with devices")
+
+    lines = [f"* rhoda_array, extracted by Magic; parallel devices merged by {Path(__file__).name}",
+             header]
+    for index, key in enumerate(order):
+        drain, gate, src, bulk, model, others = key
+        group = devices[key]
+        ad, as_, pd, ps = (sum(item[i] for item in group) / len(group) for i in range(4))
+        lines.append(f"X{index} {drain} {gate} {src} {bulk} {model} {others} m={len(group)}"
+                     f" ad={ad:.5g} as={as_:.5g} pd={pd:.5g} ps={ps:.5g}")
+    for index, ((a, b), farad) in enumerate(sorted(capacitors.items())):
+        lines.append(f"Cw{index} {a} {b} {farad:.6g}")
+    lines.append(".ends rhoda_array")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    partial = target.with_suffix(".partial")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(target)
+    total = sum(len(group) for group in devices.values())
+    print(f"merge_extracted.py: {total} devices as {len(devices)}, {dropped} dummies dropped,"
+          f" {len(capacitors)} capacitors, wrote {target}")
+
+
+if __name__ == "__main__":
+    main()
