@@ -43,6 +43,7 @@ SLOW_COLD := --process ss --res wcs --cap wcs --temp -40 --param vdd=3.0 --param
 FAST_HOT  := --process ff --res bcs --cap bcs --temp 125 --param vdd=3.6 --param vddd=1.32
 RECORDS   := record-cal-no-clk record-clk-high record-ramp record-iref-late record-drift record-soa
 .PHONY: $(RECORDS)
+.PHONY: gradient
 
 records: $(RECORDS)
 
@@ -80,6 +81,14 @@ record-soa:
 	$(RUN) benches/dynamic.sp build/runs/soa_dynamic $(FAST_HOT) --soa
 	$(RUN) benches/comp_offset.sp build/runs/soa_comp $(FAST_HOT) --soa
 	$(RUN) benches/bias_trim.sp build/runs/soa_bias $(FAST_HOT) --soa
+
+## gradient: linearity of the tile-expanded array under a linear temperature gradient, at the
+## drawing's tile positions, compensated and uncompensated (design review R4, runs/gradient.md)
+gradient: build/layout/rhoda_array_tiles.csv
+	set -o pipefail; $(PYTHON) runs/gradient.py --tiles $< --delta 5 | tee build/gradient.log
+
+build/layout/rhoda_array_tiles.csv: layout/rhoda_array.py
+	$(PYTHON) layout/rhoda_array.py --tiles $@
 
 ## crossings: each block's shortest bench at the crossings of the ranges (runs/crossings.md)
 crossings: synth
