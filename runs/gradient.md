@@ -11,7 +11,8 @@ line.
 
 ## 1 Runs
 
-- `make gradient` (runs/gradient.py) on 2026-12-23, on this machine, in plain ngspice 45
+- `make gradient` (runs/gradient.py) on 2026-12-23 at the commit that adds this page, on this
+  machine, in plain ngspice 45
   through `runs/run_deck.py`, at tt (mos_tt, res_typ, cap_typ, VDDA 3.3 V, VDDD 1.2 V, 27 C),
   no mismatch. A second call, `python3 runs/gradient.py --delta 2.5 --out
   build/runs/gradient_delta2.5`, halved the gradient to see how the errors scale.
@@ -20,9 +21,10 @@ line.
   node A as in the schematic. The cascode and the two switches stay one device per cell (m = k)
   at the mean temperature of the cell's tiles. Device sizes are read from the schematic at run
   time.
-- Tile positions come from the drawing's tile map, `build/layout/rhoda_array_tiles.csv`, written
-  by `layout/rhoda_array.py` (16 x 16 active tiles of 13 um x 14 um with a ring of dummies).
-  There is no drawn or extracted layout yet, so wiring resistance is not included.
+- Tile positions come from the drawing's tile map, `build/layout/rhoda_array_tiles.csv`, which
+  `layout/rhoda_array.py` writes beside the GDS (16 x 16 active tiles of 13 um x 14 um with a
+  ring of dummies). The devices are the schematic's. The drawn array was not extracted, so
+  the resistance of its source and gate lines is not included.
 - The rest of the deck is `benches/linearity.sp` unchanged: rhoda_bias at trim code 16,
   rhoda_load, switch gates from the code through behavioural sources, a DC sweep of all 256
   codes. INL and DNL come from `rhoda/linearity.py` (differential output, end-point line).
@@ -97,5 +99,6 @@ start-up calibration trims and `runs/drift.md` covers for the whole circuit.
 Gradients of higher order (a hot spot beside the array, a quadratic profile), other process and
 supply corners, mismatch together with a gradient, the bias and loads at another temperature
 than the array's centre, and the dynamic benches were not run. The cascode and switches take
-the mean offset of their cell rather than a position of their own. No drawn or extracted layout
-exists yet, so the effect of wire resistance on the source and gate lines is not included.
+the mean offset of their cell rather than a position of their own. The drawn array was not
+extracted, so its wire resistance and any gradient it adds along the source lines are not
+included.
