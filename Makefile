@@ -30,7 +30,8 @@ build/rtl/rhoda_cal.v: rtl/rhoda_cal.sv rtl/synth.tcl
 build/rtl/rhoda_cal.spice: build/rtl/rhoda_cal.v rtl/v2spice.py
 	$(PYTHON) rtl/v2spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
-## layout: the array's drawing (gdstk and the kit's PCells) and its tile map, never committed
+## layout: the array's drawing (gdstk and the kit's PCells) and its tile map, never committed;
+## doc/img/layout.png is drawn from it by `python3 -m rhoda.plot_layout`
 layout: build/layout/rhoda_array.gds
 
 build/layout/rhoda_array.gds: layout/rhoda_array.py
@@ -100,8 +101,7 @@ record-soa:
 gradient: build/layout/rhoda_array_tiles.csv
 	set -o pipefail; $(PYTHON) runs/gradient.py --tiles $< --delta 5 | tee build/gradient.log
 
-build/layout/rhoda_array_tiles.csv: layout/rhoda_array.py
-	$(PYTHON) layout/rhoda_array.py --tiles $@
+build/layout/rhoda_array_tiles.csv: build/layout/rhoda_array.gds
 
 ## crossings: each block's shortest bench at the crossings of the ranges (runs/crossings.md)
 crossings: synth
