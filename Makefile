@@ -41,7 +41,7 @@ build/layout/rhoda_array.gds: layout/rhoda_array.py
 extract: build/extracted/rhoda_array.merged.spice
 
 build/extracted/rhoda_array.merged.spice: build/layout/rhoda_array.gds layout/merge_extracted.py ip/rhoda_array.spice
-	signoff extract signoff/rhoda_array.toml rhoda_array
+	signoff extract signoff/rhoda_array.toml -D merged= rhoda_array
 	$(PYTHON) layout/merge_extracted.py build/extracted/rhoda_array.spice $@
 
 ## sim: the whole circuit at one corner (default tt): reset, calibration, conversion; its

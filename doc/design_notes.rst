@@ -248,3 +248,29 @@ static SR stage.
    with node clk"), and with an earlier bias at 3.3 us ("node iref"). A 1 ns maximum step, or
    abstol 1e-10 and vntol 1e-5, ran through; more Newton iterations (itl4 = 50) did not. The
    bench uses the looser abstol and vntol, which lie far below every figure it reads.
+
+7. Drawn array
+==============
+
+7.1 GatPoly notches at every M6u gate contact
+   The first DRC run of the array gave 648 Gat.b errors, two at each tile. The poly connector
+   from the M6u gate to its contact pad was shorter than the pad, so the union left 0.12 um
+   notches. The connector now spans the whole height of the pad.
+
+7.2 Metal2 notches between via pads
+   The local Metal2 lines of the switch rows were 0.36 um tall, with 0.4 um via pads standing
+   0.02 um out of them, and two pads 0.17 um apart made 40 M2.b errors. Every Metal2 line that
+   carries vias is now as tall as the pads.
+
+7.3 The SN gates of cells 0 and 1 were open
+   The first LVS run left one gate each on SN0 and SN1. In blocks of one and two fingers the
+   Metal1 gate line ended at the last finger, short of the via stack at 2.7 um into the block.
+   The gate lines now reach 2.9 um in every block.
+
+7.4 The extracted array doubled the dynamic bench
+   Magic gives every tile and finger as its own device, 1,737 in all, and the 207 dummies with
+   the junctions of the whole rail net. The dynamic bench took 288 s at tt on that netlist
+   against 141 s on the schematic array. layout/merge_extracted.py takes parallel devices
+   together as m, as the schematic has them, and drops the shorted dummies. The merged netlist
+   holds every extracted capacitor and gives the same glitch (1.358 pV*s) and settling
+   (4.70 ns) as Magic's own, in 141 s.

@@ -10,9 +10,11 @@ transistor's gate by its own threshold, so threshold shifts that the two share c
 section III).
 
 State: the whole circuit at transistor level, calibrating without the sample clock, at every
-corner and at the crossings of the ranges (schematic with junction areas and estimated wire
-loads). Nothing is drawn yet; the Python model and the logic's place-and-route flow are not
-built yet. What is not met or not built stands in `signoff/pending`.
+corner and at the crossings of the ranges. The current-cell array is drawn in common-centroid
+order (`layout/rhoda_array.py`), DRC and LVS clean and extracted, and every bench that holds the
+array simulates its extracted netlist; the other blocks are schematics with junction areas and
+estimated wire loads. The Python model and the logic's place-and-route flow are not built yet.
+What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -100,7 +102,8 @@ the same CI sign-off, drawn by `python3 -m rhoda.plot_linearity`.*
 ## Set-up and commands
 
 The project needs these tools on the machine: ngspice 45, Yosys (with read_slang), Icarus
-Verilog, Python 3 with pip, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and
+Verilog, KLayout with its Python module (the kit's PCells and DRC), Magic and Netgen (extraction
+and LVS), Python 3 with pip, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and
 **`signoff`**, the sign-off tool that judges every figure against the specification. The
 last line of `signoff run` is its verdict: only **SIGNOFF PASS** is signed off (SIGNOFF OPEN
 means that everything that failed stands on the pending list).
@@ -114,13 +117,18 @@ On a fresh machine:
   calibration, then a code sequence at 100 MS/s), prints its figures and writes
   `build/sim/top_tt.png` (the calibration and the output). It takes about 10 to 15 minutes of
   one core. `make sim CORNER=slow_cold` runs another corner.
-- `make test` builds from source, runs the measurement code's tests (pytest) and
-  `signoff run signoff/rhoda.toml`, and prints the pending list.
+- `make test` builds from source (logic, drawing, extraction), runs the measurement code's
+  tests (pytest), `signoff run signoff/rhoda.toml` and `signoff run signoff/rhoda_array.toml`,
+  and prints the pending list.
 - `make records` makes the recorded runs of `runs/` (whole circuit with CLK held low, CLK
   parked high, supplies ramping, IREF late, calibration at one temperature end and conversion
   at the other, and the device-stress checks at fast_hot); each also has its own target
   (`make record-ramp` and so on). `make crossings` runs each block's shortest bench at the
   crossings of the ranges. Neither is part of CI.
+- `make layout` draws the array (`build/layout/rhoda_array.gds`, never committed) and
+  `make extract` extracts it with `signoff extract` and merges its parallel tiles
+  (`build/extracted/rhoda_array.merged.spice`), which the benches simulate. `make gradient`
+  is the recorded run of the array under a temperature gradient (runs/gradient.md).
 - `make sizing` regenerates the gm/ID tables in `sizing/tables/`.
 
 ## Layout of the repository
@@ -128,11 +136,12 @@ On a fresh machine:
 | Path | What |
 |---|---|
 | `ip/` | the blocks, one SPICE subcircuit a file |
+| `layout/` | the array's drawing (gdstk and the kit's PCells) and the merge of its extracted netlist |
 | `rtl/` | calibration logic, its synthesis script and the netlist-to-SPICE converter |
 | `benches/` | plain ngspice decks (and the logic bench), named as the sign-off rows name them, and the decks of the recorded runs |
 | `rhoda/` | measurement code (INL/DNL, settling, glitch, excursion) and the plots |
 | `runs/` | records of the runs outside CI, with their drivers (`run_deck.py`, `crossings.py`) |
 | `sizing/` | gm/ID sweep script and its generated tables |
-| `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), the locked limits, `pending` |
+| `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), `rhoda_array.toml` (the drawn array), the locked limits, `pending` |
 | `tests/` | pytest tests of `rhoda/`; `tests/faults/` planted faults (patches) |
 | `doc/` | design review, design notes, interfaces, plots |
