@@ -77,7 +77,7 @@ ccd cal_done 0 10f
 set num_threads=1
 save vdda vddd outp outn cal_done calclk rst_n i(vdda) i(vddd) i(vip) i(vin)
 + xcore.trim0 xcore.trim1 xcore.trim2 xcore.trim3 xcore.trim4 xcore.force_fs
-tran 0.5n 3.99u 0 2n
+tran 0.5n 3.99u 0 1n
 let vd = v(outp) - v(outn)
 let pw = -(v(vdda) * i(vdda) + v(vddd) * i(vddd))
 let hv = vecmax(v(vddd)) / 2

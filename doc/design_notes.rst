@@ -274,3 +274,10 @@ static SR stage.
    together as m, as the schematic has them, and drops the shorted dummies. The merged netlist
    holds every extracted capacitor and gives the same glitch (1.358 pV*s) and settling
    (4.70 ns) as Magic's own, in 141 s.
+
+7.5 The whole circuit stopped at fast_hot with the extracted array
+   The first CI run with the extracted array stopped the top bench at fast_hot at 2.36 us with
+   "timestep too small" at node iref, during the calibration. A 1 ns maximum step ran through
+   (13.1 minutes at fast_hot), and so did abstol 1e-9 with vntol 1e-4 (11.7 minutes), both with
+   the same figures (+0.39 %, code 22). The bench takes the 1 ns step, which leaves the
+   tolerances as they were.

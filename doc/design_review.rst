@@ -13,7 +13,8 @@ row's margin or leaves a requirement unshown, and low where it concerns form.
 
 Unless a row says otherwise, the figures are schematic figures (transistor netlists with
 junction areas and estimated wire loads, the calibration logic as synthesised sg13g2 cells)
-from the runs named in the row. The array is not drawn yet, so nothing here is extracted.
+from the runs named in the row. Where a row says extracted, the array is the drawn and
+extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged).
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -51,8 +52,11 @@ from the runs named in the row. The array is not drawn yet, so nothing here is e
        not scaled with the weight give a unary sigma of 1.2 %.
      - high
      - The unit tile is M1u with its own M6u and M7u; a cell of weight k is k tiles.
-     - Rows ``dnl`` and ``inl`` over 10 seeds at every corner. Met over 10 seeds at every corner: DNL at most 0.164 LSB and INL at most 0.217 LSB in magnitude. The gradient run on the
-       drawn array waits for the layout.
+     - Rows ``dnl`` and ``inl`` over 10 seeds at every corner. Met over 10 seeds at every corner: DNL at most 0.164 LSB and INL at most 0.217 LSB in magnitude. The gradient run
+       (``make gradient``, runs/gradient.md; schematic devices at the drawn tile positions, tt, no
+       mismatch) gives at most 0.0023 LSB of DNL under 5 K across the array: the common-centroid
+       order cancels the gradient. The per-tile compensation does not; it raises a tile's own
+       coefficient from -419 to -2403 ppm/K at a fixed bias, which the order then cancels too.
    * - R5
      - The trim window was stated as plus and minus 20 %, but -20 % needs code 32.
      - medium
