@@ -75,14 +75,14 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        definition leaves about 0.8 pV*s at zero skew.
      - medium
      - Each driver is the unit driver times the cell's weight.
-     - Row ``glitch``; the dynamic bench prints the spread of switch-gate edges. Glitch 0.70 pV*s at tt against 10; spread of switch-gate edges 12.8 ps (SP) and 36.8 ps (SN) at tt, 48 ps at slow_cold, against the 100 ps budget.
+     - Row ``glitch``; the dynamic bench prints the spread of switch-gate edges. On the extracted array (CI of d8b5176): glitch 1.36 pV*s at tt against 10; spread of switch-gate edges 30 ps (SP) and 107 ps (SN) at tt, 132 ps (SN) at slow_cold, over the 100 ps budget (0.70 pV*s and 39 ps on the schematic array). The budget is missed on the drawing and the glitch row is still met with margin; the SN wiring was not changed.
    * - R8
      - Switch drains and the comparator input add 0.5 to 1 pF per output, so settling at
        slow_cold approaches 8 ns.
      - medium
      - Output capacitance budget of 2.5 pF per output; switches sized against it.
      - The dynamic bench carries the isolated comparator and its dummy and prints the output
-       capacitance; row ``settling``. The IP's own output capacitance is 87 fF on OUTP and 76 fF on OUTN at tt (2.5 pF budget with the 2 pF load); settling 5.13 ns at slow_cold against 8 ns.
+       capacitance; row ``settling``. On the extracted array (CI of d8b5176) the IP's own output capacitance is 132 fF on OUTP and 193 fF on OUTN at tt (89 and 79 fF on the schematic), against the 2.5 pF budget with the 2 pF load; settling 5.40 ns at slow_cold against 8 ns.
    * - R9
      - At fast_hot every full-swing node puts 3.6 V across hv gates and drains, above the
        kit's 3.3 V rating (its SOA checks warn above 3.0 V).
@@ -103,7 +103,7 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
      - A bias and array that start within 0.9 us, and a 14-cycle wait before the first
        comparison (margin 1.5).
      - Rows ``startup_time`` and ``trim_settling`` of the startup bench at every corner; recorded
-       runs ``make record-ramp`` and ``make record-iref-late`` (runs/ramp.md). Start-up 642, 669 and 663 ns at tt, slow_cold and fast_hot against 900 ns. From ramping supplies at slow_cold the output is settled at 0.674 us, 1.38 us before the first comparison, and the calibration ends at code 11 with +0.24 %; with IREF 1 us late it is settled at 1.467 us and ends alike (runs/ramp.md).
+       runs ``make record-ramp`` and ``make record-iref-late`` (runs/ramp.md). Start-up 778, 794 and 784 ns at tt, slow_cold and fast_hot against 900 ns with the extracted array (642, 669 and 663 ns on the schematic array). From ramping supplies at slow_cold the output is settled at 0.674 us, 1.38 us before the first comparison, and the calibration ends at code 11 with +0.24 %; with IREF 1 us late it is settled at 1.467 us and ends alike (runs/ramp.md).
    * - R12
      - The loads rise 2.8 % from -40 C to 125 C while the current holds, so a part calibrated
        cold and run hot reaches the 3 % limit.
@@ -119,16 +119,17 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
      - A static SR latch between the flip-flop and the drivers, so the drivers' inputs change
        only with the data.
      - The dynamic bench prints the largest excursion over a period with the code held
-       (budget 0.1 LSB); row ``settling``. Excursion 0.048 LSB at tt and 0.041 LSB at slow_cold (row ``excursion``, at most 0.1 LSB), 0.056 LSB at fast_hot; settling now measures the step, 5.13 ns at slow_cold.
+       (budget 0.1 LSB); row ``settling``. Excursion 0.049 LSB at tt and 0.039 LSB at slow_cold with the extracted array (row ``excursion``, at most 0.1 LSB); settling now measures the step, 5.40 ns at slow_cold extracted.
    * - R14
      - One whole-circuit run took 60 minutes per corner and the sign-off about 230
        CPU-minutes, more than CI's 120 minutes on two cores.
      - high
      - Calibration without the sample clock (clock tree still, code forced at the latches), a
        shorter sequence, and a late CLK in the top bench.
-     - CI's log of the sign-off. In the CI run of d4a514e (fresh clone, 8 cores) the whole CI took
-       11 min 39 s and 64 CPU-minutes of all its processes, a top run 10 to 11 minutes a corner and
-       the dynamic bench 2.6 minutes at slow_cold.
+     - CI's log of the sign-off. In the CI run of d4a514e (fresh clone, 8 cores, schematic array)
+       the whole CI took 11 min 39 s and 64 CPU-minutes of all its processes. With the drawn and
+       extracted array (CI of d8b5176) it took 18 min 14 s and 96 CPU-minutes, above the aim
+       (pending row ``ci_time``).
    * - R15
      - The comparator was a double-tail latch; the specification names a PMOS-input
        StrongARM.
@@ -151,7 +152,7 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        was compared 1.9 % low.
      - medium
      - Three cycles per comparison (250 ns) and a dominant time constant of at most 50 ns.
-     - Row ``trim_settling`` at every corner. Met: a calibration step settles to 0.1 % in 154, 129 and 196 ns at tt, slow_cold and fast_hot (dominant time constant 18, 14 and 25 ns) against 250 ns.
+     - Row ``trim_settling`` at every corner. Met: a calibration step settles to 0.1 % in 171, 142 and 218 ns at tt, slow_cold and fast_hot with the extracted array (154, 129 and 196 ns on the schematic array) against 250 ns.
    * - R19
      - CLK stopped high leaves the clock gate's latch closed and every flip-flop on its last
        decision; a FORCE that only sets the latch leaves data-0 cells split.

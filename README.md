@@ -47,57 +47,71 @@ on the way are in `doc/design_notes.rst`.
 
 ## Results
 
-Every figure below comes from one run: the CI sign-off of commit d4a514e on 2026-12-23
+Every figure below comes from one run: the CI sign-off of commit d8b5176 on 2026-12-23
 (`.ci/run` in a fresh clone with an empty HOME on this machine, 8 cores; `signoff run
-signoff/rhoda.toml`). That run took 11 min 39 s of wall time and 64 CPU-minutes of all its
-processes (user time, ngspice the most of it), against 90 ngspice CPU-minutes allowed. All are
-schematic figures: the transistor netlists of `ip/` with junction areas and estimated wire
-loads, the calibration logic as synthesised sg13g2 cells. Nothing is drawn or extracted yet,
-and the model is not built yet. Where a row asks for mismatch, 10 fixed seeds per corner; the
-figure is the range over them.
+signoff/rhoda.toml` and `signoff run signoff/rhoda_array.toml`). That run took 18 min 14 s of wall
+time and 96 CPU-minutes of all its processes (user time, ngspice the most of it), against 90
+ngspice CPU-minutes allowed. The current-cell array is the drawn and extracted one (Magic,
+capacitance only, parallel tiles merged) in every bench; the other blocks are schematics with
+junction areas and estimated wire loads, and the calibration logic runs as synthesised sg13g2
+cells. The model is not built yet. Where a row asks for mismatch, 10 fixed seeds per corner;
+the figure is the range over them. The settling, glitch and excursion rows name tt and
+slow_cold only.
 
 | Row (limit) | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| Full-scale error after calibration, worse side (±3 %) | -0.05 % | 0.24 % | 0.36 % | top, whole circuit |
-| Full-scale error before calibration (reported) | -0.05 % | 8.69 % | -8.18 % | top |
-| Full-scale current after calibration (reported) | 1.000 mA | 0.921 mA | 1.093 mA | top |
+| Full-scale error after calibration, worse side (±3 %) | -0.08 % | +0.26 % | +0.39 % | top, whole circuit |
+| Full-scale error before calibration (reported) | -0.05 % | +8.69 % | -8.18 % | top |
+| Full-scale current after calibration (reported) | 1.000 mA | 0.921 mA | 1.094 mA | top |
 | Calibration clocks from reset release (≤ 48) | 36 | 36 | 36 | top |
 | Trim code left by calibration (1 .. 30) | 16 | 11 | 22 | top |
-| Power, both supplies, converting at 100 MS/s (≤ 9 mW at tt) | 6.28 mW | — | — | top |
-| Worst settled code error, end-point line (≤ 0.5 LSB) | 0.0014 LSB | 0.0006 LSB | 0.0025 LSB | top |
-| Comparator offset (±4 mV) | -0.41 .. 0.88 mV | -0.53 .. 0.76 mV | -0.33 .. 1.07 mV | comp_offset |
-| Largest abs DNL (≤ 0.6 LSB) | 0.062 .. 0.157 | 0.068 .. 0.164 | 0.056 .. 0.149 | linearity |
-| Largest abs INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.073 .. 0.204 | 0.079 .. 0.217 | 0.065 .. 0.191 | linearity |
-| Settling 0 → 255 to 0.5 LSB (≤ 8 ns at slow_cold; the row asks for the extracted array) | 4.47 ns | 5.13 ns | not run | dynamic |
-| Glitch 127 → 128 (≤ 10 pV·s at tt; extracted array asked) | 0.70 pV·s | 0.81 pV·s | not run | dynamic |
-| Largest excursion with the code held, 0 and 255 (own row, R13, ≤ 0.1 LSB) | 0.048 LSB | 0.041 LSB | not run | dynamic |
-| CLK to switch gate (R20, budget 2.0 ns at slow_cold) | 1.45 ns | 1.83 ns | not run | dynamic |
-| Spread of switch-gate edges, SP / SN (R7, budget 100 ps) | 12.8 / 39.1 ps | 13.8 / 47.9 ps | not run | dynamic |
-| Output capacitance of the IP less the 2 pF load, OUTP / OUTN (R8) | 89 / 79 fF | 91 / 81 fF | not run | dynamic |
+| Power, both supplies, converting at 100 MS/s (≤ 9 mW at tt) | 6.30 mW | — | — | top |
+| Worst settled code error, end-point line (≤ 0.5 LSB) | 0.050 LSB | 0.047 LSB | 0.049 LSB | top |
+| Comparator offset (±4 mV) | -0.41 mV .. 0.88 mV | -0.53 mV .. 0.76 mV | -0.33 mV .. 1.07 mV | comp_offset |
+| Largest abs DNL (≤ 0.6 LSB) | 0.054 .. 0.152 | 0.058 .. 0.162 | 0.049 .. 0.138 | linearity |
+| Largest abs INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.081 .. 0.138 | 0.081 .. 0.146 | 0.079 .. 0.128 | linearity |
+| Settling 0 → 255 to 0.5 LSB (≤ 8 ns at slow_cold, extracted array) | — | 5.40 ns | — | dynamic |
+| Glitch 127 → 128 (≤ 10 pV·s at tt, extracted array) | 1.36 pV·s | — | — | dynamic |
+| Largest excursion with the code held (own row, R13, ≤ 0.1 LSB) | 0.049 LSB | 0.039 LSB | — | dynamic |
 | Every trim code within 1 % of (48 + c)/64 (own row, R1) | 0.21 % | 0.17 % | 0.26 % | bias_trim |
-| Start-up from supplies and IREF ramping, to 0.1 % (own row, R11, ≤ 900 ns) | 642 ns | 669 ns | 663 ns | startup |
-| Trim step settling to 0.1 % (own row, R18, ≤ 250 ns) | 154 ns | 129 ns | 196 ns | startup |
+| Start-up from supplies and IREF ramping, to 0.1 % (own row, R11, ≤ 900 ns) | 778 ns | 794 ns | 784 ns | startup |
+| Trim step settling to 0.1 % (own row, R18, ≤ 250 ns) | 171 ns | 142 ns | 218 ns | startup |
 | Calibration logic bench (0 failures) | 0 of 165 cases | — | — | cal_rtl (RTL in Icarus) |
 | SFDR (≥ 48 dBc; stretch 56), model agreement (≤ 0.15 LSB) | not built | not built | not built | model (pending) |
 
-One `top` run (3.99 us of the whole circuit, with CLK running only for the last 0.64 us) took
-10 to 11 minutes of wall time at each corner in that CI run, the three corners side by side
-with the other benches, and the dynamic bench 2.6 minutes at slow_cold. Both planted faults of the sign-off were caught. The calibration
-logic's own reset test and its place-and-route flow are not built yet (`signoff/pending`).
+From the dynamic bench of the same run (extracted array): CLK to switch gate 1.52 ns at tt and
+1.92 ns at slow_cold (R20, budget 2.0 ns); the IP's own output capacitance 132 fF on OUTP and
+193 fF on OUTN (R8, budget 2.5 pF with the 2 pF load); the spread of switch-gate edges 30 ps on
+SP and 107 ps on SN at tt, 132 ps on SN at slow_cold, over the design review's 100 ps budget
+(R7, recorded, not mended). The drawn array is 234 um x 299 um with its cascode row, DRC clean
+and LVS matched in the same run; the planted layout fault (M6u sources left off VB2) is caught
+by LVS.
+
+One `top` run (3.99 us of the whole circuit, with CLK running only for the last 0.64 us, at
+most 1 ns a step) took 12 to 14 minutes of wall time at each corner in that CI run, the three
+corners side by side with the other benches. The 96 CPU-minutes of all CI's processes lie above
+the 90 ngspice CPU-minutes aimed at, and ngspice's own share was not measured apart; this stands
+on the pending list (`ci_time`). All three planted faults of the two sign-offs were caught. The
+calibration logic's own reset test and its place-and-route flow are not built yet.
 Runs outside CI (CLK held low or parked high, ramping supplies, late IREF, drift over
 temperature, device stress, the crossings of the ranges) are recorded in `runs/`.
 
 ![Calibration and output of the whole circuit at tt](doc/img/top_tt.png)
 
-*The whole circuit at tt (schematic): reset, calibration (trim code against time, CAL_DONE at
+*The whole circuit at tt (extracted array, other blocks schematic): reset, calibration (trim code against time, CAL_DONE at
 cycle 36), then the code sequence at 100 MS/s. From the `top` run of the CI sign-off above,
 drawn by `python3 -m rhoda.plot_top`.*
 
 ![INL and DNL at tt over 10 seeds](doc/img/linearity_tt.png)
 
-*INL and DNL against code at tt, 10 mismatch seeds (schematic), from the `linearity` runs of
+*INL and DNL against code at tt, 10 mismatch seeds (extracted array), from the `linearity` runs of
 the same CI sign-off, drawn by `python3 -m rhoda.plot_linearity`.*
 
+![The drawn array](doc/img/layout.png)
+
+*The drawn current-cell array: 16 x 16 unit tiles in a ring of dummies, the Metal2 trunks
+below it and the cascode and switch row along the output buses. Drawn by
+`python3 -m rhoda.plot_layout` from `make layout`.*
 
 ## Set-up and commands
 
