@@ -52,7 +52,7 @@ Every figure below comes from one run: the CI sign-off of commit d8b5176 on 2026
 signoff/rhoda.toml` and `signoff run signoff/rhoda_array.toml`). That run took 18 min 14 s of wall
 time and 96 CPU-minutes of all its processes (user time, ngspice the most of it), against 90
 ngspice CPU-minutes allowed. The current-cell array is the drawn and extracted one (Magic,
-capacitance only, parallel tiles merged) in every bench; the other blocks are schematics with
+capacitance only, parallel tiles merged) in every bench that holds it; the other blocks are schematics with
 junction areas and estimated wire loads, and the calibration logic runs as synthesised sg13g2
 cells. The model is not built yet. Where a row asks for mismatch, 10 fixed seeds per corner;
 the figure is the range over them. The settling, glitch and excursion rows name tt and
