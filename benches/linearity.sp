@@ -1,16 +1,9 @@
-* linearity: static transfer of the DAC at all 256 codes (DNL, INL).
-*
-* Circuit: rhoda_bias (trim code 16 = 10000, TRIM_H low: the trim inputs are VDDD-level sources
-*   through 50 ohm) + rhoda_array + rhoda_load (2 pF per output as in the specification).
-*   IREF: 10 uA with 100 MOhm and 1 pF in parallel.
-*   The stimulus source VCODE carries the code as a voltage; a DC sweep steps it 0..255. Each
-*   switch gate is driven from the code by a behavioural stimulus source (the decoder and latch
-*   as a truth table: binary cells i = 0..3 follow D0..D3, unary cell 3 + k is on while
-*   D[7:4] >= k, i.e. code > 16 k - 0.5), levels 0 / vdd, through the driver's output resistance 2 kOhm / k for a cell
-*   of weight k (the latch's driver is the unit driver times k).
-* Prints: ifs_ma = current into OUTP at code 255, in mA. Writes linearity.txt (code, v(outp),
-*   code, v(outn)), from which rhoda/linearity.py computes dnl_lsb and inl_lsb (differential
-*   output, end-point line).
+* rhoda linearity bench
+*==============================================================================
+* linearity.sp   Static transfer at all 256 codes
+*==============================================================================
+* Each switch gate follows the code through a behavioural source, as the decoder and latch
+* would set it, behind the latch driver's own resistance (2 kOhm / k for a cell of k units).
 
 .param vdd=3.3 vddd=1.2
 .lib cornerMOShv.lib mos_tt
@@ -42,83 +35,93 @@ rt4 t4s t4 50
 rth ths th 50
 xb iref t0 t1 t2 t3 t4 th vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
 
+* code bits with a linear blend over the middle 0.8 of each step: the sweep goes in quarter
+* codes, so no point moves a gate by more than half the swing, and Newton converges where a
+* whole-code step fell back to gmin stepping (six times the run time); at whole codes every
+* gate is exactly 0 or vdd
+.func blend(x) = min(max((x - floor(x) - 0.1)/0.8, 0), 1)
+.func bitv(n, p) = floor(n/p + 1e-9) - 2*floor(n/(2*p) + 1e-9)
+.func bit(x, p) = bitv(floor(x + 1e-9), p)*(1 - blend(x + 1e-9)) + bitv(floor(x + 1e-9) + 1, p)*blend(x + 1e-9)
+.func above(n, t) = n > t ? 1 : 0
+.func therm(x, t) = above(floor(x + 1e-9), t)*(1 - blend(x + 1e-9)) + above(floor(x + 1e-9) + 1, t)*blend(x + 1e-9)
+
 * the code as a voltage (swept)
 vcode code 0 dc 0
 * switch gates: SPi = vdd when cell i is off OUTP, SNi = vdd when it is on OUTP
-bp0 sp0s 0 v = {vdd}*(1 - (floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2)))
-bn0 sn0s 0 v = {vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+bp0 sp0s 0 v = {vdd}*(1 - bit(v(code), 1))
+bn0 sn0s 0 v = {vdd}*bit(v(code), 1)
 rp0 sp0s sp0 2000
 rn0 sn0s sn0 2000
-bp1 sp1s 0 v = {vdd}*(1 - (floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4)))
-bn1 sn1s 0 v = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+bp1 sp1s 0 v = {vdd}*(1 - bit(v(code), 2))
+bn1 sn1s 0 v = {vdd}*bit(v(code), 2)
 rp1 sp1s sp1 1000
 rn1 sn1s sn1 1000
-bp2 sp2s 0 v = {vdd}*(1 - (floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8)))
-bn2 sn2s 0 v = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+bp2 sp2s 0 v = {vdd}*(1 - bit(v(code), 4))
+bn2 sn2s 0 v = {vdd}*bit(v(code), 4)
 rp2 sp2s sp2 500
 rn2 sn2s sn2 500
-bp3 sp3s 0 v = {vdd}*(1 - (floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16)))
-bn3 sn3s 0 v = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+bp3 sp3s 0 v = {vdd}*(1 - bit(v(code), 8))
+bn3 sn3s 0 v = {vdd}*bit(v(code), 8)
 rp3 sp3s sp3 250
 rn3 sn3s sn3 250
-bp4 sp4s 0 v = {vdd}*(1 - (v(code) > 15.5 ? 1 : 0))
-bn4 sn4s 0 v = {vdd}*(v(code) > 15.5 ? 1 : 0)
+bp4 sp4s 0 v = {vdd}*(1 - therm(v(code), 15.5))
+bn4 sn4s 0 v = {vdd}*therm(v(code), 15.5)
 rp4 sp4s sp4 125
 rn4 sn4s sn4 125
-bp5 sp5s 0 v = {vdd}*(1 - (v(code) > 31.5 ? 1 : 0))
-bn5 sn5s 0 v = {vdd}*(v(code) > 31.5 ? 1 : 0)
+bp5 sp5s 0 v = {vdd}*(1 - therm(v(code), 31.5))
+bn5 sn5s 0 v = {vdd}*therm(v(code), 31.5)
 rp5 sp5s sp5 125
 rn5 sn5s sn5 125
-bp6 sp6s 0 v = {vdd}*(1 - (v(code) > 47.5 ? 1 : 0))
-bn6 sn6s 0 v = {vdd}*(v(code) > 47.5 ? 1 : 0)
+bp6 sp6s 0 v = {vdd}*(1 - therm(v(code), 47.5))
+bn6 sn6s 0 v = {vdd}*therm(v(code), 47.5)
 rp6 sp6s sp6 125
 rn6 sn6s sn6 125
-bp7 sp7s 0 v = {vdd}*(1 - (v(code) > 63.5 ? 1 : 0))
-bn7 sn7s 0 v = {vdd}*(v(code) > 63.5 ? 1 : 0)
+bp7 sp7s 0 v = {vdd}*(1 - therm(v(code), 63.5))
+bn7 sn7s 0 v = {vdd}*therm(v(code), 63.5)
 rp7 sp7s sp7 125
 rn7 sn7s sn7 125
-bp8 sp8s 0 v = {vdd}*(1 - (v(code) > 79.5 ? 1 : 0))
-bn8 sn8s 0 v = {vdd}*(v(code) > 79.5 ? 1 : 0)
+bp8 sp8s 0 v = {vdd}*(1 - therm(v(code), 79.5))
+bn8 sn8s 0 v = {vdd}*therm(v(code), 79.5)
 rp8 sp8s sp8 125
 rn8 sn8s sn8 125
-bp9 sp9s 0 v = {vdd}*(1 - (v(code) > 95.5 ? 1 : 0))
-bn9 sn9s 0 v = {vdd}*(v(code) > 95.5 ? 1 : 0)
+bp9 sp9s 0 v = {vdd}*(1 - therm(v(code), 95.5))
+bn9 sn9s 0 v = {vdd}*therm(v(code), 95.5)
 rp9 sp9s sp9 125
 rn9 sn9s sn9 125
-bp10 sp10s 0 v = {vdd}*(1 - (v(code) > 111.5 ? 1 : 0))
-bn10 sn10s 0 v = {vdd}*(v(code) > 111.5 ? 1 : 0)
+bp10 sp10s 0 v = {vdd}*(1 - therm(v(code), 111.5))
+bn10 sn10s 0 v = {vdd}*therm(v(code), 111.5)
 rp10 sp10s sp10 125
 rn10 sn10s sn10 125
-bp11 sp11s 0 v = {vdd}*(1 - (v(code) > 127.5 ? 1 : 0))
-bn11 sn11s 0 v = {vdd}*(v(code) > 127.5 ? 1 : 0)
+bp11 sp11s 0 v = {vdd}*(1 - therm(v(code), 127.5))
+bn11 sn11s 0 v = {vdd}*therm(v(code), 127.5)
 rp11 sp11s sp11 125
 rn11 sn11s sn11 125
-bp12 sp12s 0 v = {vdd}*(1 - (v(code) > 143.5 ? 1 : 0))
-bn12 sn12s 0 v = {vdd}*(v(code) > 143.5 ? 1 : 0)
+bp12 sp12s 0 v = {vdd}*(1 - therm(v(code), 143.5))
+bn12 sn12s 0 v = {vdd}*therm(v(code), 143.5)
 rp12 sp12s sp12 125
 rn12 sn12s sn12 125
-bp13 sp13s 0 v = {vdd}*(1 - (v(code) > 159.5 ? 1 : 0))
-bn13 sn13s 0 v = {vdd}*(v(code) > 159.5 ? 1 : 0)
+bp13 sp13s 0 v = {vdd}*(1 - therm(v(code), 159.5))
+bn13 sn13s 0 v = {vdd}*therm(v(code), 159.5)
 rp13 sp13s sp13 125
 rn13 sn13s sn13 125
-bp14 sp14s 0 v = {vdd}*(1 - (v(code) > 175.5 ? 1 : 0))
-bn14 sn14s 0 v = {vdd}*(v(code) > 175.5 ? 1 : 0)
+bp14 sp14s 0 v = {vdd}*(1 - therm(v(code), 175.5))
+bn14 sn14s 0 v = {vdd}*therm(v(code), 175.5)
 rp14 sp14s sp14 125
 rn14 sn14s sn14 125
-bp15 sp15s 0 v = {vdd}*(1 - (v(code) > 191.5 ? 1 : 0))
-bn15 sn15s 0 v = {vdd}*(v(code) > 191.5 ? 1 : 0)
+bp15 sp15s 0 v = {vdd}*(1 - therm(v(code), 191.5))
+bn15 sn15s 0 v = {vdd}*therm(v(code), 191.5)
 rp15 sp15s sp15 125
 rn15 sn15s sn15 125
-bp16 sp16s 0 v = {vdd}*(1 - (v(code) > 207.5 ? 1 : 0))
-bn16 sn16s 0 v = {vdd}*(v(code) > 207.5 ? 1 : 0)
+bp16 sp16s 0 v = {vdd}*(1 - therm(v(code), 207.5))
+bn16 sn16s 0 v = {vdd}*therm(v(code), 207.5)
 rp16 sp16s sp16 125
 rn16 sn16s sn16 125
-bp17 sp17s 0 v = {vdd}*(1 - (v(code) > 223.5 ? 1 : 0))
-bn17 sn17s 0 v = {vdd}*(v(code) > 223.5 ? 1 : 0)
+bp17 sp17s 0 v = {vdd}*(1 - therm(v(code), 223.5))
+bn17 sn17s 0 v = {vdd}*therm(v(code), 223.5)
 rp17 sp17s sp17 125
 rn17 sn17s sn17 125
-bp18 sp18s 0 v = {vdd}*(1 - (v(code) > 239.5 ? 1 : 0))
-bn18 sn18s 0 v = {vdd}*(v(code) > 239.5 ? 1 : 0)
+bp18 sp18s 0 v = {vdd}*(1 - therm(v(code), 239.5))
+bn18 sn18s 0 v = {vdd}*therm(v(code), 239.5)
 rp18 sp18s sp18 125
 rn18 sn18s sn18 125
 
@@ -136,12 +139,12 @@ cln outn 0 2p
 .control
 set num_threads=1
 save v(outp) v(outn) i(vmp) v(code)
-dc vcode 0 255 1
-if length(v(outp)) < 256
+dc vcode 0 255 0.25
+if length(v(outp)) < 1021
   echo "linearity: the sweep stopped early"
   quit 1
 end
-let ifs = i(vmp)[255]*1000
+let ifs = i(vmp)[1020]*1000
 echo "ifs_ma = $&ifs"
 wrdata linearity.txt v(outp) v(outn)
 .endc

@@ -7,7 +7,8 @@ For codes k = 0..255 with differential outputs v[k]:
 The figures are the largest magnitudes, dnl_lsb and inl_lsb.
 
 usage: python3 -m rhoda.linearity [FILE]   (default: $SIGNOFF_DIR/linearity.txt, as the
-linearity bench writes it: `wrdata linearity.txt v(outp) v(outn)` after `dc vcode 0 255 1`)
+linearity bench writes it: `wrdata linearity.txt v(outp) v(outn)` after a code sweep in whole
+or quarter codes; the whole codes are taken)
 """
 import os
 import sys
@@ -32,11 +33,23 @@ def inl_dnl(vdiff):
     return inl, dnl
 
 
+def whole_codes(codes, values, path="sweep"):
+    """The rows of a code sweep at the whole codes 0..255, from a sweep in whole or finer steps."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < 2 or np.any(np.diff(codes) <= 0):
+        raise MeasureError(f"{path}: the code sweep does not rise")
+    if abs(codes[0]) > 1e-6 or abs(codes[-1] - (CODES - 1)) > 1e-6:
+        raise MeasureError(f"{path}: the sweep runs {codes[0]:g}..{codes[-1]:g}, not 0..{CODES - 1}")
+    whole = np.abs(codes - np.round(codes)) < 1e-6
+    if not np.array_equal(np.round(codes[whole]), np.arange(CODES)):
+        raise MeasureError(f"{path}: the sweep misses whole codes")
+    return [np.asarray(v, dtype=float)[whole] for v in values]
+
+
 def from_file(path):
-    codes, (outp, outn) = read(path, 2)
-    if [round(c) for c in codes] != list(range(CODES)) or any(abs(c - round(c)) > 1e-6 for c in codes):
-        raise MeasureError(f"{path}: the sweep is not the codes 0..255 in order")
-    return inl_dnl(np.asarray(outp) - np.asarray(outn))
+    codes, columns = read(path, 2)
+    outp, outn = whole_codes(codes, columns, path)
+    return inl_dnl(outp - outn)
 
 
 def main(argv=None):

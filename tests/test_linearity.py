@@ -72,3 +72,20 @@ def test_file_roundtrip_and_garbled(tmp_path, capsys):
     codes[[3, 4]] = codes[[4, 3]]
     write(path, v / 2, -v / 2, codes)
     assert main([str(path)]) == 1
+
+
+def test_quarter_code_sweep_takes_whole_codes(tmp_path):
+    # a sweep in quarter codes with junk between the whole codes gives the whole-code answer
+    v = ideal()
+    v[128:] += LSB / 3
+    codes = np.arange(0, 255.001, 0.25)
+    vq = np.interp(codes, np.arange(256), v) + np.where(np.abs(codes - np.round(codes)) > 1e-6, 0.1, 0)
+    path = tmp_path / "linearity.txt"
+    write(path, vq / 2, -vq / 2, codes)
+    inl, dnl = from_file(path)
+    ref_inl, ref_dnl = inl_dnl(v)
+    assert np.max(np.abs(dnl - ref_dnl)) < 1e-5 and np.max(np.abs(inl - ref_inl)) < 1e-5
+    # a quarter sweep that stops at 254.75 misses code 255
+    write(path, vq[:-1] / 2, -vq[:-1] / 2, codes[:-1])
+    with pytest.raises(MeasureError):
+        from_file(path)
