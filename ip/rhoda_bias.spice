@@ -15,12 +15,11 @@ xmfd VN   VN   VSS  VSS  sg13_hv_nmos w=0.5u l=8u   ng=1 m=10 as=0.17p ad=0.17p 
 xcpi IREF VSS  cap_cmim w=22u l=22u                                                               $ 0.73 pF, 12 % peaking without the source's 1 pF
 
 *---- trim legs ---------------------------------------------------------------
-* Unit mirror W=0.5u L=8u at 0.49 uA (0.98 uA/um, gm/ID 4.9), cascode W=0.5u L=1u, steering
-* switches W=1u L=0.45u a unit. Each leg conducts always, steered into the replica (bit high)
-* or dumped into VDDA, so a trim step injects no charge into VN.
+* Every leg conducts always, steered into the replica (bit high) or dumped into VDDA, so a
+* trim step injects no charge into VN.
 * fixed 48 units
 xc48 D48 IREF M48 VSS sg13_hv_nmos w=0.5u l=1u  ng=1 m=48 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm48 M48 VN  VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=48 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm48 M48 VN  VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=48 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit 0.49 uA, 0.98 uA/um, gm/ID 4.9
 xg48 GR  VDDA D48 VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=48 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * TRIM0: 1 unit
 xc1 D1 IREF M1 VSS sg13_hv_nmos w=0.5u l=1u  ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -91,13 +90,13 @@ xcdc VCAS VDDA cap_cmim w=18u l=18u $ 0.49 pF
 xcd1 VB1  VSS  cap_cmim w=15u l=15u $ 0.34 pF
 
 *---- start-up ----------------------------------------------------------------
-* No reset reaches this block, so two flags end the start-up on their own. S is high until
-* VN conducts: it lifts the pin and VN, and holds VCAS at VSS so the cascodes are on when
-* the gates come down. K is low until the pull-up mirror conducts: it charges VB1 until Ix
-* takes over, and holds VB2 up meanwhile. VB2 must be held when IREF comes late, because
-* the VB1 kick then draws more Ib than the partial Mpu supplies, VB2 and the gates collapse,
-* and the output takes over 1 us to recover once IREF arrives. Once up, every kick device
-* is off and only SU's 1.5 uA pull-up keeps flowing, so a later loss of IREF re-arms S.
+* No reset reaches this block, so two flags end the start-up by themselves. S stays high
+* until VN conducts. It lifts the pin and VN, and holds VCAS at VSS so that the cascodes are
+* on when the gates come down. K stays low until the pull-up mirror conducts. It charges VB1
+* until Ix takes over and holds VB2 up meanwhile. VB2 must be held, because with IREF late
+* the VB1 kick draws more Ib than the partial Mpu supplies, VB2 and the gates collapse, and
+* the output takes over 1 us to recover. Once up, every kick device is off and only SU's
+* 1.5 uA pull-up keeps flowing, so a later loss of IREF re-arms S.
 xsu1 SU1  VSS  VDDA VDDA sg13_hv_pmos w=0.5u l=8u   ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 in series: 1.5 uA
 xsu2 SU2  VSS  SU1  VDDA sg13_hv_pmos w=0.5u l=8u   ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsu3 SU3  VSS  SU2  VDDA sg13_hv_pmos w=0.5u l=8u   ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -116,7 +115,7 @@ xck  K    VSS  cap_cmim w=5u l=5u
 xkb1 VB1  K    VDDA VDDA sg13_hv_pmos w=0.5u l=2u   ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 13 uA, two thirds of Ix
 xkb2 VB2  K    VDDA VDDA sg13_hv_pmos w=2u   l=1u   ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.1 mA, carries the Ib that the VB1 kick draws
 
-*---- trim bits VDDD -> VDDA ---------------------------------------------------
+*---- trim bits VDDD -> VDDA --------------------------------------------------
 xls0 TRIM0  T0H T0L VDDA VDDD VSS rhoda_bias_ls
 xls1 TRIM1  T1H T1L VDDA VDDD VSS rhoda_bias_ls
 xls2 TRIM2  T2H T2L VDDA VDDD VSS rhoda_bias_ls

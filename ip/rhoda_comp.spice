@@ -2,7 +2,7 @@
 * rhoda_comp.spice   PMOS-input StrongARM calibration comparator
 *==============================================================================
 
-*---- hv inverters at VDDA ---------------------------------------------------
+*---- hv inverters at VDDA ----------------------------------------------------
 .subckt rhoda_comp_invh A Y VDDA VSS params: wn=1u wp=2u
 XMN Y A VSS  VSS  sg13_hv_nmos w={wn} l=0.45u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XMP Y A VDDA VDDA sg13_hv_pmos w={wp} l=0.4u  ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
@@ -25,6 +25,8 @@ XP1 OUTB OUT  VDDA VDDA sg13_hv_pmos w=0.3u l=2u    ng=1 as=0.102p ad=0.102p ps=
 XP2 OUT  OUTB VDDA VDDA sg13_hv_pmos w=0.3u l=2u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends rhoda_comp_ups
 
+*==============================================================================
+* Comparator
 *==============================================================================
 .subckt rhoda_comp OUTP OUTN VREF CKC DONE VBPC CMP VDDA VDDD VSS
 

@@ -19,16 +19,16 @@ xbias IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_H VB2 VB1 VCAS VBPC VDDA VDDD VSS 
 xdec D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 + TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 TB16 TB17 TB18 VDDD VSS rhoda_decoder
 xclk CLK CKEN FORCE_FS CKH0 CKH1 CKH2 CKH3 CKH4 CKH5 CKH6 CKH7 CKH8 CKH9 CKH10 CKH11 CKH12 CKH13 CKH14 CKH15 CKH16 CKH17 CKH18 FRC FRCB VDDA VDDD VSS rhoda_clkls
-xl0 T0 TB0 CKH0 FRC FRCB SP0 SN0 VDDA VSS rhoda_lsl k=1
-xl1 T1 TB1 CKH1 FRC FRCB SP1 SN1 VDDA VSS rhoda_lsl k=2
-xl2 T2 TB2 CKH2 FRC FRCB SP2 SN2 VDDA VSS rhoda_lsl k=4
-xl3 T3 TB3 CKH3 FRC FRCB SP3 SN3 VDDA VSS rhoda_lsl k=8
-xl4 T4 TB4 CKH4 FRC FRCB SP4 SN4 VDDA VSS rhoda_lsl k=16
-xl5 T5 TB5 CKH5 FRC FRCB SP5 SN5 VDDA VSS rhoda_lsl k=16
-xl6 T6 TB6 CKH6 FRC FRCB SP6 SN6 VDDA VSS rhoda_lsl k=16
-xl7 T7 TB7 CKH7 FRC FRCB SP7 SN7 VDDA VSS rhoda_lsl k=16
-xl8 T8 TB8 CKH8 FRC FRCB SP8 SN8 VDDA VSS rhoda_lsl k=16
-xl9 T9 TB9 CKH9 FRC FRCB SP9 SN9 VDDA VSS rhoda_lsl k=16
+xl0  T0  TB0  CKH0  FRC FRCB SP0  SN0  VDDA VSS rhoda_lsl k=1
+xl1  T1  TB1  CKH1  FRC FRCB SP1  SN1  VDDA VSS rhoda_lsl k=2
+xl2  T2  TB2  CKH2  FRC FRCB SP2  SN2  VDDA VSS rhoda_lsl k=4
+xl3  T3  TB3  CKH3  FRC FRCB SP3  SN3  VDDA VSS rhoda_lsl k=8
+xl4  T4  TB4  CKH4  FRC FRCB SP4  SN4  VDDA VSS rhoda_lsl k=16
+xl5  T5  TB5  CKH5  FRC FRCB SP5  SN5  VDDA VSS rhoda_lsl k=16
+xl6  T6  TB6  CKH6  FRC FRCB SP6  SN6  VDDA VSS rhoda_lsl k=16
+xl7  T7  TB7  CKH7  FRC FRCB SP7  SN7  VDDA VSS rhoda_lsl k=16
+xl8  T8  TB8  CKH8  FRC FRCB SP8  SN8  VDDA VSS rhoda_lsl k=16
+xl9  T9  TB9  CKH9  FRC FRCB SP9  SN9  VDDA VSS rhoda_lsl k=16
 xl10 T10 TB10 CKH10 FRC FRCB SP10 SN10 VDDA VSS rhoda_lsl k=16
 xl11 T11 TB11 CKH11 FRC FRCB SP11 SN11 VDDA VSS rhoda_lsl k=16
 xl12 T12 TB12 CKH12 FRC FRCB SP12 SN12 VDDA VSS rhoda_lsl k=16

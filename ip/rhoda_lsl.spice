@@ -1,18 +1,17 @@
 *==============================================================================
 * rhoda_lsl.spice   Level-shifting latch and switch driver, one cell
 *==============================================================================
-* Sizes come from sizing/tables (|VDS| 1 V) and sizing/gmid.py at ss and -40 C ("ss-40").
-* One driver unit serves one unit switch (0.5u/0.4u), so the driver is k units.
+* ss-40: sizing/gmid.py at ss and -40 C, |VDS| 1 V
 
 .subckt rhoda_lsl D DB CKH FRC FRCB SP SN VDDA VSS params: k=1
 
-*---- up-shift, A = not D, AB = D ----------------------------------------------
+*---- up-shift, A = not D, AB = D ---------------------------------------------
 XMN1 A  D  VSS  VSS  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p  ad=1.02p  ps=6.68u pd=6.68u $ 66 uA ss-40 at 1.08 V, 3.8 x the PMOS
 XMN2 AB DB VSS  VSS  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p  ad=1.02p  ps=6.68u pd=6.68u
 XMP1 A  AB VDDA VDDA sg13_hv_pmos w=0.3u l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 17 uA ss-40, long to limit crowbar
 XMP2 AB A  VDDA VDDA sg13_hv_pmos w=0.3u l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-*---- sense-amplifier flip-flop ------------------------------------------------
+*---- sense-amplifier flip-flop -----------------------------------------------
 * Precharged while CKH is low. At the rising edge SB falls for D = 1 and RB for D = 0.
 XMT  T  CKH VSS  VSS  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.8 mA ss-40, SB or RB falls in 100 ps at tt
 XMI1 X1 AB  T    VSS  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ full-swing inputs, sized for speed only
@@ -24,7 +23,7 @@ XMP4 RB SB  VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p ps=1.68
 XMC1 SB CKH VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small clock load
 XMC2 RB CKH VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-*---- static set-reset latch, Q = 1 steers the cell to OUTP --------------------
+*---- static set-reset latch, Q = 1 steers the cell to OUTP -------------------
 * SB and RB return high in every precharge, Q and QB move only when the data does. FRC sets Q
 * and blocks the reset, so a flip-flop frozen on data 0 by a clock stopped high is overridden.
 * Q = not (SB and FRCB and QB)
@@ -44,7 +43,8 @@ XBN3 B2 FRC  VSS  VSS  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.6
 * SB carries 3 um of PMOS gate less than RB
 XSBD VDDA SB VDDA VDDA sg13_hv_pmos w=3u   l=0.4u  ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-*---- driver, unit x k: SP = not (Q or SND), SN = not (QB or SPD) --------------
+*---- driver x k, SP = not (Q or SND), SN = not (QB or SPD) -------------------
+* one driver unit for each unit switch (0.5u/0.4u)
 XDPN1 SP Q   VSS  VSS  sg13_hv_nmos w=0.4u l=0.45u ng=1 m={k} as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 160 uA ss-40 into 5 fF, the switch-on edge
 XDPN2 SP SND VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDPP1 P1 Q   VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow late rise
@@ -54,7 +54,7 @@ XDNN2 SN SPD VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={k} as=0.102p ad=0.102
 XDNP1 N1 QB  VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDNP2 SN SPD N1   VDDA sg13_hv_pmos w=0.4u l=0.4u  ng=1 m={k} as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-*---- interlock, unit x k ------------------------------------------------------
+*---- interlock, unit x k -----------------------------------------------------
 * A gate rises only two inverter delays after the other has crossed mid-rail, when it is
 * below 0.2 V. The switch turns on only below about 0.35 V, so mid-rail alone is too early.
 XEP1N SPB SP  VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -66,13 +66,13 @@ XEN1P SNB SN  VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={k} as=0.102p ad=0.10
 XEN2N SND SNB VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XEN2P SND SNB VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-*---- load equaliser, 17 - k dummy unit inputs on Q and QB ---------------------
+*---- load equaliser, 17 - k dummy unit inputs on Q and QB --------------------
 XQDN VSS  Q  VSS  VSS  sg13_hv_nmos w=0.4u l=0.45u ng=1 m={17-k} as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XQDP VDDA Q  VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={17-k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XBDN VSS  QB VSS  VSS  sg13_hv_nmos w=0.4u l=0.45u ng=1 m={17-k} as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XBDP VDDA QB VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={17-k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-*---- gate lines to the switch row, 1 fF + 1 fF per unit -----------------------
+*---- gate lines to the switch row, 1 fF + 1 fF per unit ----------------------
 CWP SP VSS {1f+1f*k}
 CWN SN VSS {1f+1f*k}
 .ends rhoda_lsl
