@@ -1,6 +1,6 @@
 * rhoda bias_trim bench
 *==============================================================================
-* bias_trim.sp   Full-scale trim codes and a 16 -> 31 trim step
+* bias_trim.sp   Every trim code and a 16 -> 31 trim step
 *==============================================================================
 
 .param vdd=3.3 vddd=1.2
@@ -92,6 +92,8 @@ cln outn 0 2p
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+
+*---- operating point at each trim code ---------------------------------------
 * the logic level of the trim sources
 op
 let vdop = v(vddd)
@@ -152,7 +154,7 @@ echo "trim_err_pct = $&trim_err"
 echo "half_step_pct = $&half_step"
 print ic err
 
-* trim step 16 -> 31 at 100 ns
+*---- trim step 16 -> 31 at 100 ns --------------------------------------------
 tran 0.5n 600n
 let vb2f = v(vb2)[length(v(vb2))-1]
 let iof = i(vmp)[length(i(vmp))-1]

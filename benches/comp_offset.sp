@@ -1,23 +1,7 @@
-* comp_offset: input-referred offset of rhoda_comp, kickback included (schematic)
-*
-* The comparator with its level shifters and input networks, clocked at 10 MHz (CKC from a
-* VDDD-level pulse through 50 ohm, 200 ps edges, high 50 ns of each 100 ns), DONE low.
-* OUTP is driven as the array presents it: a source behind a 250 ohm kit rppd (22 x 21 um) with
-* a 2 pF cap_cmim to ground at OUTP; OUTN alike at 250 mV; VREF = 250 mV through 10 ohm; VBPC
-* from a diode-connected sg13_hv_pmos W=4u L=1u fed 10 uA, as rhoda_bias presents it.
-*
-* Method: a bisection in the control section. Each trial is one transient from reset with the
-* OUTP source held at one voltage (changed with alter, so the mismatch draw stays the same
-* across trials): three comparisons, CMP read 40 ns after the third ends (the calibration logic
-* reads it 50 ns after CKC falls). The kickback of every comparison into both real input
-* networks is inside each trial. Two end trials at VREF -/+ 5 mV, then 8 halvings: 0.04 mV.
-* Printed:
-*   offset_mv   = trip point of OUTP minus VREF, signed; -99 / 99 when outside +-5 mV
-*   decision_ns = CKC rising (VDDD/2) to CMP crossing VDDD/2 with OUTP stepped from trip -1 mV
-*                 to trip +1 mV and back (worse of the rising and the falling decision)
-*   idle_ua     = VDDA + VDDD current of the comparator with CKC low (from reset)
-*   idle_after_ua = VDDA current 15..40 ns after a comparison (recovery of the tail and inputs)
-*   iso_cap_ff  = capacitance into the OUTP pin with DONE high (isolated), .ac at 1 MHz
+* rhoda comp_offset bench
+*==============================================================================
+* comp_offset.sp   Comparator offset, decision time and input load
+*==============================================================================
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
@@ -27,41 +11,43 @@
 
 .param vdd=3.3 vddd=1.2
 
-* supplies (the bias diode has its own copy of VDDA, so idle_ua is the comparator's alone)
+*---- supplies ----------------------------------------------------------------
+* The bias diode has its own VDDA (VDDB), so idle_ua holds the comparator alone.
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDD vddd 0 {vddd}
 
-* clock and DONE: VDDD level through 50 ohm, 200 ps edges
+*---- CKC at 10 MHz and DONE, 50 ohm, 200 ps edges ----------------------------
 VCK ckc_s 0 pulse(0 {vddd} 50n 200p 200p 49.8n 100n)
 RCK ckc_s ckc 50
 VDN done_s 0 0
 RDN done_s done 50
 
-* VBPC: a bench copy of rhoda_bias's diode (W=4u L=1u) fed 10 uA with 10 MOhm || 0.2 pF
+*---- VBPC, a copy of rhoda_bias's 10 uA diode --------------------------------
 IB vbpc 0 10u
 RIB vbpc 0 10meg
 CIB vbpc 0 0.2p
 XDB vbpc vbpc vddb vddb sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* OUTP: source behind 250 ohm with 2 pF at OUTP (the array's load and output capacitance);
-* VAM is the ammeter and stimulus of the isolated-capacitance check (0 V in the transient)
+*---- OUTP, OUTN and VREF networks --------------------------------------------
+* OUTP and OUTN as the array presents them, 250 ohm rppd with 2 pF
+* VAM carries the isolated-capacitance stimulus, 0 V in the transient
 VOP op_s 0 pulse(0.25 0.25 200n 200p 200p 99.8n 400n)
 XRP op_s outp 0 rppd w=22u l=21u b=0
 XCP outp 0 cap_cmim w=36.5u l=36.5u
 VAM outp outp_c 0 ac 1
-* OUTN: the array's other output at 250 mV, alike
+* OUTN at 250 mV
 VON on_s 0 0.25
 XRN on_s outn 0 rppd w=22u l=21u b=0
 XCN outn 0 cap_cmim w=36.5u l=36.5u
-* VREF: 250 mV through a small source resistance
+* VREF 250 mV, 10 ohm
 VRF vref_s 0 0.25
 RRF vref_s vref 10
 
 XC outp_c outn vref ckc done vbpc cmp vdda vddd 0 rhoda_comp
-* the comparator's SR latch has no reset and is only written by the first comparison; its
-* symmetric DC solution (Q = QB at mid-supply, both shifter loads on) is a valid operating point
-* that the solver can land on, so each transient starts with Q held low (CMP low)
+
+* Each transient starts with Q held low (CMP low). The SR latch has no reset, and its
+* symmetric solution, Q = QB at mid-supply, is an operating point the solver can land on.
 .ic v(xc.q)=0
 
 * While CKC is low the comparator's tail node is held only by leakage, far below gmin at
@@ -77,14 +63,17 @@ set num_threads=1
 let vd = @vddd[dc]
 set vd = $&vd
 set vr = 0.25
-* set to 1 when a transient stops short (timestep too small): the figure is then not trusted.
+* tfail = 1 when a transient stops short (timestep too small), and then no offset is given.
 * Old plots are destroyed before each trial and tend is preset, so a transient that fails before
 * its first point (no operating point) reads as short instead of as the previous trial.
 set tfail = 0
 set lo = 0.245
 set hi = 0.255
 
-* end trials: CMP must be low at VREF - 5 mV and high at VREF + 5 mV
+*---- end trials at VREF -/+ 5 mV ---------------------------------------------
+* Each trial is one transient from reset with OUTP held at one level, three comparisons, and
+* CMP read 40 ns after the third. The level is set with alter, so the mismatch draw stays the
+* same in every trial.
 alter @vop[pulse] = [ $lo $lo 200n 200p 200p 99.8n 400n ]
 destroy all
 tran 0.1n 340n 0 1n
@@ -95,12 +84,12 @@ if tend < 339e-9
 end
 let c = v(cmp)[length(v(cmp)) - 1] gt ($vd / 2)
 set clo = $&c
-* idle current: CKC low from reset, before the first comparison (20..45 ns), both supplies
+* idle current, CKC low from reset (20 .. 45 ns)
 meas tran iddal avg i(vdda) from=20n to=45n
 meas tran idddl avg i(vddd) from=20n to=45n
 let idle = (abs(iddal) + abs(idddl)) * 1e6
 set idle = $&idle
-* and just after a comparison (VBPC and the bias decoupling still recovering): 315..340 ns
+* idle current after a comparison (315 .. 340 ns)
 meas tran iddap avg i(vdda) from=315n to=340n
 let idlep = abs(iddap) * 1e6
 set idlep = $&idlep
@@ -128,7 +117,7 @@ if $chi < 0.5
 end
 
 if $ok > 0.5
-  * 8 halvings of the 10 mV window: 0.04 mV
+  * bisection, 8 halvings to 0.04 mV
   repeat 8
     let vx = ($lo + $hi) / 2
     set vx = $&vx
@@ -153,8 +142,8 @@ if $ok > 0.5
   set offset = $&offset
   set trip = $&trip
 
-  * decision time at 1 mV overdrive: trip - 1 mV for two comparisons, trip + 1 mV from 200 ns
-  * (CMP rises at the 250 ns comparison), trip - 1 mV again from 300 ns (CMP falls at 350 ns)
+  * decision time at 1 mV overdrive
+  * trip + 1 mV from 200 ns (CMP rises at 250 ns), trip - 1 mV from 300 ns (falls at 350 ns)
   let va = $trip - 1m
   let vb = $trip + 1m
   set va = $&va
@@ -195,7 +184,7 @@ echo "offset_mv = $offset"
 echo "idle_ua = $idle"
 echo "idle_after_ua = $idlep"
 
-* isolated input capacitance: DONE high, CKC low, 1 MHz
+*---- isolated input capacitance, DONE high, 1 MHz ----------------------------
 alter vdn dc = $vd
 ac lin 1 1meg 1meg
 let ciso = abs(imag(i(vam) / v(outp_c))) / (2 * pi * 1meg) * 1e15

@@ -20,13 +20,12 @@
 * run factoring the matrix and the run took ten times as long as at tt.
 .options klu
 
-*---- supplies -----------------------------------------------------------------
+*---- supplies ----------------------------------------------------------------
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-*---- references and static controls -------------------------------------------
-* IREF 10 uA from 100 Mohm || 1 pF, VREF 250 mV through 50 ohm, trim code 16, comparator
-* isolated (DONE high) and idle (CKC low), clock enabled, no force.
+*---- references and static controls ------------------------------------------
+* trim code 16, comparator isolated and idle, clock enabled
 vrefsup refsup 0 {vdd}
 iiref   refsup iref 10u
 riref   refsup iref 100meg
@@ -46,7 +45,7 @@ rtrimh  lows trimh 50
 rckc    lows ckc 50
 rforce  lows force 50
 
-*---- clock and data, 200 ps edges through 50 ohm ------------------------------
+*---- clock and data, 200 ps edges through 50 ohm -----------------------------
 * CLK rises at 2.5 + 10 n ns. D changes on falling edges, so the latches sample code 0 at edges
 * 0 .. 2, 255 at edges 3 .. 5, 127 at edge 6 and 128 from edge 7. D stays still through the
 * periods after edges 1 and 4, which hold 0 and 255.
@@ -63,7 +62,7 @@ rd5  dls d5 50
 rd6  dls d6 50
 rd7  dhs d7 50
 
-*---- circuit ------------------------------------------------------------------
+*---- circuit -----------------------------------------------------------------
 xbias iref trim0 trim1 trim2 trim3 trim4 trimh vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
 xdec d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17 tb18 vddd 0 rhoda_decoder
@@ -96,7 +95,7 @@ xload outp outn 0 rhoda_load
 cop outp 0 2p
 con outn 0 2p
 
-*---- small-signal probes for the output capacitance, no DC and no transient ---
+*---- output capacitance probes, ac only --------------------------------------
 iacp 0 outp dc 0 ac 1
 iacn 0 outn dc 0 ac 0
 
@@ -109,7 +108,7 @@ tran 0.1n 84n
 let vdiff = v(outp) - v(outn)
 wrdata dynamic.txt vdiff v(clk)
 
-*---- switch-gate edges of the 0 to 255 step -----------------------------------
+*---- switch-gate edges of the 0 to 255 step ----------------------------------
 let hv = vecmax(v(vdda)) / 2
 let hvd = vecmax(v(vddd)) / 2
 meas tran t_edge when v(clk)=$&hvd rise=4
@@ -166,7 +165,7 @@ echo "gate_skew_ps = $&gate_skew_ps"
 echo "gate_cross_ps = $&gate_cross_ps"
 echo "clk_to_gate_ns = $&clk_to_gate_ns"
 
-*---- output capacitance, 2 pF bench load included -----------------------------
+*---- output capacitance, 2 pF bench load included ----------------------------
 ac lin 1 10meg 10meg
 let cout_p_pf = imag(1 / v(outp)) / (2 * pi * 10e6) * 1e12
 let cout_ip_p_pf = cout_p_pf - 2

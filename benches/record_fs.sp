@@ -1,17 +1,17 @@
 * rhoda recorded full scale at a fixed trim code
 *==============================================================================
-* record_fs.sp   Full scale of bias, array and loads at one trim code
+* record_fs.sp   Full scale of bias, array and loads at one code
 *==============================================================================
-* Run by runs/run_deck.py for `make record-drift`, which sets the corner and trim_code.
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../ip/rhoda_array.spice
 .include ../ip/rhoda_bias.spice
 .include ../ip/rhoda_load.spice
+* trim_code set by runs/run_deck.py
 .param vdd=3.3 vddd=1.2 trim_code=16
 
-*---- supplies, reference, trim bits --------------------------------------------
+*---- supplies, reference, trim bits ------------------------------------------
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdda iref dc 10u
@@ -31,7 +31,7 @@ rt4 t4s t4 50
 rth ths th 50
 xb iref t0 t1 t2 t3 t4 th vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
 
-*---- all cells on OUTP, through the drivers' output resistance (2 kohm / k) ------
+*---- every cell on OUTP through the driver's 2 kohm / k ----------------------
 vgl gl 0 0
 vgh gh 0 {vdd}
 rp0  gl sp0  2k

@@ -2,8 +2,6 @@
 *==============================================================================
 * record_top.sp   Whole circuit under start-up and clock faults
 *==============================================================================
-* Run by runs/run_deck.py for `make record-*`, which sets the corner and overrides the
-* parameters below. The defaults are the top bench's own case.
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -11,7 +9,8 @@
 .include sg13g2_stdcell.spice
 .include ../ip/rhoda_top.spice
 
-*---- parameters ----------------------------------------------------------------
+*---- parameters, set by runs/run_deck.py -------------------------------------
+* defaults: the top bench's own case
 .param vdd=3.3 vddd=1.2
 * supplies and IREF ramp from 0 V in 100 ns from t = 0 (1), or stand from the start (0)
 .param ramp=0
@@ -30,7 +29,7 @@
 .options klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
 .nodeset v(iref)=1.9
 
-*---- supplies and references ---------------------------------------------------
+*---- supplies and references -------------------------------------------------
 vdda vdda 0 pwl(0 {vdd * (1 - ramp)} 100n {vdd})
 vddd vddd 0 pwl(0 {vddd * (1 - ramp)} 100n {vddd})
 vrefsup refsup 0 pwl(0 {vdd * (1 - ramp)} 100n {vdd})
@@ -40,7 +39,7 @@ ciref iref 0 1p
 vvref vrefs 0 pwl(0 {0.25 * (1 - ramp)} 100n 0.25)
 rvref vrefs vref 50
 
-*---- clocks, reset and data ----------------------------------------------------
+*---- clocks, reset and data --------------------------------------------------
 vclkf clkfree 0 pulse(0 {vddd * clk_run} 2.5n 0.2n 0.2n 4.8n 10n)
 vpark park 0 pwl(0 0 {t_park} 0 {t_park + 0.2n} {vddd})
 bclk clks 0 v = max(v(clkfree), v(park))
@@ -74,7 +73,7 @@ rtseq tseq 0 1meg
 vtstop tstop 0 {t_stop * 1e9}
 rtstop tstop 0 1meg
 
-*---- the IP, current meters, loads ---------------------------------------------
+*---- the IP, current meters, loads -------------------------------------------
 xcore d0 d1 d2 d3 d4 d5 d6 d7 clk calclk rst_n iref vref outpc outnc cal_done vdda vddd 0 rhoda_core
 vip outpc outp 0
 vin outnc outn 0
@@ -99,7 +98,7 @@ end
 let hv = vecmax(v(vddd)) / 2
 let t_seq = v(tseq)[0] * 1e-9
 
-*---- the last calibration -------------------------------------------------------
+*---- the last calibration ----------------------------------------------------
 meas tran t_rst when v(rst_n)=$&hv rise=last
 meas tran t_c0 when v(calclk)=$&hv rise=1 from=$&t_rst
 let t_done = -1
@@ -129,7 +128,7 @@ echo "fs_error_untrimmed_pct = $&fs_error_untrimmed_pct"
 echo "force_end_v = $&force_end"
 echo "cken_end_v = $&cken_end"
 
-*---- the output ----------------------------------------------------------------
+*---- the output --------------------------------------------------------------
 let t1 = t_stop - 50n
 let t2 = t_stop
 meas tran clk_high max v(clk) from=$&t1 to=$&t2

@@ -16,14 +16,14 @@
 * KLU in place of the default sparse solver, which spends most of a slow_cold run factoring.
 .options klu
 
-*---- supplies -----------------------------------------------------------------
+*---- supplies ----------------------------------------------------------------
 VA VDDA  0 {vdd}
 VD VDDD  0 {vddd}
 VC VCELL 0 {vdd}
 VO VOUT  0 0.25
 VS VSS   0 0
 
-*---- clock, 200 ps edges through 50 ohm ---------------------------------------
+*---- clock, 200 ps edges through 50 ohm --------------------------------------
 * Rising edges at 2.5 + 10 n ns up to 72.5, stopped low after 77.5, then 92.5 and 102.5,
 * after which CLK stays high.
 VCK ck0 0 PWL(0n 0 2.4n 0 2.6n {vddd} 7.4n {vddd} 7.6n 0 12.4n 0 12.6n {vddd} 17.4n {vddd} 17.6n 0
@@ -33,7 +33,7 @@ VCK ck0 0 PWL(0n 0 2.4n 0 2.6n {vddd} 7.4n {vddd} 7.6n 0 12.4n 0 12.6n {vddd} 17
 + 102.4n 0 102.6n {vddd})
 RCK ck0 CLK 50
 
-*---- clock enable and force ---------------------------------------------------
+*---- clock enable and force --------------------------------------------------
 * CKEN falls just after edge 62.5 and rises just after edge 92.5, as a CLK-domain flop would
 * move it. FORCE is high at the start (reset), then with CKEN low and CLK stopped low
 * (80 .. 86 ns), and again with CLK stopped high on a latched code 0 (from 107 ns).
@@ -42,7 +42,7 @@ REN ens CKEN 50
 VFR frs 0 PWL(0 {vddd} 1n {vddd} 1.2n 0 80n 0 80.2n {vddd} 86n {vddd} 86.2n 0 107n 0 107.2n {vddd})
 RFR frs FORCE 50
 
-*---- data, changing on falling CLK edges --------------------------------------
+*---- data, changing on falling CLK edges -------------------------------------
 * Codes 0 255 0 127 128 255 0 from 0 ns at 10 ns steps, then 255 at 67.5 (gated, never
 * sampled) and 0 at 87.5 ns. D0 .. D6 share one waveform.
 VDL dls 0 PWL(0n 0 7.4n 0 7.6n {vddd} 17.4n {vddd} 17.6n 0 27.4n 0 27.6n {vddd} 37.4n {vddd} 37.6n 0
@@ -58,7 +58,7 @@ RD5 dls D5 50
 RD6 dls D6 50
 RD7 dhs D7 50
 
-*---- switch pair stand-in -----------------------------------------------------
+*---- switch pair stand-in ----------------------------------------------------
 * The array's switch pair, bulk at VDDA, fed by the cell current with the cascode's drain
 * junction, drains to 0.25 V through 1 kohm. VCELL keeps its current out of the power figure.
 .subckt switch_standin SP SN OP ON VCELL VOUT VSS params: k=1
@@ -70,7 +70,7 @@ ROP  OP VOUT 1k
 RON  ON VOUT 1k
 .ends switch_standin
 
-*---- path ---------------------------------------------------------------------
+*---- path --------------------------------------------------------------------
 XDEC D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 + TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 TB16 TB17 TB18 VDDD VSS rhoda_decoder
 XCK CLK CKEN FORCE CKH0 CKH1 CKH2 CKH3 CKH4 CKH5 CKH6 CKH7 CKH8 CKH9 CKH10 CKH11 CKH12 CKH13 CKH14
@@ -138,7 +138,7 @@ tran 50p 112.5n
 let vh = v(vdda)[0] / 2
 let vl = v(vddd)[0] / 2
 
-*---- edges 1 .. 6 -------------------------------------------------------------
+*---- edges 1 .. 6 ------------------------------------------------------------
 * A net's last mid-rail crossing is measured only where it moves in the window, so no measure
 * fails on a still net. At the window's end each T, TB, SP and SN is checked against the code.
 compose codes values 0 255 0 127 128 255 0
@@ -251,7 +251,7 @@ while e lt 7
   let e = e + 1
 end
 
-*---- clock gate ---------------------------------------------------------------
+*---- clock gate --------------------------------------------------------------
 * No leaf may rise above a tenth of VDDA from 71 ns, once the leaves have fallen after edge 62.5,
 * to the first enabled edge at 102.5 ns. Edge 72.5 is gated, and CKEN rises at 92.7 ns while CLK
 * is high. The cells must keep code 0 although D is 255 from 67.5 ns.
@@ -274,7 +274,7 @@ while j lt 19
   let j = j + 1
 end
 
-*---- force --------------------------------------------------------------------
+*---- force -------------------------------------------------------------------
 * Every cell must steer to OUTP (SP low, SN high) under FORCE with the clock stopped low
 * (85.5 ns) and stopped high (111.5 ns); at 106.5 ns, before FORCE, the cells must hold the
 * code 0 sampled at 102.5 ns, or the second case proves nothing.
@@ -298,7 +298,7 @@ while j lt 19
   let j = j + 1
 end
 
-*---- both-off time ------------------------------------------------------------
+*---- both-off time -----------------------------------------------------------
 * Time in which the two switch channels of a cell carry less than half of its current.
 let boff = 0
 let bo = (@n.xw0.xswp.nsg13_hv_pmos[ids] + @n.xw0.xswn.nsg13_hv_pmos[ids]) lt 1.96u
@@ -359,13 +359,13 @@ let bo = (@n.xw18.xswp.nsg13_hv_pmos[ids] + @n.xw18.xswn.nsg13_hv_pmos[ids]) lt 
 meas tran bt integ bo from=7.5n to=112n
 let boff = boff + bt
 
-*---- power over five periods --------------------------------------------------
+*---- power over five periods -------------------------------------------------
 let pw = -(v(vdda) * i(va) + v(vddd) * i(vd))
 let pwa = -(v(vdda) * i(va))
 meas tran pavg avg pw from=7.5n to=57.5n
 meas tran pavga avg pwa from=7.5n to=57.5n
 
-*---- figures ------------------------------------------------------------------
+*---- figures -----------------------------------------------------------------
 let clk_to_gate_ns = ctg * 1e9
 let gate_skew_ps = gskew * 1e12
 let both_off_ps = boff * 1e12

@@ -20,7 +20,7 @@
 * point at slow_cold fails without it
 .nodeset v(iref)=1.9
 
-*---- supplies and references ---------------------------------------------------
+*---- supplies and references -------------------------------------------------
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * IREF from its own supply, so the power figure holds the IP's supplies alone
@@ -31,7 +31,7 @@ ciref iref 0 1p
 vvref vrefs 0 0.25
 rvref vrefs vref 50
 
-*---- clocks, reset and data, 50 ohm and 200 ps edges ---------------------------
+*---- clocks, reset and data, 50 ohm and 200 ps edges -------------------------
 * RST_N rises at 150 ns, CALCLK edge 0 is at 200 ns, CAL_DONE follows edge 36 (3.8 us) and
 * the cells are released 3 to 4 CLK cycles later. D changes on falling CLK edges: code j of
 * the sequence from 3837.5 ns + 10 ns j.
@@ -81,7 +81,9 @@ tran 0.5n 3.99u 0 1n
 let vd = v(outp) - v(outn)
 let pw = -(v(vdda) * i(vdda) + v(vddd) * i(vddd))
 let hv = vecmax(v(vddd)) / 2
-* calibration: cycle 0 is the first CALCLK rise after RST_N's, CAL_DONE's rise ends it
+
+*---- calibration -------------------------------------------------------------
+* cycle 0 is the first CALCLK rise after RST_N's, CAL_DONE's rise ends it
 meas tran t_rst when v(rst_n)=$&hv rise=1
 meas tran t_c0 when v(calclk)=$&hv rise=1 from=$&t_rst
 meas tran t_done when v(cal_done)=$&hv rise=1
@@ -98,8 +100,10 @@ meas tran tb2 find v(xcore.trim2) at=3.98u
 meas tran tb3 find v(xcore.trim3) at=3.98u
 meas tran tb4 find v(xcore.trim4) at=3.98u
 let trim_code = (tb0 gt hv) + 2 * (tb1 gt hv) + 4 * (tb2 gt hv) + 8 * (tb3 gt hv) + 16 * (tb4 gt hv)
-* the code sequence: code j is sampled 5 ns after it is applied and judged over the last
-* nanosecond before the next sampling edge
+
+*---- code sequence -----------------------------------------------------------
+* code j is sampled 5 ns after it is applied and judged over the last nanosecond before the
+* next sampling edge
 compose seq values 0 255 0 1 2 4 8 16 32 64 128 127 128 255
 let n = length(seq)
 let vset = vector(n)
@@ -115,7 +119,9 @@ let v0 = vset[0]
 let v255 = vset[n - 1]
 let lsb = (v255 - v0) / 255
 let code_error_lsb = vecmax(abs((vset - v0) / lsb - seq))
-* full scale per side after calibration: OUTP at code 255 (last), OUTN at code 0 (first)
+
+*---- full scale and power ----------------------------------------------------
+* full scale per side, OUTP at code 255 (last) and OUTN at code 0 (first)
 meas tran vp255 avg v(outp) from=3981n to=3982n
 meas tran vn0 avg v(outn) from=3851n to=3852n
 meas tran ip255 avg i(vip) from=3981n to=3982n
