@@ -1,15 +1,8 @@
 #!/usr/bin/env python3
-#==============================================================================
+# ==============================================================================
 # merge_extracted.py   Parallel devices of the extracted array as one
-#==============================================================================
-"""usage: python3 layout/merge_extracted.py EXTRACTED OUT
-
-Magic gives every tile and every finger of the array as its own device, 1,737 in all, and the
-dummies with every terminal on one net. Devices with the same four nets, model, w and l are
-taken together as one device with m = their count and their mean junction areas, as the
-schematic has them (their other parameters, pre_layout = 0 among them, kept), and the dummies are dropped as LVS drops them. Capacitors are kept, those
-between the same two nets summed. The whole-circuit benches then simulate the array's
-extracted wiring at about the schematic's device count."""
+# ==============================================================================
+"""usage: python3 layout/merge_extracted.py EXTRACTED OUT"""
 import re
 import sys
 from pathlib import Path
@@ -53,9 +46,12 @@ def main():
             params = dict(item.split("=", 1) for item in rest.split())
             if not {"w", "l", "ad", "as", "pd", "ps"} <= set(params):
                 fail(f"{source}:{number}: a device without w, l and junctions")
+            # dummies, every terminal on one net, dropped as LVS drops them
             if len({drain, gate, src, bulk}) == 1:
                 dropped += 1
                 continue
+
+            # same nets, model and other parameters: one device, m = count, mean junctions
             others = " ".join(f"{name}={text}" for name, text in params.items()
                               if name not in ("ad", "as", "pd", "ps"))
             key = (drain, gate, src, bulk, model, others)
@@ -66,6 +62,7 @@ def main():
             continue
         capacitor = CAPACITOR.match(text)
         if capacitor:
+            # capacitors between the same two nets summed
             pair = tuple(sorted(capacitor.groups()[1:3]))
             capacitors[pair] = capacitors.get(pair, 0.0) + float(capacitor[4])
             continue

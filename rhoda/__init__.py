@@ -1,1 +1,3 @@
-"""RHODA measurement code: the figures that the benches compute outside ngspice."""
+# ==============================================================================
+# __init__.py   RHODA measurement and plotting code
+# ==============================================================================

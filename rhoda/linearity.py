@@ -1,14 +1,10 @@
-"""Static linearity of the DAC: DNL and INL of the differential output against the end-point line.
+# ==============================================================================
+# linearity.py   DNL and INL against the end-point line
+# ==============================================================================
+"""usage: python3 -m rhoda.linearity [FILE]
 
-For codes k = 0..255 with differential outputs v[k]:
-    LSB    = (v[255] - v[0]) / 255                 (the end-point line's step)
-    INL[k] = (v[k] - (v[0] + k LSB)) / LSB
-    DNL[k] = (v[k] - v[k-1]) / LSB - 1             (k = 1..255)
-The figures are the largest magnitudes, dnl_lsb and inl_lsb.
-
-usage: python3 -m rhoda.linearity [FILE]   (default: $SIGNOFF_DIR/linearity.txt, as the
-linearity bench writes it: `wrdata linearity.txt v(outp) v(outn)` after a code sweep in whole
-or quarter codes; the whole codes are taken)
+FILE is the linearity bench's `wrdata linearity.txt v(outp) v(outn)` over a sweep in whole or
+quarter codes, by default $SIGNOFF_DIR/linearity.txt.
 """
 import os
 import sys

@@ -1,6 +1,7 @@
-"""Plot of the drawn array for the datasheet: wells, active, poly and the metal layers.
-
-usage: python3 -m rhoda.plot_layout --gds build/layout/rhoda_array.gds --out FILE.png
+# ==============================================================================
+# plot_layout.py   Datasheet plot of the drawn array
+# ==============================================================================
+"""usage: python3 -m rhoda.plot_layout --gds build/layout/rhoda_array.gds --out FILE.png
 """
 import argparse
 import sys

@@ -1,8 +1,10 @@
-"""Plot of INL and DNL against code, one line per mismatch sample, for the datasheet.
+# ==============================================================================
+# plot_linearity.py   Datasheet plot of INL and DNL against code
+# ==============================================================================
+"""usage: python3 -m rhoda.plot_linearity --out FILE.png --title TEXT RUN_FOLDER...
 
-usage: python3 -m rhoda.plot_linearity --out FILE.png --title TEXT RUN_FOLDER...
-Each RUN_FOLDER holds linearity.txt as the linearity bench writes it (a signoff run folder such
-as build/signoff/NAME/spec/linearity/tt_sample_1). The figures are of the schematic.
+Each RUN_FOLDER holds the linearity bench's linearity.txt, for example the signoff run folder
+build/signoff/NAME/spec/linearity/tt_sample_1.
 """
 import argparse
 import sys

@@ -1,8 +1,10 @@
-"""Plot of the whole-circuit run: the calibration (OUTP, trim code, CAL_DONE) and the output.
+# ==============================================================================
+# plot_top.py   Plot of the whole-circuit calibration and output
+# ==============================================================================
+"""usage: python3 -m rhoda.plot_top [--corner tt] [--run FOLDER] --out FILE.png
 
-usage: python3 -m rhoda.plot_top [--corner tt] [--run FOLDER] --out FILE.png
-Reads top.txt, which the top bench writes in its run folder (default: the folder that
-`signoff sim signoff/rhoda.toml top --corner CORNER` leaves). The plot is of the schematic.
+FOLDER holds the top bench's top.txt, by default the folder that
+`signoff sim signoff/rhoda.toml top --corner CORNER` leaves.
 """
 import argparse
 import sys

@@ -1,4 +1,6 @@
-"""What the datasheet plots share: matplotlib without a display, and saving a figure."""
+# ==============================================================================
+# plotting.py   Shared set-up of the datasheet plots
+# ==============================================================================
 from pathlib import Path
 
 

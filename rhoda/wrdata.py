@@ -1,4 +1,6 @@
-"""Reading the files that ngspice's wrdata writes: for each vector a pair of columns (scale, value)."""
+# ==============================================================================
+# wrdata.py   Reader of ngspice wrdata files
+# ==============================================================================
 import math
 from pathlib import Path
 
@@ -7,6 +9,7 @@ class MeasureError(Exception):
     """A measurement that can't be made: a missing, short or garbled input."""
 
 
+# a pair of columns (scale, value) for each vector
 def read(path, vectors):
     """The scale and `vectors` value columns of a wrdata file, checked for shape and numbers."""
     path = Path(path)

@@ -1,6 +1,7 @@
-# Synthesis of the calibration logic to sg13g2_stdcell (typical library), for simulation at
-# transistor level inside the whole circuit. Run by `make synth`: yosys -c rtl/synth.tcl
-# Inputs from the environment: LIB (Liberty file), OUT (output folder).
+# ==============================================================================
+# synth.tcl   Yosys synthesis of rhoda_cal to sg13g2 cells
+# ==============================================================================
+# LIB (Liberty file) and OUT (output folder) from the environment, as make synth sets them
 yosys -import
 set lib $::env(LIB)
 set out $::env(OUT)

@@ -1,13 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the synthesized gate netlist of rhoda_cal as a SPICE subcircuit of sg13g2_stdcell cells.
-
-usage: python3 rtl/v2spice.py NETLIST.v KIT_CELLS.spice OUT.spice
-
-The pin order of every cell instance is read from the kit's own .subckt lines, so the result
-simulates with the kit's transistor netlists. Supplies are VDDD and VSS. The subcircuit's ports
-are, in this order: CALCLK RST_N CMP CLK TRIM0..TRIM4 TRIM_H CKC CAL_DONE CKEN FORCE_FS VDDD VSS.
-Anything the script does not understand in the netlist stops it with an error.
-"""
+# ==============================================================================
+# v2spice.py   Gate netlist of rhoda_cal as a SPICE subcircuit
+# ==============================================================================
+"""usage: python3 rtl/v2spice.py NETLIST.v KIT_CELLS.spice OUT.spice"""
 import re
 import sys
 from pathlib import Path
@@ -28,6 +23,7 @@ def spice_name(net):
     return "n" + re.sub(r"[^\w]", "_", net).strip("_")
 
 
+# pin order of every cell from the kit's own .subckt lines
 def kit_pins(path):
     pins = {}
     for line in Path(path).read_text().split("\n"):

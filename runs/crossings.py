@@ -1,16 +1,12 @@
 #!/usr/bin/env python3
-#==============================================================================
+# ==============================================================================
 # crossings.py   Shortest block benches at the crossings of the ranges
-#==============================================================================
-"""Runs each block's shortest bench once at the crossings of the specification's ranges and
-writes build/crossings/summary.md, from which runs/crossings.md is written.
+# ==============================================================================
+"""Run each block's shortest bench at the crossings of the ranges.
 
 usage: python3 runs/crossings.py [-j JOBS] [--only CROSSING,...] [BENCH ...]
 
-Process crossings go through `signoff sim` at a locked corner with --at. The locked corners
-pair typical devices only with typical passives, and signoff sim sets no model section, so the
-passive crossings run the same decks in plain ngspice (runs/run_deck.py) with the kit's bcs or
-wcs resistor and capacitor sections, and the bench's post script after them.
+Writes build/crossings/summary.md.
 """
 import argparse
 import concurrent.futures
@@ -27,6 +23,9 @@ PROCESS_CROSSINGS = {
     "slow_hot":     ("slow_cold", ["temp=125"]),
     "fast_cold":    ("fast_hot", ["temp=-40"]),
 }
+# The locked corners pair typical devices only with typical passives, and signoff sim sets
+# no model section, so the passive crossings run the same decks in plain ngspice with the
+# kit's bcs or wcs sections, and the bench's post script after them.
 PASSIVE_CROSSINGS = {
     "tt_bcs_cold": ["--process", "tt", "--res", "bcs", "--cap", "bcs", "--temp", "-40"],
     "tt_wcs_hot":  ["--process", "tt", "--res", "wcs", "--cap", "wcs", "--temp", "125"],

@@ -1,23 +1,15 @@
 #!/usr/bin/env python3
-#==============================================================================
+# ==============================================================================
 # gradient.py   Array linearity under a linear temperature gradient
-#==============================================================================
-"""Runs the linearity bench with the array expanded tile by tile at the drawing's tile
-positions, each tile's M1u, M6u and M7u offset in temperature by a linear gradient, in two
-variants: compensated (as designed) and uncompensated (every M1u gate on one gate line made by
-a single M6/M7 pair at the array's centre temperature). Prints the figures as name = value and
-writes build/runs/gradient/ (decks, one folder per run, figures.txt).
+# ==============================================================================
+"""Linearity of the tile-expanded array under a linear temperature gradient.
 
 usage: python3 runs/gradient.py [--tiles build/layout/rhoda_array_tiles.csv] [--delta 5]
                                 [--out build/runs/gradient]
 
-The tile map is read at run time (cell, row, col, x_um, y_um; cell -1 a dummy). DELTA is the
-temperature difference in K between the outermost tile centres (dummy ring included) across
-the width, across the height, or from corner to corner; the array's centre stays at 27 C. A
-fifth case puts 1 K on every tile, which gives each variant's temperature coefficient at fixed
-bias (in the uncompensated variant the gate line stays at 27 C). The temperature handle is the
-kit's `trise` (PSP `dta`); a short check run confirms that it moves the current exactly as a
-change of .temp does before the gradient runs start.
+DELTA is the temperature difference in K between the outermost tile centres, dummy ring
+included, across the width, across the height or from corner to corner. The array's centre
+stays at 27 C. The figures are printed as name = value and kept in OUT with the decks.
 """
 import argparse
 import concurrent.futures
@@ -44,7 +36,9 @@ TILE_ROLES = ("xm1", "xm6", "xm7")
 GATE_LINE_ROLES = ("xm6", "xm7")
 DUMMY = -1
 HEADER = ["cell", "row", "col", "x_um", "y_um"]
+# uncompensated: every M1u gate on one gate line from a single M6/M7 pair at 27 C
 VARIANTS = ("compensated", "uncompensated")
+# uniform: 1 K on every tile, each variant's temperature coefficient at fixed bias
 CASES = ("none", "width", "height", "diagonal", "uniform")
 UNIFORM_K = 1.0
 JOBS = 2
@@ -54,9 +48,9 @@ def fail(message):
     sys.exit(f"gradient.py: {message}")
 
 
-#==============================================================================
+# ==============================================================================
 # Netlist reading
-#==============================================================================
+# ==============================================================================
 def spice_lines(text):
     """Logical lines with '+' continuations joined and comments removed."""
     lines = []
@@ -110,9 +104,9 @@ def read_array(path):
     return array_ports, cells, devices
 
 
-#==============================================================================
+# ==============================================================================
 # Tile map
-#==============================================================================
+# ==============================================================================
 def read_tiles(path, weights):
     """Active tiles as (cell, row, col, x, y); the map is checked whole before anything is written."""
     if not path.is_file():
@@ -169,9 +163,9 @@ def gradient(case, delta, span):
     return scale * width, scale * height, 0.0
 
 
-#==============================================================================
+# ==============================================================================
 # Expanded array
-#==============================================================================
+# ==============================================================================
 def device_line(name, nodes, model, params, mult, offset):
     return f"{name} {' '.join(nodes)} {model} {' '.join(params)} m={mult} trise={offset:.6f}"
 
@@ -236,9 +230,11 @@ def bench_deck(array_text, title):
     return "\n".join(out)
 
 
-#==============================================================================
+# ==============================================================================
 # Temperature handle check
-#==============================================================================
+# ==============================================================================
+# The temperature handle is the kit's trise (PSP dta). A short run confirms that it moves the
+# current exactly as a change of .temp does, before the gradient runs start.
 HANDLE_DECK = """* gradient: trise against .temp on the kit's hv devices
 .lib cornerMOShv.lib mos_tt
 vdd vdda 0 3.3
@@ -299,9 +295,9 @@ def check_handle(out, env, delta):
     return figures, dtemp
 
 
-#==============================================================================
+# ==============================================================================
 # Runs
-#==============================================================================
+# ==============================================================================
 def run_one(deck, folder):
     result = subprocess.run([sys.executable, str(RUN_DECK), str(deck), str(folder)],
                             capture_output=True, text=True)
@@ -375,7 +371,7 @@ def main(argv=None):
     except (MeasureError, KeyError, ValueError) as error:
         fail(f"a run left no figures: {error}")
 
-    #---- figures --------------------------------------------------------------
+    # figures
     lines = [f"tiles = {len(tiles)}",
              f"span_x_um = {span[0]:.3f}",
              f"span_y_um = {span[1]:.3f}",

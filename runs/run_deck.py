@@ -1,24 +1,15 @@
 #!/usr/bin/env python3
-#==============================================================================
+# ==============================================================================
 # run_deck.py   Plain ngspice run of a bench at any corner
-#==============================================================================
-"""Runs one bench deck in plain ngspice at a corner of process, passives, temperature and
-supply, with parameter overrides, for the recorded runs and crossings outside the sign-off.
+# ==============================================================================
+"""Run one bench deck in plain ngspice at any corner, with parameter overrides.
 
 usage: python3 runs/run_deck.py DECK OUT [--process tt] [--res typ] [--cap typ] [--temp 27]
                                 [--param NAME=VALUE ...] [--soa]
 
-The deck keeps its own model lines (.lib cornerMOShv.lib mos_tt and so on); they are replaced by
-the corner's. Relative .include paths are made absolute, .temp and the parameters are added
-after everything else (the last .param wins in ngspice). With --soa the kit's safe-operating-
-area checks are switched on (SWSOA = 1) and their warnings are folded into soa.txt: one line per
-device and quantity with the count of model evaluations that exceeded the limit, the median and
-the largest value, and soa_groups.txt takes the numbered instances of one device role together
-with the range of their medians. The checks fire on every evaluation, Newton iterates included. Only those
-inside a transient count (after ngspice prints its initial transient solution, until the next
-line of output), because the operating point starts from 0 V and its iterates reach absurd
-voltages; a deck with no transient is refused with --soa. The printed figures (name = value) go to figures.txt; a run
-that prints none, or whose ngspice fails, exits non-zero.
+OUT receives the deck, run.log and figures.txt (the printed name = value lines). --soa turns
+on the kit's safe-operating-area checks and folds their warnings into soa.txt and
+soa_groups.txt.
 """
 import argparse
 import os
@@ -68,6 +59,8 @@ def fail(message):
     sys.exit(f"run_deck.py: {message}")
 
 
+# The deck's model lines are replaced by the corner's and relative includes made absolute.
+# .temp and the parameters go last, because the last .param wins in ngspice.
 def corner_deck(text, deck_dir, args):
     sections = {"cornerMOShv": f"mos_{args.process}", "cornerMOSlv": f"mos_{args.process}",
                 "cornerRES": f"res_{args.res}", "cornerCAP": f"cap_{args.cap}"}
@@ -133,6 +126,10 @@ def main(argv=None):
 
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent))
     supply = max([float(p.split("=")[1]) for p in args.param if p.startswith("vdd=")] + [3.6])
+    # The checks fire on every model evaluation, Newton iterates included. Only those inside
+    # a transient count (from ngspice's initial transient solution to the next line of
+    # output), because the operating point starts from 0 V and its iterates reach absurd
+    # voltages.
     soa = {}
     figures = []
     garbled = 0
@@ -172,6 +169,7 @@ def main(argv=None):
     if args.soa:
         if transients == 0:
             fail("--soa needs a transient, and the run had none with a check in it")
+        # one line per device and quantity: count over the limit, median, largest
         rows = [f"{device} {quantity} median {median(bins):.2f} V largest {largest:.2f} V limit {limit:g} V"
                 f" ({sum(bins)} evaluations)"
                 for (device, quantity, limit), (bins, largest) in sorted(soa.items())]

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
+# ==============================================================================
+# gmid.py   gm/ID tables of the kit's MOS devices
+# ==============================================================================
 """gm/ID tables of the SG13G2 MOS devices, from ngspice DC sweeps.
 
-For each device and gate length, VGS is swept at a fixed |VDS| with W = 10 um, and the table
-gives, per point: VGS, ID/W (A/um), gm/ID (1/V), gm/gds, fT (Hz) = gm / (2 pi cgg), Vth.
-PMOS is swept with the source at the supply, so VGS and VDS are magnitudes.
-
 usage: python3 sizing/gmid.py [--corner tt|ss|ff] [--temp T] [--out sizing/tables]
-Writes one CSV per device: DEVICE_CORNER.csv. Needs ngspice and $PDK_ROOT.
+
+Writes DEVICE_CORNER.csv for each device. Needs ngspice and $PDK_ROOT.
 """
 import argparse
 import csv
@@ -24,6 +24,7 @@ DEVICES = {
     "sg13_lv_nmos": ("cornerMOSlv.lib", 0.6, 1.2, [0.13, 0.26, 0.5, 1.0]),
     "sg13_lv_pmos": ("cornerMOSlv.lib", 0.6, 1.2, [0.13, 0.26, 0.5, 1.0]),
 }
+# per point at W = 10 um: ID/W in A/um, gm/ID in 1/V, fT = gm / (2 pi cgg) in Hz
 FIELDS = ["l_um", "vgs", "id_per_um", "gm_id", "gm_gds", "ft_hz", "vth"]
 
 

@@ -64,10 +64,9 @@ def test_glitch_clean_step_is_small():
 
 
 def test_edges_and_files(tmp_path, capsys):
-    # clock at 100 MHz starting high, so edge 0 is at 10 ns; 0 -> 255 at edge 1 (20 ns, tau 1 ns),
-    # code 255 held through the period after edge 2 with a 0.5 LSB, 1 ns spur at 33 ns, 127 from
-    # 41 ns (the output answers 1 ns after an edge),
-    # 127 -> 128 at edge 4 (50 ns)
+    # A 100 MHz clock starting high puts edge 0 at 10 ns. The output steps 0 -> 255 at edge 1
+    # (20 ns, tau 1 ns), holds 255 through the period after edge 2 with a 0.5 LSB, 1 ns spur at
+    # 33 ns, goes to 127 at 41 ns and steps 127 -> 128 1 ns after edge 4 (50 ns).
     t = np.linspace(0, 80e-9, 80001)
     clk = 1.2 * ((t % 10e-9) < 5e-9)
     edges = rising_edges(t, clk)

@@ -1,4 +1,6 @@
-"""Known answers for rhoda.linearity: DNL and INL against the end-point line."""
+# ==============================================================================
+# test_linearity.py   Known answers for the DNL and INL measure
+# ==============================================================================
 import numpy as np
 import pytest
 
