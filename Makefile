@@ -45,9 +45,13 @@ build/extracted/rhoda_array.merged.spice: build/layout/rhoda_array.gds layout/me
 	$(PYTHON) layout/merge_extracted.py build/extracted/rhoda_array.spice $@
 
 ## sim: the whole circuit at one corner (default tt): reset, calibration, conversion; its
-## figures, and a PNG of the calibration and the output in build/sim/
+## figures, and a PNG of the calibration and the output in build/sim/. rhoda.watch prints the
+## run's progress every 30 s from ngspice's log and passes signoff's exit status on.
+SIM_LOG := build/signoff/rhoda.sim.top/spec/top/$(CORNER)/run.log
+
 sim: synth extract
-	set -o pipefail; signoff sim $(CONFIG) top --corner $(CORNER) | tee build/sim_top_$(CORNER).log
+	set -o pipefail; $(PYTHON) -m rhoda.watch --name "make sim" $(SIM_LOG) -- \
+	    signoff sim $(CONFIG) top --corner $(CORNER) | tee build/sim_top_$(CORNER).log
 	$(PYTHON) -m rhoda.plot_top --corner $(CORNER) --out build/sim/top_$(CORNER).png
 
 ## record-*: recorded runs outside CI (runs/*.md); each prints its figures, the folder

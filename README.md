@@ -127,10 +127,18 @@ On a fresh machine:
     python3 -m pip install -r requirements.txt && make sim    # the whole circuit at tt
     python3 -m pip install -r requirements.txt && make test   # what CI runs (.ci/run)
 
-- `make sim` synthesises the calibration logic, runs the whole circuit at tt (reset,
-  calibration, then a code sequence at 100 MS/s), prints its figures and writes
-  `build/sim/top_tt.png` (the calibration and the output). It takes about 10 to 15 minutes of
-  one core. `make sim CORNER=slow_cold` runs another corner.
+- `make sim` is the first run to make. It synthesises the calibration logic, draws and
+  extracts the array, and runs the `top` bench through `signoff sim` at one corner (tt, or
+  `make sim CORNER=slow_cold` and so on): the whole circuit at transistor level through reset,
+  calibration by the synthesised logic and a code sequence at 100 MS/s. It prints the bench's
+  figures (also kept in `build/sim_top_tt.log`) and writes `build/sim/top_tt.png`, the
+  calibration and the output. The run takes about 12 to 14 minutes a corner on one core.
+- While ngspice runs, `make sim` prints a progress line every 30 s with the elapsed minutes
+  and the phase of the run (operating point, transient, after the transient), read from the
+  run folder's `run.log` by `python3 -m rhoda.watch`. The simulated time against the deck's
+  stop time is added where the log holds ngspice's `Reference value` lines. The `.spiceinit`
+  of `signoff sim` sets `norefvalue`, so for `make sim` the elapsed minutes are the measure of
+  progress. `make sim` ends when the simulation ends, with the exit status of `signoff sim`.
 - `make test` builds from source (logic, drawing, extraction), runs the measurement code's
   tests (pytest), `signoff run signoff/rhoda.toml` and `signoff run signoff/rhoda_array.toml`,
   and prints the pending list.
@@ -153,9 +161,9 @@ On a fresh machine:
 | `layout/` | the array's drawing (gdstk and the kit's PCells) and the merge of its extracted netlist |
 | `rtl/` | calibration logic, its synthesis script and the netlist-to-SPICE converter |
 | `benches/` | plain ngspice decks (and the logic bench), named as the sign-off rows name them, and the decks of the recorded runs |
-| `rhoda/` | measurement code (INL/DNL, settling, glitch, excursion) and the plots |
+| `rhoda/` | measurement code (INL/DNL, settling, glitch, excursion), the plots and the progress watcher of `make sim` |
 | `runs/` | records of the runs outside CI, with their drivers (`run_deck.py`, `crossings.py`) |
 | `sizing/` | gm/ID sweep script and its generated tables |
 | `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), `rhoda_array.toml` (the drawn array), the locked limits, `pending` |
-| `tests/` | pytest tests of `rhoda/`; `tests/faults/` planted faults (patches) |
+| `tests/` | pytest tests of `rhoda/` with their inputs in `tests/cases/`; `tests/faults/` planted faults (patches) |
 | `doc/` | design review, design notes, interfaces, plots |
