@@ -39,7 +39,7 @@ def main(argv=None):
     axes[0].axhline(250, color="grey", lw=0.6, ls="--", label="VREF 250 mV")
     axes[0].set_ylabel("output (mV)")
     axes[0].legend(loc="lower right", fontsize=8)
-    axes[0].set_title(f"RHODA whole circuit, schematic, {args.corner}: calibration then codes at 100 MS/s")
+    axes[0].set_title(f"RHODA whole circuit, {args.corner}: calibration then codes at 100 MS/s")
     axes[1].step(t, code, where="post", label="TRIM[4:0]")
     axes[1].plot(t, (np.asarray(done) > half) * 31, lw=0.8, label="CAL_DONE (x31)")
     axes[1].set_ylabel("trim code")
