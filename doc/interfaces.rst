@@ -2,62 +2,13 @@
 RHODA block interfaces
 ======================
 
-The IP is split into one leaf block a file in ``ip/``; ``rhoda_core`` (everything but the loads)
-and ``rhoda_top`` (the core with its loads) are the upper levels. Cell index i of the latches
+The IP is split into one leaf block a file in ``ip/``. ``rhoda_core`` (everything but the
+loads) and ``rhoda_top`` (the core with its loads) are the upper levels, and the pins of
+``rhoda_top`` are listed in the RHODA datasheet, section 3. Cell index i of the latches
 and the array is 0 to 3 for the binary cells of weight 1, 2, 4 and 8 LSB (bits D0 to D3) and 4
 to 18 for the 15 unary cells of 16 LSB (thermometer outputs T1 to T15 of D[7:4]).
 
-1. Top level
-============
-
-The top-level ports are listed below in the order of the subcircuit.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 15 8 12 65
-
-   * - Port
-     - Dir
-     - Domain
-     - Function
-   * - D0 .. D7
-     - in
-     - VDDD
-     - offset-binary code, changed on the falling CLK edge
-   * - CLK
-     - in
-     - VDDD
-     - 100 MHz sample clock; the latches sample on its rising edge
-   * - CALCLK
-     - in
-     - VDDD
-     - 10 MHz calibration clock
-   * - RST_N
-     - in
-     - VDDD
-     - active low; asserted asynchronously, released inside rhoda_cal after two CALCLK edges
-   * - IREF
-     - in
-     - VDDA
-     - 10 uA sunk by the bias block
-   * - VREF
-     - in
-     - analog
-     - 250 mV, to the comparator's reference network only
-   * - OUTP, OUTN
-     - out
-     - analog
-     - voltages across the two 250 ohm loads, 0 to 250 mV
-   * - CAL_DONE
-     - out
-     - VDDD
-     - high once the trim code is final
-   * - VDDA, VDDD, VSS
-     - supply
-     -
-     - 3.0 to 3.6 V, 1.08 to 1.32 V, ground
-
-2. Leaf blocks
+1. Leaf blocks
 ==============
 
 Each leaf block's subcircuit line is given with a note on the ports that are not obvious.
@@ -71,7 +22,10 @@ Each leaf block's subcircuit line is given with a note on the ports that are not
    half a step. VBPC is the gate of a 10 uA diode PMOS W=4u L=1u for the comparator's tail.
 
 ``rhoda_decoder D0 .. D7 T0 .. T18 TB0 .. TB18 VDDD VSS``
-   Ti = 1 steers cell i to OUTP; TBi is its complement. All 19 outputs pass six gates.
+   Ti = 1 steers cell i to OUTP, and TBi is its complement. All 19 outputs pass six gates. Each
+   output drives one rhoda_lsl input (an sg13_hv_nmos gate of W=3u L=0.45u, about 7 fF) and a
+   wire of about 40 um of Metal2 (5 fF), the load for its timing budget in the RHODA
+   datasheet, section 2.2.
 
 ``rhoda_clkls CLK CKEN FORCE CKH0 .. CKH18 FRC FRCB VDDA VDDD VSS``
    CLK passes the kit's clock gate (enable CKEN) and a level shifter into one buffer tree, one

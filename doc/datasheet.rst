@@ -1,0 +1,712 @@
+===============
+RHODA datasheet
+===============
+
+8-bit, 100 MS/s differential current-steering transmit DAC with start-up full-scale
+calibration, on IHP SG13G2.
+
+1. Description
+==============
+
+RHODA converts an 8-bit offset-binary code at 100 MS/s into a differential voltage for the I/Q
+baseband of a sub-GHz radio. Its full scale is 1 mA per side into an on-chip 250 ohm rppd load
+on each output, so each output swings from 0 to 250 mV and the differential output from
+-250 mV at code 0 to +250 mV at code 255. One LSB is 3.92 uA, or 0.98 mV per side and 1.96 mV
+differential. The analog part runs on sg13_hv devices from VDDA (3.3 V) and the logic on
+sg13g2_stdcell gates from VDDD (1.2 V).
+
+The converter is segmented 4/4. The top four bits drive 15 unary cells of 16 LSB through a
+4-to-15 thermometer decoder, and the low four bits drive binary cells of 8, 4, 2 and 1 LSB
+through gates of the same depth and load. Each of the 19 cells has a level-shifting latch in
+the VDDA domain, which samples on the rising CLK edge and drives the PMOS switch pair of the
+cell with complementary gates. Each switch driver is scaled with the weight of its cell, so
+that the switch-gate edges of all cells arrive together.
+
+Each current cell is built from unit tiles, and a cell of weight k holds k tiles. A tile
+contains the source transistor M1u with a diode-connected PMOS M6u beside it, whose source
+sits at VB2 and which is biased by the NMOS sink M7u. The gate of M1u is thus shifted by
+the threshold of its neighbour, and threshold shifts that the two share cancel (D.-H. Lee et
+al., "A 10-bit 75-MHz CMOS current-mode D/A converter for HDTV applications", section III). The
+unit area is sized for the local mismatch, which rises by a factor of about 1.4. A cascode at
+VCAS and the switch pair complete the cell. The 16 x 16 tiles (255 and one spare) are drawn in
+a common-centroid order, which also cancels a linear temperature gradient across the array. A
+recorded run with 5 K across the array gave at most 0.0023 LSB of DNL, while the per-tile
+compensation by itself does not cancel such a gradient.
+
+At start-up, a successive-approximation search of a 5-bit bias trim with a half step sets the
+full scale against an external 250 mV reference. While it runs, all cells are held on OUTP and
+a PMOS-input StrongARM comparator compares OUTP with VREF. The search needs the 10 MHz
+calibration clock only, and it ends 36 calibration clocks after the reset is released.
+
+Only the current-cell array is drawn (234 um x 299 um with its cascode and switch row, DRC clean
+and LVS matched). The other blocks are schematics, simulated with junction areas and estimated
+wire loads. The calibration logic is synthesised to 115 sg13g2_stdcell cells and simulated as
+transistors, and it has not been placed and routed.
+
+2. Block diagram and operation
+==============================
+
+2.1 Block diagram
+-----------------
+
+The blocks and their signals are shown below.
+
+::
+
+ D[7:0] ──► rhoda_decoder ──T/TB[18:0]──► rhoda_lsl x19 ──SP/SN[18:0]──► rhoda_array ──► OUTP ─┬─► rhoda_load
+ (1.2 V)    4-to-15 thermometer,          DCVSL up-shift,  (3.3 V)       15 unary + 8,4,2,1  OUTN ─┤   2 x 250 ohm rppd
+            matched binary paths          flip-flop, SR latch            Vth-compensated cells     │
+                                          (FRC sets it), driver x weight cascode, PMOS switches    │
+ CLK 100 MHz ──► rhoda_clkls: sg13g2_lgcp_1 (CKEN), 1.2 → 3.3 V, one tree ──► CKH[18:0]            │
+                 FORCE_FS → FRC, FRCB to the 19 latches                                            │
+ IREF 10 uA ──► rhoda_bias: follower-driven mirror, 48 + 5-bit + half-step trim legs, self-ending   │
+                start-up, replica cascode diode, VB2 follower, VB1, VCAS, VBPC ──► array, comp     │
+ VREF 250 mV ─────────────────────────────────────────────► rhoda_comp (PMOS StrongARM) ◄── OUTP ──┘
+ CALCLK 10 MHz, RST_N ──► rhoda_cal (SAR, SystemVerilog → sg13g2 cells) ◄── CMP;
+                          ──► TRIM[4:0], TRIM_H, CKC, CAL_DONE; CKEN, FORCE_FS (CLK domain)
+
+2.2 Conversion
+--------------
+
+D[7:0] is expected to change on the falling edge of CLK. The decoder outputs are budgeted to
+settle within 3 ns of D at the slow corner, with at most 50 ps of skew among them, and the 19
+latches sample them on the rising edge of CLK. A static SR latch after each flip-flop changes
+only when the data changes, so the switch drivers see no activity in a cycle whose code is
+unchanged. The switch gates move about 2 ns after the rising CLK edge, and the output settles
+to 0.5 LSB well within the period (section 5), so a code sampled at one rising edge is settled
+before the next. With I_FS the full-scale current (1 mA), the output currents are
+
+  I(OUTP) = code x I_LSB and I(OUTN) = (255 - code) x I_LSB, with I_LSB = I_FS / 255.
+
+2.3 Calibration
+---------------
+
+The calibration starts when RST_N rises and is timed in CALCLK cycles, cycle 0 being the first
+rising CALCLK edge after the release. Its steps are listed below.
+
+.. list-table:: Calibration sequence
+   :header-rows: 1
+   :widths: 20 80
+
+   * - CALCLK cycles
+     - Action
+   * - RST_N low
+     - FORCE_FS high (all cells on OUTP), CKEN low (clock tree still), trim code 16, TRIM_H
+       low, CAL_DONE low
+   * - 0 to 1
+     - Reset release through a two-flop synchroniser
+   * - 2 to 15
+     - Bias and array start up at trim code 16 (1.4 us)
+   * - 16 to 33
+     - Six comparisons of three cycles each, for TRIM4 down to TRIM0 and then the half step
+       TRIM_H, which adds one to the code if OUTP is still below VREF
+   * - 34 to 35
+     - The final code settles with TRIM_H low
+   * - 36
+     - CAL_DONE rises and the input switch of the comparator on OUTP opens
+
+Each comparison fires in the low phase of its third cycle, 250 ns after the trim step. A trim
+bit is kept while OUTP is below VREF. Trim code c sets the full scale to (48 + c)/64 of its
+nominal value (code 16), so codes 1 to 30 correct an untrimmed full-scale error from -18 % to
++30 %. The half step rounds the code, which leaves a trim error of at most half a step.
+
+CAL_DONE crosses into the CLK domain through two CLK flops and raises CKEN, which opens the
+clock gate. FORCE_FS falls two CLK cycles later, once the latches hold real codes. Without CLK
+the output stays at full scale (OUTP at 250 mV, OUTN at 0 V) until CLK starts. A new reset
+forces all cells back to OUTP and calibrates again.
+
+3. Pins
+=======
+
+The pins of ``rhoda_top`` are listed below in the order of its subcircuit. The 250 ohm loads are
+inside ``rhoda_top``.
+
+.. list-table:: Pins of rhoda_top
+   :header-rows: 1
+   :widths: 14 8 10 68
+
+   * - Pin
+     - Dir
+     - Domain
+     - Function
+   * - D0 .. D7
+     - in
+     - VDDD
+     - Offset-binary code, D7 the MSB, changed on the falling CLK edge
+   * - CLK
+     - in
+     - VDDD
+     - 100 MHz sample clock, sampled on its rising edge
+   * - CALCLK
+     - in
+     - VDDD
+     - 10 MHz calibration clock
+   * - RST_N
+     - in
+     - VDDD
+     - Active-low reset, asserted asynchronously and released inside rhoda_cal after two
+       CALCLK edges
+   * - IREF
+     - in
+     - VDDA
+     - 10 uA reference current, sunk by the bias block (the pin sits at 1.5 to 2.0 V)
+   * - VREF
+     - in
+     - analog
+     - 250 mV calibration reference, to the reference network of the comparator only
+   * - OUTP, OUTN
+     - out
+     - analog
+     - Output voltages across the two 250 ohm loads, 0 to 250 mV each
+   * - CAL_DONE
+     - out
+     - VDDD
+     - High once the trim code is final
+   * - VDDA
+     - supply
+     -
+     - Analog supply, 3.0 to 3.6 V
+   * - VDDD
+     - supply
+     -
+     - Logic supply, 1.08 to 1.32 V
+   * - VSS
+     - supply
+     -
+     - Ground of the whole IP (one substrate)
+
+4. Operating conditions
+=======================
+
+RHODA is specified for the conditions in the table below. IREF, VREF and the clock frequencies
+were simulated at their nominal values only.
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 30 10 10 10 10 30
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Note
+   * - VDDA
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+     - Above 3.3 V, see section 8.3
+   * - VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+     -
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+     -
+   * - IREF
+     -
+     - 10
+     -
+     - uA
+     - From 100 Mohm and 1 pF in the benches
+   * - VREF
+     -
+     - 250
+     -
+     - mV
+     - Through 50 ohm in the benches
+   * - CLK
+     -
+     - 100
+     -
+     - MHz
+     - From 50 ohm with 200 ps edges
+   * - CALCLK
+     -
+     - 10
+     -
+     - MHz
+     - From 50 ohm with 200 ps edges
+   * - Load on each output
+     -
+     - 2
+     -
+     - pF
+     - Outside the IP, beside the internal 250 ohm
+
+The sign-off runs each bench at the three corners below. Rows that depend on mismatch run 10
+fixed seeds at each corner.
+
+.. list-table:: Sign-off corners
+   :header-rows: 1
+   :widths: 16 12 22 12 12 16
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors
+     - VDDA
+     - VDDD
+     - Temperature
+   * - tt
+     - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+   * - slow_cold
+     - ss
+     - wcs
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+   * - fast_hot
+     - ff
+     - bcs
+     - 3.6 V
+     - 1.32 V
+     - 125 C
+
+5. Specifications
+=================
+
+The table gives the figures of the sign-off run in CI on commit d8b5176 (2026-12-23). Typ is the
+figure at tt. Min and max are the extremes over the three corners and, where mismatch applies,
+over the 10 seeds at each corner. A row run at fewer corners names them in its conditions.
+Limits are the specification's, except those marked as a project row (a row that the project
+added, judged alike) and those marked as a budget (a design target that gates nothing). Reported
+rows have no limit. The source names the bench and one of three kinds of netlist. Transistors is
+the whole circuit at transistor level (the ``top`` bench), with the drawn and extracted array,
+the other blocks as schematics and the calibration logic as synthesised cells. Extracted is the
+drawn and extracted array with the other blocks of the bench as schematics. Schematic is
+schematic netlists only.
+
+.. list-table:: Specifications (CI of d8b5176, signoff run)
+   :header-rows: 1
+   :widths: 20 22 8 10 8 7 10 15
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Full-scale error after calibration
+     - Worse of OUTP and OUTN against 250 mV
+     - -0.08
+     - -0.08
+     - +0.39
+     - %
+     - -3 to 3
+     - top, transistors
+   * - Full-scale error before calibration
+     - Trim code 16
+     - -8.18
+     - -0.05
+     - +8.69
+     - %
+     - reported
+     - top, transistors
+   * - Full-scale current after calibration
+     - OUTP at code 255
+     - 0.921
+     - 1.000
+     - 1.094
+     - mA
+     - reported
+     - top, transistors
+   * - Calibration time
+     - From reset release to CAL_DONE
+     - 36
+     - 36
+     - 36
+     - CALCLK cycles
+     - 48 max
+     - top, transistors
+   * - Trim code after calibration
+     -
+     - 11
+     - 16
+     - 22
+     -
+     - 1 to 30
+     - top, transistors
+   * - Settled code error
+     - Code sequence at 100 MS/s, end-point line
+     - 0.047
+     - 0.050
+     - 0.050
+     - LSB
+     - 0.5 max
+     - top, transistors
+   * - Power
+     - tt only, VDDA and VDDD, converting at 100 MS/s
+     -
+     - 6.30
+     -
+     - mW
+     - 9 max
+     - top, transistors
+   * - DNL, largest magnitude
+     - 10 seeds a corner
+     - 0.049
+     - 0.054 to 0.152
+     - 0.162
+     - LSB
+     - 0.6 max
+     - linearity, extracted
+   * - INL, largest magnitude
+     - 10 seeds a corner, end-point line
+     - 0.079
+     - 0.081 to 0.138
+     - 0.146
+     - LSB
+     - 1.0 max (stretch 0.5)
+     - linearity, extracted
+   * - Settling time to 0.5 LSB
+     - Code 0 to 255, slow_cold only
+     -
+     -
+     - 5.40
+     - ns
+     - 8 max
+     - dynamic, extracted
+   * - Glitch area
+     - Code 127 to 128, tt only
+     -
+     - 1.36
+     -
+     - pV·s
+     - 10 max
+     - dynamic, extracted
+   * - Excursion with the code held
+     - Codes 0 and 255, tt and slow_cold
+     - 0.039
+     - 0.049
+     - 0.049
+     - LSB
+     - 0.1 max, project row
+     - dynamic, extracted
+   * - CLK edge to switch gate
+     - tt and slow_cold
+     -
+     - 1.52
+     - 1.92
+     - ns
+     - 2.0 max, budget
+     - dynamic, extracted
+   * - Output capacitance of the IP
+     - tt, OUTP and OUTN, 2 pF load not included
+     -
+     - 132, 193
+     -
+     - fF
+     - 500 max, budget
+     - dynamic, extracted
+   * - Comparator offset
+     - 10 seeds a corner, input networks and kickback included
+     - -0.53
+     - -0.41 to 0.88
+     - 1.07
+     - mV
+     - -4 to 4
+     - comp_offset, schematic
+   * - Trim code accuracy
+     - All 32 codes against (48 + c)/64 of code 16
+     - 0.17
+     - 0.21
+     - 0.26
+     - %
+     - 1 max, project row
+     - bias_trim, extracted
+   * - Start-up time
+     - Supplies and IREF ramping from 0 V in 100 ns, to 0.1 %
+     - 778
+     - 778
+     - 794
+     - ns
+     - 900 max, project row
+     - startup, extracted
+   * - Trim step settling
+     - Calibration steps, to 0.1 %
+     - 142
+     - 171
+     - 218
+     - ns
+     - 250 max, project row
+     - startup, extracted
+
+The same CI run passed the self-checking bench of the calibration logic (165 cases, RTL in
+Icarus), and the three planted faults of its two sign-off configurations were caught. Outside
+CI, the shortest bench of each block was run once at the crossings of the ranges, on schematic
+netlists (the record "The crossings of the specification's ranges"). The worst figures there
+are a settling time of 5.60 ns, a CLK to switch gate delay of 2.30 ns and a start-up time of
+831 ns, all slow and hot. With typical devices, the whole circuit gave +0.64 % after
+calibration with bcs passives at -40 C and -0.55 % with wcs passives at 125 C.
+
+6. Definitions
+==============
+
+Each figure is defined below as its bench measures it. Voltages are differential
+(OUTP - OUTN) unless a definition says otherwise.
+
+LSB, end-point line
+   The LSB is (V255 - V0)/255, where V0 and V255 are the settled outputs at codes 0 and 255.
+   The end-point line runs through V0 and V255.
+
+INL
+   The linearity bench sets the bias to trim code 16 and drives each switch gate to 0 V or
+   VDDA through the output resistance of the latch driver (2 kohm/k for a cell of weight k). It
+   sweeps the code as a DC operating point in quarter codes and keeps the 256 whole codes. With v[k] the
+   output at code k, INL[k] = (v[k] - (v[0] + k LSB)) / LSB. The figure is the largest
+   magnitude over the 256 codes.
+
+DNL
+   From the same sweep, DNL[k] = (v[k] - v[k-1]) / LSB - 1 for k = 1 to 255. The figure is the
+   largest magnitude.
+
+Settling time
+   The dynamic bench steps D from code 0 to code 255 at 100 MS/s, with the trim code held at
+   16, the isolated comparator on OUTP and its dummy on OUTN and 2 pF on each output. The
+   reference edge is the rising CLK edge that samples 255, taken where the CLK pin crosses the
+   middle of its swing. The final value is the time average of the output over the last 1 ns
+   before the next rising edge, and the LSB comes from the averages over the last 1 ns before
+   the two edges. The settling time runs from the CLK edge to the last exit of the output from
+   the final value +- 0.5 LSB within that period, interpolated between time points. The
+   measurement fails if the output is still outside the band at the end of the period.
+
+Glitch area
+   The dynamic bench steps the code from 127 to 128. The old and new values are the averages over
+   the last 1 ns before the sampling edge and before the next edge. The window is one CLK period
+   from the sampling edge. The ideal output steps from the old to the new value at the first
+   time the output crosses their midpoint, and the glitch area is the integral of the magnitude
+   of the output minus the ideal output over the window. The measurement fails unless the step
+   is within 0.5 LSB of one LSB.
+
+Excursion with the code held
+   For the periods that hold code 0 and code 255 with D still, the largest magnitude of the
+   output minus its time average over the period, in LSB.
+
+Full-scale error
+   The ``top`` bench runs reset, calibration and the code sequence 0, 255, 0, 1, 2, 4, 8, 16, 32,
+   64, 128, 127, 128, 255. The error of each side is its voltage against 250 mV, (V/250 mV - 1)
+   x 100 %, for OUTP at the last code 255 and for OUTN at the first code 0, each averaged over
+   1 ns ending 0.5 ns before the next sampling edge. The figure is the error of the worse side,
+   with its sign. The error before calibration is OUTP at trim code 16, averaged over the
+   10 ns before the first comparison. The full-scale current is the current into the OUTP load at code 255.
+
+Settled code error
+   Each code of the same sequence is averaged over 1 ns ending 0.5 ns before the next sampling
+   edge and compared with the end-point line through the first code 0 and the last code 255. The
+   figure is the largest magnitude in LSB.
+
+Calibration time
+   The number of whole CALCLK periods from the first rising CALCLK edge after RST_N rises to the
+   rise of CAL_DONE, both taken at VDDD/2.
+
+Power
+   The average of VDDA x I(VDDA) + VDDD x I(VDDD) over the 14 periods of the code sequence. The
+   IREF and VREF sources are fed apart and are not included.
+
+Comparator offset
+   The comparator runs with its level shifters and real input networks, clocked at 10 MHz. OUTP
+   is driven through 250 ohm rppd with 2 pF, as the array presents it, OUTN alike at 250 mV and
+   VREF at 250 mV. Each trial is one transient from reset with OUTP held at one level, three
+   comparisons and CMP read 40 ns after the third, so the kickback of each comparison is inside
+   the trial. After end trials at VREF - 5 mV and VREF + 5 mV, eight halvings find the trip
+   point to 0.04 mV. The offset is the trip point minus VREF, with its sign.
+
+Start-up time and trim step settling
+   The ``startup`` bench ramps VDDA, VDDD and IREF from 0 V in 100 ns with the array at
+   all-ones, then steps the trim code (16 to 24, 24 to 16, 16 to 8 and the half step). Each
+   figure is the time until the full-scale current stays within 0.1 % of its operating point.
+
+SFDR
+   SFDR is the ratio of the fundamental to the largest other spectral component from DC
+   (excluded) to 50 MHz, in dBc, of the differential output for a coherent tone of 409/4096 x 100 MHz (about
+   9.985 MHz) over a record of 4096 samples at 100 MS/s. The tone is coherent (409 whole cycles
+   in the record), so no window is applied.
+
+7. Typical performance curves
+=============================
+
+Figure 1 shows INL and DNL against code for the 10 mismatch seeds at tt.
+
+.. figure:: img/linearity_tt.png
+   :width: 600
+
+   Figure 1. INL and DNL at tt, 10 seeds, with the limits dotted. Extracted array with the bias
+   and loads as schematics, from the ``linearity`` runs of the CI sign-off of d8b5176. Drawn by
+   ``python3 -m rhoda.plot_linearity`` from those run folders.
+
+Figure 2 shows the full-scale step at slow_cold that sets the settling time.
+
+.. figure:: img/settling_slow_cold.png
+   :width: 600
+
+   Figure 2. Code 0 to 255 at slow_cold, with the trim code held at 16 (so one LSB is
+   2.13 mV), and the error against the final value with the 0.5 LSB band. Extracted array with
+   the other blocks as schematics, from ``signoff sim signoff/rhoda.toml dynamic --corner
+   slow_cold --samples 0`` on commit 1de9b4c, whose circuits and dynamic bench are those of
+   d8b5176. The run gave 5.40 ns, as CI did. Drawn by ``python3 -m rhoda.plot_dynamic``.
+
+Figure 3 shows the whole circuit through reset, calibration and the code sequence at tt.
+
+.. figure:: img/top_tt.png
+   :width: 600
+
+   Figure 3. OUTP and OUTN, the trim code and CAL_DONE through calibration, then the
+   differential output of the code sequence at 100 MS/s. Transistors, whole circuit (extracted
+   array, other blocks as schematics, the calibration logic as synthesised cells), from the
+   ``top`` run at tt of the CI sign-off of d8b5176. Drawn by ``python3 -m rhoda.plot_top``.
+
+Figure 4 shows the drawn current-cell array.
+
+.. figure:: img/layout.png
+   :width: 480
+
+   Figure 4. The array of 16 x 16 unit tiles in a ring of dummies, the Metal2 trunks below it and
+   the cascode and switch row along the output buses. Drawn by ``python3 -m rhoda.plot_layout``
+   from ``make layout``. The drawing is DRC clean and LVS matched in the CI sign-off of d8b5176.
+
+8. Application notes
+====================
+
+8.1 Power-up and reset
+----------------------
+
+VDDA, VDDD and IREF must be valid, and CALCLK running, before RST_N is released. The calibration
+waits 14 CALCLK cycles (1.4 us) for the bias and array to start, and the first comparison fires
+1.85 us after the first CALCLK edge. Bias and array start within 0.9 us at the sign-off corners
+and at the crossings of the ranges. With supplies and IREF ramping from 0 V in 100 ns and
+RST_N released at the end of the ramp, the output was settled 0.674 us after the start at
+slow_cold, and calibration ended at code 11 with +0.24 %. With IREF 1 us late it was settled at
+1.467 us and ended alike (the record "Calibration from ramping supplies"). An IREF later than
+about 1.5 us would still be settling at the first comparison, and that case was not run.
+
+CLK is not needed while calibrating. The output stays at full scale from the reset until two CLK
+cycles after CAL_DONE has crossed into the CLK domain, so it carries no data for about 3.7 us
+after reset release. A low pulse on RST_N recalibrates at any time. With CLK stopped high, all
+cells were back on OUTP 10 ns after RST_N fell, and the second calibration ended at cycle 36 with
+the code of the first (the record "Calibration with CLK parked high").
+
+8.2 Gain drift over temperature
+-------------------------------
+
+The calibration trims the full scale at the die temperature at reset release. Afterwards the
+full scale follows the rppd loads, which rise 2.8 % from -40 C to 125 C, less a small fall of
+the cell current. The drift was measured at tt by calibrating the whole circuit at one end of
+the range and measuring the full scale at that trim code at the other end (design review R12,
+the record "Calibration at one temperature end, conversion at the other"). The results are
+listed below.
+
+.. list-table:: Full-scale drift after calibration (tt, transistors, schematic)
+   :header-rows: 1
+   :widths: 20 15 25 25 15
+
+   * - Calibrated at
+     - Trim code
+     - Error at that temperature
+     - Error at the other end
+     - Drift
+   * - -40 C
+     - 16
+     - -0.68 %
+     - +1.55 % at 125 C
+     - +2.22 %
+   * - 125 C
+     - 15
+     - -0.03 %
+     - -2.22 % at -40 C
+     - -2.19 %
+
+Both directions stay inside 3 % at tt, with 0.8 % left for process, supply and mismatch, which
+these runs do not include. A recalibration by RST_N is recommended when the die temperature has
+moved by more than about 50 C (about 0.7 % of drift) since the last calibration.
+
+8.3 Voltage stress at 3.6 V
+---------------------------
+
+The specification allows VDDA up to 3.6 V, while the kit rates sg13_hv devices at 3.3 V. Its
+safe-operating-area checks warn above 3.0 V between gate and source, gate and drain, gate and
+bulk or drain and source, and above 1.6 V from drain or source to bulk. This conflict is not
+mended. At fast_hot (VDDA 3.6 V, 125 C) all blocks on VDDA report warnings (design review R9,
+the record "Device stress at fast_hot"). The counts of devices that report each quantity are
+listed below. Only evaluations inside a transient were counted, and the whole circuit was not
+run with the checks on.
+
+.. list-table:: Devices over the kit's checks at fast_hot (schematic)
+   :header-rows: 1
+   :widths: 34 10 8 8 8 8 8 8
+
+   * - Block
+     - Devices
+     - Vgs
+     - Vgd
+     - Vgb
+     - Vds
+     - Vdb
+     - Vsb
+   * - 19 level-shifting latches
+     - 684
+     - 361
+     - 608
+     - 418
+     - 228
+     - 323
+     - 76
+   * - Clock gate, shifter and tree
+     - 69
+     - 34
+     - 69
+     - 34
+     - 35
+     - 35
+     - 0
+   * - Array
+     - 76
+     - 0
+     - 19
+     - 19
+     - 0
+     - 76
+     - 38
+   * - Bias
+     - 58
+     - 10
+     - 26
+     - 19
+     - 15
+     - 47
+     - 14
+   * - Comparator, isolated
+     - 54
+     - 29
+     - 51
+     - 31
+     - 22
+     - 25
+     - 2
+   * - Comparator, deciding
+     - 58
+     - 34
+     - 52
+     - 37
+     - 27
+     - 34
+     - 5
+
+The latches, switch drivers, clock tree, trim shifters and the logic of the comparator swing the
+full VDDA, so their gates see up to 3.6 V, and the switch gates of the array (SP, SN) do the
+same. Nearly all hv devices whose drain or source sits far from the well report drain or source
+to bulk above 1.6 V, which would also happen at 3.0 V (not run). The current sources M1 and
+compensation diodes M6 of the array report nothing. Switch gates that swing only as far as needed to turn a
+switch off would relieve part of this stress, and they have not been made. Operation above 3.3 V
+is outside the kit's rating, and the lifetime of the devices there has not been assessed.

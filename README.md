@@ -41,9 +41,10 @@ cycles later. Without CLK the output stays at full scale.
 One block a file in `ip/` (hand-written SPICE subcircuits, sizes with their reasons beside the
 devices); `ip/rhoda_core.spice` and `ip/rhoda_top.spice` are the upper levels. The calibration
 logic is `rtl/rhoda_cal.sv`, synthesised by Yosys to sg13g2 cells and converted to a SPICE
-subcircuit (`make synth`); it runs as transistors in the whole-circuit bench. Port lists:
-`doc/interfaces.rst`. The design review is `doc/design_review.rst` and the design failures met
-on the way are in `doc/design_notes.rst`.
+subcircuit (`make synth`); it runs as transistors in the whole-circuit bench. The pins,
+specifications, definitions and application notes are in the datasheet, `doc/datasheet.rst`,
+and the ports of the leaf blocks in `doc/interfaces.rst`. The design review is
+`doc/design_review.rst` and the design failures met on the way are in `doc/design_notes.rst`.
 
 ## Results
 
@@ -166,4 +167,4 @@ On a fresh machine:
 | `sizing/` | gm/ID sweep script and its generated tables |
 | `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), `rhoda_array.toml` (the drawn array), the locked limits, `pending` |
 | `tests/` | pytest tests of `rhoda/` with their inputs in `tests/cases/`; `tests/faults/` planted faults (patches) |
-| `doc/` | design review, design notes, interfaces, plots |
+| `doc/` | datasheet, design review, design notes, block interfaces, plots |
