@@ -1,0 +1,156 @@
+# ==============================================================================
+# bench.py   Model bench: characterise the blocks, run the model
+# ==============================================================================
+"""The model bench of the sign-off: one corner and seed a run.
+
+usage: python3 -m model.bench
+
+Run by signoff (command bench `model`) from the project root, with SIGNOFF_DIR, SIGNOFF_HEADER
+and SIGNOFF_NETLIST set. Two ngspice runs in SIGNOFF_DIR: model/characterise.sp (the cells,
+loads, trim legs, noise, a switching transient and the 256-code transistor sweep, in one
+netlist) and benches/comp_offset.sp (the comparator's offset on the same seed). Prints the
+model's figures as name = value, and writes spectrum.txt and inl.txt beside them.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+from .rhoda_model import (CELLS, VREF, Load, Trim, calibrate, glitch_per_sample,
+                          output_voltage, sampled_output, tone_codes, transfer)
+from rhoda.linearity import inl_dnl
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 10e-9
+TONE_BIN = 409
+SAMPLES = 4096
+STEP_SPACING = 5e-9
+# the switching transient: cells 0..4 on and off alone; cell 4 stands for every unary cell
+STEP_CELLS = [0, 0, 1, 1, 2, 2, 3, 3, 4, 4]
+STEP_ON = [True, False] * 5
+UNARY = slice(4, CELLS)
+INCLUDE = re.compile(r"^\s*\.(lib|include)\b", re.I)
+
+
+def deck(source, header, netlist):
+    """A deck with its own models and cells dropped and the corner's header and netlist in."""
+    lines = [line for line in Path(source).read_text().splitlines() if not INCLUDE.match(line)]
+    return "\n".join(lines[:1] + [f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
+def ngspice(name, text, folder):
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    output = (folder / f"{name}.log").read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted", output,
+                                           re.I | re.M):
+        raise MeasureError(f"ngspice failed on {name}.sp (exit {result.returncode}); see {name}.log")
+    return output
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"model.bench: {missing} is not set: run it as the sign-off's command bench", file=sys.stderr)
+        return 2
+    try:
+        figures = run(folder, header, netlist)
+    except (MeasureError, ValueError, ArithmeticError) as error:
+        print(f"model.bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print("model.bench: noise_uvrms is an estimate from .noise at code 128, 10 kHz to 50 MHz")
+    return 0
+
+
+def run(folder, header, netlist):
+    log = ngspice("characterise", deck(ROOT / "model/characterise.sp", header, netlist), folder)
+    comparator = ngspice("comp_offset", deck(ROOT / "benches/comp_offset.sp", header, netlist), folder)
+
+    #---- block data
+    sweep = measure.read_table(folder / "cells_p.txt", ["v(cell)", "v(outp)", "i(vsp)"])
+    cells_p = measure.cell_sources(sweep["v(cell)"], sweep["v(outp)"], sweep["i(vsp)"])
+    sweep = measure.read_table(folder / "cells_n.txt", ["v(cell)", "v(outn)", "i(vsn)"])
+    cells_n = measure.cell_sources(sweep["v(cell)"], sweep["v(outn)"], sweep["i(vsn)"])
+    curve = measure.read_table(folder / "load_p.txt", ["v(outpl)", "i(vsp)"])
+    load_p = Load(curve["i(vsp)"], curve["v(outpl)"])
+    curve = measure.read_table(folder / "load_n.txt", ["v(outnl)", "i(vsn)"])
+    load_n = Load(curve["i(vsn)"], curve["v(outnl)"])
+    trim_points = {int(state): current for state, current in measure.tagged_points(log, "trim_point", 8)}
+    trim = Trim(trim_points)
+    (noise_vrms,), = measure.tagged_points(log, "noise_point", 1)
+    offsets = [float(m) for m in re.findall(r"^offset_mv = (\S+)$", comparator, re.M)]
+    if len(offsets) != 1:
+        raise MeasureError(f"the comparator run printed {len(offsets)} offsets")
+    offset_v = offsets[0] * 1e-3
+
+    #---- static transfer, model against transistors
+    _, _, v_model = transfer(cells_p, cells_n, load_p, load_n)
+    inl_model, dnl_model = inl_dnl(v_model)
+    sweep = measure.read_table(folder / "codes.txt", ["v(code)", "v(outp)", "v(outn)"])
+    outp, outn = measure.whole_points(sweep["v(code)"], (sweep["v(outp)"], sweep["v(outn)"]), 0, 255)
+    inl_transistors, _ = inl_dnl(outp - outn)
+
+    #---- switching impulses
+    wave = measure.read_table(folder / "glitch.txt", ["vdiff", "v(code)"])
+    events = STEP_SPACING * np.arange(1, len(STEP_CELLS) + 1)
+    areas = measure.step_areas(wave["scale"], wave["vdiff"], events, STEP_SPACING)
+    area_on = np.zeros(CELLS)
+    area_off = np.zeros(CELLS)
+    for cell, on, area in zip(STEP_CELLS, STEP_ON, areas):
+        (area_on if on else area_off)[cell] = area
+    area_on[UNARY] = area_on[4]
+    area_off[UNARY] = area_off[4]
+
+    #---- tone
+    codes = tone_codes(TONE_BIN, SAMPLES)
+    output = sampled_output(codes, v_model, glitch_per_sample(codes, area_on, area_off), PERIOD)
+    static = sampled_output(codes, v_model, np.zeros(SAMPLES), PERIOD)
+    spectrum = np.abs(np.fft.rfft(output - output.mean())) ** 2
+    np.savetxt(folder / "spectrum.txt", np.column_stack([np.arange(spectrum.size) / SAMPLES / PERIOD,
+               10 * np.log10(spectrum / spectrum[TONE_BIN])]), header="frequency_hz level_dbc")
+    np.savetxt(folder / "inl.txt", np.column_stack([np.arange(256), inl_model, inl_transistors]),
+               header="code inl_model_lsb inl_transistors_lsb")
+
+    #---- calibration replayed on this seed
+    def full_scale(code, half, cells, load):
+        i0, g = cells
+        return output_voltage(i0, g, load, trim.scale(code, half))
+
+    code = calibrate(lambda c, h: full_scale(c, h, cells_p, load_p), offset_v)
+    error_p = (full_scale(code, 0, cells_p, load_p) / VREF - 1) * 100
+    error_n = (full_scale(code, 0, cells_n, load_n) / VREF - 1) * 100
+    trim_check = trim.current(31, 1) / trim_points[63] - 1
+    major = glitch_per_sample([127, 128], area_on, area_off)[1]
+
+    return {
+        "sfdr_dbc": measure.sfdr_dbc(output, TONE_BIN),
+        "sfdr_static_dbc": measure.sfdr_dbc(static, TONE_BIN),
+        "inl_agree_lsb": measure.largest_difference(inl_model, inl_transistors),
+        "inl_model_lsb": float(np.max(np.abs(inl_model))),
+        "dnl_model_lsb": float(np.max(np.abs(dnl_model))),
+        "inl_transistors_lsb": float(np.max(np.abs(inl_transistors))),
+        "r_out_unary_mohm": float(np.min(1 / np.maximum(np.concatenate([cells_p[1][4:], cells_n[1][4:]]), 1e-15)) / 1e6),
+        "comp_offset_mv": offset_v * 1e3,
+        "cal_code": code,
+        "fs_error_cal_pct": measure.worse_side(error_p, error_n),
+        "load_match_pct": abs(load_p.r() / load_n.r() - 1) * 100,
+        "trim_sum_error_pct": trim_check * 100,
+        "glitch_major_pvs": abs(major) * 1e12,
+        "noise_uvrms": noise_vrms * 1e6,
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(main())
