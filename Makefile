@@ -12,7 +12,7 @@ CONFIG     := signoff/rhoda.toml
 CORNER     ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all sizing synth layout extract sim records crossings signoff pending pytest test clean
+.PHONY: all sizing synth flow layout extract sim records crossings signoff pending pytest test clean
 
 all: synth
 
@@ -29,6 +29,11 @@ build/rtl/rhoda_cal.v: rtl/rhoda_cal.sv rtl/synth.tcl
 
 build/rtl/rhoda_cal.spice: build/rtl/rhoda_cal.v rtl/v2spice.py
 	$(PYTHON) rtl/v2spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+## flow: the kit's stock OpenROAD flow of rhoda_cal (slow and fast corners, 5% derate) in
+## build/flow; prints the route violations and the worst setup and hold slack
+flow:
+	sh flow/cal_flow.sh
 
 ## layout: the array's drawing (gdstk and the kit's PCells) and its tile map, never committed;
 ## doc/img/layout.png is drawn from it by `python3 -m rhoda.plot_layout`
