@@ -13,7 +13,8 @@ State: the whole circuit at transistor level, calibrating without the sample clo
 corner and at the crossings of the ranges. The current-cell array is drawn in common-centroid
 order (`layout/rhoda_array.py`), DRC and LVS clean and extracted, and every bench that holds the
 array simulates its extracted netlist; the other blocks are schematics with junction areas and
-estimated wire loads. The Python model and the logic's place-and-route flow are not built yet.
+estimated wire loads. The calibration logic passes a reset test in Icarus and goes through the
+kit's stock OpenROAD flow. The Python model is not built yet.
 What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
@@ -77,6 +78,10 @@ slow_cold only.
 | Start-up from supplies and IREF ramping, to 0.1 % (own row, R11, ≤ 900 ns) | 778 ns | 794 ns | 784 ns | startup |
 | Trim step settling to 0.1 % (own row, R18, ≤ 250 ns) | 171 ns | 142 ns | 218 ns | startup |
 | Calibration logic bench (0 failures) | 0 of 165 cases | — | — | cal_rtl (RTL in Icarus) |
+| Outputs unknown after reset from an unknown start (0) | 0 of 10 | — | — | cal_reset (RTL in Icarus), see below |
+| Violations after routing, stock OpenROAD flow (0) | 0 | — | — | cal_flow, see below |
+| Worst setup slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 7.11 ns | — | — | cal_flow, see below |
+| Worst hold slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.115 ns | — | — | cal_flow, see below |
 | SFDR (≥ 48 dBc; stretch 56), model agreement (≤ 0.15 LSB) | not built | not built | not built | model (pending) |
 
 From the dynamic bench of the same run (extracted array): CLK to switch gate 1.52 ns at tt and
@@ -91,8 +96,18 @@ One `top` run (3.99 us of the whole circuit, with CLK running only for the last 
 most 1 ns a step) took 12 to 14 minutes of wall time at each corner in that CI run, the three
 corners side by side with the other benches. The 96 CPU-minutes of all CI's processes lie above
 the 90 ngspice CPU-minutes aimed at, and ngspice's own share was not measured apart; this stands
-on the pending list (`ci_time`). All three planted faults of the two sign-offs were caught. The
-calibration logic's own reset test and its place-and-route flow are not built yet.
+on the pending list (`ci_time`). All three planted faults of the two sign-offs were caught.
+
+The rows `cal_reset`, `cal_route`, `cal_setup` and `cal_hold` are not from that CI run. They
+come from `signoff sim signoff/rhoda.toml cal_reset --corner tt` and the same for `cal_flow`,
+run on commit bea4c2e in a fresh clone with an empty HOME, outside CI. `cal_rtl` passed again
+in that clone. The reset test took 2 s. The flow (the kit's ORFS for ihp-sg13g2, synthesis to
+GDS, two threads) took 95 s of its own and 1 min 37 s of wall time with the bench around it,
+and 2.3 CPU-minutes (user and system). It synthesises `rtl/rhoda_cal.sv` itself, with the
+state encoding kept as in `make synth`. The slack is the worst of the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners of sg13g2_stdcell after routing and extraction. The setup
+figure is the path to CKEN against a 2 ns output budget in the 10 ns CLK period, and the hold
+figure is a synchroniser stage, which the flow repairs to its 0.1 ns margin.
 Runs outside CI (CLK held low or parked high, ramping supplies, late IREF, drift over
 temperature, device stress, the crossings of the ranges) are recorded in `runs/`.
 
@@ -117,7 +132,8 @@ below it and the cascode and switch row along the output buses. Drawn by
 
 The project needs these tools on the machine: ngspice 45, Yosys (with read_slang), Icarus
 Verilog, KLayout with its Python module (the kit's PCells and DRC), Magic and Netgen (extraction
-and LVS), Python 3 with pip, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and
+and LVS), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with pip, the
+IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and
 **`signoff`**, the sign-off tool that judges every figure against the specification. The
 last line of `signoff run` is its verdict: only **SIGNOFF PASS** is signed off (SIGNOFF OPEN
 means that everything that failed stands on the pending list).
@@ -144,6 +160,9 @@ On a fresh machine:
   (`build/extracted/rhoda_array.merged.spice`), which the benches simulate. `make gradient`
   is the recorded run of the array under a temperature gradient (runs/gradient.md).
 - `make sizing` regenerates the gm/ID tables in `sizing/tables/`.
+- `make flow` runs the calibration logic through the kit's stock OpenROAD flow into
+  `build/flow` (slow and fast corners, 5 % derate, two threads, under 2 minutes) and prints the
+  route violations and the worst setup and hold slack.
 
 ## Layout of the repository
 
@@ -152,10 +171,11 @@ On a fresh machine:
 | `ip/` | the blocks, one SPICE subcircuit a file |
 | `layout/` | the array's drawing (gdstk and the kit's PCells) and the merge of its extracted netlist |
 | `rtl/` | calibration logic, its synthesis script and the netlist-to-SPICE converter |
+| `flow/` | the calibration logic's stock OpenROAD flow: its script, `config.mk` and SDC |
 | `benches/` | plain ngspice decks (and the logic bench), named as the sign-off rows name them, and the decks of the recorded runs |
 | `rhoda/` | measurement code (INL/DNL, settling, glitch, excursion) and the plots |
 | `runs/` | records of the runs outside CI, with their drivers (`run_deck.py`, `crossings.py`) |
 | `sizing/` | gm/ID sweep script and its generated tables |
 | `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), `rhoda_array.toml` (the drawn array), the locked limits, `pending` |
-| `tests/` | pytest tests of `rhoda/`; `tests/faults/` planted faults (patches) |
+| `tests/` | pytest tests of `rhoda/` and of the reset test; `tests/faults/` planted faults (patches), `tests/cases/` the tests' own inputs |
 | `doc/` | design review, design notes, interfaces, plots |
