@@ -112,6 +112,14 @@ gradient: build/layout/rhoda_array_tiles.csv
 
 build/layout/rhoda_array_tiles.csv: build/layout/rhoda_array.gds
 
+## model-plots: the model's spectrum and INL against the transistors, from the sign-off's model
+## run at tt, seed 1 (run `make signoff` first)
+MODEL_RUN ?= build/signoff/rhoda/spec/model/tt_sample_1
+.PHONY: model-plots
+model-plots:
+	$(PYTHON) -m model.plot --run $(MODEL_RUN) --title "model, tt, seed 1" \
+	    --out-spectrum doc/img/spectrum_tt.png --out-inl doc/img/model_inl_tt.png
+
 ## crossings: each block's shortest bench at the crossings of the ranges (runs/crossings.md)
 crossings: synth
 	$(PYTHON) runs/crossings.py

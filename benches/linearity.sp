@@ -35,10 +35,11 @@ rt4 t4s t4 50
 rth ths th 50
 xb iref t0 t1 t2 t3 t4 th vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
 
-* code bits with a linear blend over the middle 0.8 of each step: the sweep goes in quarter
-* codes, so no point moves a gate by more than half the swing, and Newton converges where a
-* whole-code step fell back to gmin stepping (six times the run time); at whole codes every
-* gate is exactly 0 or vdd
+* Code bits blend linearly over the middle 0.8 of each step, and the sweep goes in eighths of
+* a code, so no point moves a gate by more than a fifth of the swing. Whole-code steps fell
+* back to gmin stepping at one point in three (six times the run time), and quarter steps
+* still did at slow_cold (265 s a run, 40 s in eighths). At whole codes every gate is exactly
+* 0 or vdd.
 .func blend(x) = min(max((x - floor(x) - 0.1)/0.8, 0), 1)
 .func bitv(n, p) = floor(n/p + 1e-9) - 2*floor(n/(2*p) + 1e-9)
 .func bit(x, p) = bitv(floor(x + 1e-9), p)*(1 - blend(x + 1e-9)) + bitv(floor(x + 1e-9) + 1, p)*blend(x + 1e-9)
@@ -139,12 +140,12 @@ cln outn 0 2p
 .control
 set num_threads=1
 save v(outp) v(outn) i(vmp) v(code)
-dc vcode 0 255 0.25
-if length(v(outp)) < 1021
+dc vcode 0 255 0.125
+if length(v(outp)) < 2041
   echo "linearity: the sweep stopped early"
   quit 1
 end
-let ifs = i(vmp)[1020]*1000
+let ifs = i(vmp)[2040]*1000
 echo "ifs_ma = $&ifs"
 wrdata linearity.txt v(outp) v(outn)
 .endc

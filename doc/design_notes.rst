@@ -281,3 +281,38 @@ static SR stage.
    (13.1 minutes at fast_hot), and so did abstol 1e-9 with vntol 1e-4 (11.7 minutes), both with
    the same figures (+0.39 %, code 22). The bench takes the 1 ns step, which leaves the
    tolerances as they were.
+
+8. Model and benches
+====================
+
+8.1 The linearity sweep fell back to gmin stepping at one code in three
+   With the extracted array the 256-code DC sweep took 109 s a run at tt (51,605 iterations,
+   85 points by gmin stepping), and the 30 runs of the sign-off about 55 CPU-minutes. Every
+   whole-code step moved the switch gates of several cells by the whole swing at once. The
+   bench now sweeps in eighths of a code, and each gate follows its code bit over the middle of
+   the step, so that no point moves a gate by more than a fifth of the swing. Quarter steps
+   gave the same outputs at every whole code to within 1 nV in 9 s at tt, but still fell back
+   to gmin stepping at slow_cold (265 s a run); eighths took 40 s there.
+
+8.2 Trim states by behavioural sources did not converge
+   In the model's characterisation the trim inputs were first behavioural sources of one swept
+   value. Every operating point but the all-low one failed (gmin and source stepping both), and
+   the fallback transient operating point put the bias in its zero-current state, so every
+   full-scale current but the first read about 7 pA. Plain sources set by parameter converge
+   (eight states in 10 s). A DC sweep of the trim with them still needed 550 iterations a
+   point, so each state is an operating point of its own and the model adds the legs. The
+   sum of the legs meets the all-on state within 0.03 % at every corner and seed.
+
+8.3 Operating points after the sweeps did not converge
+   After the load sweeps the trim operating points and the noise analysis failed to converge
+   from the state left behind. Each phase of the characterisation now starts afresh with
+   reset, and its settings are parameters changed by alterparam. The mismatch draw stays
+   across reset: the model's INL, built from cells characterised after three resets, meets the
+   transistor sweep's within 0.001 LSB on every seed.
+
+8.4 The switching transient of all 15 unary cells took 76 s
+   At reltol 1e-5, the value the static sweeps need, the transient took twice the time points,
+   and switching every cell on and off alone took 195 ns of simulation. At tt the 15 unary
+   cells' impulses agreed within 0.2 % (from -27.38 to -27.35 pV*s on and from 22.23 to
+   22.59 pV*s off), so the first unary cell stands for all of them. The transient switches the
+   four binary cells and that one unary cell, at reltol 1e-4, in 55 ns.

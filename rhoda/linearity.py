@@ -3,8 +3,8 @@
 # ==============================================================================
 """usage: python3 -m rhoda.linearity [FILE]
 
-FILE is the linearity bench's `wrdata linearity.txt v(outp) v(outn)` over a sweep in whole or
-quarter codes, by default $SIGNOFF_DIR/linearity.txt.
+FILE is the linearity bench's `wrdata linearity.txt v(outp) v(outn)` over a sweep in whole codes or
+finer steps, by default $SIGNOFF_DIR/linearity.txt.
 """
 import os
 import sys
