@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-FILES = ["benches/cal_reset.sh", "benches/cal_reset_tb.sv", "rtl/rhoda_cal.sv"]
+FILES = ["benches/icarus.sh", "benches/cal_reset_tb.sv", "rtl/rhoda_cal.sv"]
 FIGURE = re.compile(r"^unknown_outputs = (\d+)$", re.M)
 
 
@@ -21,7 +21,7 @@ def project_copy(tmp_path):
 
 def run_bench(folder):
     env = {"PATH": os.environ["PATH"], "TMPDIR": str(folder)}
-    return subprocess.run(["sh", "benches/cal_reset.sh"], cwd=folder, env=env,
+    return subprocess.run(["sh", "benches/icarus.sh", "cal_reset", "unknown_outputs"], cwd=folder, env=env,
                           capture_output=True, text=True, timeout=120)
 
 
