@@ -41,7 +41,12 @@ calibration clock only, and it ends 36 calibration clocks after the reset is rel
 Only the current-cell array is drawn (234 um x 299 um with its cascode and switch row, DRC clean
 and LVS matched). The other blocks are schematics, simulated with junction areas and estimated
 wire loads. The calibration logic is synthesised to 115 sg13g2_stdcell cells and simulated as
-transistors, and it has not been placed and routed.
+transistors. The kit's stock OpenROAD flow places and routes it with no violation and positive
+slack at the slow and fast Liberty corners, but that layout is not part of the IP's drawing.
+
+A behavioural model in Python takes the current and output conductance of every cell, the
+loads' own I-V, the trim legs, the switching impulses and the output noise from one ngspice run
+at each corner and seed, and gives SFDR, INL and a replay of the calibration on each seed.
 
 2. Block diagram and operation
 ==============================
@@ -275,7 +280,7 @@ fixed seeds at each corner.
 5. Specifications
 =================
 
-The table gives the figures of the sign-off run in CI on commit d8b5176 (2026-12-23). Typ is the
+The table gives the figures of the sign-off run in CI on commit e6421dd (2026-12-23). Typ is the
 figure at tt. Min and max are the extremes over the three corners and, where mismatch applies,
 over the 10 seeds at each corner. A row run at fewer corners names them in its conditions.
 Limits are the specification's, except those marked as a project row (a row that the project
@@ -284,9 +289,10 @@ rows have no limit. The source names the bench and one of three kinds of netlist
 the whole circuit at transistor level (the ``top`` bench), with the drawn and extracted array,
 the other blocks as schematics and the calibration logic as synthesised cells. Extracted is the
 drawn and extracted array with the other blocks of the bench as schematics. Schematic is
-schematic netlists only.
+schematic netlists only. Model is the behavioural model, with its block data simulated on the
+extracted array and the schematic bias, loads and comparator in the same run.
 
-.. list-table:: Specifications (CI of d8b5176, signoff run)
+.. list-table:: Specifications (CI of e6421dd, signoff run)
    :header-rows: 1
    :widths: 20 22 8 10 8 7 10 15
 
@@ -443,8 +449,81 @@ schematic netlists only.
      - 250 max, project row
      - startup, extracted
 
+   * - SFDR
+     - 409/4096 x 100 MHz, 4096 samples, 5 seeds
+     - 52.5
+     - 52.7
+     - 54.5
+     - dBc
+     - 48 min (stretch 56, missed)
+     - model
+   * - Model agreement
+     - Largest abs INL(model) - INL(transistors), same seed, 5 seeds
+     - 0.0000004
+     - 0.000003
+     - 0.001
+     - LSB
+     - 0.15 max
+     - model against extracted
+   * - Full-scale error, calibration replayed
+     - Worse side, each seed's offset, cells and loads, 5 seeds
+     - -0.85
+     -
+     - +0.94
+     - %
+     - ±3, project row
+     - model
+   * - Load match
+     - abs R(OUTP)/R(OUTN) - 1, 5 seeds at tt
+     - 0.028
+     -
+     - 0.131
+     - %
+     - 0.3 max, project row
+     - model
+   * - Output noise
+     - Code 128, 10 kHz to 50 MHz, estimate from .noise
+     - 22.6
+     - 23.4
+     - 24.5
+     - uV rms
+     - reported
+     - model
+   * - Logic reset
+     - Outputs unknown after reset from an unknown start
+     -
+     - 0
+     -
+     - outputs
+     - 0 max
+     - cal_reset, RTL in Icarus
+   * - Logic routing
+     - Violations after routing, stock OpenROAD flow
+     -
+     - 0
+     -
+     - violations
+     - 0 max
+     - cal_flow
+   * - Logic setup slack
+     - Slow and fast Liberty corners, 5 % derate
+     - 7.11
+     -
+     -
+     - ns
+     - 0 min
+     - cal_flow
+   * - Logic hold slack
+     - Slow and fast Liberty corners, 5 % derate
+     - 0.115
+     -
+     -
+     - ns
+     - 0 min
+     - cal_flow
+
 The same CI run passed the self-checking bench of the calibration logic (165 cases, RTL in
-Icarus), and the three planted faults of its two sign-off configurations were caught. Outside
+Icarus), and the four planted faults of its two sign-off configurations were caught. Outside
 CI, the shortest bench of each block was run once at the crossings of the ranges, on schematic
 netlists (the record "The crossings of the specification's ranges"). The worst figures there
 are a settling time of 5.60 ns, a CLK to switch gate delay of 2.30 ns and a start-up time of
@@ -534,6 +613,28 @@ SFDR
    9.985 MHz) over a record of 4096 samples at 100 MS/s. The tone is coherent (409 whole cycles
    in the record), so no window is applied.
 
+Model agreement
+   The model bench sweeps the 256 codes of the extracted array with its bias and loads (the
+   ``linearity`` set-up), then characterises in the same run each cell alone on OUTP and on
+   OUTN at two output levels (its current i0 and output conductance g), the loads' I-V and the
+   full-scale current of each trim leg. The model solves V = R(sum of i0 - g V) for each output
+   at each code. The figure is the largest difference of the two INL curves, both against their
+   own end-point lines.
+
+SFDR of the model
+   Each sample of the tone is the model's static level plus the switching impulses of the cells
+   that change, spread over the 10 ns period. An impulse is the error area of one cell's step
+   over 5 ns in a switching transient of the array, with the switch gates driven from sources
+   through the latch driver's resistance (binary cells and one unary cell, which stands for all
+   15). Because these gates are not the latches' own, the impulse sum at the 127 to 128
+   transition reads 4.8 to 5.8 pV·s, where the dynamic bench measures 1.36 pV·s.
+
+Calibration replay
+   The model repeats the search of the calibration logic (five bits from code 16, then the half
+   step) on the model's OUTP at all ones, with the comparator tripping at VREF plus that seed's
+   offset from the comparator bench run in the same model bench. The figure is the worse side's
+   full-scale error at the final code.
+
 7. Typical performance curves
 =============================
 
@@ -575,6 +676,22 @@ Figure 4 shows the drawn current-cell array.
    Figure 4. The array of 16 x 16 unit tiles in a ring of dummies, the Metal2 trunks below it and
    the cascode and switch row along the output buses. Drawn by ``python3 -m rhoda.plot_layout``
    from ``make layout``. The drawing is DRC clean and LVS matched in the CI sign-off of d8b5176.
+
+Figure 5 shows the model's spectrum of the test tone and Figure 6 its INL against the
+transistors on the same seed.
+
+.. figure:: img/spectrum_tt.png
+   :width: 600
+
+   Figure 5. Model spectrum at tt, seed 1. The second harmonic at 20 MHz is the largest spur.
+   From the ``model`` run at tt, seed 1, of the CI sign-off of e6421dd, drawn by ``make
+   model-plots``.
+
+.. figure:: img/model_inl_tt.png
+   :width: 600
+
+   Figure 6. INL of the model and of the transistor sweep (extracted array) in the same run, tt,
+   seed 1. Same run and drawing as Figure 5.
 
 8. Application notes
 ====================

@@ -37,8 +37,11 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
      - medium
      - Worse-side budget of 2.0 % with a 1.5 mV offset target. The top bench judges the worse
        of OUTP and OUTN.
-     - Row ``fs_error`` (top bench, worse side). Met: -0.05 % at tt, +0.24 % at slow_cold, +0.36 % at fast_hot. The replay of the calibration over
-       the mismatch seeds belongs to the model, which is not built yet (pending).
+     - Row ``fs_error`` (top bench, worse side). Met: -0.05 % at tt, +0.24 % at slow_cold, +0.36 % at fast_hot. The model bench replays the calibration search on
+       5 seeds at every corner with each seed's comparator offset, cell currents and loads
+       (row ``fs_error_replay``, within 3 %), and gives the loads' match on those seeds (row
+       ``load_match``, at most 0.3 %). Figures in the README's results table; the planted fault
+       load_n_length_typo (OUTN load 1 um too long) fails row ``load_sizing``.
    * - R3
      - A switched tail gives the PMOS pair 2 V of overdrive and kicks OUTP's network but not
        a stiff VREF, a dynamic offset of several mV that a bench with stiff sources hides.
@@ -128,8 +131,11 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        shorter sequence, and a late CLK in the top bench.
      - CI's log of the sign-off. In the CI run of d4a514e (fresh clone, 8 cores, schematic array)
        the whole CI took 11 min 39 s and 64 CPU-minutes of all its processes. With the drawn and
-       extracted array (CI of d8b5176) it took 18 min 14 s and 96 CPU-minutes, above the aim
-       (pending row ``ci_time``).
+       extracted array (CI of d8b5176) it took 18 min 14 s and 96 CPU-minutes. With the model,
+       the reset test and the stock flow (CI of e6421dd) it took 23 min 58 s and 146
+       CPU-minutes, the three top runs 52 of them, above the 90-minute aim (pending row
+       ``ci_time``). The linearity sweep went from 55 to 17 CPU-minutes on the way (design
+       notes 8.1).
    * - R15
      - The comparator was a double-tail latch; the specification names a PMOS-input
        StrongARM.

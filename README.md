@@ -14,8 +14,10 @@ corner and at the crossings of the ranges. The current-cell array is drawn in co
 order (`layout/rhoda_array.py`), DRC and LVS clean and extracted, and every bench that holds the
 array simulates its extracted netlist; the other blocks are schematics with junction areas and
 estimated wire loads. The calibration logic passes a reset test in Icarus and goes through the
-kit's stock OpenROAD flow. The Python model is not built yet.
-What is not met or not built stands in `signoff/pending`.
+kit's stock OpenROAD flow. The Python model (`model/`) takes each cell's current and output
+conductance, the loads, the trim legs, the switching impulses and the noise from one ngspice
+run per corner and seed, and gives SFDR, its INL against the transistors of the same run and a
+replay of the calibration. What is not met stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -49,16 +51,18 @@ and the ports of the leaf blocks in `doc/interfaces.rst`. The design review is
 
 ## Results
 
-Every figure below comes from one run: the CI sign-off of commit d8b5176 on 2026-12-23
+Every figure below comes from one run: the CI sign-off of commit e6421dd on 2026-12-23
 (`.ci/run` in a fresh clone with an empty HOME on this machine, 8 cores; `signoff run
-signoff/rhoda.toml` and `signoff run signoff/rhoda_array.toml`). That run took 18 min 14 s of wall
-time and 96 CPU-minutes of all its processes (user time, ngspice the most of it), against 90
-ngspice CPU-minutes allowed. The current-cell array is the drawn and extracted one (Magic,
-capacitance only, parallel tiles merged) in every bench that holds it; the other blocks are schematics with
+signoff/rhoda.toml` and `signoff run signoff/rhoda_array.toml`). Both configurations gave
+SIGNOFF PASS. That run took 23 min 58 s of wall time and 146 CPU-minutes of all its processes
+(user time, ngspice the most of it), against the 90 ngspice CPU-minutes aimed at (pending row
+`ci_time`). The current-cell array is the drawn and extracted one (Magic, capacitance only,
+parallel tiles merged) in every bench that holds it; the other blocks are schematics with
 junction areas and estimated wire loads, and the calibration logic runs as synthesised sg13g2
-cells. The model is not built yet. Where a row asks for mismatch, 10 fixed seeds per corner;
-the figure is the range over them. The settling, glitch and excursion rows name tt and
-slow_cold only.
+cells. Model rows come from the model bench, whose block data are simulated in the same run.
+Where a row asks for mismatch, 10 fixed seeds per corner (5 for the model rows); the figure is
+the range over them. The settling, glitch and excursion rows name tt and slow_cold only. Every
+figure that the run of d8b5176 also made came out the same.
 
 | Row (limit) | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
@@ -79,11 +83,14 @@ slow_cold only.
 | Start-up from supplies and IREF ramping, to 0.1 % (own row, R11, ≤ 900 ns) | 778 ns | 794 ns | 784 ns | startup |
 | Trim step settling to 0.1 % (own row, R18, ≤ 250 ns) | 171 ns | 142 ns | 218 ns | startup |
 | Calibration logic bench (0 failures) | 0 of 165 cases | — | — | cal_rtl (RTL in Icarus) |
-| Outputs unknown after reset from an unknown start (0) | 0 of 10 | — | — | cal_reset (RTL in Icarus), see below |
-| Violations after routing, stock OpenROAD flow (0) | 0 | — | — | cal_flow, see below |
-| Worst setup slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 7.11 ns | — | — | cal_flow, see below |
-| Worst hold slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.115 ns | — | — | cal_flow, see below |
-| SFDR (≥ 48 dBc; stretch 56), model agreement (≤ 0.15 LSB) | not built | not built | not built | model (pending) |
+| Outputs unknown after reset from an unknown start (0) | 0 of 10 | — | — | cal_reset (RTL in Icarus) |
+| Violations after routing, stock OpenROAD flow (0) | 0 | — | — | cal_flow |
+| Worst setup slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 7.11 ns | — | — | cal_flow |
+| Worst hold slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.115 ns | — | — | cal_flow |
+| SFDR, 409/4096 x 100 MHz, 4096 samples (≥ 48 dBc; stretch 56, missed) | 52.7 .. 53.9 dBc | 53.3 .. 54.5 dBc | 52.5 .. 53.5 dBc | model |
+| Largest abs INL(model) - INL(transistors), same seed (≤ 0.15 LSB) | 3.0e-6 LSB | 4.3e-7 LSB | 9.9e-4 LSB | model |
+| Full-scale error after the calibration replayed per seed, worse side (own row, R2, ±3 %) | -0.85 .. +0.89 % | -0.80 .. +0.94 % | -0.15 .. +0.91 % | model |
+| Load match on the seeds (own row, R2, ≤ 0.3 %) | 0.028 .. 0.131 % | — | — | model |
 
 From the dynamic bench of the same run (extracted array): CLK to switch gate 1.52 ns at tt and
 1.92 ns at slow_cold (R20, budget 2.0 ns); the IP's own output capacitance 132 fF on OUTP and
@@ -94,21 +101,23 @@ and LVS matched in the same run; the planted layout fault (M6u sources left off 
 by LVS.
 
 One `top` run (3.99 us of the whole circuit, with CLK running only for the last 0.64 us, at
-most 1 ns a step) took 12 to 14 minutes of wall time at each corner in that CI run, the three
-corners side by side with the other benches. The 96 CPU-minutes of all CI's processes lie above
-the 90 ngspice CPU-minutes aimed at, and ngspice's own share was not measured apart; this stands
-on the pending list (`ci_time`). All three planted faults of the two sign-offs were caught.
+most 1 ns a step) took 17 to 18 minutes at each corner in that CI run, the three corners side by
+side with the other benches. Counted from the run folders, the CPU time went to top (52
+minutes), model (32), comp_offset (23), linearity (17), dynamic (7), startup (4), bias_trim
+(3), the stock flow (2) and the planted faults; this stands on the pending list (`ci_time`).
+All four planted faults of the two sign-offs were caught.
 
-The rows `cal_reset`, `cal_route`, `cal_setup` and `cal_hold` are not from that CI run. They
-come from `signoff sim signoff/rhoda.toml cal_reset --corner tt` and the same for `cal_flow`,
-run on commit bea4c2e in a fresh clone with an empty HOME, outside CI. `cal_rtl` passed again
-in that clone. The reset test took 2 s. The flow (the kit's ORFS for ihp-sg13g2, synthesis to
-GDS, two threads) took 95 s of its own and 1 min 37 s of wall time with the bench around it,
-and 2.3 CPU-minutes (user and system). It synthesises `rtl/rhoda_cal.sv` itself, with the
-state encoding kept as in `make synth`. The slack is the worst of the slow (1.08 V, 125 C) and
-fast (1.32 V, -40 C) Liberty corners of sg13g2_stdcell after routing and extraction. The setup
-figure is the path to CKEN against a 2 ns output budget in the 10 ns CLK period, and the hold
-figure is a synchroniser stage, which the flow repairs to its 0.1 ns margin.
+The model bench also prints, outside any row: SFDR of the static levels alone 67.3 to 67.5 dBc,
+so the switching impulses set SFDR (the second harmonic, from the impulses' on and off
+asymmetry); the impulse sum at the 127 to 128 transition 4.8 to 5.8 pV·s, against 1.36 pV·s in
+the dynamic bench, because the model's switching transient drives the switch gates from
+sources and not from the latches; an output noise estimate from .noise at code 128, 10 kHz to
+50 MHz, of 22.6 to 24.5 uV rms; and the comparator offset of each seed, 0.0975 mV steps of the
+bisection, from -0.10 to +0.92 mV. The cal_flow run (the kit's ORFS for ihp-sg13g2, synthesis to
+GDS, two threads) took about 2 minutes. Its slack is the worst of the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners of sg13g2_stdcell after routing. The setup figure is the
+path to CKEN against a 2 ns output budget in the 10 ns CLK period, and the hold figure is a
+synchroniser stage, which the flow repairs to its 0.1 ns margin.
 Runs outside CI (CLK held low or parked high, ramping supplies, late IREF, drift over
 temperature, device stress, the crossings of the ranges) are recorded in `runs/`.
 
@@ -122,6 +131,17 @@ drawn by `python3 -m rhoda.plot_top`.*
 
 *INL and DNL against code at tt, 10 mismatch seeds (extracted array), from the `linearity` runs of
 the same CI sign-off, drawn by `python3 -m rhoda.plot_linearity`.*
+
+![Model spectrum at tt, seed 1](doc/img/spectrum_tt.png)
+
+*The model's spectrum of the 409/4096 x 100 MHz tone over 4096 samples, at tt, seed 1 (model,
+from block data of the extracted array, schematic bias and loads), from the model run of the CI
+sign-off of e6421dd, drawn by `make model-plots`. The largest spur is the second harmonic.*
+
+![Model INL against the transistors](doc/img/model_inl_tt.png)
+
+*INL of the model and of the 256-code transistor sweep in the same ngspice run, tt, seed 1
+(same run and drawing as above).*
 
 ![The drawn array](doc/img/layout.png)
 
@@ -169,6 +189,9 @@ On a fresh machine:
   (`build/extracted/rhoda_array.merged.spice`), which the benches simulate. `make gradient`
   is the recorded run of the array under a temperature gradient (runs/gradient.md).
 - `make sizing` regenerates the gm/ID tables in `sizing/tables/`.
+- `make model-plots`, after `make signoff`, draws the model's spectrum and its INL against the
+  transistors (`doc/img/spectrum_tt.png`, `doc/img/model_inl_tt.png`) from the model run at tt,
+  seed 1. One model run alone is `signoff sim signoff/rhoda.toml model --corner tt`.
 - `make flow` runs the calibration logic through the kit's stock OpenROAD flow into
   `build/flow` (slow and fast corners, 5 % derate, two threads, under 2 minutes) and prints the
   route violations and the worst setup and hold slack.
