@@ -301,7 +301,9 @@ static SR stage.
    full-scale current but the first read about 7 pA. Plain sources set by parameter converge
    (eight states in 10 s). A DC sweep of the trim with them still needed 550 iterations a
    point, so each state is an operating point of its own and the model adds the legs. The
-   sum of the legs meets the all-on state within 0.03 % at every corner and seed.
+   sum of the legs meets the all-on state within 0.03 % at every corner and seed. The
+   bench now fails where ngspice reports failed source stepping, and the model where a trim
+   leg adds no current.
 
 8.3 Operating points after the sweeps did not converge
    After the load sweeps the trim operating points and the noise analysis failed to converge

@@ -52,6 +52,10 @@ def ngspice(name, text, folder):
     if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted", output,
                                            re.I | re.M):
         raise MeasureError(f"ngspice failed on {name}.sp (exit {result.returncode}); see {name}.log")
+    # a failed operating point falls back to a transient one, which can land the bias in its
+    # zero-current state and still give numbers
+    if "source stepping failed" in output:
+        raise MeasureError(f"an operating point of {name}.sp did not converge; see {name}.log")
     return output
 
 

@@ -94,6 +94,8 @@ class Trim:
     def __init__(self, points):
         self.base = points[0]
         self.leg = {state: points[state] - self.base for state in self.LEGS}
+        if not self.base > 0 or min(self.leg.values()) <= 0:
+            raise ValueError("a trim leg adds no current: an operating point of the trim is wrong")
         self.reset = self.current(TRIM_RESET, 0)
 
     def current(self, code, half):

@@ -61,6 +61,11 @@ def test_trim_adds_its_legs():
     assert trim.scale(31, 1) == pytest.approx(79.5 / 64)
     with pytest.raises(ValueError):
         trim.current(32, 0)
+    # a failed operating point reads about zero current: the legs come out negative
+    points = trim_points()
+    points[4] = 7e-12
+    with pytest.raises(ValueError):
+        Trim(points)
 
 
 @pytest.mark.parametrize("gain, code", [(1.0, 16), (1.25, 3), (64 / 57.0, 9)])
