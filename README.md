@@ -124,13 +124,13 @@ temperature, device stress, the crossings of the ranges) are recorded in `runs/`
 ![Calibration and output of the whole circuit at tt](doc/img/top_tt.png)
 
 *The whole circuit at tt (extracted array, other blocks schematic): reset, calibration (trim code against time, CAL_DONE at
-cycle 36), then the code sequence at 100 MS/s. From the `top` run of the CI sign-off above,
+cycle 36), then the code sequence at 100 MS/s. From the `top` run of the CI sign-off of d8b5176 (same circuit and figures),
 drawn by `python3 -m rhoda.plot_top`.*
 
 ![INL and DNL at tt over 10 seeds](doc/img/linearity_tt.png)
 
 *INL and DNL against code at tt, 10 mismatch seeds (extracted array), from the `linearity` runs of
-the same CI sign-off, drawn by `python3 -m rhoda.plot_linearity`.*
+the CI sign-off of d8b5176, drawn by `python3 -m rhoda.plot_linearity`.*
 
 ![Model spectrum at tt, seed 1](doc/img/spectrum_tt.png)
 
