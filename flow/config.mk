@@ -18,8 +18,8 @@ export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES      = $(TYP_LIB_FILES)
 
 #---- synthesis -----------------------------------------------------------------
-# Keep the state encoding of the source: CAL_DONE is decoded from it and crosses into the
-# CLK domain, and the one-bit change from FINAL to DONE keeps it free of glitches.
+# Keep the state encoding of the source, as make synth does. CAL_DONE, which crosses into
+# the CLK domain, is a flop of its own and does not depend on the encoding.
 export SYNTH_ARGS = -nofsm
 
 #---- floorplan and placement -----------------------------------------------------

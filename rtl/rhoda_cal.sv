@@ -37,12 +37,13 @@ module rhoda_cal (
 
   always_ff @(posedge calclk or negedge rst_i_n) begin
     if (!rst_i_n) begin
-      state  <= WAIT;
-      count  <= '0;
-      step   <= '0;
-      trim   <= TRIM_RESET;
-      trim_h <= 1'b0;
-      cmp_en <= 1'b0;
+      state    <= WAIT;
+      count    <= '0;
+      step     <= '0;
+      trim     <= TRIM_RESET;
+      trim_h   <= 1'b0;
+      cmp_en   <= 1'b0;
+      cal_done <= 1'b0;
     end else begin
       cmp_en <= 1'b0;
       unique case (state)
@@ -77,8 +78,12 @@ module rhoda_cal (
         end
 
         FINAL: begin
-          if (count == 4'(FINAL_CYCLES - 1)) state <= DONE;
-          else                               count <= count + 4'd1;
+          if (count == 4'(FINAL_CYCLES - 1)) begin
+            state    <= DONE;
+            cal_done <= 1'b1;
+          end else begin
+            count <= count + 4'd1;
+          end
         end
 
         DONE: ;
@@ -88,15 +93,15 @@ module rhoda_cal (
     end
   end
 
-  assign cal_done = (state == DONE);
-
   // cmp_en changes just after a rising CALCLK edge, while not-CALCLK is already low, so the
   // comparator clock has no glitch
   assign ckc = cmp_en & ~calclk;
 
   //---- release in the CLK domain ---------------------------------------------
-  // CAL_DONE crosses two flops and opens the clock gate; FORCE_FS falls two CLK cycles later,
-  // once the latches have sampled real codes. Without CLK, FORCE stays high.
+  // CAL_DONE is a CALCLK flop of its own and crosses two flops, then opens the clock gate.
+  // A decode of the state would glitch on SEARCH to FINAL, where both bits change. FORCE_FS
+  // falls two CLK cycles later, once the latches have sampled real codes. Without CLK, FORCE
+  // stays high.
   logic [1:0] done_sync;
   logic [1:0] release_q;
   always_ff @(posedge clk or negedge rst_n)

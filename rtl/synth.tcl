@@ -8,8 +8,8 @@ set out $::env(OUT)
 read_liberty -lib $lib
 read_slang rtl/rhoda_cal.sv
 hierarchy -check -top rhoda_cal
-# Keep the state encoding of the source: CAL_DONE decodes it, and a one-bit change
-# from FINAL to DONE keeps it free of glitches.
+# Keep the state encoding of the source, so the state flops read as in the RTL. CAL_DONE
+# is a flop of its own and does not depend on the encoding.
 synth -top rhoda_cal -flatten -nofsm
 dfflibmap -liberty $lib
 abc -liberty $lib
