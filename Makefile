@@ -133,7 +133,8 @@ signoff: synth extract
 pending:
 	@cat signoff/pending
 
-pytest:
+## pytest: the unit tests; the crossing check among them reads the synthesised netlist
+pytest: synth
 	$(PYTHON) -m pytest -q tests
 
 ## test: what CI runs: build, unit tests of the measurement code, the sign-off, the pending list

@@ -1,0 +1,67 @@
+# ==============================================================================
+# test_check_cdc.py   The CAL_DONE crossing in the synthesised netlist
+# ==============================================================================
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CHECK = ROOT / "rtl/check_cdc.py"
+NETLIST = ROOT / "build/rtl/rhoda_cal.v"
+PLANTED = ROOT / "tests/cases/cdc_decoded_done.v"
+
+
+def run_check(*args):
+    return subprocess.run([sys.executable, str(CHECK), *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_synthesised_crossing_is_direct():
+    # make rebuilds the netlist only when the RTL or the script changed
+    subprocess.run(["make", "-s", "synth"], cwd=ROOT, check=True, timeout=600)
+    result = run_check(NETLIST)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "crossings = 1" in result.stdout
+    assert "violations = 0" in result.stdout
+    assert "(sg13g2_dfrbpq_1, done_sync[0]): D from calclk flop" in result.stdout
+    assert "cal_done), pin Q, no gate between" in result.stdout
+
+
+def test_decoded_done_is_rejected():
+    result = run_check(PLANTED)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "FAIL clk flop done_sync_0" in result.stdout
+    assert "gate done_decode (sg13g2_and2_1" in result.stdout
+    assert "violations = 1" in result.stdout
+
+
+# the planted netlist without its AND gate passes, so the gate alone made it fail
+def test_planted_netlist_passes_without_the_gate(tmp_path):
+    direct = tmp_path / "direct.v"
+    direct.write_text(PLANTED.read_text().replace(".D(cal_done)", ".D(state[1])"))
+    result = run_check(direct)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "violations = 0" in result.stdout
+
+
+def test_missing_netlist_cannot_pass(tmp_path):
+    result = run_check(tmp_path / "none.v")
+    assert result.returncode == 2
+    assert "no netlist" in result.stderr
+    assert "violations" not in result.stdout
+
+
+def test_garbled_netlist_cannot_pass(tmp_path):
+    garbled = tmp_path / "garbled.v"
+    garbled.write_text(PLANTED.read_text().replace(".D(done_sync[0]),", ".D(done_sync[0]"))
+    result = run_check(garbled)
+    assert result.returncode == 2
+    assert "cannot read" in result.stderr
+
+
+def test_netlist_without_crossing_cannot_pass(tmp_path):
+    alone = tmp_path / "alone.v"
+    alone.write_text(PLANTED.read_text().replace(".D(cal_done)", ".D(1'b0)"))
+    result = run_check(alone)
+    assert result.returncode == 2
+    assert "synchroniser was not found" in result.stderr
