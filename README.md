@@ -112,7 +112,7 @@ so the switching impulses set SFDR (the second harmonic, from the impulses' on a
 asymmetry); the impulse sum at the 127 to 128 transition 4.8 to 5.8 pV·s, against 1.36 pV·s in
 the dynamic bench, because the model's switching transient drives the switch gates from
 sources and not from the latches; an output noise estimate from .noise at code 128, 10 kHz to
-50 MHz, of 22.6 to 24.5 uV rms; and the comparator offset of each seed, 0.0975 mV steps of the
+50 MHz, of 22.6 to 24.5 uV rms; and the comparator offset of each seed, 0.039 mV steps of the
 bisection, from -0.10 to +0.92 mV. The cal_flow run (the kit's ORFS for ihp-sg13g2, synthesis to
 GDS, two threads) took about 2 minutes. Its slack is the worst of the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty corners of sg13g2_stdcell after routing. The setup figure is the
