@@ -115,7 +115,8 @@ bit is kept while OUTP is below VREF. Trim code c sets the full scale to (48 + c
 nominal value (code 16), so codes 1 to 30 correct an untrimmed full-scale error from -18 % to
 +30 %. The half step rounds the code, which leaves a trim error of at most half a step.
 
-CAL_DONE crosses into the CLK domain through two CLK flops and raises CKEN, which opens the
+CAL_DONE is the output of a CALCLK flop. It crosses into the CLK domain through two CLK
+flops, the first of which takes it with no gate between, and raises CKEN, which opens the
 clock gate. FORCE_FS falls two CLK cycles later, once the latches hold real codes. Without CLK
 the output stays at full scale (OUTP at 250 mV, OUTN at 0 V) until CLK starts. A new reset
 forces all cells back to OUTP and calibrates again.

@@ -38,8 +38,8 @@ replay of the calibration. What is not met stands in `signoff/pending`.
 While calibrating, FORCE_FS holds every cell on OUTP in its latch and CKEN keeps the clock tree
 still, so the calibration needs no sample clock. rhoda_cal waits 14 CALCLK cycles for the bias
 to start, makes six comparisons of three cycles each and raises CAL_DONE at cycle 36. CAL_DONE
-crosses into the CLK domain through two flops and opens the clock gate; FORCE_FS falls two CLK
-cycles later. Without CLK the output stays at full scale.
+comes from a CALCLK flop and crosses into the CLK domain through two flops, then opens the
+clock gate; FORCE_FS falls two CLK cycles later. Without CLK the output stays at full scale.
 
 One block a file in `ip/` (hand-written SPICE subcircuits, sizes with their reasons beside the
 devices); `ip/rhoda_core.spice` and `ip/rhoda_top.spice` are the upper levels. The calibration
@@ -177,8 +177,8 @@ On a fresh machine:
   of `signoff sim` sets `norefvalue`, so for `make sim` the elapsed minutes are the measure of
   progress. `make sim` ends when the simulation ends, with the exit status of `signoff sim`.
 - `make test` builds from source (logic, drawing, extraction), runs the measurement code's
-  tests (pytest), `signoff run signoff/rhoda.toml` and `signoff run signoff/rhoda_array.toml`,
-  and prints the pending list.
+  tests and the crossing check of the synthesised logic (pytest), `signoff run
+  signoff/rhoda.toml` and `signoff run signoff/rhoda_array.toml`, and prints the pending list.
 - `make records` makes the recorded runs of `runs/` (whole circuit with CLK held low, CLK
   parked high, supplies ramping, IREF late, calibration at one temperature end and conversion
   at the other, and the device-stress checks at fast_hot); each also has its own target
@@ -202,7 +202,7 @@ On a fresh machine:
 |---|---|
 | `ip/` | the blocks, one SPICE subcircuit a file |
 | `layout/` | the array's drawing (gdstk and the kit's PCells) and the merge of its extracted netlist |
-| `rtl/` | calibration logic, its synthesis script and the netlist-to-SPICE converter |
+| `rtl/` | calibration logic, its synthesis script, the netlist-to-SPICE converter and the check that CAL_DONE enters the CLK domain straight from a CALCLK flop (`check_cdc.py`) |
 | `flow/` | the calibration logic's stock OpenROAD flow: its script, `config.mk` and SDC |
 | `benches/` | plain ngspice decks (and the logic bench), named as the sign-off rows name them, and the decks of the recorded runs |
 | `rhoda/` | measurement code (INL/DNL, settling, glitch, excursion), the plots and the progress watcher of `make sim` |
@@ -210,5 +210,5 @@ On a fresh machine:
 | `sizing/` | gm/ID sweep script and its generated tables |
 | `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), `rhoda_array.toml` (the drawn array), the locked limits, `pending` |
 | `model/` | the behavioural model, its command bench and characterisation deck, its plots |
-| `tests/` | pytest tests of `rhoda/`, `model/` and of the reset test; `tests/faults/` planted faults (patches), `tests/cases/` the tests' own inputs |
+| `tests/` | pytest tests of `rhoda/`, `model/`, the reset test and the crossing check; `tests/faults/` planted faults (patches), `tests/cases/` the tests' own inputs |
 | `doc/` | datasheet, design review, design notes, block interfaces, plots |
