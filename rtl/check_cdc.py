@@ -371,7 +371,7 @@ def main(argv=None):
         return 2
     print("\n".join(lines))
     if violations:
-        print(f"check_cdc.py: {args.netlist}: {violations} crossing(s) fail", file=sys.stderr)
+        print(f"check_cdc.py: {args.netlist}: the check fails", file=sys.stderr)
         return 1
     return 0
 
