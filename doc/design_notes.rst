@@ -42,6 +42,17 @@ are from the schematic unless a note says otherwise.
    kit's clock gate. CAL_DONE reaches CKEN through two CLK flops, and FORCE_FS falls two CLK
    cycles later, once the latches hold real codes.
 
+1.7 CAL_DONE was a decode of the two state bits
+   In the synthesised netlist the synchroniser's first CLK flop took CAL_DONE from gates
+   after the state flops. SEARCH to FINAL changes both bits on one CALCLK edge, so the decode
+   could show DONE for a moment, and the first flop could capture it as one false cycle of
+   CKEN and, two CLK cycles later, one cycle of FORCE_FS low. CAL_DONE is now a CALCLK flop
+   of its own, set on the edge that enters DONE, so it still rises at cycle 36, and
+   ``rtl/check_cdc.py`` checks in the netlist that the first flop's D comes straight from it.
+   The reset test's planted slip is a patch on the reset block. Its context changed when the
+   block was realigned for the new register, so the test failed until the patch was
+   regenerated.
+
 2. Integration
 ==============
 
@@ -108,6 +119,16 @@ static SR stage.
    of the switching power is the switch gates swinging the full VDDA. With the code held the
    path draws 1.20 mW. A smaller gate swing would cut it and would also ease design review
    R9; it was not tried. The whole circuit stays at 6.3 mW against the 9 mW limit.
+
+3.10 The decoder's output skew is 146 to 230 ps against its 50 ps budget
+   switch_path gives 146 ps at tt and 230 ps at slow_cold and at ss, -40 C, VDDA 3.6 V. A
+   copy of the bench that printed each output's crossing (tt, not kept) showed the delay of
+   the thermometer outputs following k, from 283 ps (T4) to 427 ps (T18) after D on the step
+   from 0 to 255 and the reverse on the step back, with T0 to T3 between them. Every path has
+   six gates, but each k takes its own mix of NAND2 and NOR2 gates along its three stages,
+   so equal depth does not give equal delay. Nothing was changed, because the latches retime
+   the data. The decoder settles 0.77 ns into its 5 ns half period at slow_cold, and the
+   switch-gate edges spread over at most 48 ps.
 
 4. Bias and array
 =================

@@ -4,7 +4,10 @@ RHODA design review
 
 The plan was reviewed before design work by reviewers who had no part in it (R1 to R10), the
 first built circuit was reviewed against its netlists, benches and CI waveforms (R11 to R16),
-and the plan's changes were reviewed again (R17 to R20). A second reading of the plan found S1.
+the plan's changes were reviewed again (R17 to R20), and the design with the drawn and
+extracted array, the model, the logic's reset test and flow and the datasheet was reviewed
+against its netlists, benches and the waveforms of a CI run (R21 to R25). A second reading of
+the plan found S1.
 No limit was eased. The table gives, for each finding, the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it with its result.
 
@@ -178,3 +181,40 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
      - The detector was replaced by a flop set by the first CLK edge, and is gone since the
        calibration needs no CLK.
      - Logic bench ``cal_rtl`` (reset released at ten phases, CLK at five phases). 165 cases, 0 failures; the planted fault cal_force_with_cken (FORCE_FS released with CKEN) fails all 165.
+   * - R22
+     - CAL_DONE was a decode of the two state bits and fed the first CLK flop's D. SEARCH to
+       FINAL changes both bits on one CALCLK edge (34), so a false pulse could be captured:
+       one cycle of CKEN and, two CLK cycles later, one cycle of FORCE_FS low before CAL_DONE.
+     - medium
+     - CAL_DONE is a CALCLK flop of its own, reset low and set on the edge that enters DONE,
+       and its Q drives the first CLK flop's D with no gate between. It still rises at cycle
+       36, two cycles after the final code.
+     - Logic bench ``cal_rtl`` and reset test ``cal_reset``; crossing check
+       ``rtl/check_cdc.py`` on the synthesised netlist (``tests/test_check_cdc.py``, run by
+       pytest in ``make test``); the stock flow. Local runs on 2026-12-23, not CI: at commit
+       4a43ee7, ``cal_rtl`` 165 cases, 0 failures, CAL_DONE at edge 36 in every case;
+       ``cal_reset`` 0 unknown outputs; the check finds one crossing and no violation (D of
+       done_sync[0] from the Q of the CALCLK flop cal_done). It rejects the planted netlist
+       with CAL_DONE through an AND gate, and the netlist of the previous RTL (D from an
+       inverter). At commit 2d35e61, ``make flow``: 0 route violations, setup slack 7.085 ns,
+       hold slack 0.116 ns, and the check passes on the routed netlist.
+   * - R24
+     - The README gave the comparator offset's bisection step as 0.0975 mV. The bench halves
+       a 10 mV window 8 times, a step of 10 mV / 2^8 = 0.039 mV.
+     - low
+     - The figure is corrected.
+     - Read against the ``comp_offset`` bench (window of VREF ± 5 mV, 8 halvings). No run
+       needed.
+   * - R25
+     - At ss, -40 C, VDDA 3.6 V, VDDD 1.08 V the decoder's output skew is 230 ps against its
+       50 ps budget (``switch_path``, no mismatch), and the crossing was not recorded.
+     - low
+     - None to the circuit: the latches retime the data. The decoder's last output settles
+       0.77 ns after D, within the 5 ns half period before the latches sample. The crossing
+       is recorded among the recorded runs at the crossings of the ranges.
+     - ``switch_path`` in plain ngspice at the crossing (commit b3276c5) and at slow_cold and
+       tt (commit 6c904a6), schematic, no mismatch, on 2026-12-23. At the crossing: decoder
+       skew 230 ps, decoder settling 0.77 ns, switch-gate edge spread 41 ps (budget 100 ps),
+       CLK to switch gate 1.77 ns (budget 2.0 ns), no function, clock-gate or force error.
+       The decoder's skew is the same 230 ps at slow_cold and 146 ps at tt, so its 50 ps
+       budget is missed at every point run; the gate-edge spread is 48 ps and 39 ps there.

@@ -57,3 +57,39 @@ above the plan's 2.0 ns budget for slow_cold, and settling there is still 5.60 n
 the calibration's 1.4 us wait a margin of 1.7. The trim codes of the passive crossings, 24
 and 9, lie inside the 6 to 28 that the plan expects. No block needed a mend, so no crossing
 became a row.
+
+## Decoder and switch path, slow and cold at high VDDA
+
+Slow devices at -40 C with VDDA at 3.6 V and VDDD at 1.08 V were not among the crossings
+above. The switch_path bench (decoder, clock gate and tree, the 19 level-shifting latches and
+stand-ins of the switch pairs) was run there on 2026-12-23 at commit b3276c5, on this machine,
+with schematic netlists and no mismatch. switch_path is not a bench of the sign-off
+configuration, so it ran in plain ngspice through `runs/run_deck.py`, with resistors and
+capacitors at wcs as at slow_cold:
+
+    python3 runs/run_deck.py benches/switch_path.sp build/runs/switch_path_ss_cold_3v6 \
+        --process ss --res wcs --cap wcs --temp -40 --param vdd=3.6 --param vddd=1.08
+
+The same bench was run in the same way at slow_cold (`--param vdd=3.0`) and at tt (no
+options) at commit 6c904a6, which does not differ from b3276c5 in the blocks or the bench.
+Each run took about 3 CPU-minutes. The table gives the bench's figures beside their budgets.
+
+| Figure | ss, -40 C, 3.6 V, 1.08 V | slow_cold | tt | Budget |
+|---|---|---|---|---|
+| Decoder output skew (`decoder_skew_ps`) | 230 ps | 230 ps | 146 ps | 50 ps |
+| Decoder settling after D (`decoder_delay_ns`) | 0.77 ns | 0.77 ns | 0.50 ns | 5 ns half period |
+| CLK to switch gate (`clk_to_gate_ns`) | 1.77 ns | 1.85 ns | 1.48 ns | 2.0 ns |
+| Spread of switch-gate edges (`gate_skew_ps`) | 41 ps | 48 ps | 39 ps | 100 ps |
+| Clock skew at the latches (`clk_skew_ps`) | 0.03 ps | 0.03 ps | 0.03 ps | 30 ps |
+| Both-off time (`both_off_ps`) | 0 | 0 | 0 | 0 |
+| Function, clock-gate and force errors | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
+| Power on the bench's sequence (`power_mw`) | 4.36 mW | 2.87 mW | 3.73 mW | reported |
+
+The 230 ps is the decoder's own output skew: the spread of the last mid-rail crossings of T0
+to T18 after D changes, on the transitions that move all 19 outputs. It is above the
+decoder's 50 ps budget at this crossing, and also at slow_cold and at tt, so the budget is
+missed wherever the bench has run, not at this crossing alone. The decoder has half a period
+(5 ns) from the falling CLK edge, where D changes, to the rising edge, where the latches
+sample. Its last output settles 0.77 ns after D, which leaves 4.2 ns. The latches retime the
+data, so the switches see the latches' timing: their gate edges spread over 41 ps against the
+100 ps budget, and no row moves.
