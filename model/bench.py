@@ -6,10 +6,12 @@
 usage: python3 -m model.bench
 
 Run by signoff (command bench `model`) from the project root, with SIGNOFF_DIR, SIGNOFF_HEADER
-and SIGNOFF_NETLIST set. Two ngspice runs in SIGNOFF_DIR: model/characterise.sp (the cells,
-loads, trim legs, noise, a switching transient and the 256-code transistor sweep, in one
-netlist) and benches/comp_offset.sp (the comparator's offset on the same seed). Prints the
-model's figures as name = value, and writes spectrum.txt and inl.txt beside them.
+and SIGNOFF_NETLIST set. Three ngspice runs in SIGNOFF_DIR: model/characterise.sp (the cells,
+loads, trim legs, noise and the 256-code transistor sweep, in one netlist), model/switching.sp
+(single cells switched through the clock tree, the latches and the drivers) and
+benches/comp_offset.sp (the comparator's offset on the same seed). Each run draws its own
+mismatch on the seed. Prints the model's figures as name = value, and writes spectrum.txt and
+inl.txt beside them.
 """
 import os
 import re
@@ -21,19 +23,18 @@ import numpy as np
 
 from . import measure
 from .measure import MeasureError
-from .rhoda_model import (CELLS, VREF, Load, Trim, calibrate, glitch_per_sample,
-                          output_voltage, sampled_output, tone_codes, transfer)
+from . import switching
+from .rhoda_model import (VREF, Load, Trim, calibrate, output_voltage, record_spectrum,
+                          tone_codes, transfer)
+from rhoda.dynamic import rising_edges
 from rhoda.linearity import inl_dnl
+from rhoda.tone import spurs
+from rhoda.wrdata import read
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
 TONE_BIN = 409
 SAMPLES = 4096
-STEP_SPACING = 5e-9
-# the switching transient: cells 0..4 on and off alone; cell 4 stands for every unary cell
-STEP_CELLS = [0, 0, 1, 1, 2, 2, 3, 3, 4, 4]
-STEP_ON = [True, False] * 5
-UNARY = slice(4, CELLS)
 INCLUDE = re.compile(r"^\s*\.(lib|include)\b", re.I)
 
 
@@ -80,6 +81,7 @@ def main():
 
 def run(folder, header, netlist):
     log = ngspice("characterise", deck(ROOT / "model/characterise.sp", header, netlist), folder)
+    ngspice("switching", deck(ROOT / "model/switching.sp", header, netlist), folder)
     comparator = ngspice("comp_offset", deck(ROOT / "benches/comp_offset.sp", header, netlist), folder)
 
     #---- block data
@@ -106,24 +108,18 @@ def run(folder, header, netlist):
     outp, outn = measure.whole_points(sweep["v(code)"], (sweep["v(outp)"], sweep["v(outn)"]), 0, 255)
     inl_transistors, _ = inl_dnl(outp - outn)
 
-    #---- switching impulses
-    wave = measure.read_table(folder / "glitch.txt", ["vdiff", "v(code)"])
-    events = STEP_SPACING * np.arange(1, len(STEP_CELLS) + 1)
-    areas = measure.step_areas(wave["scale"], wave["vdiff"], events, STEP_SPACING)
-    area_on = np.zeros(CELLS)
-    area_off = np.zeros(CELLS)
-    for cell, on, area in zip(STEP_CELLS, STEP_ON, areas):
-        (area_on if on else area_off)[cell] = area
-    area_on[UNARY] = area_on[4]
-    area_off[UNARY] = area_off[4]
+    #---- switching events through the real drive
+    time, (vdiff, clk) = read(folder / "switching.txt", 2)
+    events = switching.Switching(switching.measure_events(time, vdiff, rising_edges(time, clk),
+                                                          switching.sequence()))
 
-    #---- tone
+    #---- tone: the continuous output over one record
     codes = tone_codes(TONE_BIN, SAMPLES)
-    output = sampled_output(codes, v_model, glitch_per_sample(codes, area_on, area_off), PERIOD)
-    static = sampled_output(codes, v_model, np.zeros(SAMPLES), PERIOD)
-    spectrum = np.abs(np.fft.rfft(output - output.mean())) ** 2
+    spectrum = record_spectrum(codes, v_model, events, PERIOD)
+    static = record_spectrum(codes, v_model, switching.Ideal(), PERIOD)
     np.savetxt(folder / "spectrum.txt", np.column_stack([np.arange(spectrum.size) / SAMPLES / PERIOD,
-               10 * np.log10(spectrum / spectrum[TONE_BIN])]), header="frequency_hz level_dbc")
+               10 * np.log10(np.maximum(spectrum, 1e-300) / spectrum[TONE_BIN])]),
+               header="frequency_hz level_dbc")
     np.savetxt(folder / "inl.txt", np.column_stack([np.arange(256), inl_model, inl_transistors]),
                header="code inl_model_lsb inl_transistors_lsb")
 
@@ -136,11 +132,13 @@ def run(folder, header, netlist):
     error_p = (full_scale(code, 0, cells_p, load_p) / VREF - 1) * 100
     error_n = (full_scale(code, 0, cells_n, load_n) / VREF - 1) * 100
     trim_check = trim.current(31, 1) / trim_points[63] - 1
-    major = glitch_per_sample([127, 128], area_on, area_off)[1]
+    tone = spurs(spectrum, TONE_BIN)
 
     return {
-        "sfdr_dbc": measure.sfdr_dbc(output, TONE_BIN),
-        "sfdr_static_dbc": measure.sfdr_dbc(static, TONE_BIN),
+        "sfdr_dbc": tone["sfdr_dbc"],
+        "h2_dbc": tone["h2_dbc"],
+        "h3_dbc": tone["h3_dbc"],
+        "sfdr_static_dbc": spurs(static, TONE_BIN)["sfdr_dbc"],
         "inl_agree_lsb": measure.largest_difference(inl_model, inl_transistors),
         "inl_model_lsb": float(np.max(np.abs(inl_model))),
         "dnl_model_lsb": float(np.max(np.abs(dnl_model))),
@@ -151,7 +149,8 @@ def run(folder, header, netlist):
         "fs_error_cal_pct": measure.worse_side(error_p, error_n),
         "load_match_pct": abs(load_p.r() / load_n.r() - 1) * 100,
         "trim_sum_error_pct": trim_check * 100,
-        "glitch_major_pvs": abs(major) * 1e12,
+        "delay_spread_on_ps": events.spread(True) * 1e12,
+        "delay_spread_off_ps": events.spread(False) * 1e12,
         "noise_uvrms": noise_vrms * 1e6,
     }
 

@@ -17,7 +17,7 @@ riref refsup iref 100meg
 ciref iref  0 1p
 
 *---- gate functions -----------------------------------------------------------
-* A swept value x moves from one whole number to the next in a quarter step or a 0.3 ns ramp.
+* A swept value x moves from one whole number to the next over a fraction of a step.
 * The gate that turns a switch on moves over the first part of the step and the gate that turns
 * one off over the last part (early and late), so the pair makes before it breaks, as the
 * latch drives it. At whole numbers every gate is exactly 0 or vdd.
@@ -46,12 +46,8 @@ ciref iref  0 1p
 * trim_state is 2 x trim code + half step (reset value 32: code 16, TRIM_H low); mode_p and
 * mode_n put one cell alone on OUTP or on OUTN for the cell sweep.
 .param code_dc = 0 trim_state = 32 mode_p = 0 mode_n = 0
-* code: the DAC code, a DC value for the sweeps and a PWL for the switching transient: each
-* binary cell and the first unary cell on and off alone, 5 ns apart, 0.3 ns ramps (the unary
-* cells' impulses agreed within 0.2 % when all 15 were switched, so one stands for all)
-vcode code 0 dc {code_dc} ac 1 pwl(0 0
-+ 5n 0 5.3n 1 10n 1 10.3n 0 15n 0 15.3n 2 20n 2 20.3n 0 25n 0 25.3n 4 30n 4 30.3n 0
-+ 35n 0 35.3n 8 40n 8 40.3n 0 45n 0 45.3n 16 50n 16 50.3n 0)
+* code: the DAC code, a DC value for the sweeps
+vcode code 0 dc {code_dc} ac 1
 vcell cell 0 dc 0
 vmp   mp   0 dc {mode_p}
 vmn   mn   0 dc {mode_n}
@@ -226,13 +222,5 @@ reset
 dc iprn 0 1.2m 0.1m
 wrdata load_n.txt v(outnl) i(vsn)
 
-*---- switching transient of single cells --------------------------------------
-* reltol back to the sign-off's 1e-4: at 1e-5 the transient took twice the time points
-alterparam code_dc = 0
-reset
-option reltol=1e-4
-tran 0.1n 55n
-let vdiff = v(outp) - v(outn)
-wrdata glitch.txt vdiff v(code)
 .endc
 .end

@@ -6,11 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+from rhoda.wrdata import MeasureError
+
 from .rhoda_model import CELLS
-
-
-class MeasureError(Exception):
-    """A figure that can't be made: a missing, short or garbled input."""
 
 
 #---- files ---------------------------------------------------------------------
@@ -86,40 +84,7 @@ def cell_sources(cell, v_out, i_out):
     return i1 + g * v1, g
 
 
-#---- glitch --------------------------------------------------------------------
-def step_areas(time, v, event_times, window):
-    """Error area of each step: the integral of v - v_final from the event over the window.
-
-    v_final is the mean of the last tenth of the window."""
-    time = np.asarray(time, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if time.size < 2 or np.any(np.diff(time) <= 0):
-        raise MeasureError("the transient's time does not rise")
-    areas = []
-    for t0 in event_times:
-        t1 = t0 + window
-        if t0 < time[0] or t1 > time[-1] + 1e-15:
-            raise MeasureError(f"the step at {t0 * 1e9:g} ns is outside the transient")
-        grid = np.linspace(t0, t1, 2001)
-        wave = np.interp(grid, time, v)
-        final = np.mean(wave[-200:])
-        areas.append(np.trapezoid(wave - final, grid))
-    return np.array(areas)
-
-
 #---- figures -------------------------------------------------------------------
-def sfdr_dbc(samples, tone_bin):
-    """Tone power over the largest other bin between DC and Nyquist (coherent, no window)."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or samples.size < 8:
-        raise MeasureError("too few samples for a spectrum")
-    power = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
-    if not 0 < tone_bin < power.size - 1:
-        raise MeasureError(f"tone bin {tone_bin} is outside the spectrum")
-    spurs = np.delete(power[1:], tone_bin - 1)
-    return 10 * np.log10(power[tone_bin] / np.max(spurs))
-
-
 def largest_difference(a, b):
     """Largest |a - b| over equal-length records."""
     a = np.asarray(a, dtype=float)

@@ -15,8 +15,8 @@ and each output sits at the voltage of its load carrying the sum of the cells st
 where R_P and R_N are the loads' own I-V curves. The trim scales every cell current by the
 ratio of the full-scale current at that trim state to the current at the reset state, and the
 full-scale current is the base current plus the current of each trim leg that is on.
-A code change adds to that sample the error area of each cell that switches (its impulse,
-taken from a switching transient), spread over the sample period.
+Over a periodic record, each cell that switches steps at its own delay after the clock edge
+and adds its own error area, both taken from single cells switched through the latches.
 """
 import numpy as np
 
@@ -131,26 +131,41 @@ def calibrate(full_scale_p, offset_v, vref=VREF):
     return code
 
 
-#---- glitch --------------------------------------------------------------------
-def glitch_per_sample(codes, area_on, area_off):
-    """Sum of the impulses of the cells that switch into each sample (V*s)."""
-    codes = np.asarray(codes)
-    area = np.zeros(codes.size)
-    previous = cells_on(int(codes[-1]))
-    for n, code in enumerate(codes):
-        now = cells_on(int(code))
-        area[n] = np.sum(area_on[now & ~previous]) + np.sum(area_off[~now & previous])
-        previous = now
-    return area
-
-
-def sampled_output(codes, v_diff, area, period):
-    """Each sample's mean output: the static level plus its switching impulses over the period."""
-    return v_diff[np.asarray(codes)] + area / period
-
-
 #---- test tone -----------------------------------------------------------------
 def tone_codes(cycles=409, samples=4096):
     """A coherent full-scale sine in offset binary."""
     n = np.arange(samples)
     return np.clip(np.round(127.5 + 127.5 * np.sin(2 * np.pi * cycles * n / samples)), 0, 255).astype(int)
+
+
+#---- continuous output over a record -------------------------------------------
+def record_spectrum(codes, levels, switching, period):
+    """Power of bins 0 .. N/2 of the continuous differential output over one periodic record.
+
+    Each sample's level change is shared among the cells that switch in proportion to their
+    signed weights, and each share steps at its cell's own delay, carrying the cell's own error
+    area. A step h and an area A at time t add to bin k (omega = 2 pi k / N T)
+
+        c_k += exp(-j omega t) (h / (j omega) + A) / (N T)
+    """
+    codes = np.asarray(codes)
+    n_samples = codes.size
+    record = n_samples * period
+    k = np.arange(1, n_samples // 2 + 1)
+    omega = 2 * np.pi * k / record
+    c = np.zeros(k.size, dtype=complex)
+    previous = int(codes[-1])
+    for n, code in enumerate(codes):
+        code = int(code)
+        before, after = cells_on(previous), cells_on(code)
+        moved = np.nonzero(before ^ after)[0]
+        if moved.size:
+            signed = np.where(after[moved], WEIGHTS[moved], -WEIGHTS[moved])
+            per_lsb = (levels[code] - levels[previous]) / (code - previous)
+            for cell, weight in zip(moved, signed):
+                on = bool(after[cell])
+                t = n * period + switching.delay(cell, on, previous)
+                h = weight * per_lsb
+                c += np.exp(-1j * omega * t) * (h / (1j * omega) + switching.area(cell, on, previous)) / record
+        previous = code
+    return np.concatenate([[0.0], np.abs(c) ** 2])

@@ -4,12 +4,11 @@
 import numpy as np
 import pytest
 
-from model import measure
+from model import measure, switching
 from model.measure import MeasureError
-from model.rhoda_model import (CELLS, Load, Trim, calibrate, cells_on, glitch_per_sample,
+from model.rhoda_model import (CELLS, WEIGHTS, Load, Trim, calibrate, cells_on, record_spectrum,
                                output_voltage, tone_codes, transfer)
-
-
+from rhoda import tone
 
 #---- decoder and transfer ------------------------------------------------------
 def test_cells_on_counts_the_weight():
@@ -83,37 +82,85 @@ def test_calibration_follows_the_offset_sign():
     assert calibrate(full_scale, +4e-3) > 16 > calibrate(full_scale, -4e-3)
 
 
-#---- glitch ---------------------------------------------------------------------
-def test_glitch_sums_switching_cells():
-    on = np.arange(CELLS) * 1e-12
-    off = -np.arange(CELLS) * 1e-12
-    # 127 -> 128: cells 0..3 and unary 4..10 stay? 127 has binary 0..3 and unary 4..10 on;
-    # 128 turns unary 11 on and binary 0..3 off
-    area = glitch_per_sample([127, 128], on, off)
-    assert area[1] == pytest.approx(11e-12 - (0 + 1 + 2 + 3) * 1e-12)
-
-
-def test_step_areas_of_a_known_exponential():
-    # a step of 1 V settling with tau = 0.5 ns from t0: area of v - v_final = -tau
-    tau = 0.5e-9
-    time = np.linspace(0, 20e-9, 20001)
-    v = np.where(time < 5e-9, 0.0, 1 - np.exp(-(time - 5e-9) / tau))
-    area = measure.step_areas(time, v, [5e-9], 10e-9)
-    assert area[0] == pytest.approx(-tau, rel=1e-3)
+#---- switching events ------------------------------------------------------------
+def test_sequence_switches_each_binary_cell_and_three_unary_cells_both_ways():
+    events = [e for e in switching.event_cells(switching.sequence()) if e is not None]
+    cells = {0, 1, 2, 3, 4, 11, 18}
+    assert {(cell, on) for cell, on in events} == {(c, o) for c in cells for o in (True, False)}
     with pytest.raises(MeasureError):
-        measure.step_areas(time, v, [15e-9], 10e-9)
+        switching.event_cells([127, 128])
 
 
-#---- spectrum --------------------------------------------------------------------
-def test_sfdr_of_a_known_harmonic():
-    n = np.arange(4096)
-    tone = np.sin(2 * np.pi * 409 * n / 4096)
-    third = 10 ** (-50 / 20) * np.sin(2 * np.pi * 3 * 409 * n / 4096)
-    assert measure.sfdr_dbc(tone + third, 409) == pytest.approx(50, abs=0.01)
-    # a harmonic at half the amplitude is 6 dB lower, not 3
-    assert measure.sfdr_dbc(tone + third / 2, 409) == pytest.approx(56.02, abs=0.01)
+def _stepped_output(codes, tau, delay, lsb=1e-3, period=10e-9, first=2.5e-9):
+    """Differential output of ideal cells that settle with tau after a fixed delay."""
+    time = np.linspace(0, first + (len(codes) + 1) * period, 400001)
+    v = np.full(time.size, codes[0] * lsb)
+    for s in range(1, len(codes)):
+        start = first + s * period + delay
+        step = (codes[s] - codes[s - 1]) * lsb
+        v += step * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    edges = first + period * np.arange(len(codes) + 1)
+    return time, v, edges
+
+
+def test_events_of_known_exponential_steps():
+    # a step h settling with tau after delay t0 crosses its midpoint at t0 + tau ln 2, and its
+    # area against the step delayed to that crossing is h tau (ln 2 - 1)
+    tau, delay = 0.5e-9, 1.5e-9
+    codes = switching.sequence()
+    time, v, edges = _stepped_output(codes, tau, delay)
+    rows = switching.measure_events(time, v, edges, codes)
+    assert len(rows) == 14
+    for cell, on, base, height, d, area in rows:
+        assert height == pytest.approx((1 if on else -1) * WEIGHTS[cell] * 1e-3, rel=1e-3)
+        assert d == pytest.approx(delay + tau * np.log(2), abs=2e-12)
+        assert area == pytest.approx(height * tau * (np.log(2) - 1), rel=0.01)
+    events = switching.Switching(rows)
+    levels = events.levels(0.0)
+    assert levels == pytest.approx(np.arange(256) * 1e-3, abs=1e-6)
     with pytest.raises(MeasureError):
-        measure.sfdr_dbc(tone, 4000)
+        switching.measure_events(time, v, edges[:10], codes)
+
+
+def test_switching_needs_every_cell_both_ways():
+    codes = switching.sequence()
+    time, v, edges = _stepped_output(codes, 0.5e-9, 1.5e-9)
+    rows = switching.measure_events(time, v, edges, codes)
+    with pytest.raises(MeasureError):
+        switching.Switching([row for row in rows if row[0] != 2])
+
+
+#---- spectrum of a record --------------------------------------------------------
+def test_ideal_record_spectrum_is_the_held_codes():
+    codes = tone.record_codes()
+    model = record_spectrum(codes, np.arange(256.0), switching.Ideal(), 10e-9)
+    t, v = tone.held_output(codes)
+    held = tone.record_spectrum(t, v, 0.0)
+    assert model[1:] == pytest.approx(held[1:], rel=1e-3, abs=1e-12 * held[tone.CYCLES])
+
+
+def test_a_late_cell_makes_a_spur():
+    class LateUnary(switching.Ideal):
+        def delay(self, cell, on, base):
+            return 300e-12 if cell == 11 and on else 0.0
+    codes = tone.record_codes()
+    ideal = tone.spurs(record_spectrum(codes, np.arange(256.0), switching.Ideal(), 10e-9))
+    late = tone.spurs(record_spectrum(codes, np.arange(256.0), LateUnary(), 10e-9))
+    assert late["sfdr_dbc"] < ideal["sfdr_dbc"] - 3
+    assert late["h2_dbc"] > ideal["h2_dbc"] + 10
+
+
+def test_spurs_of_a_known_harmonic():
+    power = np.zeros(65)
+    power[13] = 1.0
+    power[26] = 1e-6
+    power[39] = 1e-7
+    figures = tone.spurs(power)
+    assert figures["sfdr_dbc"] == pytest.approx(60)
+    assert figures["h2_dbc"] == pytest.approx(-60)
+    assert figures["h3_dbc"] == pytest.approx(-70)
+    with pytest.raises(MeasureError):
+        tone.spurs(np.zeros(65))
 
 
 def test_tone_codes_span_the_range():
