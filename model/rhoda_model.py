@@ -151,21 +151,25 @@ def record_spectrum(codes, levels, switching, period):
     codes = np.asarray(codes)
     n_samples = codes.size
     record = n_samples * period
-    k = np.arange(1, n_samples // 2 + 1)
-    omega = 2 * np.pi * k / record
-    c = np.zeros(k.size, dtype=complex)
+    times, heights, areas = [], [], []
     previous = int(codes[-1])
     for n, code in enumerate(codes):
         code = int(code)
         before, after = cells_on(previous), cells_on(code)
         moved = np.nonzero(before ^ after)[0]
         if moved.size:
-            signed = np.where(after[moved], WEIGHTS[moved], -WEIGHTS[moved])
             per_lsb = (levels[code] - levels[previous]) / (code - previous)
-            for cell, weight in zip(moved, signed):
+            for cell in moved:
                 on = bool(after[cell])
-                t = n * period + switching.delay(cell, on, previous)
-                h = weight * per_lsb
-                c += np.exp(-1j * omega * t) * (h / (1j * omega) + switching.area(cell, on, previous)) / record
+                times.append(n * period + switching.delay(cell, on, previous))
+                heights.append((WEIGHTS[cell] if on else -WEIGHTS[cell]) * per_lsb)
+                areas.append(switching.area(cell, on, previous))
         previous = code
+    times, heights, areas = np.array(times), np.array(heights), np.array(areas)
+    k = np.arange(1, n_samples // 2 + 1)
+    c = np.zeros(k.size, dtype=complex)
+    for start in range(0, k.size, 64):
+        omega = 2 * np.pi * k[start:start + 64, None] / record
+        c[start:start + 64] = np.sum(np.exp(-1j * omega * times) * (heights / (1j * omega) + areas),
+                                     axis=1) / record
     return np.concatenate([[0.0], np.abs(c) ** 2])
