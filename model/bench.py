@@ -135,6 +135,8 @@ def run(folder, header, netlist):
     code = calibrate(lambda c, h: full_scale(c, h, cells_p, load_p), offset_v)
     error_p = (full_scale(code, 0, cells_p, load_p) / VREF - 1) * 100
     error_n = (full_scale(code, 0, cells_n, load_n) / VREF - 1) * 100
+    _, _, v_cal = transfer(cells_p, cells_n, load_p, load_n, trim.scale(code, 0))
+    error_diff = ((v_cal[255] - v_cal[0]) / (2 * VREF) - 1) * 100
     trim_check = trim.current(31, 1) / trim_points[63] - 1
     major = glitch_per_sample([127, 128], area_on, area_off)[1]
 
@@ -149,6 +151,7 @@ def run(folder, header, netlist):
         "comp_offset_mv": offset_v * 1e3,
         "cal_code": code,
         "fs_error_cal_pct": measure.worse_side(error_p, error_n),
+        "fs_diff_cal_pct": error_diff,
         "load_match_pct": abs(load_p.r() / load_n.r() - 1) * 100,
         "trim_sum_error_pct": trim_check * 100,
         "glitch_major_pvs": abs(major) * 1e12,
