@@ -120,6 +120,18 @@ model-plots:
 	$(PYTHON) -m model.plot --run $(MODEL_RUN) --title "model, tt, seed 1" \
 	    --out-spectrum doc/img/spectrum_tt.png --out-inl doc/img/model_inl_tt.png
 
+## iq: gain match of two calibrated instances (I and Q) from the model bench's seeds, 10 at
+## tt and 5 at slow_cold and fast_hot, two cores (runs/iq.md); prints the ratio's sigma, the
+## worst pair and the image rejection of each
+IQ_OUT := build/signoff/iq
+.PHONY: iq
+iq: extract
+	signoff sim $(CONFIG) model --corner tt --samples 10 -j 2 --out $(IQ_OUT)_tt
+	signoff sim $(CONFIG) model --corner slow_cold --samples 5 -j 2 --out $(IQ_OUT)_slow_cold
+	signoff sim $(CONFIG) model --corner fast_hot --samples 5 -j 2 --out $(IQ_OUT)_fast_hot
+	set -o pipefail; $(PYTHON) -m model.iq $(IQ_OUT)_tt $(IQ_OUT)_slow_cold $(IQ_OUT)_fast_hot \
+	    | tee build/iq.log
+
 ## crossings: each block's shortest bench at the crossings of the ranges (runs/crossings.md)
 crossings: synth
 	$(PYTHON) runs/crossings.py
