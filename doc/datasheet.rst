@@ -474,6 +474,30 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - %
      - ±3, project row
      - model
+   * - I/Q gain ratio, sigma
+     - Two instances on one VREF, every pair of seeds, separate run (below)
+     - 0.54
+     - 0.69
+     - 1.06
+     - %
+     - reported
+     - model
+   * - Image rejection, gain only
+     - No phase error, at 3 sigma of the I/Q gain ratio, separate run
+     - 36.0
+     - 39.7
+     - 41.9
+     - dB
+     - reported
+     - model
+   * - Image rejection, worst pair
+     - No phase error, pair of seeds with the largest gain ratio, separate run
+     - 41.5
+     - 41.6
+     - 46.2
+     - dB
+     - reported
+     - model
    * - Load match
      - abs R(OUTP)/R(OUTN) - 1, 5 seeds at tt
      - 0.028
@@ -530,6 +554,10 @@ netlists (the record "The crossings of the specification's ranges"). The worst f
 are a settling time of 5.60 ns, a CLK to switch gate delay of 2.30 ns and a start-up time of
 831 ns, all slow and hot. With typical devices, the whole circuit gave +0.64 % after
 calibration with bcs passives at -40 C and -0.55 % with wcs passives at 125 C.
+
+The three I/Q rows do not come from the CI run. They come from the model bench run outside CI on
+commit 963947e, with 10 seeds at tt and 5 at slow_cold and fast_hot (the record "I/Q gain match
+of two calibrated instances"). With 5 seeds, the sigma at those two corners is a rough estimate.
 
 6. Definitions
 ==============
@@ -635,6 +663,18 @@ Calibration replay
    step) on the model's OUTP at all ones, with the comparator tripping at VREF plus that seed's
    offset from the comparator bench run in the same model bench. The figure is the worse side's
    full-scale error at the final code.
+
+I/Q gain ratio and image rejection
+   Two instances calibrated against one VREF form an I/Q pair, and every pair of distinct seeds
+   at one corner is taken as one such pair. The gain g of a seed is its differential full scale
+   after the calibration replay, (V255 - V0) / (2 x 250 mV), from the model's transfer at the
+   final trim code. The gain error of a pair is epsilon = g_high / g_low - 1. The sigma of the
+   ratio is sqrt(2) times the sample standard deviation of the seeds' gains over their mean.
+   With no phase error between I and Q, the image rejection is
+
+   IRR = 20 log10(2 / abs(epsilon))
+
+   taken at epsilon = 3 sigma of the ratio and at the worst pair.
 
 7. Typical performance curves
 =============================

@@ -119,7 +119,15 @@ fast (1.32 V, -40 C) Liberty corners of sg13g2_stdcell after routing. The setup 
 path to CKEN against a 2 ns output budget in the 10 ns CLK period, and the hold figure is a
 synchroniser stage, which the flow repairs to its 0.1 ns margin.
 Runs outside CI (CLK held low or parked high, ramping supplies, late IREF, drift over
-temperature, device stress, the crossings of the ranges) are recorded in `runs/`.
+temperature, device stress, the crossings of the ranges, the I/Q gain match) are recorded in
+`runs/`.
+
+The gain match of two instances calibrated against one VREF (I and Q) is the model's figure,
+from its calibration replay with every pair of seeds taken as one I/Q pair, in a run outside CI
+on commit 963947e (`make iq`, 10 seeds at tt and 5 at slow_cold and fast_hot). The sigma of their gain ratio is 0.69 % at tt,
+1.06 % at slow_cold and 0.54 % at fast_hot. With no phase error, 3 sigma allows an image
+rejection of 39.7, 36.0 and 41.9 dB, and the worst pair of seeds (1.67 % apart at tt) 41.6,
+41.5 and 46.2 dB.
 
 ![Calibration and output of the whole circuit at tt](doc/img/top_tt.png)
 
@@ -192,6 +200,10 @@ On a fresh machine:
 - `make model-plots`, after `make signoff`, draws the model's spectrum and its INL against the
   transistors (`doc/img/spectrum_tt.png`, `doc/img/model_inl_tt.png`) from the model run at tt,
   seed 1. One model run alone is `signoff sim signoff/rhoda.toml model --corner tt`.
+- `make iq` runs the model bench on 10 seeds at tt and 5 at slow_cold and fast_hot (two
+  cores, about 32 CPU-minutes) and prints, for each corner, the sigma of the gain ratio of two
+  calibrated instances, the worst pair of seeds and the image rejection of each
+  (`python3 -m model.iq`, output in `build/iq.log`).
 - `make flow` runs the calibration logic through the kit's stock OpenROAD flow into
   `build/flow` (slow and fast corners, 5 % derate, two threads, under 2 minutes) and prints the
   route violations and the worst setup and hold slack.
