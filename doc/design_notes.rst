@@ -337,5 +337,32 @@ static SR stage.
    At reltol 1e-5, the value the static sweeps need, the transient took twice the time points,
    and switching every cell on and off alone took 195 ns of simulation. At tt the 15 unary
    cells' impulses agreed within 0.2 % (from -27.38 to -27.35 pV*s on and from 22.23 to
-   22.59 pV*s off), so the first unary cell stands for all of them. The transient switches the
-   four binary cells and that one unary cell, at reltol 1e-4, in 55 ns.
+   22.59 pV*s off), so the first unary cell stood for all of them. That transient switched the
+   four binary cells and that one unary cell, at reltol 1e-4, in 55 ns. It was replaced by the
+   switching through the latches (8.5).
+
+8.5 The model's SFDR came from impulses that the circuit does not make
+   The model drove the switch gates from sources with 0.3 ns ramps, from code 0 only, and took
+   each area against the final value from the event time, so most of an area was the step's
+   own delay. Its on and off areas differed by 18 %, which made a second harmonic of about
+   -53 dBc, where the converter at transistor level gives -67 dBc on the tone bench's record
+   (design review R21). The model now switches single cells through the clock tree, the latches
+   and the drivers into the extracted array (``model/switching.sp``), takes each cell's delay to
+   the output's midpoint crossing and its area against the step delayed to that crossing, and
+   builds the spectrum of the continuous output from each cell's own step time and area.
+
+8.6 Every cell switched alone took 12 CPU-minutes a run
+   The first switching sequence turned every cell on and off at several base codes, 62 events
+   in 64 periods, and took 12.3 CPU-minutes at tt with the sign-off's reltol of 1e-4. The
+   model bench runs 16 times in the sign-off. That run showed the 15 unary cells within 6 ps of
+   each other in delay and within 2 % in area, in a linear trend with the output level, while
+   the binary cells differ from each other and from the unary cells by up to 460 ps in delay.
+   The sequence now switches each binary cell on and off and the first, middle and last unary
+   cells, and the unary cells take their values at their own base code from that family. At
+   reltol 1e-3 a period takes half the time, and the delays moved by at most 5 ps.
+
+8.7 The model's record spectrum took 52 s a run
+   A loop over 4096 samples with a complex exponential over 2048 bins at each switching cell
+   took longer than the switching transient. All events of a record now go through one array
+   operation, with the same figures, in under 5 s.
+
