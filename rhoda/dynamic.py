@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -37,7 +38,11 @@ def _mean(t, v, start, end):
 
 
 def settle_time(t, v, t_edge, t_end, lsb, tail=1e-9):
-    """Seconds from t_edge to the last exit from final +- lsb/2; final is the mean of the last `tail`."""
+    """Seconds from t_edge to the last exit from final +- lsb/2; final is the mean of the last `tail`.
+
+    t_end closes the last period that still holds the new code, so a tail that outlasts the
+    step's own period moves the final value and is judged against the band.
+    """
     t, v = np.asarray(t, float), np.asarray(v, float)
     if not lsb > 0:
         raise MeasureError(f"LSB must be positive, got {lsb:g}")
@@ -96,21 +101,45 @@ def worst_excursion(t, v, windows):
     return max(excursion(t, v, start, end) for start, end in windows)
 
 
-def measure(path, settle_edge, glitch_edge, hold_edges, tail=1e-9):
-    """settle (s), glitch (V*s), LSB (V) and the worst held-code excursion (LSB) of one run."""
+class Dynamic(NamedTuple):
+    settle: float         # s
+    glitch: float         # V*s
+    lsb: float            # V
+    excursion_lsb: float
+    final: float          # V, settled code 255 at the end of its hold
+    tail_lsb: float       # change of the settled 255 level from the step's own period to the last
+
+
+def measure(path, settle_edge, settle_periods, glitch_edge, hold_edges, tail=1e-9):
+    """Settling, glitch, LSB and the worst held-code excursion of one run.
+
+    Code 255 is held for settle_periods periods from settle_edge. Its final value, and the
+    LSB, come from the end of the last of them.
+    """
     t, (vdiff, clk) = read(path, 2)
     t, vdiff = np.asarray(t), np.asarray(vdiff)
+    if settle_periods < 1:
+        raise MeasureError(f"code 255 must be held for at least one period, got {settle_periods}")
     edges = rising_edges(t, clk)
-    need = max(settle_edge, glitch_edge, *hold_edges) + 1
+    need = max(settle_edge + settle_periods - 1, glitch_edge, *hold_edges) + 1
     if edges.size <= need:
         raise MeasureError(f"{edges.size} rising CLK edges in the run, the bench needs more than {need}")
 
-    # settling, 0 -> 255 at the settle edge
-    e0, e1 = edges[settle_edge], edges[settle_edge + 1]
+    # settling, 0 -> 255 at the settle edge, final value from the last held period
+    e0, e_end = edges[settle_edge], edges[settle_edge + settle_periods]
     v0 = _mean(t, vdiff, e0 - tail, e0)
-    v255 = _mean(t, vdiff, e1 - tail, e1)
-    lsb = (v255 - v0) / 255
-    settle = settle_time(t, vdiff, e0, e1, lsb, tail)
+    final = _mean(t, vdiff, e_end - tail, e_end)
+    lsb = (final - v0) / 255
+    if not lsb > 0:
+        raise MeasureError("code 255 does not sit above code 0: the code sequence is wrong")
+    for n in range(settle_edge + 1, settle_edge + settle_periods + 1):
+        code = (_mean(t, vdiff, edges[n] - tail, edges[n]) - v0) / lsb
+        if abs(code - 255) > END_TOLERANCE_LSB:
+            raise MeasureError(f"the period before edge {n} ends at code {code:.1f}, not 255: "
+                               f"code 255 is not held for {settle_periods} periods")
+    settle = settle_time(t, vdiff, e0, e_end, lsb, tail)
+    own_period = _mean(t, vdiff, edges[settle_edge + 1] - tail, edges[settle_edge + 1])
+    tail_lsb = abs(final - own_period) / lsb
 
     # glitch, 127 -> 128 at the glitch edge
     g0, g1 = edges[glitch_edge], edges[glitch_edge + 1]
@@ -127,7 +156,8 @@ def measure(path, settle_edge, glitch_edge, hold_edges, tail=1e-9):
         code = (_mean(t, vdiff, start, end) - v0) / lsb
         if min(abs(code), abs(code - 255)) > END_TOLERANCE_LSB:
             raise MeasureError(f"the period after edge {n} holds code {code:.1f}, not an end of the range")
-    return settle, glitch, lsb, worst_excursion(t, vdiff, windows) / lsb
+    excursion_lsb = worst_excursion(t, vdiff, windows) / lsb
+    return Dynamic(settle, glitch, lsb, excursion_lsb, final, tail_lsb)
 
 
 def _edge_list(text):
@@ -146,6 +176,8 @@ def main(argv=None):
         description="Settling, glitch and held-code excursion from `wrdata dynamic.txt vdiff v(clk)`. "
         "Edges count CLK's rising edges from 0.")
     parser.add_argument("--settle-edge", type=int, required=True, help="edge that samples 0 -> 255")
+    parser.add_argument("--settle-periods", type=int, required=True,
+                        help="periods that hold 255 from the settle edge; the last gives the final value")
     parser.add_argument("--glitch-edge", type=int, required=True, help="edge that samples 127 -> 128")
     parser.add_argument("--hold-edges", type=_edge_list, required=True,
                         help="comma-separated edges whose following period holds code 0 or 255")
@@ -154,14 +186,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dynamic.txt")
     try:
-        settle, glitch, lsb, excursion_lsb = measure(path, args.settle_edge, args.glitch_edge, args.hold_edges, args.tail)
+        result = measure(path, args.settle_edge, args.settle_periods, args.glitch_edge, args.hold_edges, args.tail)
     except MeasureError as error:
         print(f"rhoda.dynamic: {error}", file=sys.stderr)
         return 1
-    print(f"settle_ns = {settle * 1e9:.6g}")
-    print(f"glitch_pvs = {glitch * 1e12:.6g}")
-    print(f"excursion_lsb = {excursion_lsb:.6g}")
-    print(f"lsb_mv = {lsb * 1e3:.6g}")
+    print(f"settle_ns = {result.settle * 1e9:.6g}")
+    print(f"settle_tail_lsb = {result.tail_lsb:.6g}")
+    print(f"glitch_pvs = {result.glitch * 1e12:.6g}")
+    print(f"excursion_lsb = {result.excursion_lsb:.6g}")
+    print(f"lsb_mv = {result.lsb * 1e3:.6g}")
     return 0
 
 

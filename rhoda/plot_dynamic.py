@@ -13,14 +13,10 @@ from .wrdata import MeasureError, read
 
 # edges of the dynamic bench, as its post script counts them
 SETTLE_EDGE = 3
+SETTLE_PERIODS = 3
 GLITCH_EDGE = 7
 HOLD_EDGES = [1, 4]
 TAIL = 1e-9
-
-
-def settled_level(t, v, end):
-    window = (t >= end - TAIL) & (t <= end)
-    return float(np.trapezoid(v[window], t[window]) / (t[window][-1] - t[window][0]))
 
 
 def main(argv=None):
@@ -34,18 +30,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     path = Path(args.run) / "dynamic.txt"
     try:
-        settle, _, lsb, _ = measure(path, SETTLE_EDGE, GLITCH_EDGE, HOLD_EDGES, TAIL)
+        result = measure(path, SETTLE_EDGE, SETTLE_PERIODS, GLITCH_EDGE, HOLD_EDGES, TAIL)
         t, (vdiff, clk) = read(path, 2)
     except MeasureError as error:
         print(f"rhoda.plot_dynamic: {error}", file=sys.stderr)
         return 1
     t, vdiff, clk = np.asarray(t), np.asarray(vdiff), np.asarray(clk)
     edges = rising_edges(t, clk)
-    start, end = edges[SETTLE_EDGE], edges[SETTLE_EDGE + 1]
-    final = settled_level(t, vdiff, end)
+    start, end = edges[SETTLE_EDGE], edges[SETTLE_EDGE + SETTLE_PERIODS]
+    settle, lsb = result.settle, result.lsb
     plt = pyplot()
 
-    # output and clock over the period of the step
+    # output and clock over the periods that hold code 255
     shown = (t >= start - 1e-9) & (t <= end)
     x = (t[shown] - start) * 1e9
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
@@ -58,7 +54,7 @@ def main(argv=None):
     top.grid(alpha=0.3)
 
     # error against the settled value, with the 0.5 LSB band
-    error = (vdiff[shown] - final) / lsb
+    error = (vdiff[shown] - result.final) / lsb
     bottom.plot(x, error)
     bottom.axhspan(-0.5, 0.5, color="green", alpha=0.15, label="final value +- 0.5 LSB")
     bottom.axvline(settle * 1e9, color="k", ls="--", lw=0.8)

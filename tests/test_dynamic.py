@@ -77,7 +77,7 @@ def test_edges_and_files(tmp_path, capsys):
     v = np.where(t >= 50e-9, exp_step(t, 51e-9, -0.5 * LSB, 0.5 * LSB, 0.2e-9), v)
     path = tmp_path / "dynamic.txt"
     path.write_text("".join(f"{a:.9e} {b:.9e} {a:.9e} {c:.9e}\n" for a, b, c in zip(t, v, clk)))
-    args = ["--settle-edge", "1", "--glitch-edge", "4", "--hold-edges", "0,2"]
+    args = ["--settle-edge", "1", "--settle-periods", "1", "--glitch-edge", "4", "--hold-edges", "0,2"]
     assert main(args + [str(path)]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     # the final value is the mean of the last ns, 0.012 LSB short of the end
@@ -87,18 +87,62 @@ def test_edges_and_files(tmp_path, capsys):
     assert float(out["excursion_lsb"]) == pytest.approx(0.45, abs=0.015)
 
     # swapped edges: the 'glitch' step is then 255 LSB, not 1
-    assert main(["--settle-edge", "4", "--glitch-edge", "1", "--hold-edges", "0,2", str(path)]) == 1
+    assert main(["--settle-edge", "4", "--settle-periods", "1", "--glitch-edge", "1", "--hold-edges", "0,2",
+                 str(path)]) == 1
+    # 255 is held for two periods, not three
+    assert main(["--settle-edge", "1", "--settle-periods", "3", "--glitch-edge", "4", "--hold-edges", "0,2",
+                 str(path)]) == 1
+    assert main(["--settle-edge", "1", "--settle-periods", "0", "--glitch-edge", "4", "--hold-edges", "0,2",
+                 str(path)]) == 1
     # a hold window at code 127 is not an end of the range
-    assert main(["--settle-edge", "1", "--glitch-edge", "4", "--hold-edges", "0,3", str(path)]) == 1
+    assert main(["--settle-edge", "1", "--settle-periods", "1", "--glitch-edge", "4", "--hold-edges", "0,3",
+                 str(path)]) == 1
     # a hold window past the last edge
-    assert main(["--settle-edge", "1", "--glitch-edge", "4", "--hold-edges", "0,9", str(path)]) == 1
+    assert main(["--settle-edge", "1", "--settle-periods", "1", "--glitch-edge", "4", "--hold-edges", "0,9",
+                 str(path)]) == 1
     with pytest.raises(SystemExit):
-        main(["--settle-edge", "1", "--glitch-edge", "4", "--hold-edges", "two", str(path)])
+        main(["--settle-edge", "1", "--settle-periods", "1", "--glitch-edge", "4", "--hold-edges", "two",
+              str(path)])
 
     # missing file, garbled file
     assert main(args + [str(tmp_path / "x.txt")]) == 1
     path.write_text("1 2 3\n")
     assert main(args + [str(path)]) == 1
+
+
+def test_slow_tail_is_seen(tmp_path, capsys):
+    # The 0 -> 255 step at edge 1 (20 ns) settles with tau 0.5 ns, plus a -1 LSB tail of 15 ns
+    # that is still -0.53 LSB at the end of the step's own period. 255 is held through edge 5
+    # (60 ns), then 127 from 61 ns and 128 from 71 ns.
+    t = np.linspace(0, 90e-9, 90001)
+    clk = 1.2 * ((t % 10e-9) < 5e-9)
+    tau = 15e-9
+    v = exp_step(t, 20e-9, -255 * LSB / 2, 255 * LSB / 2, 0.5e-9)
+    v = v - LSB * np.where(t >= 20e-9, np.exp(-(t - 20e-9) / tau), 0.0)
+    v = np.where(t >= 61e-9, -0.5 * LSB, v)
+    v = np.where(t >= 71e-9, 0.5 * LSB, v)
+    path = tmp_path / "dynamic.txt"
+    path.write_text("".join(f"{a:.9e} {b:.9e} {a:.9e} {c:.9e}\n" for a, b, c in zip(t, v, clk)))
+
+    # tail left in the last ns of the hold, and the time it is within 0.5 LSB of that
+    def tail_mean(end):
+        return LSB * tau / 1e-9 * (np.exp(-(end - 1e-9) / tau) - np.exp(-end / tau))
+
+    left = tail_mean(40e-9)
+    expected = -tau * np.log(0.5 + left / LSB)
+    assert expected == pytest.approx(8.39e-9, abs=0.01e-9)
+
+    common = ["--settle-edge", "1", "--glitch-edge", "6", "--hold-edges", "0,3", str(path)]
+    assert main(["--settle-periods", "4"] + common) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(out["settle_ns"]) * 1e-9 == pytest.approx(expected, abs=0.01e-9)
+    assert float(out["settle_tail_lsb"]) == pytest.approx((tail_mean(10e-9) - left) / LSB, rel=2e-3)
+
+    # a final value from the step's own period hides the tail
+    assert main(["--settle-periods", "1"] + common) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(out["settle_ns"]) < 4
+    assert float(out["settle_tail_lsb"]) == pytest.approx(0, abs=1e-9)
 
 
 def spur(t, start, width, height):
