@@ -242,6 +242,7 @@ ROW_GAP = 2.0                 # between blocks, with an NWell tap in each gap
 BLOCK_ORDER = list(range(4, 12)) + [0, 1, 2, 3] + list(range(12, 19))
 BUS = {"OUTP": ROW_TOP - 13.0, "OUTN": ROW_TOP - 15.5}
 PIN_Y = ROW_TOP - 17.5
+SHIELD_Y = ROW_TOP - 4.65
 
 
 def block_width(k):
@@ -390,6 +391,15 @@ def draw(devices, cell):
     draw_ntap(top, devices, x + ROW_GAP / 2)
     row_right = x + ROW_GAP
 
+    # VDDA shield between the cascodes and the OUTP switches. Without it the SP gates alone
+    # couple to VCAS (1.2 fF over the row, SN lies beyond the side halo), so a full-scale step
+    # kicked VCAS by 3 mV, and the output took 36 ns to recover.
+    box(top, METAL[1], row_left, SHIELD_Y - 0.17, row_right, SHIELD_Y + 0.17)
+    box(top, GATPOLY, row_left, SHIELD_Y - 0.15, row_right, SHIELD_Y + 0.15)
+    for i in range(int((row_right - row_left - 0.4) / 2.0) + 1):
+        x = row_left + 0.2 + 2.0 * i
+        box(top, CONT, x - 0.08, SHIELD_Y - 0.08, x + 0.08, SHIELD_Y + 0.08)
+
     for (value, kind), xs in spans.items():
         y = trunk_y(value, kind)
         box(top, METAL[2], min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
@@ -408,7 +418,7 @@ def draw(devices, cell):
 
 def draw_ntap(top, devices, x):
     top.add(gdstk.Reference(devices["ntap"], (x - 0.5, ROW_TOP - 4.0)))
-    box(top, METAL[1], x - 0.2, ROW_TOP - 3.1, x + 0.2, ROW_TOP - 0.6)
+    box(top, METAL[1], x - 0.2, SHIELD_Y - 0.17, x + 0.2, ROW_TOP - 0.6)
     via(top, 1, x, ROW_TOP - 0.6)
 
 
