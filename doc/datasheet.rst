@@ -39,10 +39,12 @@ a PMOS-input StrongARM comparator compares OUTP with VREF. The search needs the 
 calibration clock only, and it ends 36 calibration clocks after the reset is released.
 
 Only the current-cell array is drawn (234 um x 299 um with its cascode and switch row, DRC clean
-and LVS matched). The other blocks are schematics, simulated with junction areas and estimated
-wire loads. The calibration logic is synthesised to 115 sg13g2_stdcell cells and simulated as
-transistors. The kit's stock OpenROAD flow places and routes it with no violation and positive
-slack at the slow and fast Liberty corners, but that layout is not part of the IP's drawing.
+and LVS matched). In that row a VDDA strip in Metal1 and poly separates the cascodes from the
+OUTP switches, so that a full-scale step of the switch gates does not disturb VCAS. The other
+blocks are schematics, simulated with junction areas and estimated wire loads. The calibration
+logic is synthesised to 115 sg13g2_stdcell cells and simulated as transistors. The kit's stock
+OpenROAD flow places and routes it with no violation and positive slack at the slow and fast
+Liberty corners, but that layout is not part of the IP's drawing.
 
 A behavioural model in Python takes the current and output conductance of every cell, the
 loads' own I-V, the trim legs, the switching impulses and the output noise from one ngspice run
@@ -555,11 +557,15 @@ Settling time
    The dynamic bench steps D from code 0 to code 255 at 100 MS/s, with the trim code held at
    16, the isolated comparator on OUTP and its dummy on OUTN and 2 pF on each output. The
    reference edge is the rising CLK edge that samples 255, taken where the CLK pin crosses the
-   middle of its swing. The final value is the time average of the output over the last 1 ns
-   before the next rising edge, and the LSB comes from the averages over the last 1 ns before
-   the two edges. The settling time runs from the CLK edge to the last exit of the output from
-   the final value +- 0.5 LSB within that period, interpolated between time points. The
-   measurement fails if the output is still outside the band at the end of the period.
+   middle of its swing. Code 255 is held for three periods. The final value is the time
+   average of the output over the last 1 ns of the third, just before the code changes, and the
+   LSB comes from that average and the one over the last 1 ns before the reference edge. The
+   settling time runs from the CLK edge to the last exit of the output from the final value
+   +- 0.5 LSB within the three periods, interpolated between time points. The measurement fails
+   if the output is still outside the band at the end of the hold, or if any of the three
+   periods ends more than 2 LSB away from code 255. The bench also prints the change of the
+   settled level from the end of the first period to the end of the third (``settle_tail_lsb``),
+   which shows a tail that outlasts one period.
 
 Glitch area
    The dynamic bench steps the code from 127 to 128. The old and new values are the averages over
@@ -654,9 +660,9 @@ Figure 2 shows the full-scale step at slow_cold that sets the settling time.
 
    Figure 2. Code 0 to 255 at slow_cold, with the trim code held at 16 (so one LSB is
    2.13 mV), and the error against the final value with the 0.5 LSB band. Extracted array with
-   the other blocks as schematics, from ``signoff sim signoff/rhoda.toml dynamic --corner
-   slow_cold --samples 0`` on commit 1de9b4c, whose circuits and dynamic bench are those of
-   d8b5176. The run gave 5.40 ns, as CI did. Drawn by ``python3 -m rhoda.plot_dynamic``.
+   the VCAS shield, other blocks as schematics, from ``signoff sim signoff/rhoda.toml dynamic
+   --corner slow_cold --samples 0`` on commit 9f2de3a. The run gave 5.41 ns. Drawn by
+   ``python3 -m rhoda.plot_dynamic``.
 
 Figure 3 shows the whole circuit through reset, calibration and the code sequence at tt.
 
@@ -675,7 +681,8 @@ Figure 4 shows the drawn current-cell array.
 
    Figure 4. The array of 16 x 16 unit tiles in a ring of dummies, the Metal2 trunks below it and
    the cascode and switch row along the output buses. Drawn by ``python3 -m rhoda.plot_layout``
-   from ``make layout``. The drawing is DRC clean and LVS matched in the CI sign-off of d8b5176.
+   from ``make layout`` on commit 9f2de3a. The drawing is DRC clean and LVS matched in
+   ``signoff run signoff/rhoda_array.toml`` on that commit.
 
 Figure 5 shows the model's spectrum of the test tone and Figure 6 its INL against the
 transistors on the same seed.

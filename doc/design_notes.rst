@@ -282,6 +282,19 @@ static SR stage.
    the same figures (+0.39 %, code 22). The bench takes the 1 ns step, which leaves the
    tolerances as they were.
 
+7.6 The SP gates kicked VCAS at every full-scale step
+   With the extracted array the output still moved by about 0.016 LSB a period while a code was
+   held after a full-scale step, and the top bench's settled code error was 0.047 to 0.050 LSB
+   against 0.001 LSB on the schematic array. In the cascode row the OUTP switches sit 2.1 um
+   below the cascodes, so Magic gave every SP gate 0.074 fF of poly and Metal1 sidewall
+   coupling to VCAS (1.2 fF over the row). The SN gates lie beyond the side halo behind the
+   OUTP switches and gave none, so the opposite swings did not cancel. A 0 to 255 step left
+   VCAS 2.8 mV low, and the bias restored it with a time constant of 36 ns. VCAS moves every
+   M1 drain, and the drains couple to the gate nodes, so the output was 0.07 LSB off at the end
+   of the step's period (tt). A VDDA strip in Metal1 and poly now runs between the cascodes and
+   the OUTP switches. The same step moves VCAS by 0.03 mV, and the output is within 0.001 LSB
+   at the end of its period.
+
 8. Model and benches
 ====================
 
@@ -318,3 +331,12 @@ static SR stage.
    cells' impulses agreed within 0.2 % (from -27.38 to -27.35 pV*s on and from 22.23 to
    22.59 pV*s off), so the first unary cell stands for all of them. The transient switches the
    four binary cells and that one unary cell, at reltol 1e-4, in 55 ns.
+
+8.5 The settling figure could not see a tail longer than one period
+   The dynamic bench took the final value of the 0 to 255 step from the last 1 ns of the step's
+   own period, so a tail slower than the period moved the final value along with the output
+   and never left the band. The VCAS kick of note 7.6 went unseen in this way. The final value
+   and the LSB now come from the end of the third period that holds 255, and the bench prints
+   the change of the settled level over those periods (``settle_tail_lsb``). The tail read
+   0.016 LSB at tt and 0.019 LSB at slow_cold before the shield and 0.0004 and 0.0011 LSB with
+   it.

@@ -37,11 +37,11 @@ def main(argv=None):
         return 1
     t, vdiff, clk = np.asarray(t), np.asarray(vdiff), np.asarray(clk)
     edges = rising_edges(t, clk)
-    start, end = edges[SETTLE_EDGE], edges[SETTLE_EDGE + SETTLE_PERIODS]
+    start, end = edges[SETTLE_EDGE], edges[SETTLE_EDGE + 1]
     settle, lsb = result.settle, result.lsb
     plt = pyplot()
 
-    # output and clock over the periods that hold code 255
+    # output and clock over the period of the step, error against the end of the hold
     shown = (t >= start - 1e-9) & (t <= end)
     x = (t[shown] - start) * 1e9
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
