@@ -5,6 +5,7 @@ RHODA design review
 The plan was reviewed before design work by reviewers who had no part in it (R1 to R10), the
 first built circuit was reviewed against its netlists, benches and CI waveforms (R11 to R16),
 and the plan's changes were reviewed again (R17 to R20). A second reading of the plan found S1.
+A review of the drawn and modelled design against a CI run found R23.
 No limit was eased. The table gives, for each finding, the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it with its result.
 
@@ -171,6 +172,30 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
      - low
      - Budget of 2.0 ns with both stages counted.
      - The dynamic bench's ``clk_to_gate_ns``; row ``settling``. CLK to switch gate 1.44 ns at tt and 1.83 ns at slow_cold against the 2.0 ns budget; 2.30 ns slow and hot at the crossings, where settling is 5.60 ns (runs/crossings.md).
+   * - R23
+     - After the 0 to 255 step the output still moved about 0.016 LSB a period over the held
+       periods (extracted array), and the settling figure took its final value within the
+       step's own period, so a longer tail stayed hidden. The top bench's settled code error
+       was 0.047 to 0.050 LSB against 0.001 LSB on the schematic array.
+     - low
+     - The final value and the LSB come from the last of the three periods that hold 255, and
+       the bench prints the change over them (``settle_tail_lsb``). Cause of the tail: in the
+       drawn cascode row every SP gate coupled 0.074 fF to VCAS and the SN gates none, so a
+       full-scale step left VCAS 2.8 mV off, restored with a time constant of 36 ns. A VDDA
+       strip in Metal1 and poly between the cascodes and the OUTP switches removes the
+       coupling.
+     - Rows ``settling`` and ``excursion`` of the dynamic bench, and the known-answer test
+       ``test_slow_tail_is_seen`` (a 1 LSB tail of 15 ns: 3.49 ns with the old final value,
+       8.39 ns with the new). ``signoff sim signoff/rhoda.toml dynamic --samples 0``, extracted
+       array, tt and slow_cold: on b3276c5 settling 4.72 and 5.40 ns; on dada7d4 (new final
+       value) 4.70 and 5.37 ns with a tail of 0.016 and 0.019 LSB; on 9f2de3a (shield) 4.73 and
+       5.41 ns, tail 0.0004 and 0.0011 LSB, glitch 1.33 and 1.25 pV·s, excursion 0.056 and
+       0.047 LSB. The excursion was 0.049 and 0.039 LSB while the drift offset the doublet
+       about 1 ns after each rising edge, which is unchanged (0.056 and 0.048 LSB against the
+       level around it). On 9f2de3a ``signoff run signoff/rhoda_array.toml`` passes (DRC, LVS,
+       glitch 1.33 pV·s, the planted fault caught), and ``signoff sim signoff/rhoda.toml top
+       --samples 0`` gives a settled code error of 0.0018 LSB at tt and 0.0021 LSB at
+       slow_cold.
    * - S1
      - A CLK-edge detector built as a toggle flop and sampled by CALCLK shows the same value
        at every sample, so one parity of reset release never starts the calibration.
