@@ -292,8 +292,9 @@ static SR stage.
    VCAS 2.8 mV low, and the bias restored it with a time constant of 36 ns. VCAS moves every
    M1 drain, and the drains couple to the gate nodes, so the output was 0.07 LSB off at the end
    of the step's period (tt). A VDDA strip in Metal1 and poly now runs between the cascodes and
-   the OUTP switches. The same step moves VCAS by 0.03 mV, and the output is within 0.001 LSB
-   at the end of its period.
+   the OUTP switches. The same step moves VCAS by 0.03 mV, the output is within 0.001 LSB at
+   the end of its period, and the top bench's settled code error is 0.0018 LSB at tt and
+   0.0021 LSB at slow_cold.
 
 8. Model and benches
 ====================
