@@ -293,8 +293,8 @@ static SR stage.
    M1 drain, and the drains couple to the gate nodes, so the output was 0.07 LSB off at the end
    of the step's period (tt). A VDDA strip in Metal1 and poly now runs between the cascodes and
    the OUTP switches. The same step moves VCAS by 0.03 mV, the output is within 0.001 LSB at
-   the end of its period, and the top bench's settled code error is 0.0018 LSB at tt and
-   0.0021 LSB at slow_cold.
+   the end of its period, and the top bench's settled code error is 0.0018, 0.0021 and
+   0.0028 LSB at tt, slow_cold and fast_hot.
 
 8. Model and benches
 ====================

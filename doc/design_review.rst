@@ -194,8 +194,8 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        about 1 ns after each rising edge, which is unchanged (0.056 and 0.048 LSB against the
        level around it). On 9f2de3a ``signoff run signoff/rhoda_array.toml`` passes (DRC, LVS,
        glitch 1.33 pV·s, the planted fault caught), and ``signoff sim signoff/rhoda.toml top
-       --samples 0`` gives a settled code error of 0.0018 LSB at tt and 0.0021 LSB at
-       slow_cold.
+       --samples 0`` gives a settled code error of 0.0018, 0.0021 and 0.0028 LSB at tt,
+       slow_cold and fast_hot.
    * - S1
      - A CLK-edge detector built as a toggle flop and sampled by CALCLK shows the same value
        at every sample, so one parity of reset release never starts the calibration.
