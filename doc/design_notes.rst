@@ -303,6 +303,20 @@ static SR stage.
    the same figures (+0.39 %, code 22). The bench takes the 1 ns step, which leaves the
    tolerances as they were.
 
+7.6 The SP gates kicked VCAS at every full-scale step
+   With the extracted array the output still moved by about 0.016 LSB a period while a code was
+   held after a full-scale step, and the top bench's settled code error was 0.047 to 0.050 LSB
+   against 0.001 LSB on the schematic array. In the cascode row the OUTP switches sit 2.1 um
+   below the cascodes, so Magic gave every SP gate 0.074 fF of poly and Metal1 sidewall
+   coupling to VCAS (1.2 fF over the row). The SN gates lie beyond the side halo behind the
+   OUTP switches and gave none, so the opposite swings did not cancel. A 0 to 255 step left
+   VCAS 2.8 mV low, and the bias restored it with a time constant of 36 ns. VCAS moves every
+   M1 drain, and the drains couple to the gate nodes, so the output was 0.07 LSB off at the end
+   of the step's period (tt). A VDDA strip in Metal1 and poly now runs between the cascodes and
+   the OUTP switches. The same step moves VCAS by 0.03 mV, the output is within 0.001 LSB at
+   the end of its period, and the top bench's settled code error is 0.0018, 0.0021 and
+   0.0028 LSB at tt, slow_cold and fast_hot.
+
 8. Model and benches
 ====================
 
@@ -339,9 +353,18 @@ static SR stage.
    cells' impulses agreed within 0.2 % (from -27.38 to -27.35 pV*s on and from 22.23 to
    22.59 pV*s off), so the first unary cell stood for all of them. That transient switched the
    four binary cells and that one unary cell, at reltol 1e-4, in 55 ns. It was replaced by the
-   switching through the latches (8.5).
+   switching through the latches (8.6).
 
-8.5 The model's SFDR came from impulses that the circuit does not make
+8.5 The settling figure could not see a tail longer than one period
+   The dynamic bench took the final value of the 0 to 255 step from the last 1 ns of the step's
+   own period, so a tail slower than the period moved the final value along with the output
+   and never left the band. The VCAS kick of note 7.6 went unseen in this way. The final value
+   and the LSB now come from the end of the third period that holds 255, and the bench prints
+   the change of the settled level over those periods (``settle_tail_lsb``). The tail read
+   0.016 LSB at tt and 0.019 LSB at slow_cold before the shield and 0.0004 and 0.0011 LSB with
+   it.
+
+8.6 The model's SFDR came from impulses that the circuit does not make
    The model drove the switch gates from sources with 0.3 ns ramps, from code 0 only, and took
    each area against the final value from the event time, so most of an area was the step's
    own delay. Its on and off areas differed by 18 %, which made a second harmonic of about
@@ -351,7 +374,7 @@ static SR stage.
    the output's midpoint crossing and its area against the step delayed to that crossing, and
    builds the spectrum of the continuous output from each cell's own step time and area.
 
-8.6 Every cell switched alone took 12 CPU-minutes a run
+8.7 Every cell switched alone took 12 CPU-minutes a run
    The first switching sequence turned every cell on and off at several base codes, 62 events
    in 64 periods, and took 12.3 CPU-minutes at tt with the sign-off's reltol of 1e-4. The
    model bench runs 16 times in the sign-off. That run showed the 15 unary cells within 6 ps of
@@ -361,7 +384,7 @@ static SR stage.
    cells, and the unary cells take their values at their own base code from that family. At
    reltol 1e-3 a period takes half the time, and the delays moved by at most 5 ps.
 
-8.7 The model's record spectrum took 52 s a run
+8.8 The model's record spectrum took 52 s a run
    A loop over 4096 samples with a complex exponential over 2048 bins at each switching cell
    took longer than the switching transient. All events of a record now go through one array
    operation, with the same figures, in under 5 s.

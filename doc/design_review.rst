@@ -198,6 +198,30 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        with CAL_DONE through an AND gate, and the netlist of the previous RTL (D from an
        inverter). At commit 2d35e61, ``make flow``: 0 route violations, setup slack 7.085 ns,
        hold slack 0.116 ns, and the check passes on the routed netlist.
+   * - R23
+     - After the 0 to 255 step the output still moved about 0.016 LSB a period over the held
+       periods (extracted array), and the settling figure took its final value within the
+       step's own period, so a longer tail stayed hidden. The top bench's settled code error
+       was 0.047 to 0.050 LSB against 0.001 LSB on the schematic array.
+     - low
+     - The final value and the LSB come from the last of the three periods that hold 255, and
+       the bench prints the change over them (``settle_tail_lsb``). Cause of the tail: in the
+       drawn cascode row every SP gate coupled 0.074 fF to VCAS and the SN gates none, so a
+       full-scale step left VCAS 2.8 mV off, restored with a time constant of 36 ns. A VDDA
+       strip in Metal1 and poly between the cascodes and the OUTP switches removes the
+       coupling.
+     - Rows ``settling`` and ``excursion`` of the dynamic bench, and the known-answer test
+       ``test_slow_tail_is_seen`` (a 1 LSB tail of 15 ns: 3.49 ns with the old final value,
+       8.39 ns with the new). ``signoff sim signoff/rhoda.toml dynamic --samples 0``, extracted
+       array, tt and slow_cold: on b3276c5 settling 4.72 and 5.40 ns; on dada7d4 (new final
+       value) 4.70 and 5.37 ns with a tail of 0.016 and 0.019 LSB; on 9f2de3a (shield) 4.73 and
+       5.41 ns, tail 0.0004 and 0.0011 LSB, glitch 1.33 and 1.25 pV·s, excursion 0.056 and
+       0.047 LSB. The excursion was 0.049 and 0.039 LSB while the drift offset the doublet
+       about 1 ns after each rising edge, which is unchanged (0.056 and 0.048 LSB against the
+       level around it). On 9f2de3a ``signoff run signoff/rhoda_array.toml`` passes (DRC, LVS,
+       glitch 1.33 pV·s, the planted fault caught), and ``signoff sim signoff/rhoda.toml top
+       --samples 0`` gives a settled code error of 0.0018, 0.0021 and 0.0028 LSB at tt,
+       slow_cold and fast_hot.
    * - R24
      - The README gave the comparator offset's bisection step as 0.0975 mV. The bench halves
        a 10 mV window 8 times, a step of 10 mV / 2^8 = 0.039 mV.
