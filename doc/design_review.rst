@@ -181,6 +181,23 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
      - The detector was replaced by a flop set by the first CLK edge, and is gone since the
        calibration needs no CLK.
      - Logic bench ``cal_rtl`` (reset released at ten phases, CLK at five phases). 165 cases, 0 failures; the planted fault cal_force_with_cken (FORCE_FS released with CKEN) fails all 165.
+   * - R21
+     - The model took each cell's switching area from gates driven by sources with 0.3 ns
+       ramps, from code 0 only, with one unary cell for all fifteen, and against the final value
+       from the event time. Its second harmonic came from the step's own delay: SFDR 53.3 dBc
+       with H2 at -53.3 dBc where the converter at transistor level gave H2 at -71.8 dBc on the
+       same record, and the datasheet's 52.5 to 54.5 dBc described the model.
+     - high
+     - The model switches single cells through the clock tree, the latches and the drivers into
+       the extracted array (each binary cell and the first, middle and last unary cells, on and
+       off at their own output levels). Each event gives the cell's delay to the output's
+       midpoint crossing and its signed area against the step delayed to that crossing, and the
+       model sums every cell's own step and area into the spectrum of the continuous output. A
+       ``tone`` bench drives the whole signal path with a coherent record of 13 cycles in 128
+       samples (quantisation floor 65.0 dBc), and the same run ends with the model's switching
+       sequence, so the model predicts the record from the same netlist and corner.
+     - Row ``tone_agreement`` (at most 3 dB, tt) and the reported row ``tone_sfdr``; the other
+       corners are recorded (the record "Tone at transistor level"). TONE_RESULT
    * - R22
      - CAL_DONE was a decode of the two state bits and fed the first CLK flop's D. SEARCH to
        FINAL changes both bits on one CALCLK edge (34), so a false pulse could be captured:

@@ -102,13 +102,17 @@ def transistor_figures(t, vdiff, edges):
     return spurs(record_spectrum(t, vdiff, edges[WARMUP]))
 
 
-def model_figures(t, vdiff, edges):
-    """Spurs of the model's record, from the switching events that follow the record."""
+def model_spectrum(t, vdiff, edges):
+    """The model's record, from the switching events that follow the record in the same run."""
     first = WARMUP + SAMPLES
     codes = switching.sequence()
     events = switching.Switching(switching.measure_events(t, vdiff, edges[first:], codes))
     levels = events.levels(switching.settled(t, vdiff, edges[first + 1]))
-    return spurs(record_spectrum_model(record_codes(), levels, events, PERIOD))
+    return record_spectrum_model(record_codes(), levels, events, PERIOD)
+
+
+def model_figures(t, vdiff, edges):
+    return spurs(model_spectrum(t, vdiff, edges))
 
 
 def agreement(model, transistors, floor):
