@@ -120,6 +120,17 @@ model-plots:
 	$(PYTHON) -m model.plot --run $(MODEL_RUN) --title "model, tt, seed 1" \
 	    --out-spectrum doc/img/spectrum_tt.png --out-inl doc/img/model_inl_tt.png
 
+## tone: the whole signal path with the tone record at one corner (CORNER, default tt), its
+## figures with the record's floor and the model's prediction, and a plot of the three spectra
+## in build/sim/tone_$(CORNER).png (about 21 CPU-minutes at tt); `make tone CORNER=slow_cold`
+## and fast_hot are the recorded corners (runs/tone.md)
+.PHONY: tone
+tone: synth extract
+	set -o pipefail; signoff sim $(CONFIG) tone --corner $(CORNER) --samples 0 --out build/signoff/tone_$(CORNER) \
+	    | tee build/tone_$(CORNER).log
+	$(PYTHON) -m rhoda.plot_tone --run build/signoff/tone_$(CORNER)/spec/tone/$(CORNER) \
+	    --title "RHODA tone, $(CORNER), 13 cycles in 128 samples" --out build/sim/tone_$(CORNER).png
+
 ## iq: gain match of two calibrated instances (I and Q) from the model bench's seeds, 10 at
 ## tt and 5 at slow_cold and fast_hot, two cores (runs/iq.md); prints the ratio's sigma, the
 ## worst pair and the image rejection of each
