@@ -71,9 +71,12 @@ set lo = 0.245
 set hi = 0.255
 
 *---- end trials at VREF -/+ 5 mV ---------------------------------------------
-* Each trial is one transient from reset with OUTP held at one level, three comparisons, and
-* CMP read 40 ns after the third. The level is set with alter, so the mismatch draw stays the
-* same in every trial.
+* Each trial is one transient from reset with OUTP held at one level and three comparisons.
+* CMP is read at the end of the trial. The first trial runs on to 340 ns for the idle current
+* after a comparison. The others end at 299 ns, 1 ns before CKC falls on the third comparison
+* (where the calibration samples CMP), which leaves out the comparator's reset and about a
+* sixth of the time points. The level is set with alter, so the mismatch draw stays the same
+* in every trial.
 alter @vop[pulse] = [ $lo $lo 200n 200p 200p 99.8n 400n ]
 destroy all
 tran 0.1n 340n 0 1n
@@ -95,10 +98,10 @@ let idlep = abs(iddap) * 1e6
 set idlep = $&idlep
 alter @vop[pulse] = [ $hi $hi 200n 200p 200p 99.8n 400n ]
 destroy all
-tran 0.1n 340n 0 1n
+tran 0.1n 299n 0 1n
 let tend = 0
 let tend = time[length(time) - 1]
-if tend < 339e-9
+if tend < 298e-9
   set tfail = 1
 end
 let c = v(cmp)[length(v(cmp)) - 1] gt ($vd / 2)
@@ -123,10 +126,10 @@ if $ok > 0.5
     set vx = $&vx
     alter @vop[pulse] = [ $vx $vx 200n 200p 200p 99.8n 400n ]
     destroy all
-    tran 0.1n 340n 0 1n
+    tran 0.1n 299n 0 1n
     let tend = 0
     let tend = time[length(time) - 1]
-    if tend < 339e-9
+    if tend < 298e-9
       set tfail = 1
     end
     let c = v(cmp)[length(v(cmp)) - 1] gt ($vd / 2)
