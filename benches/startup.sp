@@ -13,12 +13,12 @@
 
 *---- timing ------------------------------------------------------------------
 * Supplies and IREF ramp from 0 V, then the trim code steps every 500 ns:
-*   window  0    1    2    3    4     5    6    7
-*   code    16   24   16   8    8+H   0    31   0
+*   window  0    1    2    3    4
+*   code    16   24   16   8    8+H
 * Windows 1 to 4 hold the calibration's steps (first decision both ways and the half
-* step), windows 5 to 7 the largest steps of the code range.
+* step).
 .param tramp=100n tedge=200p
-.param t1=1.5u t2=2.0u t3=2.5u t4=3.0u t5=3.5u t6=4.0u t7=4.5u tstop=5.0u
+.param t1=1.5u t2=2.0u t3=2.5u t4=3.0u
 
 *---- supplies and reference --------------------------------------------------
 vdda vdda 0 dc {vdd}  pwl(0 0 {tramp} {vdd})
@@ -28,15 +28,13 @@ rirf vdda iref 100meg
 cirf iref 0 1p
 
 *---- trim inputs, VDDD level through 50 ohm ----------------------------------
-vt0 t0s 0 dc 0 pwl(0 0 {t6} 0 {t6+tedge} {vddd} {t7} {vddd} {t7+tedge} 0)
-vt1 t1s 0 dc 0 pwl(0 0 {t6} 0 {t6+tedge} {vddd} {t7} {vddd} {t7+tedge} 0)
-vt2 t2s 0 dc 0 pwl(0 0 {t6} 0 {t6+tedge} {vddd} {t7} {vddd} {t7+tedge} 0)
+vt0 t0s 0 dc 0
+vt1 t1s 0 dc 0
+vt2 t2s 0 dc 0
 vt3 t3s 0 dc 0 pwl(0 0 {t1} 0 {t1+tedge} {vddd} {t2} {vddd} {t2+tedge} 0
-+                  {t3} 0 {t3+tedge} {vddd} {t5} {vddd} {t5+tedge} 0
-+                  {t6} 0 {t6+tedge} {vddd} {t7} {vddd} {t7+tedge} 0)
-vt4 t4s 0 dc {vddd} pwl(0 0 {tramp} {vddd} {t3} {vddd} {t3+tedge} 0
-+                       {t6} 0 {t6+tedge} {vddd} {t7} {vddd} {t7+tedge} 0)
-vth ths 0 dc 0 pwl(0 0 {t4} 0 {t4+tedge} {vddd} {t5} {vddd} {t5+tedge} 0)
++                  {t3} 0 {t3+tedge} {vddd})
+vt4 t4s 0 dc {vddd} pwl(0 0 {tramp} {vddd} {t3} {vddd} {t3+tedge} 0)
+vth ths 0 dc 0 pwl(0 0 {t4} 0 {t4+tedge} {vddd})
 rt0 t0s t0 50
 rt1 t1s t1 50
 rt2 t2s t2 50
@@ -111,20 +109,17 @@ let vdop = v(vddd)
 set vdstr = $&vdop
 setplot const
 let vd = $vdstr
-let codes = vector(8)
+let codes = vector(5)
 let codes[0] = 16
 let codes[1] = 24
 let codes[2] = 16
 let codes[3] = 8
 let codes[4] = 8
-let codes[5] = 0
-let codes[6] = 31
-let codes[7] = 0
-let half = vector(8)*0
+let half = vector(5)*0
 let half[4] = 1
-let ifin = vector(8)*0
+let ifin = vector(5)*0
 let k = 0
-while k < 8
+while k < 5
   let c = codes[k]
   let b0 = vd*(c - 2*floor(c/2))
   let b1 = vd*(floor(c/2) - 2*floor(c/4))
@@ -153,35 +148,31 @@ echo "ifs_ma = $&ifs"
 
 *---- transient ---------------------------------------------------------------
 save vmp#branch
-tran 0.2n 5u 0 0.5n
+tran 0.2n 3.5u 0 0.5n
 let n = length(time)
 let tend = time[n-1]
-if tend < 4.999u
+if tend < 3.499u
   echo "startup: the transient stopped at $&tend s"
   quit 1
 end
 
 *---- settling of each window -------------------------------------------------
 * The last sample outside +-0.1 % of the window's final value, counted from the window's
-* start to the next sample. A window that never leaves the band, or one of the first five
-* that ends outside it, fails the run. The last three only inform t_trim_full_ns.
+* start to the next sample. A window that never leaves the band, or one that ends outside
+* it, fails the run.
 let iout = vmp#branch
 let index = vector(n)
-let tstart = vector(9)
+let tstart = vector(6)
 let tstart[0] = 0
 let tstart[1] = 1.5u
 let tstart[2] = 2.0u
 let tstart[3] = 2.5u
 let tstart[4] = 3.0u
 let tstart[5] = 3.5u
-let tstart[6] = 4.0u
-let tstart[7] = 4.5u
-let tstart[8] = 5.001u
-let tset = vector(8)*0
-let tau = vector(8)*0
-let full_ok = 1
+let tset = vector(5)*0
+let tau = vector(5)*0
 let k = 0
-while k < 8
+while k < 5
   let ta = tstart[k]
   let tb = tstart[k+1]
   let inwin = (time ge ta) and (time lt tb)
@@ -194,10 +185,7 @@ while k < 8
   end
   if jlast ge jend
     echo "startup: window $&k ends outside the 0.1 % band"
-    if k < 5
-      quit 1
-    end
-    let full_ok = 0
+    quit 1
   end
   let tset[k] = (time[jlast+1] - ta)*1e9
 * time constant between the last exits from the 1 % and the 0.1 % bands
@@ -214,13 +202,9 @@ end
 
 let t_start = tset[0]
 let t_trim = vecmax(tset[1,4])
-let t_trim_full = vecmax(tset[5,7])
 let tau_max = vecmax(tau[1,3])
 echo "t_start_ns = $&t_start"
 echo "t_trim_ns = $&t_trim"
-if full_ok > 0
-  echo "t_trim_full_ns = $&t_trim_full"
-end
 echo "tau_ns = $&tau_max"
 .endc
 .end
