@@ -597,9 +597,9 @@ Power
 Comparator offset
    The comparator runs with its level shifters and real input networks, clocked at 10 MHz. OUTP
    is driven through 250 ohm rppd with 2 pF, as the array presents it, OUTN alike at 250 mV and
-   VREF at 250 mV. Each trial is one transient from reset with OUTP held at one level, three
-   comparisons and CMP read 40 ns after the third, so the kickback of each comparison is inside
-   the trial. After end trials at VREF - 5 mV and VREF + 5 mV, eight halvings find the trip
+   VREF at 250 mV. Each trial is one transient from reset with OUTP held at one level and three
+   comparisons, with CMP read 1 ns before the comparator clock falls on the third, where the
+   calibration samples it, so the kickback of each comparison is inside the trial. After end trials at VREF - 5 mV and VREF + 5 mV, eight halvings find the trip
    point to 0.04 mV. The offset is the trip point minus VREF, with its sign.
 
 Start-up time and trim step settling

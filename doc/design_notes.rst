@@ -249,6 +249,29 @@ static SR stage.
    abstol 1e-10 and vntol 1e-5, ran through; more Newton iterations (itl4 = 50) did not. The
    bench uses the looser abstol and vntol, which lie far below every figure it reads.
 
+6.10 The 1 ns maximum step set most time points of the calibration
+   In the tt run with the extracted array, 3,274 of 8,724 time points lay at the 1 ns maximum
+   step, about 95 in every 100 ns from reset to CLK's start, and the run took 682 s. ngspice
+   takes tstep as the maximum step unless nostepsizelimit is set, and then a fiftieth of the
+   run, and it reads that variable again when a stopped transient resumes. The bench runs reset
+   and the start-up wait with the 80 ns step, stops at 1.75 us (CALCLK edge 15, 300 ns before
+   the first comparison) and goes on with 1 ns. Run alone by signoff sim, it took 604 s of CPU
+   time at tt, 650 s at slow_cold and 665 s at fast_hot, against 682, 717 and 730 s, with every
+   figure the same to its last printed digit.
+
+6.11 The 80 ns step between comparisons stopped the tt run
+   With the 80 ns step also from 40 ns after each trim step to the CALCLK edge before the next
+   comparison, and 1 ns only from 2.0 us, the tt run stopped at 2.061 us, 11 ns after the first
+   comparison, with "timestep too small" at node iref, although the step there was held to
+   1 ns. Whether IREF converges at a comparison depends on the steps that lead into it, so the
+   bench keeps the 1 ns step from 300 ns before the first comparison to the end.
+
+6.12 A later CLK start moved the power figure and saved little
+   CLK was started 150 ns later (3.5025 us, still before the last comparison), which leaves
+   out 30 CLK cycles into the closed gate. The runs took 566 s at tt, 650 s at slow_cold and
+   655 s at fast_hot against 604, 650 and 665 s, and power_mw moved in its fifth digit (6.29883
+   to 6.29845 mW at tt) while every other figure stayed the same. CLK still starts at 3.3525 us.
+
 7. Drawn array
 ==============
 
@@ -279,8 +302,8 @@ static SR stage.
    The first CI run with the extracted array stopped the top bench at fast_hot at 2.36 us with
    "timestep too small" at node iref, during the calibration. A 1 ns maximum step ran through
    (13.1 minutes at fast_hot), and so did abstol 1e-9 with vntol 1e-4 (11.7 minutes), both with
-   the same figures (+0.39 %, code 22). The bench takes the 1 ns step, which leaves the
-   tolerances as they were.
+   the same figures (+0.39 %, code 22). The bench takes the 1 ns step from 300 ns before the
+   first comparison on (note 6.10), which leaves the tolerances as they were.
 
 8. Model and benches
 ====================
