@@ -80,8 +80,9 @@ save vdda vddd outp outn cal_done calclk rst_n i(vdda) i(vddd) i(vip) i(vin)
 
 * The maximum step is a fiftieth of the run (80 ns) through reset and the start-up wait, and
 * 1 ns from CALCLK edge 15 on. ngspice takes tstep as the maximum step unless nostepsizelimit
-* is set, and reads it again on resume. At fast_hot the extracted array stopped with a time
-* step too small during the comparisons with a 2 ns step.
+* is set, and reads it again on resume. Keep 1 ns through the comparisons. With 2 ns the
+* extracted array stopped fast_hot on a time step too small at IREF, and with 80 ns between
+* the comparisons it stopped tt the same way.
 set nostepsizelimit
 stop when time > 1.75u
 tran 1n 3.99u

@@ -272,6 +272,13 @@ static SR stage.
    655 s at fast_hot against 604, 650 and 665 s, and power_mw moved in its fifth digit (6.29883
    to 6.29845 mW at tt) while every other figure stayed the same. CLK still starts at 3.3525 us.
 
+6.13 A 2 ns step with looser tolerances was slower
+   After the 80 ns step of the start-up wait, a 2 ns step from 1.75 us with abstol 1e-9 and
+   vntol 1e-4 (the pair that ran through in note 7.5) took 629 s at tt and 679 s at fast_hot,
+   against 604 and 665 s with 1 ns, and moved power_mw (6.29843 mW at tt) and code_error_lsb
+   (0.04995 LSB at tt). Why it was slower was not looked into. The bench keeps 1 ns, abstol
+   1e-10 and vntol 1e-5.
+
 7. Drawn array
 ==============
 

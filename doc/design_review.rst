@@ -135,7 +135,11 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        the reset test and the stock flow (CI of e6421dd) it took 23 min 58 s and 146
        CPU-minutes, the three top runs 52 of them, above the 90-minute aim (pending row
        ``ci_time``). The linearity sweep went from 55 to 17 CPU-minutes on the way (design
-       notes 8.1).
+       notes 8.1). Since then, single runs of signoff sim (not a CI run) took 604, 650 and
+       665 s of CPU time for the top bench at tt, slow_cold and fast_hot against 682, 717 and
+       730 s (80 ns step in the start-up wait, design notes 6.10), 25 s against 29 s for one
+       offset seed at tt, and 118 s against 165 s for the start-up bench at all three corners,
+       with the same figures.
    * - R15
      - The comparator was a double-tail latch; the specification names a PMOS-input
        StrongARM.
