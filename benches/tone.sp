@@ -15,7 +15,8 @@
 .include ../ip/rhoda_comp.spice
 .include ../ip/rhoda_load.spice
 .param vdd=3.3 vddd=1.2
-* reltol 1e-3 in place of the sign-off's 1e-4: the run takes 21 CPU-minutes at tt.
+* reltol 1e-3 in place of the sign-off's 1e-4: 21.5 CPU-minutes at tt against 48.8, and SFDR moved
+* by 0.03 dB, H2 by 0.6 dB.
 .options klu reltol=1e-3
 
 *---- supplies ----------------------------------------------------------------

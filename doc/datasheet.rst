@@ -47,8 +47,11 @@ OpenROAD flow places and routes it with no violation and positive slack at the s
 Liberty corners, but that layout is not part of the IP's drawing.
 
 A behavioural model in Python takes the current and output conductance of every cell, the
-loads' own I-V, the trim legs, the switching impulses and the output noise from one ngspice run
-at each corner and seed, and gives SFDR, INL and a replay of the calibration on each seed.
+loads' own I-V, the trim legs and the output noise from ngspice runs at each corner and seed,
+with each cell's switching delay and error area from single cells switched through the clock
+tree, the latches and the drivers. It gives SFDR, INL and a replay of the calibration on each
+seed. A tone bench runs the whole signal path with a short coherent record at transistor level,
+and the model's prediction of that record is checked against it.
 
 2. Block diagram and operation
 ==============================
@@ -454,12 +457,28 @@ extracted array and the schematic bias, loads and comparator in the same run.
 
    * - SFDR
      - 409/4096 x 100 MHz, 4096 samples, 5 seeds
-     - 52.5
-     - 52.7
-     - 54.5
+     - CI_SFDR_MIN
+     - CI_SFDR_TYP
+     - CI_SFDR_MAX
      - dBc
-     - 48 min (stretch 56, missed)
+     - 48 min (stretch 56)
      - model
+   * - SFDR, transistor level
+     - 13 cycles in 128 samples (10.16 MHz), record floor 65.0 dBc, tt only
+     -
+     - CI_TONE_SFDR
+     -
+     - dBc
+     - reported
+     - tone, extracted
+   * - Tone agreement
+     - Model against transistors on the same record and run, tt only
+     -
+     - CI_TONE_AGREE
+     -
+     - dB
+     - 3 max, project row
+     - tone, model against extracted
    * - Model agreement
      - Largest abs INL(model) - INL(transistors), same seed, 5 seeds
      - 0.0000004
@@ -657,12 +676,35 @@ Model agreement
    own end-point lines.
 
 SFDR of the model
-   Each sample of the tone is the model's static level plus the switching impulses of the cells
-   that change, spread over the 10 ns period. An impulse is the error area of one cell's step
-   over 5 ns in a switching transient of the array, with the switch gates driven from sources
-   through the latch driver's resistance (binary cells and one unary cell, which stands for all
-   15). Because these gates are not the latches' own, the impulse sum at the 127 to 128
-   transition reads 4.8 to 5.8 pV·s, where the dynamic bench measures 1.36 pV·s.
+   The model gives the continuous differential output over one record of the 409/4096 tone at
+   each corner and seed. Each sample's change of the static level is shared among the cells
+   that switch, in proportion to their signed weights. Each share steps at its cell's own delay
+   and carries its cell's own error area, both taken at the cell's output level from a
+   switching run of the same corner and seed (``model/switching.sp``): the clock tree, the 19
+   latches and their drivers into the extracted array, with one cell switching at a clock edge.
+   Each binary cell is switched on and off, and the first, middle and last unary cells at their
+   own output levels. The delay is from the CLK edge to the output's crossing of the midpoint
+   of the step, and the area is the signed error against the step delayed to that crossing.
+   The unary cells share one layout and driver, and a unary cell takes the values at its own
+   output level from the three measured. A step h and an area A at time t add
+   exp(-j omega t) (h / (j omega) + A) / (N T) to the spectral bin at omega.
+
+SFDR at transistor level
+   The ``tone`` bench drives the whole signal path (decoder, clock tree, latches, extracted
+   array, bias, isolated comparator, loads with 2 pF each) at trim code 16 with a record of 13
+   cycles in 128 samples (10.16 MHz), amplitude 125.25 codes about 127.375, after 8 warm-up
+   samples that repeat the record's end. The spectrum is that of the continuous differential
+   output over exactly one record, from the CLK edge of the record's first sample, resampled at
+   64 points a sample, in bins 1 to 64 (DC excluded, up to 50 MHz), with no window. SFDR, H2
+   and H3 are given in dBc beside the same analysis of the ideal codes held one period each,
+   the record's quantisation floor (SFDR 65.0 dBc). The record's amplitude, offset and phase
+   were chosen for the highest floor that ideal 8-bit codes give on 128 samples.
+
+Tone agreement
+   The tone bench's run ends with the model's switching sequence, and the model predicts the
+   record from those events, with its static levels built from the same events. The figure is
+   the largest difference between the model and the transistors of SFDR, and of H2 and H3 where
+   either of the two stands above the record's floor.
 
 Calibration replay
    The model repeats the search of the calibration logic (five bits from code 16, then the half
@@ -725,8 +767,8 @@ Figure 4 shows the drawn current-cell array.
    from ``make layout`` on commit 9f2de3a. The drawing is DRC clean and LVS matched in
    ``signoff run signoff/rhoda_array.toml`` on that commit.
 
-Figure 5 shows the model's spectrum of the test tone and Figure 6 its INL against the
-transistors on the same seed.
+Figure 5 shows the model's spectrum of the 4096-sample test tone and Figure 6 its INL against
+the transistors on the same seed.
 
 .. figure:: img/spectrum_tt.png
    :width: 600
@@ -740,6 +782,19 @@ transistors on the same seed.
 
    Figure 6. INL of the model and of the transistor sweep (extracted array) in the same run, tt,
    seed 1. Same run and drawing as Figure 5.
+
+Figure 7 shows the tone bench's record at tt: the circuit, the model's prediction from the
+same run and the ideal codes.
+
+.. figure:: img/tone_tt.png
+   :width: 600
+
+   Figure 7. Spectrum of the continuous differential output over one record of 13 cycles in
+   128 samples at tt, in dBc. Transistors with the extracted array and the other blocks as
+   schematics, the model from the same run's switching events, and the ideal codes (the
+   record's floor). From ``make tone`` at tt on commit 96b99aa (SFDR 64.96 dBc, model
+   65.07 dBc), drawn by ``python3 -m rhoda.plot_tone``. The slow_cold and fast_hot runs are
+   in the record "Tone at transistor level at the three corners".
 
 8. Application notes
 ====================

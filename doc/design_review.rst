@@ -201,7 +201,12 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        samples (quantisation floor 65.0 dBc), and the same run ends with the model's switching
        sequence, so the model predicts the record from the same netlist and corner.
      - Row ``tone_agreement`` (at most 3 dB, tt) and the reported row ``tone_sfdr``; the other
-       corners are recorded (the record "Tone at transistor level"). TONE_RESULT
+       corners are recorded (the record "Tone at transistor level at the three corners").
+       ``make tone`` at tt, slow_cold and fast_hot on commit 96b99aa (extracted array with the
+       shield of R23, no mismatch, 2026-12-23): the circuit gives SFDR 64.96, 65.06 and
+       64.97 dBc, the record's floor of 65.0 dBc, with H2 at -70.0, -70.8 and -68.4 dBc and H3
+       at -73.6, -73.5 and -73.5 dBc; the model gives 65.07, 65.08 and 65.03 dBc with H2
+       within 1.1 dB and H3 within 0.6 dB, an agreement of 0.11, 0.03 and 0.06 dB. CI_TONE
    * - R22
      - CAL_DONE was a decode of the two state bits and fed the first CLK flop's D. SEARCH to
        FINAL changes both bits on one CALCLK edge (34), so a false pulse could be captured:

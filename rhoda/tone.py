@@ -5,6 +5,7 @@
 
 usage: python3 -m rhoda.tone [--folder DIR]           figures of a tone run (post script)
        python3 -m rhoda.tone --write-deck benches/tone.sp   rewrite the deck's drive section
+       python3 -m rhoda.tone --search                  the record search, best floors first
 
 The record is 13 cycles in 128 samples at 100 MS/s (10.16 MHz). Its amplitude, offset and
 phase were chosen by a search over ideal 8-bit codes for the highest quantisation floor, so
@@ -82,7 +83,7 @@ def spurs(power, cycles=CYCLES):
 
     def harmonic(h):
         k = h * cycles % samples
-        return power[min(k, samples - k)]
+        return max(power[min(k, samples - k)], 1e-30 * power[cycles])
 
     others = np.delete(power[1:], cycles - 1)
     return {
@@ -127,6 +128,22 @@ def agreement(model, transistors, floor):
     return worst, judged
 
 
+def search(best=5):
+    """Floors of ideal codes over amplitude, offset and phase (phase within one sample step,
+    since 13 and 128 share no factor), highest first."""
+    t, _ = held_output(np.zeros(SAMPLES))
+    results = []
+    for amplitude in np.arange(118, 127.51, 0.25):
+        for offset in np.arange(127, 128.01, 0.125):
+            for phase in np.arange(8) * math.pi / 512:
+                codes = record_codes(amplitude=amplitude, offset=offset, phase=phase)
+                _, v = held_output(codes)
+                floor = spurs(record_spectrum(t, v, 0.0))["sfdr_dbc"]
+                results.append((floor, amplitude, offset, phase))
+    results.sort(reverse=True)
+    return results[:best]
+
+
 #---- deck ----------------------------------------------------------------------
 BEGIN = "*---- drive: generated, do not edit ----"
 END = "*---- end of drive ----"
@@ -166,8 +183,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rhoda.tone", description=__doc__.split("\n")[0])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--write-deck", metavar="DECK")
+    parser.add_argument("--search", action="store_true")
     args = parser.parse_args(argv)
     try:
+        if args.search:
+            for floor, amplitude, offset, phase in search():
+                print(f"floor {floor:.2f} dBc  amplitude {amplitude:g}  offset {offset:g}  "
+                      f"phase {phase * 512 / math.pi:g} pi/512")
+            return 0
         if args.write_deck:
             write_section(args.write_deck, drive_lines(drive_codes()))
             return 0

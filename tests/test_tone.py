@@ -78,3 +78,10 @@ def test_agreement_judges_harmonics_above_the_floor_only():
 def test_post_script_fails_without_its_file(tmp_path, capsys):
     assert tone.main(["--folder", str(tmp_path)]) == 1
     assert "tone.txt" in capsys.readouterr().err
+
+
+def test_the_record_is_the_search_best():
+    floor, amplitude, offset, phase = tone.search(best=4)[1]
+    assert floor == pytest.approx(tone.floor_figures()["sfdr_dbc"])
+    assert (amplitude, offset) == (tone.AMPLITUDE, tone.OFFSET)
+    assert phase == pytest.approx(tone.PHASE)
