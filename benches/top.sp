@@ -76,19 +76,8 @@ ccd cal_done 0 10f
 .control
 set num_threads=1
 save vdda vddd outp outn cal_done calclk rst_n i(vdda) i(vddd) i(vip) i(vin)
-+ xcore.trim0 xcore.trim1 xcore.trim2 xcore.trim3 xcore.trim4
-
-* The maximum step is a fiftieth of the run (80 ns) through reset and the start-up wait, and
-* 1 ns from CALCLK edge 15 on. ngspice takes tstep as the maximum step unless nostepsizelimit
-* is set, and reads it again on resume. Keep 1 ns through the comparisons. With 2 ns the
-* extracted array stopped fast_hot on a time step too small at IREF, and with 80 ns between
-* the comparisons it stopped tt the same way.
-set nostepsizelimit
-stop when time > 1.75u
-tran 1n 3.99u
-unset nostepsizelimit
-delete all
-resume
++ xcore.trim0 xcore.trim1 xcore.trim2 xcore.trim3 xcore.trim4 xcore.force_fs
+tran 0.5n 3.99u 0 1n
 let vd = v(outp) - v(outn)
 let pw = -(v(vdda) * i(vdda) + v(vddd) * i(vddd))
 let hv = vecmax(v(vddd)) / 2

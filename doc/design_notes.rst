@@ -270,22 +270,22 @@ static SR stage.
    abstol 1e-10 and vntol 1e-5, ran through; more Newton iterations (itl4 = 50) did not. The
    bench uses the looser abstol and vntol, which lie far below every figure it reads.
 
-6.10 The 1 ns maximum step set most time points of the calibration
+6.10 An 80 ns step through the start-up wait stopped the run once the circuit changed
    In the tt run with the extracted array, 3,274 of 8,724 time points lay at the 1 ns maximum
    step, about 95 in every 100 ns from reset to CLK's start, and the run took 682 s. ngspice
-   takes tstep as the maximum step unless nostepsizelimit is set, and then a fiftieth of the
-   run, and it reads that variable again when a stopped transient resumes. The bench runs reset
-   and the start-up wait with the 80 ns step, stops at 1.75 us (CALCLK edge 15, 300 ns before
-   the first comparison) and goes on with 1 ns. Run alone by signoff sim, it took 604 s of CPU
-   time at tt, 650 s at slow_cold and 665 s at fast_hot, against 682, 717 and 730 s, with every
-   figure the same to its last printed digit.
+   takes tstep as the maximum step unless nostepsizelimit is set, and it reads that variable
+   again when a stopped transient resumes. Reset and the start-up wait were run with an 80 ns
+   step up to 1.75 us (CALCLK edge 15, 300 ns before the first comparison) and 1 ns after it.
+   Alone this took 604, 650 and 665 s at tt, slow_cold and fast_hot against 682, 717 and 730 s
+   with every figure the same. With the array's VCAS shield and CAL_DONE from its own flop the
+   CI run of 5ebb622 then stopped at tt at 2.061 us and at fast_hot at 2.961 us with "timestep
+   too small" at node iref. The bench went back to the 1 ns step over the whole run.
 
 6.11 The 80 ns step between comparisons stopped the tt run
    With the 80 ns step also from 40 ns after each trim step to the CALCLK edge before the next
    comparison, and 1 ns only from 2.0 us, the tt run stopped at 2.061 us, 11 ns after the first
    comparison, with "timestep too small" at node iref, although the step there was held to
-   1 ns. Whether IREF converges at a comparison depends on the steps that lead into it, so the
-   bench keeps the 1 ns step from 300 ns before the first comparison to the end.
+   1 ns. Whether IREF converges at a comparison depends on the steps that lead into it.
 
 6.12 A later CLK start moved the power figure and saved little
    CLK was started 150 ns later (3.5025 us, still before the last comparison), which leaves
@@ -330,8 +330,8 @@ static SR stage.
    The first CI run with the extracted array stopped the top bench at fast_hot at 2.36 us with
    "timestep too small" at node iref, during the calibration. A 1 ns maximum step ran through
    (13.1 minutes at fast_hot), and so did abstol 1e-9 with vntol 1e-4 (11.7 minutes), both with
-   the same figures (+0.39 %, code 22). The bench takes the 1 ns step from 300 ns before the
-   first comparison on (note 6.10), which leaves the tolerances as they were.
+   the same figures (+0.39 %, code 22). The bench takes the 1 ns step over the whole run, which
+   leaves the tolerances as they were (note 6.10).
 
 7.6 The SP gates kicked VCAS at every full-scale step
    With the extracted array the output still moved by about 0.016 LSB a period while a code was
