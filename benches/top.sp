@@ -13,9 +13,10 @@
 * KLU and reltol 1e-3 cut the run time several times against the sign-off's own options, and
 * every figure is read in a settled window far above abstol and vntol. Keep ngspice's own
 * trtol: at 10 it let a trim flop of the logic flip without a clock edge at fast_hot. With the
-* default abstol and vntol the run stopped on a time step too small at a trim step. rshunt
-* keeps the matrix regular while the trim shifters' weak latches switch.
-.options klu reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
+* default abstol and vntol the run stopped on a time step too small at a trim step, and with
+* 1e-10 and 1e-5 at slow_cold and fast_hot at node iref once CAL_DONE came from its own flop.
+* rshunt keeps the matrix regular while the trim shifters' weak latches switch.
+.options klu reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e12
 * starting guess for the IREF pin, which lies at 1.5 .. 2.0 V over the corners; the operating
 * point at slow_cold fails without it
 .nodeset v(iref)=1.9

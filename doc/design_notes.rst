@@ -300,6 +300,16 @@ static SR stage.
    (0.04995 LSB at tt). Why it was slower was not looked into. The bench keeps 1 ns, abstol
    1e-10 and vntol 1e-5.
 
+6.14 Time step too small at node iref at slow_cold and fast_hot
+   With CAL_DONE from its own CALCLK flop (design review R22) and the array's VCAS shield, the
+   CI run of b095f75 stopped the top bench at slow_cold at 2.358 us and at fast_hot at
+   2.961 us with "timestep too small" at node iref, with the 1 ns step and abstol 1e-10, vntol
+   1e-5 (tt ran through). abstol 1e-9 with vntol 1e-4, the pair that also ran through in note
+   7.5, ran all three corners through: -0.049 %, +0.235 % and +0.361 % after calibration, codes
+   16, 11 and 22, as the runs with the tighter pair gave where they ran (tt of that CI run,
+   slow_cold of the run before it). The settled code error at tt moved from 0.00182 to
+   0.00177 LSB and the power from 6.29865 to 6.2983 mW. The bench now takes that pair.
+
 7. Drawn array
 ==============
 
