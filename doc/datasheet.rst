@@ -286,7 +286,7 @@ fixed seeds at each corner.
 5. Specifications
 =================
 
-The table gives the figures of the sign-off run in CI on commit e6421dd (2026-12-23). Typ is the
+The table gives the figures of the CI run of commit 3d152f0 (2026-12-24). Typ is the
 figure at tt. Min and max are the extremes over the three corners and, where mismatch applies,
 over the 10 seeds at each corner. A row run at fewer corners names them in its conditions.
 Limits are the specification's, except those marked as a project row (a row that the project
@@ -298,7 +298,7 @@ drawn and extracted array with the other blocks of the bench as schematics. Sche
 schematic netlists only. Model is the behavioural model, with its block data simulated on the
 extracted array and the schematic bias, loads and comparator in the same run.
 
-.. list-table:: Specifications (CI of e6421dd, signoff run)
+.. list-table:: Specifications (CI of 3d152f0, signoff run)
    :header-rows: 1
    :widths: 20 22 8 10 8 7 10 15
 
@@ -312,9 +312,9 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - Source
    * - Full-scale error after calibration
      - Worse of OUTP and OUTN against 250 mV
-     - -0.08
-     - -0.08
-     - +0.39
+     - -0.05
+     - -0.05
+     - +0.36
      - %
      - -3 to 3
      - top, transistors
@@ -330,7 +330,7 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - OUTP at code 255
      - 0.921
      - 1.000
-     - 1.094
+     - 1.093
      - mA
      - reported
      - top, transistors
@@ -352,9 +352,9 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - top, transistors
    * - Settled code error
      - Code sequence at 100 MS/s, end-point line
-     - 0.047
-     - 0.050
-     - 0.050
+     - 0.0018
+     - 0.0018
+     - 0.0028
      - LSB
      - 0.5 max
      - top, transistors
@@ -386,23 +386,23 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - Code 0 to 255, slow_cold only
      -
      -
-     - 5.40
+     - 5.41
      - ns
      - 8 max
      - dynamic, extracted
    * - Glitch area
      - Code 127 to 128, tt only
      -
-     - 1.36
+     - 1.33
      -
      - pV·s
      - 10 max
      - dynamic, extracted
    * - Excursion with the code held
      - Codes 0 and 255, tt and slow_cold
-     - 0.039
-     - 0.049
-     - 0.049
+     - 0.047
+     - 0.056
+     - 0.056
      - LSB
      - 0.1 max, project row
      - dynamic, extracted
@@ -457,16 +457,16 @@ extracted array and the schematic bias, loads and comparator in the same run.
 
    * - SFDR
      - 409/4096 x 100 MHz, 4096 samples, 5 seeds
-     - CI_SFDR_MIN
-     - CI_SFDR_TYP
-     - CI_SFDR_MAX
+     - 69.14
+     - 69.20
+     - 69.28
      - dBc
      - 48 min (stretch 56)
      - model
    * - SFDR, transistor level
      - 13 cycles in 128 samples (10.16 MHz), record floor 65.0 dBc, tt only
      -
-     - CI_TONE_SFDR
+     - 64.96
      -
      - dBc
      - reported
@@ -474,7 +474,7 @@ extracted array and the schematic bias, loads and comparator in the same run.
    * - Tone agreement
      - Model against transistors on the same record and run, tt only
      -
-     - CI_TONE_AGREE
+     - 0.11
      -
      - dB
      - 3 max, project row
@@ -733,7 +733,7 @@ Figure 1 shows INL and DNL against code for the 10 mismatch seeds at tt.
    :width: 600
 
    Figure 1. INL and DNL at tt, 10 seeds, with the limits dotted. Extracted array with the bias
-   and loads as schematics, from the ``linearity`` runs of the CI sign-off of d8b5176. Drawn by
+   and loads as schematics, from the ``linearity`` runs of the CI of 3d152f0. Drawn by
    ``python3 -m rhoda.plot_linearity`` from those run folders.
 
 Figure 2 shows the full-scale step at slow_cold that sets the settling time.
@@ -755,7 +755,7 @@ Figure 3 shows the whole circuit through reset, calibration and the code sequenc
    Figure 3. OUTP and OUTN, the trim code and CAL_DONE through calibration, then the
    differential output of the code sequence at 100 MS/s. Transistors, whole circuit (extracted
    array, other blocks as schematics, the calibration logic as synthesised cells), from the
-   ``top`` run at tt of the CI sign-off of d8b5176. Drawn by ``python3 -m rhoda.plot_top``.
+   ``top`` run at tt of the CI of 3d152f0. Drawn by ``python3 -m rhoda.plot_top``.
 
 Figure 4 shows the drawn current-cell array.
 
@@ -773,9 +773,10 @@ the transistors on the same seed.
 .. figure:: img/spectrum_tt.png
    :width: 600
 
-   Figure 5. Model spectrum at tt, seed 1. The second harmonic at 20 MHz is the largest spur.
-   From the ``model`` run at tt, seed 1, of the CI sign-off of e6421dd, drawn by ``make
-   model-plots``.
+   Figure 5. Model spectrum at tt, seed 1, over 4096 samples. The largest spurs are the
+   record's quantisation (69.2 dBc for ideal codes), and the harmonics from mismatch and
+   switching lie below them. From the ``model`` run at tt, seed 1, of the CI of 3d152f0, drawn by
+   ``make model-plots``.
 
 .. figure:: img/model_inl_tt.png
    :width: 600

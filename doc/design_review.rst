@@ -125,7 +125,7 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
      - A static SR latch between the flip-flop and the drivers, so the drivers' inputs change
        only with the data.
      - The dynamic bench prints the largest excursion over a period with the code held
-       (budget 0.1 LSB); row ``settling``. Excursion 0.049 LSB at tt and 0.039 LSB at slow_cold with the extracted array (row ``excursion``, at most 0.1 LSB); settling now measures the step, 5.40 ns at slow_cold extracted.
+       (budget 0.1 LSB); row ``settling``. Excursion 0.056 LSB at tt and 0.047 LSB at slow_cold with the extracted array and its VCAS shield (row ``excursion``, at most 0.1 LSB, CI of 3d152f0; 0.049 and 0.039 LSB before the shield, see R23); settling measures the step, 5.41 ns at slow_cold extracted.
    * - R14
      - One whole-circuit run took 60 minutes per corner and the sign-off about 230
        CPU-minutes, more than CI's 120 minutes on two cores.
@@ -138,11 +138,12 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        the reset test and the stock flow (CI of e6421dd) it took 23 min 58 s and 146
        CPU-minutes, the three top runs 52 of them, above the 90-minute aim (pending row
        ``ci_time``). The linearity sweep went from 55 to 17 CPU-minutes on the way (design
-       notes 8.1). Since then, single runs of signoff sim (not a CI run) took 604, 650 and
-       665 s of CPU time for the top bench at tt, slow_cold and fast_hot against 682, 717 and
-       730 s (80 ns step in the start-up wait, design notes 6.10), 25 s against 29 s for one
-       offset seed at tt, and 118 s against 165 s for the start-up bench at all three corners,
-       with the same figures.
+       notes 8.1). With the tone bench and the model's switching through the latches (R21), the
+       CI of 3d152f0 took 35 min 48 s and 124 CPU-minutes, about model 39, top 31, tone 19,
+       comp_offset 13, linearity 9 and dynamic 4 from the run folders' file times; the top
+       bench is back to its 1 ns step with looser abstol and vntol (design notes 6.10, 6.14),
+       and the comparator offset trials end before the third comparison's reset (6 to 13 %
+       less per seed).
    * - R15
      - The comparator was a double-tail latch; the specification names a PMOS-input
        StrongARM.
@@ -206,7 +207,10 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        shield of R23, no mismatch, 2026-12-23): the circuit gives SFDR 64.96, 65.06 and
        64.97 dBc, the record's floor of 65.0 dBc, with H2 at -70.0, -70.8 and -68.4 dBc and H3
        at -73.6, -73.5 and -73.5 dBc; the model gives 65.07, 65.08 and 65.03 dBc with H2
-       within 1.1 dB and H3 within 0.6 dB, an agreement of 0.11, 0.03 and 0.06 dB. CI_TONE
+       within 1.1 dB and H3 within 0.6 dB, an agreement of 0.11, 0.03 and 0.06 dB. In the CI of 3d152f0 at
+       tt: SFDR 64.96 dBc, H2 -70.0 dBc, model 65.07 dBc, agreement 0.11 dB; the model over
+       4096 samples gives 69.14 to 69.28 dBc at every corner and seed, that record's floor
+       (69.2 dBc), where it gave 52.5 to 54.5 dBc before.
    * - R22
      - CAL_DONE was a decode of the two state bits and fed the first CLK flop's D. SEARCH to
        FINAL changes both bits on one CALCLK edge (34), so a false pulse could be captured:
@@ -223,7 +227,12 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        done_sync[0] from the Q of the CALCLK flop cal_done). It rejects the planted netlist
        with CAL_DONE through an AND gate, and the netlist of the previous RTL (D from an
        inverter). At commit 2d35e61, ``make flow``: 0 route violations, setup slack 7.085 ns,
-       hold slack 0.116 ns, and the check passes on the routed netlist.
+       hold slack 0.116 ns, and the check passes on the routed netlist. With the flop in the synthesised
+       netlist the whole circuit stopped at slow_cold and fast_hot with a time step too small
+       at node iref, a numerical event that the top bench's abstol and vntol now avoid (design
+       notes 6.14). In the CI of 3d152f0
+       ``cal_rtl`` (0 failures), ``cal_reset`` (0), the crossing check (pytest), the flow
+       (7.085 and 0.116 ns) and the top bench at every corner (code 16, 11, 22, cycle 36) pass.
    * - R23
      - After the 0 to 255 step the output still moved about 0.016 LSB a period over the held
        periods (extracted array), and the settling figure took its final value within the

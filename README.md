@@ -15,9 +15,12 @@ order (`layout/rhoda_array.py`), DRC and LVS clean and extracted, and every benc
 array simulates its extracted netlist; the other blocks are schematics with junction areas and
 estimated wire loads. The calibration logic passes a reset test in Icarus and goes through the
 kit's stock OpenROAD flow. The Python model (`model/`) takes each cell's current and output
-conductance, the loads, the trim legs, the switching impulses and the noise from one ngspice
-run per corner and seed, and gives SFDR, its INL against the transistors of the same run and a
-replay of the calibration. What is not met stands in `signoff/pending`.
+conductance, the loads, the trim legs and the noise from ngspice runs at each corner and seed,
+and each cell's switching delay and error area from single cells switched through the clock
+tree, the latches and the drivers. It gives SFDR, its INL against the transistors of the same
+run and a replay of the calibration. A tone bench runs the whole signal path at transistor
+level with a coherent 128-sample record, and the model's prediction of that record is held to
+it by a row. What is not met stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -51,69 +54,83 @@ and the ports of the leaf blocks in `doc/interfaces.rst`. The design review is
 
 ## Results
 
-Every figure below comes from one run: the CI sign-off of commit e6421dd on 2026-12-23
-(`.ci/run` in a fresh clone with an empty HOME on this machine, 8 cores; `signoff run
-signoff/rhoda.toml` and `signoff run signoff/rhoda_array.toml`). Both configurations gave
-SIGNOFF PASS. That run took 23 min 58 s of wall time and 146 CPU-minutes of all its processes
-(user time, ngspice the most of it), against the 90 ngspice CPU-minutes aimed at (pending row
-`ci_time`). The current-cell array is the drawn and extracted one (Magic, capacitance only,
-parallel tiles merged) in every bench that holds it; the other blocks are schematics with
-junction areas and estimated wire loads, and the calibration logic runs as synthesised sg13g2
-cells. Model rows come from the model bench, whose block data are simulated in the same run.
-Where a row asks for mismatch, 10 fixed seeds per corner (5 for the model rows); the figure is
-the range over them. The settling, glitch and excursion rows name tt and slow_cold only. Every
-figure that the run of d8b5176 also made came out the same.
+Every figure below comes from one run: the CI of commit 3d152f0 on 2026-12-24 (`.ci/run` in a
+fresh clone with an empty HOME on this machine, 8 cores; `signoff run signoff/rhoda.toml` and
+`signoff run signoff/rhoda_array.toml`). Both configurations gave SIGNOFF PASS, 26 of 26 rows
+of the first. That run took 35 min 48 s of wall time and 124 CPU-minutes of all its processes
+(user time, ngspice the most of it), over the 112 CPU-minutes of the run before the tone bench
+and the 90 aimed at (pending row `ci_time`). The current-cell array is the drawn and extracted
+one (Magic, capacitance only, parallel tiles merged, with the VDDA shield between its cascodes
+and OUTP switches) in every bench that holds it; the other blocks are schematics with junction
+areas and estimated wire loads, and the calibration logic runs as synthesised sg13g2 cells.
+Model rows come from the model bench, whose block data and switching events are simulated in
+the same run. Where a row asks for mismatch, 10 fixed seeds per corner (5 for the model rows);
+the figure is the range over them. The settling, glitch and excursion rows name tt and
+slow_cold only, and the tone rows tt only.
 
 | Row (limit) | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| Full-scale error after calibration, worse side (±3 %) | -0.08 % | +0.26 % | +0.39 % | top, whole circuit |
+| Full-scale error after calibration, worse side (±3 %) | -0.05 % | +0.24 % | +0.36 % | top, whole circuit |
 | Full-scale error before calibration (reported) | -0.05 % | +8.69 % | -8.18 % | top |
-| Full-scale current after calibration (reported) | 1.000 mA | 0.921 mA | 1.094 mA | top |
+| Full-scale current after calibration (reported) | 1.000 mA | 0.921 mA | 1.093 mA | top |
 | Calibration clocks from reset release (≤ 48) | 36 | 36 | 36 | top |
 | Trim code left by calibration (1 .. 30) | 16 | 11 | 22 | top |
 | Power, both supplies, converting at 100 MS/s (≤ 9 mW at tt) | 6.30 mW | — | — | top |
-| Worst settled code error, end-point line (≤ 0.5 LSB) | 0.050 LSB | 0.047 LSB | 0.049 LSB | top |
+| Worst settled code error, end-point line (≤ 0.5 LSB) | 0.0018 LSB | 0.0021 LSB | 0.0028 LSB | top |
 | Comparator offset (±4 mV) | -0.41 mV .. 0.88 mV | -0.53 mV .. 0.76 mV | -0.33 mV .. 1.07 mV | comp_offset |
 | Largest abs DNL (≤ 0.6 LSB) | 0.054 .. 0.152 | 0.058 .. 0.162 | 0.049 .. 0.138 | linearity |
-| Largest abs INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.081 .. 0.138 | 0.081 .. 0.146 | 0.079 .. 0.128 | linearity |
-| Settling 0 → 255 to 0.5 LSB (≤ 8 ns at slow_cold, extracted array) | — | 5.40 ns | — | dynamic |
-| Glitch 127 → 128 (≤ 10 pV·s at tt, extracted array) | 1.36 pV·s | — | — | dynamic |
-| Largest excursion with the code held (own row, R13, ≤ 0.1 LSB) | 0.049 LSB | 0.039 LSB | — | dynamic |
+| Largest abs INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.081 .. 0.138 | 0.081 .. 0.146 | 0.079 .. 0.129 | linearity |
+| Settling 0 → 255 to 0.5 LSB (≤ 8 ns at slow_cold, extracted array) | — | 5.41 ns | — | dynamic |
+| Glitch 127 → 128 (≤ 10 pV·s at tt, extracted array) | 1.33 pV·s | — | — | dynamic |
+| Largest excursion with the code held (own row, R13, ≤ 0.1 LSB) | 0.056 LSB | 0.047 LSB | — | dynamic |
 | Every trim code within 1 % of (48 + c)/64 (own row, R1) | 0.21 % | 0.17 % | 0.26 % | bias_trim |
 | Start-up from supplies and IREF ramping, to 0.1 % (own row, R11, ≤ 900 ns) | 778 ns | 794 ns | 784 ns | startup |
 | Trim step settling to 0.1 % (own row, R18, ≤ 250 ns) | 171 ns | 142 ns | 218 ns | startup |
 | Calibration logic bench (0 failures) | 0 of 165 cases | — | — | cal_rtl (RTL in Icarus) |
-| Outputs unknown after reset from an unknown start (0) | 0 of 10 | — | — | cal_reset (RTL in Icarus) |
+| Outputs unknown after reset from an unknown start (0) | 0 | — | — | cal_reset (RTL in Icarus) |
 | Violations after routing, stock OpenROAD flow (0) | 0 | — | — | cal_flow |
-| Worst setup slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 7.11 ns | — | — | cal_flow |
-| Worst hold slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.115 ns | — | — | cal_flow |
-| SFDR, 409/4096 x 100 MHz, 4096 samples (≥ 48 dBc; stretch 56, missed) | 52.7 .. 53.9 dBc | 53.3 .. 54.5 dBc | 52.5 .. 53.5 dBc | model |
-| Largest abs INL(model) - INL(transistors), same seed (≤ 0.15 LSB) | 3.0e-6 LSB | 4.3e-7 LSB | 9.9e-4 LSB | model |
+| Worst setup slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 7.085 ns | — | — | cal_flow |
+| Worst hold slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.116 ns | — | — | cal_flow |
+| SFDR, 409/4096 x 100 MHz, 4096 samples (≥ 48 dBc; stretch 56) | 69.20 .. 69.28 dBc | 69.14 .. 69.26 dBc | 69.20 .. 69.27 dBc | model |
+| Largest abs INL(model) - INL(transistors), same seed (≤ 0.15 LSB) | 3.1e-6 LSB | 4.3e-7 LSB | 9.9e-4 LSB | model |
 | Full-scale error after the calibration replayed per seed, worse side (own row, R2, ±3 %) | -0.85 .. +0.89 % | -0.80 .. +0.94 % | -0.15 .. +0.91 % | model |
 | Load match on the seeds (own row, R2, ≤ 0.3 %) | 0.028 .. 0.131 % | — | — | model |
+| Tone, model against transistors on the same record (own row, R21, ≤ 3 dB) | 0.11 dB | — | — | tone, extracted array |
+| SFDR at transistor level, 13 in 128 samples, floor 65.0 dBc (reported) | 64.96 dBc | — | — | tone, extracted array |
 
 From the dynamic bench of the same run (extracted array): CLK to switch gate 1.52 ns at tt and
 1.92 ns at slow_cold (R20, budget 2.0 ns); the IP's own output capacitance 132 fF on OUTP and
-193 fF on OUTN (R8, budget 2.5 pF with the 2 pF load); the spread of switch-gate edges 30 ps on
-SP and 107 ps on SN at tt, 132 ps on SN at slow_cold, over the design review's 100 ps budget
-(R7, recorded, not mended). The drawn array is 234 um x 299 um with its cascode row, DRC clean
-and LVS matched in the same run; the planted layout fault (M6u sources left off VB2) is caught
-by LVS.
+193 fF on OUTN at tt (R8, budget 2.5 pF with the 2 pF load); the change of the settled level
+over the three periods that hold 255, 0.0004 LSB at tt and 0.0011 LSB at slow_cold (R23); the
+spread of switch-gate edges 30 ps on SP and 107 ps on SN at tt, 132 ps on SN at slow_cold, over
+the design review's 100 ps budget (R7, recorded, not mended). The drawn array is 234 um x
+299 um with its cascode row, DRC clean and LVS matched in the same run; the planted layout fault
+(M6u sources left off VB2) is caught by LVS.
 
 One `top` run (3.99 us of the whole circuit, with CLK running only for the last 0.64 us, at
-most 1 ns a step) took 17 to 18 minutes at each corner in that CI run, the three corners side by
-side with the other benches. Counted from the run folders, the CPU time went to top (52
-minutes), model (32), comp_offset (23), linearity (17), dynamic (7), startup (4), bias_trim
-(3), the stock flow (2) and the planted faults; this stands on the pending list (`ci_time`).
+most 1 ns a step) took about 10 minutes at each corner in that CI run, the three corners side
+by side with the other benches, and the tone run about 19 minutes at the end of it. From the
+times of the run folders' files, the CPU time went to model (about 39 minutes), top (31), tone
+(19), comp_offset (13), linearity (9), dynamic (4) and the rest (startup, bias_trim, the stock
+flow, the planted faults) under 10; this stands on the pending list (`ci_time`).
 All four planted faults of the two sign-offs were caught.
 
-The model bench also prints, outside any row: SFDR of the static levels alone 67.3 to 67.5 dBc,
-so the switching impulses set SFDR (the second harmonic, from the impulses' on and off
-asymmetry); the impulse sum at the 127 to 128 transition 4.8 to 5.8 pV·s, against 1.36 pV·s in
-the dynamic bench, because the model's switching transient drives the switch gates from
-sources and not from the latches; an output noise estimate from .noise at code 128, 10 kHz to
-50 MHz, of 22.6 to 24.5 uV rms; and the comparator offset of each seed, 0.039 mV steps of the
-bisection, from -0.10 to +0.92 mV. The cal_flow run (the kit's ORFS for ihp-sg13g2, synthesis to
+The `tone` bench (tt in CI) drives the whole signal path with 13 cycles in 128 samples
+(10.16 MHz), a record whose quantisation floor is 65.0 dBc, and reads the spectrum of the
+continuous differential output over exactly one record. The circuit gives SFDR 64.96 dBc, the
+floor, with its own H2 at -70.0 dBc and H3 at -73.6 dBc; the model, from the switching events at
+the end of the same run, gives 65.07 dBc (row `tone_agreement`, 0.11 dB against at most 3).
+Run once at slow_cold and fast_hot outside CI, the circuit gives 65.06 and 64.97 dBc with H2 at
+-70.8 and -68.4 dBc, and the model agrees within 0.03 and 0.06 dB (runs/tone.md). The model's
+4096-sample tone gives 69.1 to 69.3 dBc at every corner and seed, the quantisation floor of that
+record (69.2 dBc for ideal codes), with H2 from -79.5 to -69.4 dBc and H3 from -78.1 to -69.1 dBc;
+with the static levels alone it gives the same. In the model's switching runs the output
+delay from the CLK edge spreads by 465 to 497 ps over the cells when they turn on and by 168
+to 205 ps when they turn off. Most of it is the binary cells, whose small steps cross their
+midpoint later than the unary cells' (the LSB cell about 460 ps after a unary cell at tt); the
+unary cells lie within 6 ps of each other. The model bench also gives an output noise
+estimate from .noise at code 128, 10 kHz to 50 MHz, of 22.6 to 24.5 uV rms, and the comparator offset
+of each seed, 0.039 mV steps of the bisection, from -0.10 to +0.92 mV. The cal_flow run (the kit's ORFS for ihp-sg13g2, synthesis to
 GDS, two threads) took about 2 minutes. Its slack is the worst of the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty corners of sg13g2_stdcell after routing. The setup figure is the
 path to CKEN against a 2 ns output budget in the 10 ns CLK period, and the hold figure is a
@@ -132,19 +149,27 @@ rejection of 39.7, 36.0 and 41.9 dB, and the worst pair of seeds (1.67 % apart a
 ![Calibration and output of the whole circuit at tt](doc/img/top_tt.png)
 
 *The whole circuit at tt (extracted array, other blocks schematic): reset, calibration (trim code against time, CAL_DONE at
-cycle 36), then the code sequence at 100 MS/s. From the `top` run of the CI sign-off of d8b5176 (same circuit and figures),
+cycle 36), then the code sequence at 100 MS/s. From the `top` run of the CI of 3d152f0,
 drawn by `python3 -m rhoda.plot_top`.*
 
 ![INL and DNL at tt over 10 seeds](doc/img/linearity_tt.png)
 
 *INL and DNL against code at tt, 10 mismatch seeds (extracted array), from the `linearity` runs of
-the CI sign-off of d8b5176, drawn by `python3 -m rhoda.plot_linearity`.*
+the CI of 3d152f0, drawn by `python3 -m rhoda.plot_linearity`.*
+
+![Tone at transistor level, tt](doc/img/tone_tt.png)
+
+*The tone bench's record at tt: the circuit (transistors, extracted array, other blocks as
+schematics), the model's prediction from the switching events of the same run, and the ideal
+codes (the record's floor). From `make tone` at tt on commit 96b99aa, drawn by
+`python3 -m rhoda.plot_tone`.*
 
 ![Model spectrum at tt, seed 1](doc/img/spectrum_tt.png)
 
 *The model's spectrum of the 409/4096 x 100 MHz tone over 4096 samples, at tt, seed 1 (model,
-from block data of the extracted array, schematic bias and loads), from the model run of the CI
-sign-off of e6421dd, drawn by `make model-plots`. The largest spur is the second harmonic.*
+from block data and switching events of the extracted array with the other blocks as
+schematics), from the model run of the CI of 3d152f0, drawn by `make model-plots`. The
+largest spurs are the record's quantisation.*
 
 ![Model INL against the transistors](doc/img/model_inl_tt.png)
 
@@ -200,6 +225,11 @@ On a fresh machine:
 - `make model-plots`, after `make signoff`, draws the model's spectrum and its INL against the
   transistors (`doc/img/spectrum_tt.png`, `doc/img/model_inl_tt.png`) from the model run at tt,
   seed 1. One model run alone is `signoff sim signoff/rhoda.toml model --corner tt`.
+- `make tone` runs the `tone` bench at one corner (tt, or `make tone CORNER=slow_cold`), about
+  21 CPU-minutes at tt: the whole signal path with the 13-in-128 record, its SFDR, H2 and H3
+  beside the record's floor and the model's prediction, and a plot of the three spectra in
+  `build/sim/tone_tt.png`. `python3 -m rhoda.tone --search` repeats the search that chose the
+  record, and `--write-deck benches/tone.sp` writes the deck's drive section.
 - `make iq` runs the model bench on 10 seeds at tt and 5 at slow_cold and fast_hot (two
   cores, about 32 CPU-minutes) and prints, for each corner, the sigma of the gain ratio of two
   calibrated instances, the worst pair of seeds and the image rejection of each
@@ -217,10 +247,10 @@ On a fresh machine:
 | `rtl/` | calibration logic, its synthesis script, the netlist-to-SPICE converter and the check that CAL_DONE enters the CLK domain straight from a CALCLK flop (`check_cdc.py`) |
 | `flow/` | the calibration logic's stock OpenROAD flow: its script, `config.mk` and SDC |
 | `benches/` | plain ngspice decks (and the logic bench), named as the sign-off rows name them, and the decks of the recorded runs |
-| `rhoda/` | measurement code (INL/DNL, settling, glitch, excursion), the plots and the progress watcher of `make sim` |
+| `rhoda/` | measurement code (INL/DNL, settling, glitch, excursion, the tone's record and spectrum), the plots and the progress watcher of `make sim` |
 | `runs/` | records of the runs outside CI, with their drivers (`run_deck.py`, `crossings.py`) |
 | `sizing/` | gm/ID sweep script and its generated tables |
 | `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), `rhoda_array.toml` (the drawn array), the locked limits, `pending` |
-| `model/` | the behavioural model, its command bench and characterisation deck, its plots |
+| `model/` | the behavioural model, its command bench, its characterisation and switching decks, the I/Q gain match, its plots |
 | `tests/` | pytest tests of `rhoda/`, `model/`, the reset test and the crossing check; `tests/faults/` planted faults (patches), `tests/cases/` the tests' own inputs |
 | `doc/` | datasheet, design review, design notes, block interfaces, plots |
