@@ -48,23 +48,28 @@ def event_cells(codes):
 
 
 #---- drive ---------------------------------------------------------------------
+def logic_source(name, pin, node, levels, first_edge, edge=0.2e-9):
+    """A PWL source v<name> of one logic input through 50 ohm, changing on the falling CLK edge
+    before each sample whose level differs from the last."""
+    points = [(0.0, levels[0])]
+    for s in range(1, len(levels)):
+        if levels[s] != levels[s - 1]:
+            fall = first_edge + (s - 0.5) * PERIOD - edge / 2
+            points += [(fall, levels[s - 1]), (fall + edge, levels[s])]
+    words = [f"{t * 1e9:.4g}n {'{vddd}' if level else '0'}" for t, level in points]
+    lines = [f"v{name} {pin} 0 pwl("]
+    lines += ["+ " + " ".join(words[k:k + 8]) for k in range(0, len(words), 8)]
+    return lines + ["+ )", f"r{name} {pin} {node} 50"]
+
+
 def latch_drive_lines(codes, first_edge, edge=0.2e-9):
-    """PWL sources of the latch inputs T and TB of each cell, set on the falling CLK edges."""
+    """PWL sources of the latch inputs T and TB of each cell."""
     lines = []
     on = np.array([cells_on(c) for c in codes])
     for cell in range(CELLS):
         for name, levels in (("t", on[:, cell]), ("tb", ~on[:, cell])):
-            points = [(0.0, levels[0])]
-            for s in range(1, len(codes)):
-                if levels[s] != levels[s - 1]:
-                    fall = first_edge + (s - 0.5) * PERIOD - edge / 2
-                    points += [(fall, levels[s - 1]), (fall + edge, levels[s])]
-            words = [f"{t * 1e9:.4g}n {'{vddd}' if level else '0'}" for t, level in points]
-            lines.append(f"v{name}{cell} {name}{cell}s 0 pwl(")
-            for k in range(0, len(words), 8):
-                lines.append("+ " + " ".join(words[k:k + 8]))
-            lines.append("+ )")
-            lines.append(f"r{name}{cell} {name}{cell}s {name}{cell} 50")
+            lines += logic_source(f"{name}{cell}", f"{name}{cell}s", f"{name}{cell}", levels,
+                                  first_edge, edge)
     return lines
 
 

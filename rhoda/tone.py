@@ -150,21 +150,11 @@ END = "*---- end of drive ----"
 
 
 def drive_lines(codes):
-    """PWL sources of D0 .. D7: each bit changes on the falling CLK edge before its sample."""
+    """PWL sources of D0 .. D7."""
     lines = []
     for bit in range(8):
-        levels = (codes >> bit) & 1
-        points = [(0.0, levels[0])]
-        for s in range(1, len(codes)):
-            if levels[s] != levels[s - 1]:
-                fall = FIRST_EDGE + (s - 0.5) * PERIOD - EDGE / 2
-                points += [(fall, levels[s - 1]), (fall + EDGE, levels[s])]
-        words = [f"{t * 1e9:.4g}n {'{vddd}' if level else '0'}" for t, level in points]
-        lines.append(f"vd{bit} ds{bit} 0 pwl(")
-        for k in range(0, len(words), 8):
-            lines.append("+ " + " ".join(words[k:k + 8]))
-        lines.append("+ )")
-        lines.append(f"rd{bit} ds{bit} d{bit} 50")
+        lines += switching.logic_source(f"d{bit}", f"ds{bit}", f"d{bit}", (codes >> bit) & 1,
+                                        FIRST_EDGE, EDGE)
     return lines
 
 
