@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "rtl/check_cdc.py"
 NETLIST = ROOT / "build/rtl/rhoda_cal.v"
@@ -51,17 +53,13 @@ def test_missing_netlist_cannot_pass(tmp_path):
     assert "violations" not in result.stdout
 
 
-def test_garbled_netlist_cannot_pass(tmp_path):
-    garbled = tmp_path / "garbled.v"
-    garbled.write_text(PLANTED.read_text().replace(".D(done_sync[0]),", ".D(done_sync[0]"))
-    result = run_check(garbled)
+@pytest.mark.parametrize("old, new, message", [
+    (".D(done_sync[0]),", ".D(done_sync[0]", "cannot read"),           # garbled netlist
+    (".D(cal_done)", ".D(1'b0)", "synchroniser was not found"),      # no crossing at all
+])
+def test_netlist_that_cannot_be_judged_fails(tmp_path, old, new, message):
+    netlist = tmp_path / "netlist.v"
+    netlist.write_text(PLANTED.read_text().replace(old, new))
+    result = run_check(netlist)
     assert result.returncode == 2
-    assert "cannot read" in result.stderr
-
-
-def test_netlist_without_crossing_cannot_pass(tmp_path):
-    alone = tmp_path / "alone.v"
-    alone.write_text(PLANTED.read_text().replace(".D(cal_done)", ".D(1'b0)"))
-    result = run_check(alone)
-    assert result.returncode == 2
-    assert "synchroniser was not found" in result.stderr
+    assert message in result.stderr
