@@ -357,6 +357,13 @@ static SR stage.
    the end of its period, and the top bench's settled code error is 0.0018, 0.0021 and
    0.0028 LSB at tt, slow_cold and fast_hot.
 
+7.7 Two drawings at once, one of them failed
+   Two ``make synth extract`` runs started together in two checkouts of the project, and one
+   stopped in ``layout/rhoda_array.py`` with FileNotFoundError on /tmp/via_stack_code_pre.py, a
+   file of one fixed name that the two runs shared. Alone, the same run drew and extracted the
+   array. Where that file is written was not traced. The array is drawn by one process at a
+   time, as ``make test`` does.
+
 8. Model and benches
 ====================
 
