@@ -157,8 +157,7 @@ vd4 ds4 0 pwl(
 + 1168n {vddd} 1177n {vddd} 1178n 0 1187n 0 1188n {vddd} 1207n {vddd} 1208n 0 1257n 0
 + 1258n {vddd} 1267n {vddd} 1268n 0 1277n 0 1278n {vddd} 1297n {vddd} 1298n 0 1317n 0
 + 1318n {vddd} 1327n {vddd} 1328n 0 1347n 0 1348n {vddd} 1357n {vddd} 1358n 0 1447n 0
-+ 1448n {vddd} 1457n {vddd} 1458n 0 1467n 0 1468n {vddd} 1477n {vddd} 1478n 0 1487n 0
-+ 1488n {vddd} 1497n {vddd} 1498n 0 1507n 0 1508n {vddd} 1517n {vddd} 1518n 0
++ 1448n {vddd} 1457n {vddd} 1458n 0 1477n 0 1478n {vddd} 1487n {vddd} 1488n 0
 + )
 rd4 ds4 d4 50
 vd5 ds5 0 pwl(
@@ -174,7 +173,7 @@ vd5 ds5 0 pwl(
 + 1068n {vddd} 1097n {vddd} 1098n 0 1147n 0 1148n {vddd} 1197n {vddd} 1198n 0 1247n 0
 + 1248n {vddd} 1267n {vddd} 1268n 0 1277n 0 1278n {vddd} 1297n {vddd} 1298n 0 1317n 0
 + 1318n {vddd} 1327n {vddd} 1328n 0 1347n 0 1348n {vddd} 1357n {vddd} 1358n 0 1467n 0
-+ 1468n {vddd} 1477n {vddd} 1478n 0 1487n 0 1488n {vddd}
++ 1468n {vddd}
 + )
 rd5 ds5 d5 50
 vd6 ds6 0 pwl(
@@ -194,7 +193,7 @@ vd6 ds6 0 pwl(
 + 1078n {vddd} 1107n {vddd} 1108n 0 1117n 0 1118n {vddd} 1127n {vddd} 1128n 0 1157n 0
 + 1158n {vddd} 1167n {vddd} 1168n 0 1177n 0 1178n {vddd} 1207n {vddd} 1208n 0 1217n 0
 + 1218n {vddd} 1227n {vddd} 1228n 0 1257n 0 1258n {vddd} 1307n {vddd} 1308n 0 1467n 0
-+ 1468n {vddd} 1477n {vddd} 1478n 0 1487n 0 1488n {vddd}
++ 1468n {vddd}
 + )
 rd6 ds6 d6 50
 vd7 ds7 0 pwl(
@@ -204,8 +203,8 @@ vd7 ds7 0 pwl(
 + 577.6n {vddd} 627.4n {vddd} 627.6n 0 677.4n 0 677.6n {vddd} 717.4n {vddd} 717.6n 0 767.4n 0
 + 767.6n {vddd} 817.4n {vddd} 817.6n 0 867.4n 0 867.6n {vddd} 917.4n {vddd} 917.6n 0 967.4n 0
 + 967.6n {vddd} 1017n {vddd} 1018n 0 1067n 0 1068n {vddd} 1117n {vddd} 1118n 0 1167n 0
-+ 1168n {vddd} 1217n {vddd} 1218n 0 1267n 0 1268n {vddd} 1317n {vddd} 1318n 0 1477n 0
-+ 1478n {vddd} 1487n {vddd} 1488n 0 1497n 0 1498n {vddd}
++ 1168n {vddd} 1217n {vddd} 1218n 0 1267n 0 1268n {vddd} 1317n {vddd} 1318n 0 1467n 0
++ 1468n {vddd}
 + )
 rd7 ds7 d7 50
 *---- end of drive ----
@@ -247,7 +246,7 @@ con outn 0 2p
 set num_threads=1
 save outp outn clk
 * The record ends at the 137th rising edge (1362.5 ns). The model's switching sequence follows.
-tran 0.1n 1533n
+tran 0.1n 1503n
 let vdiff = v(outp) - v(outn)
 wrdata tone.txt vdiff v(clk)
 .endc

@@ -682,11 +682,11 @@ SFDR of the model
    and carries its cell's own error area, both taken at the cell's output level from a
    switching run of the same corner and seed (``model/switching.sp``): the clock tree, the 19
    latches and their drivers into the extracted array, with one cell switching at a clock edge.
-   Each binary cell is switched on and off, and the first, middle and last unary cells at their
-   own output levels. The delay is from the CLK edge to the output's crossing of the midpoint
+   Each binary cell is switched on and off, and the first and last unary cells at their own
+   output levels. The delay is from the CLK edge to the output's crossing of the midpoint
    of the step, and the area is the signed error against the step delayed to that crossing.
    The unary cells share one layout and driver, and a unary cell takes the values at its own
-   output level from the three measured. A step h and an area A at time t add
+   output level from the two measured. A step h and an area A at time t add
    exp(-j omega t) (h / (j omega) + A) / (N T) to the spectral bin at omega.
 
 SFDR at transistor level

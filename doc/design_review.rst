@@ -194,8 +194,8 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        same record, and the datasheet's 52.5 to 54.5 dBc described the model.
      - high
      - The model switches single cells through the clock tree, the latches and the drivers into
-       the extracted array (each binary cell and the first, middle and last unary cells, on and
-       off at their own output levels). Each event gives the cell's delay to the output's
+       the extracted array (each binary cell and the first and last unary cells, on and off
+       at their own output levels). Each event gives the cell's delay to the output's
        midpoint crossing and its signed area against the step delayed to that crossing, and the
        model sums every cell's own step and area into the spectrum of the continuous output. A
        ``tone`` bench drives the whole signal path with a coherent record of 13 cycles in 128

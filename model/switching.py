@@ -21,10 +21,10 @@ SETTLED = 1e-9        # each level is the mean of the last nanosecond of its per
 
 #---- sequence ------------------------------------------------------------------
 # Codes, one a clock period. Each binary cell turns on and off at the bottom of the range, and
-# the first, middle and last unary cells turn on and off at their own levels. The jumps to 112
-# and 224 only set a base code and are not measured.
-SEQUENCE = [0, 1, 3, 7, 15, 14, 12, 8, 0, 16, 0, 112, 128, 112, 224, 240, 224]
-SETUP = {(0, 112), (112, 224)}
+# the first and last unary cells turn on and off at their own levels. The jump to 224 only sets
+# a base code and is not measured.
+SEQUENCE = [0, 1, 3, 7, 15, 14, 12, 8, 0, 16, 0, 224, 240, 224]
+SETUP = {(0, 224)}
 
 
 def sequence():

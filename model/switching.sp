@@ -140,67 +140,67 @@ vtb10 tb10s 0 pwl(
 + )
 rtb10 tb10s tb10 50
 vt11 t11s 0 pwl(
-+ 0n 0 117.4n 0 117.6n {vddd} 127.4n {vddd} 127.6n 0 137.4n 0 137.6n {vddd}
++ 0n 0 107.4n 0 107.6n {vddd}
 + )
 rt11 t11s t11 50
 vtb11 tb11s 0 pwl(
-+ 0n {vddd} 117.4n {vddd} 117.6n 0 127.4n 0 127.6n {vddd} 137.4n {vddd} 137.6n 0
++ 0n {vddd} 107.4n {vddd} 107.6n 0
 + )
 rtb11 tb11s tb11 50
 vt12 t12s 0 pwl(
-+ 0n 0 137.4n 0 137.6n {vddd}
++ 0n 0 107.4n 0 107.6n {vddd}
 + )
 rt12 t12s t12 50
 vtb12 tb12s 0 pwl(
-+ 0n {vddd} 137.4n {vddd} 137.6n 0
++ 0n {vddd} 107.4n {vddd} 107.6n 0
 + )
 rtb12 tb12s tb12 50
 vt13 t13s 0 pwl(
-+ 0n 0 137.4n 0 137.6n {vddd}
++ 0n 0 107.4n 0 107.6n {vddd}
 + )
 rt13 t13s t13 50
 vtb13 tb13s 0 pwl(
-+ 0n {vddd} 137.4n {vddd} 137.6n 0
++ 0n {vddd} 107.4n {vddd} 107.6n 0
 + )
 rtb13 tb13s tb13 50
 vt14 t14s 0 pwl(
-+ 0n 0 137.4n 0 137.6n {vddd}
++ 0n 0 107.4n 0 107.6n {vddd}
 + )
 rt14 t14s t14 50
 vtb14 tb14s 0 pwl(
-+ 0n {vddd} 137.4n {vddd} 137.6n 0
++ 0n {vddd} 107.4n {vddd} 107.6n 0
 + )
 rtb14 tb14s tb14 50
 vt15 t15s 0 pwl(
-+ 0n 0 137.4n 0 137.6n {vddd}
++ 0n 0 107.4n 0 107.6n {vddd}
 + )
 rt15 t15s t15 50
 vtb15 tb15s 0 pwl(
-+ 0n {vddd} 137.4n {vddd} 137.6n 0
++ 0n {vddd} 107.4n {vddd} 107.6n 0
 + )
 rtb15 tb15s tb15 50
 vt16 t16s 0 pwl(
-+ 0n 0 137.4n 0 137.6n {vddd}
++ 0n 0 107.4n 0 107.6n {vddd}
 + )
 rt16 t16s t16 50
 vtb16 tb16s 0 pwl(
-+ 0n {vddd} 137.4n {vddd} 137.6n 0
++ 0n {vddd} 107.4n {vddd} 107.6n 0
 + )
 rtb16 tb16s tb16 50
 vt17 t17s 0 pwl(
-+ 0n 0 137.4n 0 137.6n {vddd}
++ 0n 0 107.4n 0 107.6n {vddd}
 + )
 rt17 t17s t17 50
 vtb17 tb17s 0 pwl(
-+ 0n {vddd} 137.4n {vddd} 137.6n 0
++ 0n {vddd} 107.4n {vddd} 107.6n 0
 + )
 rtb17 tb17s tb17 50
 vt18 t18s 0 pwl(
-+ 0n 0 147.4n 0 147.6n {vddd} 157.4n {vddd} 157.6n 0
++ 0n 0 117.4n 0 117.6n {vddd} 127.4n {vddd} 127.6n 0
 + )
 rt18 t18s t18 50
 vtb18 tb18s 0 pwl(
-+ 0n {vddd} 147.4n {vddd} 147.6n 0 157.4n 0 157.6n {vddd}
++ 0n {vddd} 117.4n {vddd} 117.6n 0 127.4n 0 127.6n {vddd}
 + )
 rtb18 tb18s tb18 50
 *---- end of drive ----
@@ -239,7 +239,7 @@ con outn 0 2p
 .control
 set num_threads=1
 save outp outn clk
-tran 0.1n 173n
+tran 0.1n 143n
 let vdiff = v(outp) - v(outn)
 wrdata switching.txt vdiff v(clk)
 .endc

@@ -83,9 +83,9 @@ def test_calibration_follows_the_offset_sign():
 
 
 #---- switching events ------------------------------------------------------------
-def test_sequence_switches_each_binary_cell_and_three_unary_cells_both_ways():
+def test_sequence_switches_each_binary_cell_and_two_unary_cells_both_ways():
     events = [e for e in switching.event_cells(switching.sequence()) if e is not None]
-    cells = {0, 1, 2, 3, 4, 11, 18}
+    cells = {0, 1, 2, 3, 4, 18}
     assert {(cell, on) for cell, on in events} == {(c, o) for c in cells for o in (True, False)}
     with pytest.raises(MeasureError):
         switching.event_cells([127, 128])
@@ -110,7 +110,7 @@ def test_events_of_known_exponential_steps():
     codes = switching.sequence()
     time, v, edges = _stepped_output(codes, tau, delay)
     rows = switching.measure_events(time, v, edges, codes)
-    assert len(rows) == 14
+    assert len(rows) == 12
     for cell, on, base, height, d, area in rows:
         assert height == pytest.approx((1 if on else -1) * WEIGHTS[cell] * 1e-3, rel=1e-3)
         assert d == pytest.approx(delay + tau * np.log(2), abs=2e-12)
