@@ -440,8 +440,8 @@ static SR stage.
    The switching transient ran 16 times in the sign-off at about 75 s each, so it weighed on the
    CI time. The middle unary cell's on and off steps and the jump to its base code took 30 ns
    of 173. Without them (the first and last unary cells at code 0 and 224 remain) the tt run
-   took 74 s against 86 s on the same machine. The model's SFDR moved from 69.215 to 69.215 dBc,
-   H2 from -76.48 to -76.47 dBc and H3 from -75.41 to -75.58 dBc, and on the tone bench at tt
+   took 74 s against 86 s for the old sequence, both with other runs sharing the machine. The
+   model's SFDR stayed at 69.22 dBc, H2 moved from -76.48 to -76.47 dBc and H3 from -75.41 to -75.58 dBc, and on the tone bench at tt
    the agreement moved from 0.112 to 0.113 dB with the transistor figures unchanged. A maximum
    step of 0.5 ns in the same transient cut 14 % but moved the model's H2 by 1 dB and, in the
    tone bench, its H3 by 4 dB, and was not kept.
