@@ -12,7 +12,7 @@ CONFIG     := signoff/rhoda.toml
 CORNER     ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all sizing synth flow layout extract sim records crossings signoff pending pytest test clean
+.PHONY: all sizing synth flow layout extract lef sim records crossings signoff pending pytest test clean
 
 all: synth
 
@@ -35,19 +35,33 @@ build/rtl/rhoda_cal.spice: build/rtl/rhoda_cal.v rtl/v2spice.py
 flow:
 	sh flow/cal_flow.sh
 
-## layout: the array's drawing (gdstk and the kit's PCells) and its tile map, never committed;
-## doc/img/layout.png is drawn from it by `python3 -m rhoda.plot_layout`
-layout: build/layout/rhoda_array.gds
+## layout: the drawings of the array (with its tile map) and the loads, gdstk and the kit's
+## PCells, never committed; doc/img/layout.png is drawn by `python3 -m rhoda.plot_layout`
+layout: build/layout/rhoda_array.gds build/layout/rhoda_load.gds
 
 build/layout/rhoda_array.gds: layout/rhoda_array.py
 	$(PYTHON) layout/rhoda_array.py --gds $@
 
-## extract: Magic's extraction of the drawn array (signoff extract), parallel tiles merged
-extract: build/extracted/rhoda_array.merged.spice
+build/layout/rhoda_load.gds: layout/rhoda_load.py
+	$(PYTHON) layout/rhoda_load.py --gds $@
+
+## extract: Magic's extraction of the drawn blocks (signoff extract), the array's parallel
+## tiles merged
+extract: build/extracted/rhoda_array.merged.spice build/extracted/rhoda_load.spice
 
 build/extracted/rhoda_array.merged.spice: build/layout/rhoda_array.gds layout/merge_extracted.py ip/rhoda_array.spice
 	signoff extract signoff/rhoda_array.toml -D merged= rhoda_array
 	$(PYTHON) layout/merge_extracted.py build/extracted/rhoda_array.spice $@
+
+# the LVS behind the extraction takes the port order from the LEF
+build/extracted/rhoda_load.spice: build/layout/rhoda_load.gds build/lef/rhoda_load.lef ip/rhoda_load.spice
+	signoff extract signoff/rhoda_load.toml rhoda_load
+
+## lef: LEF abstracts of the drawn blocks in build/lef, never committed
+lef: build/lef/rhoda_array.lef build/lef/rhoda_load.lef
+
+build/lef/%.lef: build/layout/%.gds layout/write_lef.py
+	$(PYTHON) layout/write_lef.py $< $* $@
 
 ## sim: the whole circuit at one corner (default tt): reset, calibration, conversion; its
 ## figures, and a PNG of the calibration and the output in build/sim/. rhoda.watch prints the
@@ -148,9 +162,10 @@ crossings: synth
 	$(PYTHON) runs/crossings.py
 
 ## signoff: every check of the sign-off on the configuration; only SIGNOFF PASS is signed off
-signoff: synth extract
+signoff: synth extract lef
 	signoff run $(CONFIG)
 	signoff run signoff/rhoda_array.toml
+	signoff run signoff/rhoda_load.toml
 
 ## pending: the list of what is not met yet
 pending:
