@@ -132,20 +132,21 @@ def segment_heads(device):
     return [x for x, _, _ in heads], (max(y for _, y, _ in heads), min(y for _, _, y in heads))
 
 
-def check_order():
+def strings():
+    """Each output's segments in the order its current flows, from the output to VSS."""
     positions = {net: [i for i, kind in enumerate(ORDER) if kind == key] for key, net in STRING.items()}
     last = len(ORDER) - 1
     if ORDER[0] != "D" or ORDER[-1] != "D" or len(positions["OUTP"]) != len(positions["OUTN"]):
         sys.exit(f"rhoda_load.py: order {ORDER} lacks its end dummies or equal strings")
     if sorted(last - i for i in positions["OUTP"]) != positions["OUTN"]:
         sys.exit(f"rhoda_load.py: order {ORDER} is not point-symmetric")
-    return positions
+    return {"OUTP": positions["OUTP"], "OUTN": positions["OUTN"][::-1]}
 
 
 def draw(devices):
-    """OUTP's string is drawn above the row, and OUTN's is the same drawing turned about the
-    centre, so both outputs see the same wire lengths, metals and vias."""
-    positions = check_order()
+    """Each string is wired by the same drawing, OUTP's above the row and OUTN's turned by
+    180 degrees about the centre, so both see the same wire lengths, metals and vias."""
+    chains = strings()
     reference, seg_x, seg_y = rotated(devices["segment"])
     heads, (head_y0, head_y1) = segment_heads(devices["segment"])
     pitch = seg_x + GAP
@@ -155,65 +156,66 @@ def draw(devices):
     width = row_x1 + GAP + tap_x + EDGE
     track_in, track_out = seg_y + TRACK_IN, seg_y + TRACK_OUT
     centre = (width / 2, seg_y / 2)
-
-    half = gdstk.Cell("rhoda_load_half")
+    last = len(ORDER) - 1
 
     def head_x(index, side):
         return row_x0 + index * pitch + heads[side]
 
-    def stub(x, y_track):
-        """Metal2 from the head strap up to a track, with its Via2."""
-        box(half, METAL[2], x - STUB_W / 2, head_y1 - 1.0, x + STUB_W / 2, y_track + TRACK_W / 2)
-        vias(half, 2, x - STUB_W / 2, y_track - TRACK_W / 2, x + STUB_W / 2, y_track + TRACK_W / 2)
+    def wiring(net, chain):
+        """One string's wiring in its own frame, where its chain runs left to right."""
+        half = gdstk.Cell(f"rhoda_load_{net.lower()}")
 
-    def track(x0, x1, y):
-        box(half, METAL[3], x0 - STUB_W / 2, y - TRACK_W / 2, x1 + STUB_W / 2, y + TRACK_W / 2)
+        def stub(x, y_track):
+            box(half, METAL[2], x - STUB_W / 2, head_y1 - 1.0, x + STUB_W / 2, y_track + TRACK_W / 2)
+            vias(half, 2, x - STUB_W / 2, y_track - TRACK_W / 2, x + STUB_W / 2, y_track + TRACK_W / 2)
 
-    # OUTP string: from the left edge to the left head of its first segment, right head to
-    # the next left head, and from the last right head to VSS on the outer track
-    chain = positions["OUTP"]
-    x_first = head_x(chain[0], 0)
-    stub(x_first, track_in)
-    box(half, METAL[3], 0.0, track_in - TRACK_W / 2, x_first + STUB_W / 2, track_in + TRACK_W / 2)
-    for a, b in zip(chain, chain[1:]):
-        x0, x1 = head_x(a, 1), head_x(b, 0)
-        stub(x0, track_in)
-        stub(x1, track_in)
-        track(x0, x1, track_in)
-    x_last = head_x(chain[-1], 1)
-    stub(x_last, track_out)
+        def track(x0, x1, y):
+            box(half, METAL[3], x0 - STUB_W / 2, y - TRACK_W / 2, x1 + STUB_W / 2, y + TRACK_W / 2)
 
-    # VSS on the outer track: the string's end, the right dummy and the right tap strip
-    dummy = len(ORDER) - 1
-    for side in (0, 1):
-        stub(head_x(dummy, side), track_out)
-    x_tap = row_x1 + GAP + tap_x / 2
-    half.add(gdstk.Reference(devices["tap"], (x_tap - 0.5, (seg_y - TAP_L) / 2)))
-    box(half, METAL[1], x_tap - 0.42, (seg_y + TAP_L) / 2 - 2.0, x_tap + 0.42, (seg_y + TAP_L) / 2)
-    vias(half, 1, x_tap - 0.42, (seg_y + TAP_L) / 2 - 2.0, x_tap + 0.42, (seg_y + TAP_L) / 2)
-    box(half, METAL[2], x_tap - STUB_W / 2, (seg_y + TAP_L) / 2 - 2.0, x_tap + STUB_W / 2,
-        track_out + TRACK_W / 2)
-    vias(half, 2, x_tap - STUB_W / 2, track_out - TRACK_W / 2, x_tap + STUB_W / 2, track_out + TRACK_W / 2)
-    track(centre[0] - TRACK_W / 2 + STUB_W / 2, x_tap, track_out)
+        # from the left edge to the first left head, each right head to the next left head,
+        # the last right head to VSS on the outer track
+        x_first = head_x(chain[0], 0)
+        stub(x_first, track_in)
+        box(half, METAL[3], 0.0, track_in - TRACK_W / 2, x_first + STUB_W / 2, track_in + TRACK_W / 2)
+        for a, b in zip(chain, chain[1:]):
+            x0, x1 = head_x(a, 1), head_x(b, 0)
+            stub(x0, track_in)
+            stub(x1, track_in)
+            track(x0, x1, track_in)
+        stub(head_x(chain[-1], 1), track_out)
 
-    # VSS return: Metal4 from the outer track down to the centre of the cell
-    box(half, METAL[4], centre[0] - TRACK_W / 2, centre[1], centre[0] + TRACK_W / 2, track_out + TRACK_W / 2)
-    vias(half, 3, centre[0] - TRACK_W / 2, track_out - TRACK_W / 2, centre[0] + TRACK_W / 2,
-         track_out + TRACK_W / 2)
-
-    # Metal2 straps over every head of the segments that this half wires
-    for index in chain + [dummy]:
+        # VSS on the outer track: the string's end, the right dummy and the right tap strip
         for side in (0, 1):
-            x = head_x(index, side)
-            box(half, METAL[2], x - 0.2, head_y0, x + 0.2, head_y1)
-            vias(half, 1, x - 0.15, head_y0, x + 0.15, head_y1)
+            stub(head_x(last, side), track_out)
+        x_tap = row_x1 + GAP + tap_x / 2
+        tap_top = (seg_y + TAP_L) / 2
+        half.add(gdstk.Reference(devices["tap"], (x_tap - 0.5, (seg_y - TAP_L) / 2)))
+        box(half, METAL[1], x_tap - 0.42, tap_top - 2.0, x_tap + 0.42, tap_top)
+        vias(half, 1, x_tap - 0.42, tap_top - 2.0, x_tap + 0.42, tap_top)
+        box(half, METAL[2], x_tap - STUB_W / 2, tap_top - 2.0, x_tap + STUB_W / 2, track_out + TRACK_W / 2)
+        vias(half, 2, x_tap - STUB_W / 2, track_out - TRACK_W / 2, x_tap + STUB_W / 2, track_out + TRACK_W / 2)
+        track(centre[0] - TRACK_W / 2 + STUB_W / 2, x_tap, track_out)
+
+        # VSS return: Metal4 from the outer track down to the centre of the cell
+        box(half, METAL[4], centre[0] - TRACK_W / 2, centre[1], centre[0] + TRACK_W / 2, track_out + TRACK_W / 2)
+        vias(half, 3, centre[0] - TRACK_W / 2, track_out - TRACK_W / 2, centre[0] + TRACK_W / 2,
+             track_out + TRACK_W / 2)
+
+        # Metal2 straps over the heads of the string and of the right dummy
+        for index in chain + [last]:
+            for side in (0, 1):
+                x = head_x(index, side)
+                box(half, METAL[2], x - 0.2, head_y0, x + 0.2, head_y1)
+                vias(half, 1, x - 0.15, head_y0, x + 0.15, head_y1)
+        return half
 
     top = gdstk.Cell("rhoda_load")
     for index in range(len(ORDER)):
         top.add(gdstk.Reference(devices["segment"], (row_x0 + index * pitch + reference.origin[0],
                                                      reference.origin[1]), rotation=math.pi / 2))
-    top.add(gdstk.Reference(half))
-    top.add(gdstk.Reference(half, (width, seg_y), rotation=math.pi))
+    top.add(gdstk.Reference(wiring("OUTP", chains["OUTP"])))
+    top.add(gdstk.Reference(wiring("OUTN", [last - i for i in chains["OUTN"]]), (width, seg_y),
+                            rotation=math.pi))
     top.flatten()
 
     # pins: OUTP and OUTN at the outer ends of their inner tracks, VSS at the centre
