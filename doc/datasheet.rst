@@ -38,9 +38,14 @@ full scale against an external 250 mV reference. While it runs, all cells are he
 a PMOS-input StrongARM comparator compares OUTP with VREF. The search needs the 10 MHz
 calibration clock only, and it ends 36 calibration clocks after the reset is released.
 
-Only the current-cell array is drawn (234 um x 299 um with its cascode and switch row, DRC clean
-and LVS matched). In that row a VDDA strip in Metal1 and poly separates the cascodes from the
-OUTP switches, so that a full-scale step of the switch gates does not disturb VCAS. The other
+The current-cell array and the output loads are drawn, DRC clean and LVS matched, and every
+bench simulates their extracted netlists. The array is 234 um x 299 um with its cascode and
+switch row. In that row a VDDA strip in Metal1 and poly separates the cascodes from the OUTP
+switches, so that a full-scale step of the switch gates does not disturb VCAS. Each load is a
+string of four rppd segments of 62.5 ohm (22.58 um wide, 5.16 um long), and the eight segments
+lie in one row in the order A B B A B A A B between two dummies, so that the two loads share
+their centroid and their second moment along the row. The OUTN string is wired as the OUTP
+string turned by 180 degrees about the centre, where VSS returns (78 um x 35 um). The other
 blocks are schematics, simulated with junction areas and estimated wire loads. The calibration
 logic is synthesised to 115 sg13g2_stdcell cells and simulated as transistors. The kit's stock
 OpenROAD flow places and routes it with no violation and positive slack at the slow and fast
@@ -797,6 +802,18 @@ same run and the ideal codes.
    65.07 dBc), drawn by ``python3 -m rhoda.plot_tone``. The slow_cold and fast_hot runs are
    in the record "Tone at transistor level at the three corners".
 
+Figure 8 shows the drawn output loads.
+
+.. figure:: img/layout_load.png
+   :width: 600
+
+   Figure 8. The two loads as eight rppd segments (SalBlock) between two dummies and two
+   substrate tap strips. OUTP's string runs on the Metal3 tracks above the row, OUTN's below
+   it, and VSS returns through the Metal4 strap at the centre. Drawn by
+   ``python3 -m rhoda.plot_layout --gds build/layout/rhoda_load.gds`` from ``make layout`` on
+   the branch wip-load. The drawing is DRC clean and LVS matched in
+   ``signoff run signoff/rhoda_load.toml --only drc,lvs,pex,lef`` on that branch.
+
 8. Application notes
 ====================
 
@@ -822,11 +839,13 @@ the code of the first (the record "Calibration with CLK parked high").
 -------------------------------
 
 The calibration trims the full scale at the die temperature at reset release. Afterwards the
-full scale follows the rppd loads, which rise 2.8 % from -40 C to 125 C, less a small fall of
-the cell current. The drift was measured at tt by calibrating the whole circuit at one end of
-the range and measuring the full scale at that trim code at the other end (design review R12,
-the record "Calibration at one temperature end, conversion at the other"). The results are
-listed below.
+full scale follows the rppd loads, which rise 2.1 % from -40 C to 125 C (extracted loads at
+tt), less a small fall of the cell current. The drift was measured at tt by calibrating the
+whole circuit at one end of the range and measuring the full scale at that trim code at the
+other end (design review R12, the record "Calibration at one temperature end, conversion at the
+other"). The results are listed below. They were recorded with the earlier loads of one rppd
+device each, which rose 2.8 % over the same range, and have not been rerun with the segmented
+loads, whose contact heads (negative temperature coefficient) make 5 % of each load.
 
 .. list-table:: Full-scale drift after calibration (tt, transistors, schematic)
    :header-rows: 1

@@ -436,3 +436,20 @@ static SR stage.
    took longer than the switching transient. All events of a record now go through one array
    operation, with the same figures, in under 5 s.
 
+
+9. Drawn loads
+==============
+
+9.1 Metal3 endcap errors at the output tracks
+   The first DRC run of the loads gave 8 M3.c1 errors, four at each output. The Metal3 piece
+   from the cell's edge to the first segment ended at the centre of that segment's Metal2 stub,
+   so half of the 2 x 4 Via2 array lay outside it. The piece now reaches the far side of the
+   stub, as the tracks between segments do.
+
+9.2 The first LEF put every shape 6.2 um too high
+   ``layout/write_lef.py`` first wrote the shapes relative to the lower-left corner of the
+   bounding box, with ORIGIN as the position of the cell's own origin. The lef check read the
+   shapes in the cell's own coordinates and found every pin off its net and 55 pieces of metal
+   uncovered. The writer now keeps the cell's coordinates and gives ORIGIN as the shift that
+   brings the bounding box's corner to the placement point, and the check passes on both
+   blocks.

@@ -44,4 +44,5 @@ Each leaf block's subcircuit line is given with a note on the ports that are not
    the isolation switch on OUTP and its dummy on OUTN.
 
 ``rhoda_load OUTP OUTN VSS``
-   Two rppd resistors of 250 ohm to VSS.
+   Two loads of 250 ohm to VSS, each a string of four rppd segments drawn interleaved with
+   the other's. VSS is the one return point at the centre of the drawing.

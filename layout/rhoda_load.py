@@ -20,17 +20,15 @@ STRING = {"P": "OUTP", "N": "OUTN"}
 GAP = 1.0                                    # between segment outlines
 
 # Metal2 straps the heads, Metal3 carries the tracks, Metal4 the VSS return
-HEAD_VIAS = 1.0                              # Via1 pitch along a head
 STUB_W, TRACK_W = 1.0, 2.0
 TRACK_IN, TRACK_OUT = 2.2, 5.2               # track centres beyond the row's edge
-TAP_L = 20.0                                 # substrate tap strip at each end
-EDGE = 0.5                                   # free border of the cell
+TAP_W, TAP_L = 1.0, 20.0                     # substrate tap strip at each end
+TAP_X0 = 0.5                                 # from the cell's edge
 
 
 # ==============================================================================
 # Layers and kit devices
 # ==============================================================================
-ACTIV, PSD = (1, 0), (14, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25)}
@@ -47,7 +45,7 @@ def kit_devices():
     import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 
     wanted = {"segment": ("rppd", {"w": SEGMENT_W, "l": SEGMENT_L, "b": "0"}),
-              "tap": ("ptap1", {"w": "1u", "l": f"{TAP_L:g}u"})}
+              "tap": ("ptap1", {"w": f"{TAP_W:g}u", "l": f"{TAP_L:g}u"})}
     layout = pya.Layout()
     for name, (pcell, params) in wanted.items():
         variant = layout.create_cell(pcell, "SG13_dev", params)
@@ -150,10 +148,9 @@ def draw(devices):
     reference, seg_x, seg_y = rotated(devices["segment"])
     heads, (head_y0, head_y1) = segment_heads(devices["segment"])
     pitch = seg_x + GAP
-    tap_x = 1.0
-    row_x0 = EDGE + tap_x + GAP
+    row_x0 = TAP_X0 + TAP_W + GAP
     row_x1 = row_x0 + len(ORDER) * pitch - GAP
-    width = row_x1 + GAP + tap_x + EDGE
+    width = row_x1 + GAP + TAP_W + TAP_X0
     track_in, track_out = seg_y + TRACK_IN, seg_y + TRACK_OUT
     centre = (width / 2, seg_y / 2)
     last = len(ORDER) - 1
@@ -187,9 +184,9 @@ def draw(devices):
         # VSS on the outer track: the string's end, the right dummy and the right tap strip
         for side in (0, 1):
             stub(head_x(last, side), track_out)
-        x_tap = row_x1 + GAP + tap_x / 2
+        x_tap = row_x1 + GAP + TAP_W / 2
         tap_top = (seg_y + TAP_L) / 2
-        half.add(gdstk.Reference(devices["tap"], (x_tap - 0.5, (seg_y - TAP_L) / 2)))
+        half.add(gdstk.Reference(devices["tap"], (x_tap - TAP_W / 2, (seg_y - TAP_L) / 2)))
         box(half, METAL[1], x_tap - 0.42, tap_top - 2.0, x_tap + 0.42, tap_top)
         vias(half, 1, x_tap - 0.42, tap_top - 2.0, x_tap + 0.42, tap_top)
         box(half, METAL[2], x_tap - STUB_W / 2, tap_top - 2.0, x_tap + STUB_W / 2, track_out + TRACK_W / 2)

@@ -117,8 +117,8 @@ def write_lef(gds, name, out):
     pins = pin_shapes(cell, shapes)
     taken = {id(polygon) for entries in pins.values() for _, polygon in entries}
 
-    # Shapes keep the cell's own coordinates, and ORIGIN moves the bounding box's lower-left
-    # corner to the placement point, as the LEF reference defines it.
+    # Shapes keep the cell's own coordinates. ORIGIN is the shift that brings the bounding
+    # box's lower-left corner to the placement point.
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {name}",
              "  CLASS BLOCK ;",

@@ -1,5 +1,5 @@
 # ==============================================================================
-# plot_layout.py   Datasheet plot of the drawn array
+# plot_layout.py   Datasheet plot of a drawn block
 # ==============================================================================
 """usage: python3 -m rhoda.plot_layout --gds build/layout/rhoda_array.gds --out FILE.png
 """
@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .plotting import pyplot, save
 
-LAYERS = [((31, 0), "NWell", "#e8d870"), ((1, 0), "Activ", "#2e9e4a"), ((5, 0), "GatPoly", "#d03030"),
+LAYERS = [((31, 0), "NWell", "#e8d870"), ((28, 0), "SalBlock", "#b08060"), ((1, 0), "Activ", "#2e9e4a"), ((5, 0), "GatPoly", "#d03030"),
           ((8, 0), "Metal1", "#3050d0"), ((10, 0), "Metal2", "#e08020"), ((30, 0), "Metal3", "#9040b0"),
           ((50, 0), "Metal4", "#20b0c0")]
 
@@ -28,8 +28,9 @@ def main(argv=None):
     if len(top) != 1:
         sys.exit(f"rhoda.plot_layout: {args.gds} holds {len(top)} top cells")
     polygons = top[0].get_polygons()
+    (x0, y0), (x1, y1) = top[0].bounding_box()
     plt = pyplot()
-    fig, ax = plt.subplots(figsize=(6.5, 8))
+    fig, ax = plt.subplots(figsize=(6.5, 8) if y1 - y0 > x1 - x0 else (8, 8 * (y1 - y0) / (x1 - x0) + 1.2))
     for key, name, colour in LAYERS:
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == key]
         ax.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none",
@@ -38,7 +39,7 @@ def main(argv=None):
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
     ax.set_ylabel("y (um)")
-    ax.set_title(f"{top[0].name}, drawn (layout/rhoda_array.py)")
+    ax.set_title(f"{top[0].name}, drawn (layout/{top[0].name}.py)")
     ax.legend(loc="upper right", fontsize=7, framealpha=0.9)
     return save(fig, args.out, "rhoda.plot_layout")
 

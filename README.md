@@ -10,9 +10,10 @@ transistor's gate by its own threshold, so threshold shifts that the two share c
 section III).
 
 State: the whole circuit at transistor level, calibrating without the sample clock, at every
-corner and at the crossings of the ranges. The current-cell array is drawn in common-centroid
-order (`layout/rhoda_array.py`), DRC and LVS clean and extracted, and every bench that holds the
-array simulates its extracted netlist; the other blocks are schematics with junction areas and
+corner and at the crossings of the ranges. The current-cell array (`layout/rhoda_array.py`)
+and the two output loads (`layout/rhoda_load.py`, interleaved rppd strings) are drawn in
+common-centroid order, DRC and LVS clean and extracted, and every bench that holds them
+simulates their extracted netlists; the other blocks are schematics with junction areas and
 estimated wire loads. The calibration logic passes a reset test in Icarus and goes through the
 kit's stock OpenROAD flow. The Python model (`model/`) takes each cell's current and output
 conductance, the loads, the trim legs and the noise from ngspice runs at each corner and seed,
@@ -217,10 +218,12 @@ On a fresh machine:
   at the other, and the device-stress checks at fast_hot); each also has its own target
   (`make record-ramp` and so on). `make crossings` runs each block's shortest bench at the
   crossings of the ranges. Neither is part of CI.
-- `make layout` draws the array (`build/layout/rhoda_array.gds`, never committed) and
-  `make extract` extracts it with `signoff extract` and merges its parallel tiles
-  (`build/extracted/rhoda_array.merged.spice`), which the benches simulate. `make gradient`
-  is the recorded run of the array under a temperature gradient (runs/gradient.md).
+- `make layout` draws the array and the loads (`build/layout/*.gds`, never committed) and
+  `make extract` extracts them with `signoff extract`, merging the array's parallel tiles
+  (`build/extracted/rhoda_array.merged.spice`); the benches simulate these netlists.
+  `make lef` writes the LEF abstracts of both (`build/lef/*.lef`) with `layout/write_lef.py`.
+  `make gradient` is the recorded run of the array under a temperature gradient
+  (runs/gradient.md).
 - `make sizing` regenerates the gm/ID tables in `sizing/tables/`.
 - `make model-plots`, after `make signoff`, draws the model's spectrum and its INL against the
   transistors (`doc/img/spectrum_tt.png`, `doc/img/model_inl_tt.png`) from the model run at tt,
@@ -243,14 +246,14 @@ On a fresh machine:
 | Path | What |
 |---|---|
 | `ip/` | the blocks, one SPICE subcircuit a file |
-| `layout/` | the array's drawing (gdstk and the kit's PCells) and the merge of its extracted netlist |
+| `layout/` | the drawings of the array and the loads (gdstk and the kit's PCells), the merge of the array's extracted netlist, the LEF writer |
 | `rtl/` | calibration logic, its synthesis script, the netlist-to-SPICE converter and the check that CAL_DONE enters the CLK domain straight from a CALCLK flop (`check_cdc.py`) |
 | `flow/` | the calibration logic's stock OpenROAD flow: its script, `config.mk` and SDC |
 | `benches/` | plain ngspice decks (and the logic bench), named as the sign-off rows name them, and the decks of the recorded runs |
 | `rhoda/` | measurement code (INL/DNL, settling, glitch, excursion, the tone's record and spectrum), the plots and the progress watcher of `make sim` |
 | `runs/` | records of the runs outside CI, with their drivers (`run_deck.py`, `crossings.py`) |
 | `sizing/` | gm/ID sweep script and its generated tables |
-| `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), `rhoda_array.toml` (the drawn array), the locked limits, `pending` |
+| `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), `rhoda_array.toml` (the drawn array), `rhoda_load.toml` (the drawn loads), the locked limits, `pending` |
 | `model/` | the behavioural model, its command bench, its characterisation and switching decks, the I/Q gain match, its plots |
-| `tests/` | pytest tests of `rhoda/`, `model/`, the reset test and the crossing check; `tests/faults/` planted faults (patches), `tests/cases/` the tests' own inputs |
+| `tests/` | pytest tests of `rhoda/`, `model/`, the LEF writer, the reset test and the crossing check; `tests/faults/` planted faults (patches), `tests/cases/` the tests' own inputs |
 | `doc/` | datasheet, design review, design notes, block interfaces, plots |
