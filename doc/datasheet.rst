@@ -811,8 +811,8 @@ Figure 8 shows the drawn output loads.
    substrate tap strips. OUTP's string runs on the Metal3 tracks above the row, OUTN's below
    it, and VSS returns through the Metal4 strap at the centre. Drawn by
    ``python3 -m rhoda.plot_layout --gds build/layout/rhoda_load.gds`` from ``make layout`` on
-   the branch wip-load. The drawing is DRC clean and LVS matched in
-   ``signoff run signoff/rhoda_load.toml --only drc,lvs,pex,lef`` on that branch.
+   commit bda8380. The drawing is DRC clean and LVS matched, and its LEF passes, in
+   ``signoff run signoff/rhoda_load.toml --only drc,lvs,pex,lef`` on that commit.
 
 8. Application notes
 ====================

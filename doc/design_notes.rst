@@ -453,3 +453,13 @@ static SR stage.
    uncovered. The writer now keeps the cell's coordinates and gives ORIGIN as the shift that
    brings the bounding box's corner to the placement point, and the check passes on both
    blocks.
+
+9.3 The model's operating points failed at the strings' inner nodes
+   With the loads as strings, the model bench at tt failed on four runs in six (the nominal run
+   and seeds 2 to 4): ngspice reported singular matrices at the nodes between rppd segments, and
+   one operating point of the characterisation failed gmin and source stepping. The same deck
+   with the schematic strings gave the same warnings and happened to converge. These inner
+   nodes meet only rppd terminals, while each single resistor before had a source or the array
+   on both ends. The sign-off's ngspice options now carry rshunt=1e12, which gives every node
+   1 Tohm to ground (3.6 pA at most). All six runs then converged without a warning, and the
+   dynamic bench at slow_cold moved from 5.411 to 5.412 ns.

@@ -106,7 +106,14 @@ over the three periods that hold 255, 0.0004 LSB at tt and 0.0011 LSB at slow_co
 spread of switch-gate edges 30 ps on SP and 107 ps on SN at tt, 132 ps on SN at slow_cold, over
 the design review's 100 ps budget (R7, recorded, not mended). The drawn array is 234 um x
 299 um with its cascode row, DRC clean and LVS matched in the same run; the planted layout fault
-(M6u sources left off VB2) is caught by LVS.
+(M6u sources left off VB2) is caught by LVS. The table predates the drawn loads. The loads are
+78 um x 35 um, DRC clean and LVS matched (`signoff run signoff/rhoda_load.toml --only
+drc,lvs,pex,lef` on commit bda8380), and their planted fault (a segment of OUTP wired into the
+OUTN string) is caught by LVS. With the loads extracted, `signoff sim signoff/rhoda_load.toml
+dynamic --corner slow_cold` gave 5.41 ns of settling and an IP output capacitance of 147 fF on
+OUTP and 207 fF on OUTN, 17 fF more on each side than with the schematic loads in the same
+bench, and `signoff sim signoff/rhoda.toml model --corner tt` gave a load match of 0.011 to
+0.144 % on its 5 seeds and 0 % without mismatch.
 
 One `top` run (3.99 us of the whole circuit, with CLK running only for the last 0.64 us, at
 most 1 ns a step) took about 10 minutes at each corner in that CI run, the three corners side
