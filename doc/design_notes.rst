@@ -441,8 +441,35 @@ static SR stage.
    CI time. The middle unary cell's on and off steps and the jump to its base code took 30 ns
    of 173. Without them (the first and last unary cells at code 0 and 224 remain) the tt run
    took 74 s against 86 s for the old sequence, both with other runs sharing the machine. The
-   model's SFDR stayed at 69.22 dBc, H2 moved from -76.48 to -76.47 dBc and H3 from -75.41 to -75.58 dBc, and on the tone bench at tt
-   the agreement moved from 0.112 to 0.113 dB with the transistor figures unchanged. A maximum
+   model's SFDR stayed at 69.22 dBc, H2 moved from -76.48 to -76.47 dBc and H3 from -75.41 to
+   -75.58 dBc, and on the tone bench at tt the agreement moved from 0.112 to 0.113 dB with the
+   transistor figures unchanged. A maximum
    step of 0.5 ns in the same transient cut 14 % but moved the model's H2 by 1 dB and, in the
    tone bench, its H3 by 4 dB, and was not kept.
 
+9. Drawn loads
+==============
+
+9.1 Metal3 endcap errors at the output tracks
+   The first DRC run of the loads gave 8 M3.c1 errors, four at each output. The Metal3 piece
+   from the cell's edge to the first segment ended at the centre of that segment's Metal2 stub,
+   so half of the 2 x 4 Via2 array lay outside it. The piece now reaches the far side of the
+   stub, as the tracks between segments do.
+
+9.2 The first LEF put every shape 6.2 um too high
+   ``layout/write_lef.py`` first wrote the shapes relative to the lower-left corner of the
+   bounding box, with ORIGIN as the position of the cell's own origin. The lef check read the
+   shapes in the cell's own coordinates and found every pin off its net and 55 pieces of metal
+   uncovered. The writer now keeps the cell's coordinates and gives ORIGIN as the shift that
+   brings the bounding box's corner to the placement point, and the check passes on both
+   blocks.
+
+9.3 The model's operating points failed at the strings' inner nodes
+   With the loads as strings, the model bench at tt failed on four runs in six (the nominal run
+   and seeds 2 to 4): ngspice reported singular matrices at the nodes between rppd segments, and
+   one operating point of the characterisation failed gmin and source stepping. The same deck
+   with the schematic strings gave the same warnings and happened to converge. These inner
+   nodes meet only rppd terminals, while each single resistor before had a source or the array
+   on both ends. The sign-off's ngspice options now carry rshunt=1e12, which gives every node
+   1 Tohm to ground (3.6 pA at most). All six runs then converged without a warning, and the
+   dynamic bench at slow_cold moved from 5.411 to 5.412 ns.
