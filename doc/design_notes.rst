@@ -443,9 +443,8 @@ static SR stage.
    took 74 s against 86 s for the old sequence, both with other runs sharing the machine. The
    model's SFDR stayed at 69.22 dBc, H2 moved from -76.48 to -76.47 dBc and H3 from -75.41 to
    -75.58 dBc, and on the tone bench at tt the agreement moved from 0.112 to 0.113 dB with the
-   transistor figures unchanged. A maximum
-   step of 0.5 ns in the same transient cut 14 % but moved the model's H2 by 1 dB and, in the
-   tone bench, its H3 by 4 dB, and was not kept.
+   transistor figures unchanged. A maximum step of 0.5 ns in the same transient cut 14 % but
+   moved the model's H2 by 1 dB and, in the tone bench, its H3 by 4 dB, and was not kept.
 
 9. Drawn loads
 ==============
