@@ -44,7 +44,8 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        5 seeds at every corner with each seed's comparator offset, cell currents and loads
        (row ``fs_error_replay``, within 3 %), and gives the loads' match on those seeds (row
        ``load_match``, at most 0.3 %). Figures in the README's results table; the planted fault
-       load_n_length_typo (one OUTN segment 1 um too long) fails row ``load_sizing``.
+       load_n_length_typo (one OUTN segment 1 um too long in the schematic) fails LVS of the
+       drawn loads.
    * - R3
      - A switched tail gives the PMOS pair 2 V of overdrive and kicks OUTP's network but not
        a stiff VREF, a dynamic offset of several mV that a bench with stiff sources hides.
