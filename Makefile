@@ -35,19 +35,26 @@ build/rtl/rhoda_cal.spice: build/rtl/rhoda_cal.v rtl/v2spice.py
 flow:
 	sh flow/cal_flow.sh
 
-## layout: the array's drawing (gdstk and the kit's PCells) and its tile map, never committed;
-## doc/img/layout.png is drawn from it by `python3 -m rhoda.plot_layout`
-layout: build/layout/rhoda_array.gds
+## layout: the drawings of the array and the latch row (gdstk and the kit's PCells) and the
+## array's tile map, never committed; doc/img/layout.png is drawn by `python3 -m rhoda.plot_layout`
+layout: build/layout/rhoda_array.gds build/layout/rhoda_latches.gds
 
 build/layout/rhoda_array.gds: layout/rhoda_array.py
 	$(PYTHON) layout/rhoda_array.py --gds $@
 
-## extract: Magic's extraction of the drawn array (signoff extract), parallel tiles merged
-extract: build/extracted/rhoda_array.merged.spice
+build/layout/rhoda_latches.gds: layout/rhoda_latches.py layout/rhoda_array.py
+	$(PYTHON) layout/rhoda_latches.py --gds $@
+
+## extract: Magic's extraction of the drawn blocks (signoff extract), parallel devices merged
+extract: build/extracted/rhoda_array.merged.spice build/extracted/rhoda_latches.merged.spice
 
 build/extracted/rhoda_array.merged.spice: build/layout/rhoda_array.gds layout/merge_extracted.py ip/rhoda_array.spice
 	signoff extract signoff/rhoda_array.toml -D merged= rhoda_array
 	$(PYTHON) layout/merge_extracted.py build/extracted/rhoda_array.spice $@
+
+build/extracted/rhoda_latches.merged.spice: build/layout/rhoda_latches.gds layout/merge_extracted.py ip/rhoda_latches.spice
+	signoff extract signoff/rhoda_latches.toml -D merged= rhoda_latches
+	$(PYTHON) layout/merge_extracted.py build/extracted/rhoda_latches.spice $@
 
 ## sim: the whole circuit at one corner (default tt): reset, calibration, conversion; its
 ## figures, and a PNG of the calibration and the output in build/sim/. rhoda.watch prints the
@@ -151,6 +158,7 @@ crossings: synth
 signoff: synth extract
 	signoff run $(CONFIG)
 	signoff run signoff/rhoda_array.toml
+	signoff run signoff/rhoda_latches.toml
 
 ## pending: the list of what is not met yet
 pending:

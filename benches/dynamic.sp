@@ -10,7 +10,7 @@
 .include ../ip/rhoda_bias.spice
 .include ../ip/rhoda_decoder.spice
 .include ../ip/rhoda_clkls.spice
-.include ../ip/rhoda_lsl.spice
+.include ../ip/rhoda_latches.spice
 .include ../ip/rhoda_array.spice
 .include ../ip/rhoda_comp.spice
 .include ../ip/rhoda_load.spice
@@ -66,27 +66,13 @@ rd7  dhs d7 50
 xbias iref trim0 trim1 trim2 trim3 trim4 trimh vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
 xdec d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17 tb18 vddd 0 rhoda_decoder
-xclk clk cken force ckh0 ckh1 ckh2 ckh3 ckh4 ckh5 ckh6 ckh7 ckh8 ckh9 ckh10 ckh11 ckh12 ckh13 ckh14 ckh15 ckh16 ckh17 ckh18
-+ frc frcb vdda vddd 0 rhoda_clkls
-xl0  t0  tb0  ckh0  frc frcb sp0  sn0  vdda 0 rhoda_lsl k=1
-xl1  t1  tb1  ckh1  frc frcb sp1  sn1  vdda 0 rhoda_lsl k=2
-xl2  t2  tb2  ckh2  frc frcb sp2  sn2  vdda 0 rhoda_lsl k=4
-xl3  t3  tb3  ckh3  frc frcb sp3  sn3  vdda 0 rhoda_lsl k=8
-xl4  t4  tb4  ckh4  frc frcb sp4  sn4  vdda 0 rhoda_lsl k=16
-xl5  t5  tb5  ckh5  frc frcb sp5  sn5  vdda 0 rhoda_lsl k=16
-xl6  t6  tb6  ckh6  frc frcb sp6  sn6  vdda 0 rhoda_lsl k=16
-xl7  t7  tb7  ckh7  frc frcb sp7  sn7  vdda 0 rhoda_lsl k=16
-xl8  t8  tb8  ckh8  frc frcb sp8  sn8  vdda 0 rhoda_lsl k=16
-xl9  t9  tb9  ckh9  frc frcb sp9  sn9  vdda 0 rhoda_lsl k=16
-xl10 t10 tb10 ckh10 frc frcb sp10 sn10 vdda 0 rhoda_lsl k=16
-xl11 t11 tb11 ckh11 frc frcb sp11 sn11 vdda 0 rhoda_lsl k=16
-xl12 t12 tb12 ckh12 frc frcb sp12 sn12 vdda 0 rhoda_lsl k=16
-xl13 t13 tb13 ckh13 frc frcb sp13 sn13 vdda 0 rhoda_lsl k=16
-xl14 t14 tb14 ckh14 frc frcb sp14 sn14 vdda 0 rhoda_lsl k=16
-xl15 t15 tb15 ckh15 frc frcb sp15 sn15 vdda 0 rhoda_lsl k=16
-xl16 t16 tb16 ckh16 frc frcb sp16 sn16 vdda 0 rhoda_lsl k=16
-xl17 t17 tb17 ckh17 frc frcb sp17 sn17 vdda 0 rhoda_lsl k=16
-xl18 t18 tb18 ckh18 frc frcb sp18 sn18 vdda 0 rhoda_lsl k=16
+xclk clk cken force ckr frc frcb vdda vddd 0 rhoda_clkls
+xlat ckr frc frcb
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17 tb18
++ sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18
++ sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18
++ vdda 0 rhoda_latches
 xarr sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 vb2 vb1 vcas outp outn vdda 0 rhoda_array
 xcmp outp outn vref ckc done vbpc cmp vdda vddd 0 rhoda_comp

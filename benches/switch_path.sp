@@ -10,7 +10,7 @@
 .include sg13g2_stdcell.spice
 .include ../ip/rhoda_decoder.spice
 .include ../ip/rhoda_clkls.spice
-.include ../ip/rhoda_lsl.spice
+.include ../ip/rhoda_latches.spice
 .options method=gear reltol=1e-4
 
 * KLU in place of the default sparse solver, which spends most of a slow_cold run factoring.
@@ -73,27 +73,13 @@ RON  ON VOUT 1k
 *---- path --------------------------------------------------------------------
 XDEC D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 + TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 TB16 TB17 TB18 VDDD VSS rhoda_decoder
-XCK CLK CKEN FORCE CKH0 CKH1 CKH2 CKH3 CKH4 CKH5 CKH6 CKH7 CKH8 CKH9 CKH10 CKH11 CKH12 CKH13 CKH14
-+ CKH15 CKH16 CKH17 CKH18 FRC FRCB VDDA VDDD VSS rhoda_clkls
-XL0  T0  TB0  CKH0  FRC FRCB SP0  SN0  VDDA VSS rhoda_lsl k=1
-XL1  T1  TB1  CKH1  FRC FRCB SP1  SN1  VDDA VSS rhoda_lsl k=2
-XL2  T2  TB2  CKH2  FRC FRCB SP2  SN2  VDDA VSS rhoda_lsl k=4
-XL3  T3  TB3  CKH3  FRC FRCB SP3  SN3  VDDA VSS rhoda_lsl k=8
-XL4  T4  TB4  CKH4  FRC FRCB SP4  SN4  VDDA VSS rhoda_lsl k=16
-XL5  T5  TB5  CKH5  FRC FRCB SP5  SN5  VDDA VSS rhoda_lsl k=16
-XL6  T6  TB6  CKH6  FRC FRCB SP6  SN6  VDDA VSS rhoda_lsl k=16
-XL7  T7  TB7  CKH7  FRC FRCB SP7  SN7  VDDA VSS rhoda_lsl k=16
-XL8  T8  TB8  CKH8  FRC FRCB SP8  SN8  VDDA VSS rhoda_lsl k=16
-XL9  T9  TB9  CKH9  FRC FRCB SP9  SN9  VDDA VSS rhoda_lsl k=16
-XL10 T10 TB10 CKH10 FRC FRCB SP10 SN10 VDDA VSS rhoda_lsl k=16
-XL11 T11 TB11 CKH11 FRC FRCB SP11 SN11 VDDA VSS rhoda_lsl k=16
-XL12 T12 TB12 CKH12 FRC FRCB SP12 SN12 VDDA VSS rhoda_lsl k=16
-XL13 T13 TB13 CKH13 FRC FRCB SP13 SN13 VDDA VSS rhoda_lsl k=16
-XL14 T14 TB14 CKH14 FRC FRCB SP14 SN14 VDDA VSS rhoda_lsl k=16
-XL15 T15 TB15 CKH15 FRC FRCB SP15 SN15 VDDA VSS rhoda_lsl k=16
-XL16 T16 TB16 CKH16 FRC FRCB SP16 SN16 VDDA VSS rhoda_lsl k=16
-XL17 T17 TB17 CKH17 FRC FRCB SP17 SN17 VDDA VSS rhoda_lsl k=16
-XL18 T18 TB18 CKH18 FRC FRCB SP18 SN18 VDDA VSS rhoda_lsl k=16
+XCK CLK CKEN FORCE CKR FRC FRCB VDDA VDDD VSS rhoda_clkls
+XLAT CKR FRC FRCB
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
++ TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 TB16 TB17 TB18
++ SP0 SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SP9 SP10 SP11 SP12 SP13 SP14 SP15 SP16 SP17 SP18
++ SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15 SN16 SN17 SN18
++ VDDA VSS rhoda_latches
 XW0  SP0  SN0  OP0  ON0  VCELL VOUT VSS switch_standin k=1
 XW1  SP1  SN1  OP1  ON1  VCELL VOUT VSS switch_standin k=2
 XW2  SP2  SN2  OP2  ON2  VCELL VOUT VSS switch_standin k=4
@@ -116,11 +102,11 @@ XW18 SP18 SN18 OP18 ON18 VCELL VOUT VSS switch_standin k=16
 
 .control
 set num_threads=1
-save VDDA VDDD CLK va#branch vd#branch T0 TB0 SP0 SN0 CKH0 T1 TB1 SP1 SN1 CKH1 T2 TB2 SP2 SN2 CKH2
-+ T3 TB3 SP3 SN3 CKH3 T4 TB4 SP4 SN4 CKH4 T5 TB5 SP5 SN5 CKH5 T6 TB6 SP6 SN6 CKH6 T7 TB7 SP7 SN7
-+ CKH7 T8 TB8 SP8 SN8 CKH8 T9 TB9 SP9 SN9 CKH9 T10 TB10 SP10 SN10 CKH10 T11 TB11 SP11 SN11 CKH11 T12
-+ TB12 SP12 SN12 CKH12 T13 TB13 SP13 SN13 CKH13 T14 TB14 SP14 SN14 CKH14 T15 TB15 SP15 SN15 CKH15
-+ T16 TB16 SP16 SN16 CKH16 T17 TB17 SP17 SN17 CKH17 T18 TB18 SP18 SN18 CKH18
+save VDDA VDDD CLK va#branch vd#branch T0 TB0 SP0 SN0 XLAT.CKH0 T1 TB1 SP1 SN1 XLAT.CKH1 T2 TB2 SP2 SN2 XLAT.CKH2
++ T3 TB3 SP3 SN3 XLAT.CKH3 T4 TB4 SP4 SN4 XLAT.CKH4 T5 TB5 SP5 SN5 XLAT.CKH5 T6 TB6 SP6 SN6 XLAT.CKH6 T7 TB7 SP7 SN7
++ XLAT.CKH7 T8 TB8 SP8 SN8 XLAT.CKH8 T9 TB9 SP9 SN9 XLAT.CKH9 T10 TB10 SP10 SN10 XLAT.CKH10 T11 TB11 SP11 SN11 XLAT.CKH11 T12
++ TB12 SP12 SN12 XLAT.CKH12 T13 TB13 SP13 SN13 XLAT.CKH13 T14 TB14 SP14 SN14 XLAT.CKH14 T15 TB15 SP15 SN15 XLAT.CKH15
++ T16 TB16 SP16 SN16 XLAT.CKH16 T17 TB17 SP17 SN17 XLAT.CKH17 T18 TB18 SP18 SN18 XLAT.CKH18
 save @n.xw0.xswp.nsg13_hv_pmos[ids] @n.xw0.xswn.nsg13_hv_pmos[ids] @n.xw1.xswp.nsg13_hv_pmos[ids]
 + @n.xw1.xswn.nsg13_hv_pmos[ids] @n.xw2.xswp.nsg13_hv_pmos[ids] @n.xw2.xswn.nsg13_hv_pmos[ids]
 + @n.xw3.xswp.nsg13_hv_pmos[ids] @n.xw3.xswn.nsg13_hv_pmos[ids] @n.xw4.xswp.nsg13_hv_pmos[ids]
@@ -184,7 +170,7 @@ while e lt 7
     end
 
     * clock leaf
-    meas tran tc when v(ckh$&j)=$&vh rise=1 from=$&tck to=$&twin
+    meas tran tc when v(xlat.ckh$&j)=$&vh rise=1 from=$&tck to=$&twin
     let clo = min(clo, tc)
     let chi = max(chi, tc)
 
@@ -259,7 +245,7 @@ let gerr = 0
 let vrunt = v(vdda)[0] / 10
 let j = 0
 while j lt 19
-  meas tran vmx max v(ckh$&j) from=71n to=102n
+  meas tran vmx max v(xlat.ckh$&j) from=71n to=102n
   if vmx gt vrunt
     let gerr = gerr + 1
   end
@@ -289,7 +275,7 @@ while j lt 19
   let ferr = ferr + (vf lt vh)
   meas tran vf find v(sn$&j) at=106.5n
   let ferr = ferr + (vf gt vh)
-  meas tran vf find v(ckh$&j) at=106.5n
+  meas tran vf find v(xlat.ckh$&j) at=106.5n
   let ferr = ferr + (vf lt vh)
   meas tran vf find v(sp$&j) at=111.5n
   let ferr = ferr + (vf gt vh)

@@ -5,7 +5,7 @@
 .include rhoda_bias.spice
 .include rhoda_decoder.spice
 .include rhoda_clkls.spice
-.include rhoda_lsl.spice
+.include rhoda_latches.spice
 .include rhoda_array.spice
 .include rhoda_comp.spice
 
@@ -18,26 +18,13 @@ xbias IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_H VB2 VB1 VCAS VBPC VDDA VDDD VSS 
 *---- data path ---------------------------------------------------------------
 xdec D0 D1 D2 D3 D4 D5 D6 D7 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 + TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 TB16 TB17 TB18 VDDD VSS rhoda_decoder
-xclk CLK CKEN FORCE_FS CKH0 CKH1 CKH2 CKH3 CKH4 CKH5 CKH6 CKH7 CKH8 CKH9 CKH10 CKH11 CKH12 CKH13 CKH14 CKH15 CKH16 CKH17 CKH18 FRC FRCB VDDA VDDD VSS rhoda_clkls
-xl0  T0  TB0  CKH0  FRC FRCB SP0  SN0  VDDA VSS rhoda_lsl k=1
-xl1  T1  TB1  CKH1  FRC FRCB SP1  SN1  VDDA VSS rhoda_lsl k=2
-xl2  T2  TB2  CKH2  FRC FRCB SP2  SN2  VDDA VSS rhoda_lsl k=4
-xl3  T3  TB3  CKH3  FRC FRCB SP3  SN3  VDDA VSS rhoda_lsl k=8
-xl4  T4  TB4  CKH4  FRC FRCB SP4  SN4  VDDA VSS rhoda_lsl k=16
-xl5  T5  TB5  CKH5  FRC FRCB SP5  SN5  VDDA VSS rhoda_lsl k=16
-xl6  T6  TB6  CKH6  FRC FRCB SP6  SN6  VDDA VSS rhoda_lsl k=16
-xl7  T7  TB7  CKH7  FRC FRCB SP7  SN7  VDDA VSS rhoda_lsl k=16
-xl8  T8  TB8  CKH8  FRC FRCB SP8  SN8  VDDA VSS rhoda_lsl k=16
-xl9  T9  TB9  CKH9  FRC FRCB SP9  SN9  VDDA VSS rhoda_lsl k=16
-xl10 T10 TB10 CKH10 FRC FRCB SP10 SN10 VDDA VSS rhoda_lsl k=16
-xl11 T11 TB11 CKH11 FRC FRCB SP11 SN11 VDDA VSS rhoda_lsl k=16
-xl12 T12 TB12 CKH12 FRC FRCB SP12 SN12 VDDA VSS rhoda_lsl k=16
-xl13 T13 TB13 CKH13 FRC FRCB SP13 SN13 VDDA VSS rhoda_lsl k=16
-xl14 T14 TB14 CKH14 FRC FRCB SP14 SN14 VDDA VSS rhoda_lsl k=16
-xl15 T15 TB15 CKH15 FRC FRCB SP15 SN15 VDDA VSS rhoda_lsl k=16
-xl16 T16 TB16 CKH16 FRC FRCB SP16 SN16 VDDA VSS rhoda_lsl k=16
-xl17 T17 TB17 CKH17 FRC FRCB SP17 SN17 VDDA VSS rhoda_lsl k=16
-xl18 T18 TB18 CKH18 FRC FRCB SP18 SN18 VDDA VSS rhoda_lsl k=16
+xclk CLK CKEN FORCE_FS CKR FRC FRCB VDDA VDDD VSS rhoda_clkls
+xlat CKR FRC FRCB
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
++ TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 TB16 TB17 TB18
++ SP0 SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SP9 SP10 SP11 SP12 SP13 SP14 SP15 SP16 SP17 SP18
++ SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15 SN16 SN17 SN18
++ VDDA VSS rhoda_latches
 xarr SP0 SP1 SP2 SP3 SP4 SP5 SP6 SP7 SP8 SP9 SP10 SP11 SP12 SP13 SP14 SP15 SP16 SP17 SP18
 + SN0 SN1 SN2 SN3 SN4 SN5 SN6 SN7 SN8 SN9 SN10 SN11 SN12 SN13 SN14 SN15 SN16 SN17 SN18 VB2 VB1 VCAS OUTP OUTN VDDA VSS rhoda_array
 
@@ -50,8 +37,6 @@ cw_ckc   CKC      VSS 10f   $ logic to comparator, 50 um
 cw_done  CAL_DONE VSS 10f   $ logic to comparator and pin, 50 um
 cw_cken  CKEN     VSS 10f   $ logic to clock gate, 50 um
 cw_force FORCE_FS VSS 10f   $ logic to force shifter, 50 um
-cw_frc   FRC      VSS 50f   $ along the 19 latches, 250 um
-cw_frcb  FRCB     VSS 50f   $ along the 19 latches, 250 um
 cw_t0    TRIM0    VSS 10f   $ logic to bias, 50 um
 cw_t1    TRIM1    VSS 10f
 cw_t2    TRIM2    VSS 10f

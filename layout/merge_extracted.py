@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# merge_extracted.py   Parallel devices of the extracted array as one
+# merge_extracted.py   Parallel devices of an extracted block as one
 # ==============================================================================
 """usage: python3 layout/merge_extracted.py EXTRACTED OUT"""
 import re
@@ -54,11 +54,16 @@ def main():
             # same nets, model and other parameters: one device, m = count, mean junctions
             others = " ".join(f"{name}={text}" for name, text in params.items()
                               if name not in ("ad", "as", "pd", "ps"))
+            # drain and source swap from finger to finger, and the model is symmetric
+            junctions = ("ad", "as", "pd", "ps")
+            if src < drain:
+                drain, src = src, drain
+                junctions = ("as", "ad", "ps", "pd")
             key = (drain, gate, src, bulk, model, others)
             if key not in devices:
                 devices[key] = []
                 order.append(key)
-            devices[key].append([value(params[name]) for name in ("ad", "as", "pd", "ps")])
+            devices[key].append([value(params[name]) for name in junctions])
             continue
         capacitor = CAPACITOR.match(text)
         if capacitor:
@@ -70,7 +75,8 @@ def main():
     if not header or not devices:
         fail(f"{source}: no subcircuit with devices")
 
-    lines = [f"* rhoda_array, extracted by Magic; parallel devices merged by {Path(__file__).name}",
+    name = header.split()[1]
+    lines = [f"* {name}, extracted by Magic; parallel devices merged by {Path(__file__).name}",
              header]
     for index, key in enumerate(order):
         drain, gate, src, bulk, model, others = key
@@ -80,7 +86,7 @@ def main():
                      f" ad={ad:.5g} as={as_:.5g} pd={pd:.5g} ps={ps:.5g}")
     for index, ((a, b), farad) in enumerate(sorted(capacitors.items())):
         lines.append(f"Cw{index} {a} {b} {farad:.6g}")
-    lines.append(".ends rhoda_array")
+    lines.append(f".ends {name}")
     target.parent.mkdir(parents=True, exist_ok=True)
     partial = target.with_suffix(".partial")
     partial.write_text("\n".join(lines) + "\n")
