@@ -23,17 +23,20 @@ Each leaf block's subcircuit line is given with a note on the ports that are not
 
 ``rhoda_decoder D0 .. D7 T0 .. T18 TB0 .. TB18 VDDD VSS``
    Ti = 1 steers cell i to OUTP, and TBi is its complement. All 19 outputs pass six gates. Each
-   output drives one rhoda_lsl input (an sg13_hv_nmos gate of W=3u L=0.45u, about 7 fF) and a
+   output drives one latch input (an sg13_hv_nmos gate of W=3u L=0.45u, about 7 fF) and a
    wire of about 40 um of Metal2 (5 fF), the load for its timing budget in the RHODA
    datasheet, section 2.2.
 
-``rhoda_clkls CLK CKEN FORCE CKH0 .. CKH18 FRC FRCB VDDA VDDD VSS``
-   CLK passes the kit's clock gate (enable CKEN) and a level shifter into one buffer tree, one
-   leaf per latch. FORCE is shifted to VDDA as FRC and FRCB.
+``rhoda_clkls CLK CKEN FORCE CKR FRC FRCB VDDA VDDD VSS``
+   CLK passes the kit's clock gate (enable CKEN), a level shifter and the root buffer onto
+   CKR, the clock trunk of the latch row. FORCE is shifted to VDDA as FRC and FRCB.
 
-``rhoda_lsl D DB CKH FRC FRCB SP SN VDDA VSS`` with parameter k, the cell's weight
-   Samples D at the rising edge of CKH. SP low steers the cell to OUTP, SN low to OUTN. FRC
-   high steers it to OUTP whatever the flip-flop holds.
+``rhoda_latches CKR FRC FRCB T0 .. T18 TB0 .. TB18 SP0 .. SP18 SN0 .. SN18 VDDA VSS``
+   The row of 19 latches and switch drivers in the array's column order, with the clock tree's
+   five branches and their leaves (one leaf per latch). Latch i samples Ti at the rising edge
+   of its leaf. SPi low steers cell i to OUTP, SNi low to OUTN. FRC high steers every cell to
+   OUTP whatever the flip-flops hold. The unit latch is ``rhoda_lsl`` in the same file, with
+   parameter k, the cell's weight.
 
 ``rhoda_array SP0 .. SP18 SN0 .. SN18 VB2 VB1 VCAS OUTP OUTN VDDA VSS``
    VB2 feeds the sources of the compensation diodes, VB1 the gates of the Ib sinks and VCAS

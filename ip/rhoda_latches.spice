@@ -53,31 +53,35 @@ XDT VSS  CKHD VSS  VSS  sg13_hv_nmos w=2u   l=0.45u ng=1     as=0.68p ad=0.68p p
 XDC VDDA CKHD VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u  ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ its two precharge gates
 
 *---- latches and drivers -----------------------------------------------------
-X4   T4  TB4  CKH4  FRC FRCB SP4  SN4  VDDA VSS rhoda_lsl k=16
-X5   T5  TB5  CKH5  FRC FRCB SP5  SN5  VDDA VSS rhoda_lsl k=16
-X6   T6  TB6  CKH6  FRC FRCB SP6  SN6  VDDA VSS rhoda_lsl k=16
-X7   T7  TB7  CKH7  FRC FRCB SP7  SN7  VDDA VSS rhoda_lsl k=16
-X8   T8  TB8  CKH8  FRC FRCB SP8  SN8  VDDA VSS rhoda_lsl k=16
-X9   T9  TB9  CKH9  FRC FRCB SP9  SN9  VDDA VSS rhoda_lsl k=16
-X10  T10 TB10 CKH10 FRC FRCB SP10 SN10 VDDA VSS rhoda_lsl k=16
-X11  T11 TB11 CKH11 FRC FRCB SP11 SN11 VDDA VSS rhoda_lsl k=16
-X0   T0  TB0  CKH0  FRC FRCB SP0  SN0  VDDA VSS rhoda_lsl k=1
-X1   T1  TB1  CKH1  FRC FRCB SP1  SN1  VDDA VSS rhoda_lsl k=2
-X2   T2  TB2  CKH2  FRC FRCB SP2  SN2  VDDA VSS rhoda_lsl k=4
-X3   T3  TB3  CKH3  FRC FRCB SP3  SN3  VDDA VSS rhoda_lsl k=8
-X12  T12 TB12 CKH12 FRC FRCB SP12 SN12 VDDA VSS rhoda_lsl k=16
-X13  T13 TB13 CKH13 FRC FRCB SP13 SN13 VDDA VSS rhoda_lsl k=16
-X14  T14 TB14 CKH14 FRC FRCB SP14 SN14 VDDA VSS rhoda_lsl k=16
-X15  T15 TB15 CKH15 FRC FRCB SP15 SN15 VDDA VSS rhoda_lsl k=16
-X16  T16 TB16 CKH16 FRC FRCB SP16 SN16 VDDA VSS rhoda_lsl k=16
-X17  T17 TB17 CKH17 FRC FRCB SP17 SN17 VDDA VSS rhoda_lsl k=16
-X18  T18 TB18 CKH18 FRC FRCB SP18 SN18 VDDA VSS rhoda_lsl k=16
+* A cell of weight k gets u = 16 (k + 10) / 26 driver units, rounded. Each gate line carries
+* about 10 units' worth of fixed wire (its column and jog here, its stub in the array), which
+* drivers of k units left to the cell of 1 almost alone: its SN edge came 1.5 ns after the
+* others'. Unit-width fingers only, so the cell of 16 keeps 16.
+X4   T4  TB4  CKH4  FRC FRCB SP4  SN4  VDDA VSS rhoda_lsl u=16
+X5   T5  TB5  CKH5  FRC FRCB SP5  SN5  VDDA VSS rhoda_lsl u=16
+X6   T6  TB6  CKH6  FRC FRCB SP6  SN6  VDDA VSS rhoda_lsl u=16
+X7   T7  TB7  CKH7  FRC FRCB SP7  SN7  VDDA VSS rhoda_lsl u=16
+X8   T8  TB8  CKH8  FRC FRCB SP8  SN8  VDDA VSS rhoda_lsl u=16
+X9   T9  TB9  CKH9  FRC FRCB SP9  SN9  VDDA VSS rhoda_lsl u=16
+X10  T10 TB10 CKH10 FRC FRCB SP10 SN10 VDDA VSS rhoda_lsl u=16
+X11  T11 TB11 CKH11 FRC FRCB SP11 SN11 VDDA VSS rhoda_lsl u=16
+X0   T0  TB0  CKH0  FRC FRCB SP0  SN0  VDDA VSS rhoda_lsl u=7
+X1   T1  TB1  CKH1  FRC FRCB SP1  SN1  VDDA VSS rhoda_lsl u=7
+X2   T2  TB2  CKH2  FRC FRCB SP2  SN2  VDDA VSS rhoda_lsl u=9
+X3   T3  TB3  CKH3  FRC FRCB SP3  SN3  VDDA VSS rhoda_lsl u=11
+X12  T12 TB12 CKH12 FRC FRCB SP12 SN12 VDDA VSS rhoda_lsl u=16
+X13  T13 TB13 CKH13 FRC FRCB SP13 SN13 VDDA VSS rhoda_lsl u=16
+X14  T14 TB14 CKH14 FRC FRCB SP14 SN14 VDDA VSS rhoda_lsl u=16
+X15  T15 TB15 CKH15 FRC FRCB SP15 SN15 VDDA VSS rhoda_lsl u=16
+X16  T16 TB16 CKH16 FRC FRCB SP16 SN16 VDDA VSS rhoda_lsl u=16
+X17  T17 TB17 CKH17 FRC FRCB SP17 SN17 VDDA VSS rhoda_lsl u=16
+X18  T18 TB18 CKH18 FRC FRCB SP18 SN18 VDDA VSS rhoda_lsl u=16
 .ends rhoda_latches
 
 *==============================================================================
 * Level-shifting latch and switch driver, one cell
 *==============================================================================
-.subckt rhoda_lsl D DB CKH FRC FRCB SP SN VDDA VSS params: k=1
+.subckt rhoda_lsl D DB CKH FRC FRCB SP SN VDDA VSS params: u=1
 
 *---- up-shift, A = not D, AB = D ---------------------------------------------
 XMN1 A  D  VSS  VSS  sg13_hv_nmos w=3u   l=0.45u ng=1 as=1.02p  ad=1.02p  ps=6.68u pd=6.68u $ 66 uA ss-40 at 1.08 V, 3.8 x the PMOS
@@ -117,33 +121,32 @@ XBN3 B2 FRC  VSS  VSS  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.6
 * SB carries 3 um of PMOS gate less than RB
 XSBD VDDA SB VDDA VDDA sg13_hv_pmos w=3u   l=0.4u  ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-*---- driver x k, SP = not (Q or SND), SN = not (QB or SPD) -------------------
-* one driver unit for each unit switch (0.5u/0.4u)
-XDPN1 SP Q   VSS  VSS  sg13_hv_nmos w=0.4u l=0.45u ng=1 m={k} as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 160 uA ss-40 into 5 fF, the switch-on edge
-XDPN2 SP SND VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XDPP1 P1 Q   VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow late rise
-XDPP2 SP SND P1   VDDA sg13_hv_pmos w=0.4u l=0.4u  ng=1 m={k} as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDNN1 SN QB  VSS  VSS  sg13_hv_nmos w=0.4u l=0.45u ng=1 m={k} as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XDNN2 SN SPD VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XDNP1 N1 QB  VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XDNP2 SN SPD N1   VDDA sg13_hv_pmos w=0.4u l=0.4u  ng=1 m={k} as=0.136p ad=0.136p ps=1.48u pd=1.48u
+*---- driver x u, SP = not (Q or SND), SN = not (QB or SPD) --------------------
+XDPN1 SP Q   VSS  VSS  sg13_hv_nmos w=0.4u l=0.45u ng=1 m={u} as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 160 uA ss-40 into 5 fF, the switch-on edge
+XDPN2 SP SND VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={u} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XDPP1 P1 Q   VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={u} as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow late rise
+XDPP2 SP SND P1   VDDA sg13_hv_pmos w=0.4u l=0.4u  ng=1 m={u} as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDNN1 SN QB  VSS  VSS  sg13_hv_nmos w=0.4u l=0.45u ng=1 m={u} as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XDNN2 SN SPD VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={u} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XDNP1 N1 QB  VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={u} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XDNP2 SN SPD N1   VDDA sg13_hv_pmos w=0.4u l=0.4u  ng=1 m={u} as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-*---- interlock, unit x k -----------------------------------------------------
+*---- interlock, unit x u -----------------------------------------------------
 * A gate rises only two inverter delays after the other has crossed mid-rail, when it is
 * below 0.2 V. The switch turns on only below about 0.35 V, so mid-rail alone is too early.
-XEP1N SPB SP  VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XEP1P SPB SP  VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XEP2N SPD SPB VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XEP2P SPD SPB VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XEN1N SNB SN  VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XEN1P SNB SN  VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XEN2N SND SNB VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XEN2P SND SNB VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XEP1N SPB SP  VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={u} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XEP1P SPB SP  VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={u} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XEP2N SPD SPB VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={u} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XEP2P SPD SPB VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={u} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XEN1N SNB SN  VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={u} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XEN1P SNB SN  VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={u} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XEN2N SND SNB VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 m={u} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XEN2P SND SNB VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={u} as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-*---- load equaliser, 17 - k dummy unit inputs on Q and QB --------------------
-XQDN VSS  Q  VSS  VSS  sg13_hv_nmos w=0.4u l=0.45u ng=1 m={17-k} as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XQDP VDDA Q  VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={17-k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XBDN VSS  QB VSS  VSS  sg13_hv_nmos w=0.4u l=0.45u ng=1 m={17-k} as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XBDP VDDA QB VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={17-k} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+*---- load equaliser, 17 - u dummy unit inputs on Q and QB --------------------
+XQDN VSS  Q  VSS  VSS  sg13_hv_nmos w=0.4u l=0.45u ng=1 m={17-u} as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XQDP VDDA Q  VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={17-u} as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XBDN VSS  QB VSS  VSS  sg13_hv_nmos w=0.4u l=0.45u ng=1 m={17-u} as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XBDP VDDA QB VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u  ng=1 m={17-u} as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .ends rhoda_lsl

@@ -5,6 +5,7 @@
 """usage: python3 layout/rhoda_latches.py [--gds build/layout/rhoda_latches.gds]"""
 import argparse
 import os
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -14,11 +15,8 @@ import gdstk
 import rhoda_array as array
 from rhoda_array import CONT, GATPOLY, METAL, NWELL, TGO, box, label, snap, via
 
-# Every driver and interlock stage has k + FIXED_UNITS units, so that the fixed wire of each
-# gate line (about 25 um of jog and column in this row, about 10 um in the array) weighs alike
-# on a cell of 1 and one of 16. Keep it equal to c in ip/rhoda_latches.spice.
-FIXED_UNITS = 0
-WEIGHTS = array.WEIGHTS
+# driver units u of each latch, one unit-width finger each
+SCHEMATIC = Path(__file__).resolve().parent.parent / "ip/rhoda_latches.spice"
 ORDER = array.BLOCK_ORDER
 GROUP = 4                    # latches on one clock branch
 
@@ -28,7 +26,7 @@ TRACK_COUNT = 23
 DEVICE_X = 0.4               # device origin within its slot
 BAND_EXTRA = 2.4             # gate line below, two drain and source lines above
 WELL_GAP = 1.5               # extra space where NWell meets NMOS
-JOG_PITCH = 0.62
+JOG_PITCH = 1.0
 
 
 # ==============================================================================
@@ -60,14 +58,6 @@ def kit_devices(wanted):
 # ==============================================================================
 # Netlist of one slot
 # ==============================================================================
-def fingers(units):
-    """Fingers for a device of so many unit widths: units, or a divisor that keeps 10 nm steps."""
-    for count in range(min(units, 16), 0, -1):
-        if (10 * units) % count == 0:
-            return count
-    return 1
-
-
 def mos(kind, net_gate, net_even, net_odd, width, length, count=1):
     """A device band: kind n or p, total width in um, fingers; strips alternate even and odd."""
     return {"kind": kind, "gate": net_gate, "even": net_even, "odd": net_odd,
@@ -78,12 +68,17 @@ def tap(kind, net):
     return {"kind": "ptap" if kind == "n" else "ntap", "net": net}
 
 
-def slot_bands(number, branch, dummy):
+def driver_units():
+    """Driver units of each latch, as the schematic gives them."""
+    found = re.findall(r"^X(\d+)\s.*rhoda_lsl u=(\d+)", SCHEMATIC.read_text(), re.M)
+    if len(found) != len(ORDER):
+        sys.exit(f"rhoda_latches.py: {SCHEMATIC} gives driver units for {len(found)} latches")
+    return {int(number): int(units) for number, units in found}
+
+
+def slot_bands(number, branch, dummy, units):
     """Bands from the bottom of one slot, as regions of one kind: (kind, [bands])."""
-    k = 0 if dummy else WEIGHTS[number]
-    units = k + FIXED_UNITS
-    ng = fingers(units) if units else 1
-    spare = 17 - k
+    spare = 17 - units
     p = f"x{number}_"
     latch = {net: p + net for net in ("A", "AB", "T", "X1", "X2", "SB", "RB", "Q", "QB", "Q1", "Q2",
                                       "B1", "B2", "P1", "N1", "SPB", "SPD", "SNB", "SND")}
@@ -101,68 +96,72 @@ def slot_bands(number, branch, dummy):
 
 
     n = latch
+    sp, sn = f"SP{number}", f"SN{number}"
+
+    # shifter, flip-flop, set-reset latch and the PMOS half of the load equaliser
     core_p = [
+        mos("p", n["AB"], "VDDA", n["A"], 0.3, 1.0),
+        mos("p", n["A"], "VDDA", n["AB"], 0.3, 1.0),
         mos("p", ckh, "VDDA", n["SB"], 0.5, 0.4),
         mos("p", ckh, "VDDA", n["RB"], 0.5, 0.4),
+        tap("p", "VDDA"),
         mos("p", n["RB"], "VDDA", n["SB"], 0.5, 0.4),
         mos("p", n["SB"], "VDDA", n["RB"], 0.5, 0.4),
         mos("p", n["SB"], "VDDA", "VDDA", 3.0, 0.4, 2),
-        tap("p", "VDDA"),
-        mos("p", n["AB"], "VDDA", n["A"], 0.3, 1.0),
-        mos("p", n["A"], "VDDA", n["AB"], 0.3, 1.0),
         mos("p", n["SB"], "VDDA", n["Q"], 3.0, 0.4, 2),
+        mos("p", n["RB"], n["B1"], n["QB"], 6.0, 0.4, 4),
+        mos("p", "FRC", "VDDA", n["B1"], 6.0, 0.4, 4),
+        tap("p", "VDDA"),
         mos("p", "FRCB", "VDDA", n["Q"], 0.5, 0.4),
         mos("p", n["QB"], "VDDA", n["Q"], 0.5, 0.4),
-        tap("p", "VDDA"),
-        mos("p", "FRC", "VDDA", n["B1"], 6.0, 0.4, 4),
-        mos("p", n["RB"], n["B1"], n["QB"], 6.0, 0.4, 4),
         mos("p", n["Q"], "VDDA", n["QB"], 0.5, 0.4),
+        mos("p", n["Q"], "VDDA", "VDDA", 0.3 * spare, 0.4, spare),
+        mos("p", n["QB"], "VDDA", "VDDA", 0.3 * spare, 0.4, spare),
     ]
     core_n = [
-        mos("n", f"T{number}", "VSS", n["A"], 3.0, 0.45, 2),
-        mos("n", f"TB{number}", "VSS", n["AB"], 3.0, 0.45, 2),
-        mos("n", ckh, "VSS", n["T"], 2.0, 0.45, 2),
-        mos("n", n["AB"], n["T"], n["X1"], 1.5, 0.45),
-        mos("n", n["A"], n["T"], n["X2"], 1.5, 0.45),
+        tap("n", "VSS"),
+        mos("n", n["Q"], n["B2"], n["QB"], 1.5, 0.45),
+        mos("n", n["QB"], n["Q1"], n["Q"], 1.5, 0.45),
+        mos("n", n["SB"], n["Q2"], n["Q1"], 1.5, 0.45),
+        mos("n", n["RB"], "VSS", n["B2"], 1.5, 0.45),
+        mos("n", "FRC", "VSS", n["B2"], 1.5, 0.45),
+        mos("n", "FRCB", "VSS", n["Q2"], 1.5, 0.45),
         tap("n", "VSS"),
         mos("n", n["RB"], n["X1"], n["SB"], 1.0, 0.45),
         mos("n", n["SB"], n["X2"], n["RB"], 1.0, 0.45),
-        mos("n", "FRCB", "VSS", n["Q2"], 1.5, 0.45),
-        mos("n", n["SB"], n["Q2"], n["Q1"], 1.5, 0.45),
-        mos("n", n["QB"], n["Q1"], n["Q"], 1.5, 0.45),
+        mos("n", n["AB"], n["T"], n["X1"], 1.5, 0.45),
+        mos("n", n["A"], n["T"], n["X2"], 1.5, 0.45),
+        mos("n", ckh, "VSS", n["T"], 2.0, 0.45, 2),
         tap("n", "VSS"),
-        mos("n", n["RB"], "VSS", n["B2"], 1.5, 0.45),
-        mos("n", "FRC", "VSS", n["B2"], 1.5, 0.45),
-        mos("n", n["Q"], n["B2"], n["QB"], 1.5, 0.45),
+        mos("n", f"T{number}", "VSS", n["A"], 3.0, 0.45, 2),
+        mos("n", f"TB{number}", "VSS", n["AB"], 3.0, 0.45, 2),
+    ]
+
+    # drivers and interlock in the last two regions, the bands on SP and SN next to the pins
+    drive_n = [
         mos("n", n["Q"], "VSS", "VSS", 0.4 * spare, 0.45, spare),
         mos("n", n["QB"], "VSS", "VSS", 0.4 * spare, 0.45, spare),
-    ]
-    sp, sn = f"SP{number}", f"SN{number}"
-    drive_n = [
         tap("n", "VSS"),
-        mos("n", sp, "VSS", n["SPB"], 0.3 * units, 0.45, ng),
-        mos("n", n["SPB"], "VSS", n["SPD"], 0.3 * units, 0.45, ng),
-        mos("n", sn, "VSS", n["SNB"], 0.3 * units, 0.45, ng),
-        mos("n", n["SNB"], "VSS", n["SND"], 0.3 * units, 0.45, ng),
+        mos("n", n["SPB"], "VSS", n["SPD"], 0.3 * units, 0.45, units),
+        mos("n", n["SNB"], "VSS", n["SND"], 0.3 * units, 0.45, units),
+        mos("n", n["Q"], "VSS", sp, 0.4 * units, 0.45, units),
+        mos("n", n["QB"], "VSS", sn, 0.4 * units, 0.45, units),
         tap("n", "VSS"),
-        mos("n", n["SND"], "VSS", sp, 0.3 * units, 0.45, ng),
-        mos("n", n["SPD"], "VSS", sn, 0.3 * units, 0.45, ng),
-        mos("n", n["Q"], "VSS", sp, 0.4 * units, 0.45, ng),
-        mos("n", n["QB"], "VSS", sn, 0.4 * units, 0.45, ng),
+        mos("n", n["SND"], "VSS", sp, 0.3 * units, 0.45, units),
+        mos("n", n["SPD"], "VSS", sn, 0.3 * units, 0.45, units),
+        mos("n", sp, "VSS", n["SPB"], 0.3 * units, 0.45, units),
+        mos("n", sn, "VSS", n["SNB"], 0.3 * units, 0.45, units),
     ]
     drive_p = [
-        mos("p", n["Q"], "VDDA", n["P1"], 0.3 * units, 0.4, ng),
-        mos("p", n["QB"], "VDDA", n["N1"], 0.3 * units, 0.4, ng),
-        mos("p", n["SND"], n["P1"], sp, 0.4 * units, 0.4, ng),
-        mos("p", n["SPD"], n["N1"], sn, 0.4 * units, 0.4, ng),
+        mos("p", n["Q"], "VDDA", n["P1"], 0.3 * units, 0.4, units),
+        mos("p", n["QB"], "VDDA", n["N1"], 0.3 * units, 0.4, units),
+        mos("p", n["SPB"], "VDDA", n["SPD"], 0.3 * units, 0.4, units),
+        mos("p", n["SNB"], "VDDA", n["SND"], 0.3 * units, 0.4, units),
         tap("p", "VDDA"),
-        mos("p", sp, "VDDA", n["SPB"], 0.3 * units, 0.4, ng),
-        mos("p", n["SPB"], "VDDA", n["SPD"], 0.3 * units, 0.4, ng),
-        mos("p", sn, "VDDA", n["SNB"], 0.3 * units, 0.4, ng),
-        mos("p", n["SNB"], "VDDA", n["SND"], 0.3 * units, 0.4, ng),
-        mos("p", n["Q"], "VDDA", "VDDA", 0.3 * spare, 0.4, spare),
-        mos("p", n["QB"], "VDDA", "VDDA", 0.3 * spare, 0.4, spare),
-        tap("p", "VDDA"),
+        mos("p", n["SND"], n["P1"], sp, 0.4 * units, 0.4, units),
+        mos("p", n["SPD"], n["N1"], sn, 0.4 * units, 0.4, units),
+        mos("p", sp, "VDDA", n["SPB"], 0.3 * units, 0.4, units),
+        mos("p", sn, "VDDA", n["SNB"], 0.3 * units, 0.4, units),
     ]
     return [("n", clock_n), ("p", clock_p + core_p), ("n", core_n + drive_n), ("p", drive_p)]
 
@@ -176,13 +175,13 @@ def branch_slot(number):
 # ==============================================================================
 def switch_pins():
     """x of each cell's SP and SN pin on the array's bottom edge, and the switch row's ends."""
-    total = sum(array.block_width(WEIGHTS[n]) for n in ORDER) + array.ROW_GAP * (len(ORDER) + 1)
+    total = sum(array.block_width(array.WEIGHTS[n]) for n in ORDER) + array.ROW_GAP * (len(ORDER) + 1)
     x = (array.WIDTH - total) / 2
     left, pins = x, {}
     for number in ORDER:
         x += array.ROW_GAP
         pins[number] = (snap(x + 0.3), snap(x + 2.7))
-        x += array.block_width(WEIGHTS[number])
+        x += array.block_width(array.WEIGHTS[number])
     return pins, left, x + array.ROW_GAP
 
 
@@ -265,19 +264,36 @@ def draw_band(top, devices, band, x0, y0):
 
 
 # ==============================================================================
-# Tracks: one vertical Metal3 line per net and slot, packed left to right
+# Tracks: one vertical Metal3 line per net, the same in every slot
 # ==============================================================================
-def pack_tracks(needs, fixed):
-    """needs: net -> (y_low, y_high). Returns net -> track index."""
-    tracks = dict(fixed)
-    ends = {index: [needs[net]] for net, index in fixed.items()}
+# SP and SN keep fixed tracks four apart (their pins are 2.4 um apart), and the tracks beside
+# them stay empty over the drivers. Supply shields there doubled the lines' fixed capacitance,
+# and a neighbour at one pitch coupled the interlock's inverse onto each line.
+FIXED_TRACKS = {"BR": 0, "SP": 17, "SN": 21}
+GUARD_TRACKS = (16, 18, 20, 22)
+
+
+def generic(net):
+    """A slot's net under the name that every slot shares."""
+    for prefix in ("TB", "T", "SP", "SN", "CKH", "BR"):
+        if net.startswith(prefix) and (net[len(prefix):].isdigit() or net == "CKHD"):
+            return prefix
+    return "x_" + net.split("_", 1)[1] if net.startswith("x") else net
+
+
+def pack_tracks(needs, guard):
+    """needs: net -> (y_low, y_high). Returns net -> track index, packed from the left."""
+    tracks = {net: index for net, index in FIXED_TRACKS.items() if net in needs}
+    taken = {index: [needs[net]] for net, index in tracks.items()}
+    for index in GUARD_TRACKS:
+        taken.setdefault(index, []).append(guard)
     for net, (low, high) in sorted(needs.items(), key=lambda item: item[1][0]):
         if net in tracks:
             continue
         for index in range(TRACK_COUNT):
-            if all(high + 0.8 < a or low - 0.8 > b for a, b in ends.get(index, [])):
+            if all(high + 0.8 < a or low - 0.8 > b for a, b in taken.get(index, [])):
                 tracks[net] = index
-                ends.setdefault(index, []).append((low, high))
+                taken.setdefault(index, []).append((low, high))
                 break
         else:
             sys.exit(f"rhoda_latches.py: no free track for {net}")
@@ -291,83 +307,93 @@ def draw(devices, slots, band_y, spans, y_bands):
     top = gdstk.Cell("rhoda_latches")
     pins, row_left, row_right = switch_pins()
     pitch = (row_right - row_left) / len(ORDER)
-    slot_x = {number: snap(row_left + pitch * i) for i, number in enumerate(ORDER)}
-    slot_x["dummy"] = snap(row_left + pitch * len(ORDER))
-    row_end = slot_x["dummy"] + pitch
 
-    # rails in Metal4, over the bands that use them
-    def gate_y(region, index):
-        return band_y[(region, index)] - 0.43
+    # slots at one pitch, centred on the pins so that the longest jog is as short as it can be
+    sp_offset = TRACK_FIRST + TRACK_PITCH * FIXED_TRACKS["SP"]
+    offsets = [pins[number][0] - row_left - pitch * i - sp_offset for i, number in enumerate(ORDER)]
+    start = row_left + (max(offsets) + min(offsets)) / 2
+    slot_x = {number: snap(start + pitch * i) for i, number in enumerate(ORDER)}
+    slot_x["dummy"] = snap(start + pitch * len(ORDER))
+    row_low, row_high = min(row_left, slot_x[ORDER[0]]), slot_x["dummy"] + pitch
+
+    # bands first, their lines kept for the routing
+    lines = {}
+    for number, bands in slots.items():
+        lines[number] = []
+        for r, (_, members) in enumerate(bands):
+            for i, band in enumerate(members):
+                if band is not None:
+                    lines[number] += draw_band(top, devices, band, slot_x[number] + DEVICE_X, band_y[(r, i)])
+
+    # rails in Metal4: supplies at both ends, each control over the band it drives
+    def gate_line(net):
+        return min(y for found in lines.values() for name, y, _, _ in found if name == net)
+    branch_y = min(y for found in lines.values() for name, y, _, _ in found if name.startswith("BR"))
     rails = {"VSS": [band_y[(0, 0)] + 1.0, y_bands + 0.6], "VDDA": [band_y[(1, 0)] + 1.2, y_bands + 2.0],
-             "CKR": [gate_y(0, 2)], "FRCB": [gate_y(2, 8)], "FRC": [gate_y(2, 13)]}
-    branch_y = gate_y(0, 1)
+             "CKR": [gate_line("CKR")], "FRCB": [gate_line("FRCB")], "FRC": [gate_line("FRC")]}
     wide = {"VSS": 0.5, "VDDA": 0.5}
     for net, ys in rails.items():
+        half = wide.get(net, 0.2)
         for y in ys:
-            half = wide.get(net, 0.2)
-            box(top, METAL[4], row_left, y - half, row_end, y + half)
-        label(top, 4, net, row_left, ys[0] - wide.get(net, 0.2), row_left + 1.0, ys[0] + wide.get(net, 0.2))
+            box(top, METAL[4], row_low, y - half, row_high, y + half)
+        label(top, 4, net, row_low, ys[0] - half, row_low + 1.0, ys[0] + half)
 
+    # one track plan for every slot
     y_slot_top = y_bands + 3.0
-    jog_wires = []
-    for number, bands in slots.items():
-        x_slot = slot_x[number]
-        needs, points = {}, []
-        for r, (kind, members) in enumerate(bands):
-            for i, band in enumerate(members):
-                if band is None:
-                    continue
-                for net, y, low, high in draw_band(top, devices, band, x_slot + DEVICE_X, band_y[(r, i)]):
-                    points.append((net, y, low, high))
-        for net, y, _, _ in points:
-            low, high = needs.get(net, (y, y))
-            needs[net] = (min(low, y), max(high, y))
-        for net, ys in rails.items():
-            if net in needs:
-                needs[net] = (min(needs[net][0], *ys), max(needs[net][1], *ys))
-        for net in list(needs):
-            if net.startswith("BR"):
-                needs[net] = (min(needs[net][0], branch_y), max(needs[net][1], branch_y))
-            if net.startswith("T"):
-                needs[net] = (0.0, needs[net][1])
-            if net.startswith("SP") or net.startswith("SN"):
-                needs[net] = (needs[net][0], y_slot_top)
-        branch = [net for net in needs if net.startswith("BR")]
-        tracks = pack_tracks(needs, {branch[0]: 0})
+    needs = {}
+    for number, found in lines.items():
+        for net, y, _, _ in found:
+            name = generic(net)
+            low, high = needs.get(name, (y, y))
+            needs[name] = (min(low, y), max(high, y))
+    for net, ys in list(rails.items()) + [("BR", [branch_y])]:
+        needs[net] = (min(needs[net][0], *ys), max(needs[net][1], *ys))
+    needs["T"] = (0.0, needs["T"][1])
+    needs["TB"] = (0.0, needs["TB"][1])
+    needs["SP"] = (needs["SP"][0], y_slot_top)
+    needs["SN"] = (needs["SN"][0], y_slot_top)
+    guard = (min(needs["SP"][0], needs["SN"][0]) - 1.0, y_slot_top)
+    tracks = pack_tracks(needs, guard)
 
+    jog_wires, branch_x = [], {}
+    for number, found in lines.items():
         def track_x(net):
-            return x_slot + TRACK_FIRST + TRACK_PITCH * tracks[net]
-
-        for net, y, low, high in points:
+            return slot_x[number] + TRACK_FIRST + TRACK_PITCH * tracks[generic(net)]
+        local = {}
+        for net, y, low, high in found:
             x = track_x(net)
             box(top, METAL[2], min(low, x - 0.2), y - 0.2, max(high, x + 0.2), y + 0.2)
             via(top, 2, x, y)
-        for net, ys in list(rails.items()) + [(branch[0], [branch_y])]:
-            if net in needs:
-                for y in ys:
-                    via(top, 3, track_x(net), y)
-        for net, (low, high) in needs.items():
+            local.setdefault(net, []).append(y)
+        for net in local:
+            name = generic(net)
             x = track_x(net)
-            if net.startswith("SP") or net.startswith("SN"):
+            for y in rails.get(name, []) + ([branch_y] if name == "BR" else []):
+                via(top, 3, x, y)
+            low, high = needs[name]
+            if name in ("SP", "SN"):
                 jog_wires.append((net, x, low))
                 continue
+            if name not in rails and name not in ("BR", "T", "TB"):
+                low, high = min(local[net]), max(local[net])
             box(top, METAL[3], x - 0.15, low - 0.2, x + 0.15, high + 0.2)
-            if net.startswith("T"):
+            if name in ("T", "TB"):
                 label(top, 3, net, x - 0.15, 0.0, x + 0.15, 0.5)
-        slot_x[(number, "branch")] = track_x(branch[0])
+            if name == "BR":
+                branch_x[number] = x
 
     # branch lines in Metal4, one per group of four leaves, all of one length
     columns = ORDER + ["dummy"]
     for g in range(0, len(columns), GROUP):
-        xs = [slot_x[(number, "branch")] for number in columns[g:g + GROUP]]
+        xs = [branch_x[number] for number in columns[g:g + GROUP]]
         box(top, METAL[4], min(xs) - 0.2, branch_y - 0.2, max(xs) + 0.2, branch_y + 0.2)
 
     # wells and thick oxide
     for kind, low, high in spans:
         if kind == "p":
-            box(top, NWELL, row_left - 0.5, low - 0.3, row_end + 0.5, high + 0.3)
+            box(top, NWELL, row_low - 0.5, low - 0.3, row_high + 0.5, high + 0.3)
+    box(top, TGO, row_low - 0.5, 0.0, row_high + 0.5, y_bands)
     y_top = draw_jogs(top, jog_wires, pins, y_slot_top)
-    box(top, TGO, row_left - 0.5, 0.0, row_end + 0.5, y_bands)
     return top, y_top
 
 
@@ -379,32 +405,40 @@ def draw_jogs(top, wires, pins, y_start):
         ends[f"SP{number}"], ends[f"SN{number}"] = x_sp, x_sn
     span = max(abs(ends[net] - x) for net, x, _ in wires)
 
-    # a wire whose track lies under another's pin column jogs below that one
-    order, later = [], {net: set() for net, _, _ in wires}
-    for net, x, _ in wires:
-        for other, _, _ in wires:
-            if other != net and abs(x - ends[other]) < 0.7:
-                later[other].add(net)
+    # A wire whose track lies under another's pin column turns below that one. Levels are
+    # shared where the horizontal runs are apart.
+    below = {net: {other for other, x, _ in wires if other != net and abs(x - ends[net]) < 0.7}
+             for net, _, _ in wires}
+    level, runs = {}, {}
     waiting = sorted(wires, key=lambda wire: wire[1])
     while waiting:
-        for wire in waiting:
-            if later[wire[0]] <= {w[0] for w in order}:
-                order.append(wire)
-                waiting.remove(wire)
-                break
-        else:
+        ready = [wire for wire in waiting if below[wire[0]] <= set(level)]
+        if not ready:
             sys.exit("rhoda_latches.py: the jogs cross")
+        for net, x, _ in ready:
+            end = ends[net]
+            step = 1 if end >= x else -1
+            stub = end + step * (span - abs(end - x))
+            run = (min(x, stub) - 0.2, max(x, stub) + 0.2)
+            lowest = max([level[other] + 1 for other in below[net]], default=0)
+            for candidate in range(lowest, 200):
+                if all(run[1] + 0.4 < a or run[0] - 0.4 > b for a, b in runs.get(candidate, [])):
+                    break
+            level[net] = candidate
+            runs.setdefault(candidate, []).append(run)
+        waiting = [wire for wire in waiting if wire[0] not in level]
 
-    y_top = snap(y_start + 0.8 + JOG_PITCH * len(order) + 0.6)
-    for level, (net, x, low) in enumerate(order):
-        y = y_start + 0.8 + JOG_PITCH * level
+    y_top = snap(y_start + 0.8 + JOG_PITCH * (max(level.values()) + 1) + 0.6)
+    for net, x, low in wires:
+        y = y_start + 0.8 + JOG_PITCH * level[net]
         end = ends[net]
         step = 1 if end >= x else -1
         stub = end + step * (span - abs(end - x))
         box(top, METAL[3], x - 0.15, low - 0.2, x + 0.15, y + 0.2)
         via(top, 2, x, y)
         box(top, METAL[2], min(x, stub) - 0.2, y - 0.2, max(x, stub) + 0.2, y + 0.2)
-        via(top, 2, end, y)
+        if abs(end - x) >= 0.4:
+            via(top, 2, end, y)
         box(top, METAL[3], end - 0.15, y - 0.2, end + 0.15, y_top)
         label(top, 3, net, end - 0.15, y_top - 0.5, end + 0.15, y_top)
     return y_top
@@ -416,10 +450,11 @@ def main():
     args = parser.parse_args()
 
     pins, _, _ = switch_pins()
+    units = driver_units()
     slots = {}
     for i, number in enumerate(ORDER):
-        slots[number] = slot_bands(number, i // GROUP, False)
-    slots["dummy"] = slot_bands(None, len(ORDER) // GROUP, True)
+        slots[number] = slot_bands(number, i // GROUP, False, units[number])
+    slots["dummy"] = slot_bands(None, len(ORDER) // GROUP, True, 0)
     band_y, spans, y_bands = plan(slots)
 
     wanted = {"ptap": ("ptap1", {}), "ntap": ("ntap1", {"w": "1u", "l": "1u"})}

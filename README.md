@@ -25,11 +25,11 @@ it by a row. What is not met stands in `signoff/pending`.
 ## Block diagram
 
 ```
- D[7:0] ──► rhoda_decoder ──T/TB[18:0]──► rhoda_lsl x19 ──SP/SN[18:0]──► rhoda_array ──► OUTP ─┬─► rhoda_load
+ D[7:0] ──► rhoda_decoder ──T/TB[18:0]──► rhoda_latches ──SP/SN[18:0]──► rhoda_array ──► OUTP ─┬─► rhoda_load
  (1.2 V)    4-to-15 thermometer,          DCVSL up-shift,  (3.3 V)       15 unary + 8,4,2,1  OUTN ─┤   2 x 250 ohm rppd
             matched binary paths          flip-flop, SR latch            Vth-compensated cells     │
-                                          (FRC sets it), driver x weight cascode, PMOS switches    │
- CLK 100 MHz ──► rhoda_clkls: sg13g2_lgcp_1 (CKEN), 1.2 → 3.3 V, one tree ──► CKH[18:0]            │
+                                          (FRC sets it), driver k + 6    cascode, PMOS switches    │
+ CLK 100 MHz ──► rhoda_clkls: sg13g2_lgcp_1 (CKEN), 1.2 → 3.3 V, root ──► trunk CKR                │
                  FORCE_FS → FRC, FRCB to the 19 latches                                            │
  IREF 10 uA ──► rhoda_bias: follower-driven mirror, 48 + 5-bit + half-step trim legs, self-ending   │
                 start-up, replica cascode diode, VB2 follower, VB1, VCAS, VBPC ──► array, comp     │
