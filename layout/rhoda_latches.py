@@ -227,7 +227,8 @@ def plan(slots):
 # One band: a kit device with its gate line below and its strip lines above
 # ==============================================================================
 def draw_band(top, devices, band, x0, y0):
-    """Draws the band at (x0, y0) and returns its Metal2 lines as (net, y, x_low, x_high)."""
+    """Draws the band at (x0, y0) and returns its Metal2 lines as (net, y, x_low, x_high, gates):
+    gates lists the contacts of a gate bar, whose via goes where its track is nearest."""
     m1, lines = METAL[1], []
     if band["kind"] in ("ptap", "ntap"):
         size = 0.78 if band["kind"] == "ptap" else 1.0
@@ -235,7 +236,7 @@ def draw_band(top, devices, band, x0, y0):
         x, y = x0 + size / 2, y0 + size + 0.55
         box(top, m1, x - 0.08, y0 + 0.2, x + 0.08, y)
         via(top, 1, x, y)
-        return [(band["net"], y, x - 0.2, x + 0.2)]
+        return [(band["net"], y, x - 0.2, x + 0.2, None)]
 
     finger, length, count = band["w"] / band["ng"], band["l"], band["ng"]
     pitch = finger_pitch(length)
@@ -249,8 +250,7 @@ def draw_band(top, devices, band, x0, y0):
     for i in range(count):
         x = first + pitch * i
         box(top, CONT, x - 0.08, y0 - 0.51, x + 0.08, y0 - 0.35)
-    via(top, 1, first, y0 - 0.43)
-    lines.append((band["gate"], y0 - 0.43, first - 0.2, last + 0.2))
+    lines.append((band["gate"], y0 - 0.43, None, None, [first + pitch * i for i in range(count)]))
 
     # strips up to two lines, even strips to the lower one
     for parity, net in ((0, band["even"]), (1, band["odd"])):
@@ -259,7 +259,7 @@ def draw_band(top, devices, band, x0, y0):
         for x in xs:
             box(top, m1, x - 0.08, y0, x + 0.08, y)
             via(top, 1, x, y)
-        lines.append((net, y, xs[0] - 0.2, xs[-1] + 0.2))
+        lines.append((net, y, xs[0] - 0.2, xs[-1] + 0.2, None))
     return lines
 
 
@@ -327,8 +327,8 @@ def draw(devices, slots, band_y, spans, y_bands):
 
     # rails in Metal4: supplies at both ends, each control over the band it drives
     def gate_line(net):
-        return min(y for found in lines.values() for name, y, _, _ in found if name == net)
-    branch_y = min(y for found in lines.values() for name, y, _, _ in found if name.startswith("BR"))
+        return min(y for found in lines.values() for name, y, *_ in found if name == net)
+    branch_y = min(y for found in lines.values() for name, y, *_ in found if name.startswith("BR"))
     rails = {"VSS": [band_y[(0, 0)] + 1.0, y_bands + 0.6], "VDDA": [band_y[(1, 0)] + 1.2, y_bands + 2.0],
              "CKR": [gate_line("CKR")], "FRCB": [gate_line("FRCB")], "FRC": [gate_line("FRC")]}
     wide = {"VSS": 0.5, "VDDA": 0.5}
@@ -342,7 +342,7 @@ def draw(devices, slots, band_y, spans, y_bands):
     y_slot_top = y_bands + 3.0
     needs = {}
     for number, found in lines.items():
-        for net, y, _, _ in found:
+        for net, y, *_ in found:
             name = generic(net)
             low, high = needs.get(name, (y, y))
             needs[name] = (min(low, y), max(high, y))
@@ -360,8 +360,12 @@ def draw(devices, slots, band_y, spans, y_bands):
         def track_x(net):
             return slot_x[number] + TRACK_FIRST + TRACK_PITCH * tracks[generic(net)]
         local = {}
-        for net, y, low, high in found:
+        for net, y, low, high, gates in found:
             x = track_x(net)
+            if gates:
+                nearest = min(gates, key=lambda gate: abs(gate - x))
+                via(top, 1, nearest, y)
+                low, high = nearest - 0.2, nearest + 0.2
             box(top, METAL[2], min(low, x - 0.2), y - 0.2, max(high, x + 0.2), y + 0.2)
             via(top, 2, x, y)
             local.setdefault(net, []).append(y)
