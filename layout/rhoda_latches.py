@@ -85,56 +85,61 @@ def slot_bands(number, branch, dummy, units):
     ckh = "CKHD" if dummy else f"CKH{number}"
     br = f"BR{branch}"
 
-    clock_n = [tap("n", "VSS"), mos("n", br, "VSS", ckh, 0.6, 0.45)]
-    clock_p = [mos("p", br, "VDDA", ckh, 1.5, 0.4), tap("p", "VDDA")]
-    if dummy:
-        clock_n.append(mos("n", ckh, "VSS", "VSS", 2.0, 0.45, 2))
-        clock_p.insert(1, mos("p", ckh, "VDDA", "VDDA", 1.0, 0.4, 2))
-        return [("n", clock_n), ("p", clock_p)]
-    clock_n.append(mos("n", "CKR", "VSS", br, 1.0, 0.45) if branch_slot(number) else None)
-    clock_p.insert(1, mos("p", "CKR", "VDDA", br, 2.5, 0.4, 2) if branch_slot(number) else None)
-
-
     n = latch
     sp, sn = f"SP{number}", f"SN{number}"
 
-    # shifter, flip-flop, set-reset latch and the PMOS half of the load equaliser
+    # leaf and branch inverters between the up-shift and the flip-flop, which they clock
+    if dummy:
+        clock_n = [None, None, tap("n", "VSS"), mos("n", br, "VSS", ckh, 0.6, 0.45),
+                   mos("n", ckh, "VSS", "VSS", 2.0, 0.45, 2)]
+        clock_p = [mos("p", br, "VDDA", ckh, 1.5, 0.4), mos("p", ckh, "VDDA", "VDDA", 1.0, 0.4, 2),
+                   tap("p", "VDDA")]
+        return [("n", clock_n), ("p", clock_p)]
+    branch_n = mos("n", "CKR", "VSS", br, 1.0, 0.45) if branch_slot(number) else None
+    branch_p = mos("p", "CKR", "VDDA", br, 2.5, 0.4, 2) if branch_slot(number) else None
+    clock_n = [
+        mos("n", f"T{number}", "VSS", n["A"], 3.0, 0.45, 2),
+        mos("n", f"TB{number}", "VSS", n["AB"], 3.0, 0.45, 2),
+        tap("n", "VSS"),
+        mos("n", br, "VSS", ckh, 0.6, 0.45),
+        branch_n,
+        mos("n", ckh, "VSS", n["T"], 2.0, 0.45, 2),
+        mos("n", n["AB"], n["T"], n["X1"], 1.5, 0.45),
+        mos("n", n["A"], n["T"], n["X2"], 1.5, 0.45),
+        tap("n", "VSS"),
+        mos("n", n["RB"], n["X1"], n["SB"], 1.0, 0.45),
+        mos("n", n["SB"], n["X2"], n["RB"], 1.0, 0.45),
+    ]
+    clock_p = [mos("p", br, "VDDA", ckh, 1.5, 0.4), branch_p, tap("p", "VDDA")]
+
+    # flip-flop load, up-shift, set-reset latch and the PMOS half of the load equaliser
     core_p = [
-        mos("p", n["AB"], "VDDA", n["A"], 0.3, 1.0),
-        mos("p", n["A"], "VDDA", n["AB"], 0.3, 1.0),
         mos("p", ckh, "VDDA", n["SB"], 0.5, 0.4),
         mos("p", ckh, "VDDA", n["RB"], 0.5, 0.4),
-        tap("p", "VDDA"),
         mos("p", n["RB"], "VDDA", n["SB"], 0.5, 0.4),
         mos("p", n["SB"], "VDDA", n["RB"], 0.5, 0.4),
         mos("p", n["SB"], "VDDA", "VDDA", 3.0, 0.4, 2),
+        mos("p", n["AB"], "VDDA", n["A"], 0.3, 1.0),
+        mos("p", n["A"], "VDDA", n["AB"], 0.3, 1.0),
+        tap("p", "VDDA"),
         mos("p", n["SB"], "VDDA", n["Q"], 3.0, 0.4, 2),
         mos("p", n["RB"], n["B1"], n["QB"], 6.0, 0.4, 4),
         mos("p", "FRC", "VDDA", n["B1"], 6.0, 0.4, 4),
-        tap("p", "VDDA"),
         mos("p", "FRCB", "VDDA", n["Q"], 0.5, 0.4),
         mos("p", n["QB"], "VDDA", n["Q"], 0.5, 0.4),
         mos("p", n["Q"], "VDDA", n["QB"], 0.5, 0.4),
+        tap("p", "VDDA"),
         mos("p", n["Q"], "VDDA", "VDDA", 0.3 * spare, 0.4, spare),
         mos("p", n["QB"], "VDDA", "VDDA", 0.3 * spare, 0.4, spare),
     ]
     core_n = [
-        tap("n", "VSS"),
         mos("n", n["Q"], n["B2"], n["QB"], 1.5, 0.45),
         mos("n", n["QB"], n["Q1"], n["Q"], 1.5, 0.45),
         mos("n", n["SB"], n["Q2"], n["Q1"], 1.5, 0.45),
+        tap("n", "VSS"),
         mos("n", n["RB"], "VSS", n["B2"], 1.5, 0.45),
         mos("n", "FRC", "VSS", n["B2"], 1.5, 0.45),
         mos("n", "FRCB", "VSS", n["Q2"], 1.5, 0.45),
-        tap("n", "VSS"),
-        mos("n", n["RB"], n["X1"], n["SB"], 1.0, 0.45),
-        mos("n", n["SB"], n["X2"], n["RB"], 1.0, 0.45),
-        mos("n", n["AB"], n["T"], n["X1"], 1.5, 0.45),
-        mos("n", n["A"], n["T"], n["X2"], 1.5, 0.45),
-        mos("n", ckh, "VSS", n["T"], 2.0, 0.45, 2),
-        tap("n", "VSS"),
-        mos("n", f"T{number}", "VSS", n["A"], 3.0, 0.45, 2),
-        mos("n", f"TB{number}", "VSS", n["AB"], 3.0, 0.45, 2),
     ]
 
     # drivers and interlock in the last two regions, the bands on SP and SN next to the pins
