@@ -53,8 +53,8 @@ XDT VSS  CKHD VSS  VSS  sg13_hv_nmos w=2u   l=0.45u ng=1     as=0.68p ad=0.68p p
 XDC VDDA CKHD VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u  ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ its two precharge gates
 
 *---- latches and drivers -----------------------------------------------------
-* A cell of weight k gets u = 16 (k + 10) / 26 driver units, rounded. Each gate line carries
-* about 10 units' worth of fixed wire (its column and jog here, its stub in the array), which
+* A cell of weight k gets u = 16 (k + 14) / 30 driver units, rounded. Each gate line carries
+* about 14 units' worth of fixed wire (its column and jog here, its stub in the array), which
 * drivers of k units left to the cell of 1 almost alone: its SN edge came 1.5 ns after the
 * others'. Unit-width fingers only, so the cell of 16 keeps 16.
 X4   T4  TB4  CKH4  FRC FRCB SP4  SN4  VDDA VSS rhoda_lsl u=16
@@ -65,10 +65,10 @@ X8   T8  TB8  CKH8  FRC FRCB SP8  SN8  VDDA VSS rhoda_lsl u=16
 X9   T9  TB9  CKH9  FRC FRCB SP9  SN9  VDDA VSS rhoda_lsl u=16
 X10  T10 TB10 CKH10 FRC FRCB SP10 SN10 VDDA VSS rhoda_lsl u=16
 X11  T11 TB11 CKH11 FRC FRCB SP11 SN11 VDDA VSS rhoda_lsl u=16
-X0   T0  TB0  CKH0  FRC FRCB SP0  SN0  VDDA VSS rhoda_lsl u=7
-X1   T1  TB1  CKH1  FRC FRCB SP1  SN1  VDDA VSS rhoda_lsl u=7
-X2   T2  TB2  CKH2  FRC FRCB SP2  SN2  VDDA VSS rhoda_lsl u=9
-X3   T3  TB3  CKH3  FRC FRCB SP3  SN3  VDDA VSS rhoda_lsl u=11
+X0   T0  TB0  CKH0  FRC FRCB SP0  SN0  VDDA VSS rhoda_lsl u=8
+X1   T1  TB1  CKH1  FRC FRCB SP1  SN1  VDDA VSS rhoda_lsl u=9
+X2   T2  TB2  CKH2  FRC FRCB SP2  SN2  VDDA VSS rhoda_lsl u=10
+X3   T3  TB3  CKH3  FRC FRCB SP3  SN3  VDDA VSS rhoda_lsl u=12
 X12  T12 TB12 CKH12 FRC FRCB SP12 SN12 VDDA VSS rhoda_lsl u=16
 X13  T13 TB13 CKH13 FRC FRCB SP13 SN13 VDDA VSS rhoda_lsl u=16
 X14  T14 TB14 CKH14 FRC FRCB SP14 SN14 VDDA VSS rhoda_lsl u=16

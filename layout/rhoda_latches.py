@@ -273,8 +273,9 @@ def draw_band(top, devices, band, x0, y0):
 # ==============================================================================
 # SP and SN keep fixed tracks four apart (their pins are 2.4 um apart), and the tracks beside
 # them stay empty over the drivers. Supply shields there doubled the lines' fixed capacitance,
-# and a neighbour at one pitch coupled the interlock's inverse onto each line.
-FIXED_TRACKS = {"BR": 0, "SP": 17, "SN": 21}
+# and a neighbour at one pitch coupled the interlock's inverse onto each line. The trunk keeps
+# clear of the leaf clock, which it loaded by 3.4 fF in the five slots with a branch.
+FIXED_TRACKS = {"BR": 0, "CKH": 2, "CKR": 12, "SP": 17, "SN": 21}
 GUARD_TRACKS = (16, 18, 20, 22)
 
 
@@ -383,7 +384,8 @@ def draw(devices, slots, band_y, spans, y_bands):
             if name in ("SP", "SN"):
                 jog_wires.append((net, x, low))
                 continue
-            if name not in rails and name not in ("BR", "T", "TB"):
+            # the dummy leaf's clock line as long as a latch's
+            if name not in rails and name not in ("BR", "T", "TB", "CKH"):
                 low, high = min(local[net]), max(local[net])
             box(top, METAL[3], x - 0.15, low - 0.2, x + 0.15, high + 0.2)
             if name in ("T", "TB"):
