@@ -436,3 +436,57 @@ static SR stage.
    took longer than the switching transient. All events of a record now go through one array
    operation, with the same figures, in under 5 s.
 
+
+9. Drawn latch row
+==================
+
+The figures in these notes come from ``signoff sim signoff/rhoda_latches.toml dynamic`` with
+the extracted latch row and the extracted array, every other block as schematic. The spread of
+switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7).
+
+9.1 The first drawn row spread the SN edges over 2.2 ns
+   The first row that passed DRC and LVS gave 448 ps of SP spread and 2217 ps of SN spread at
+   tt, with 4.20 ns from CLK to the last gate. Each slot's tracks had been packed on their
+   own, so every slot had other wire neighbours (the flip-flop node SB carried 17 fF in one slot
+   and 28 fF in the next), and each gate line carried about 23 fF of fixed wire, with VDDA and
+   VSS tracks beside it as shields, which the one-unit driver of cell 0 drove alone. Every slot
+   now takes one track plan, and the SP and SN tracks have empty tracks beside them over the
+   drivers in place of the shields. The spread fell to 237 and 1506 ps.
+
+9.2 Drivers of k + 10 units left the cells of 8 and 16 early
+   With k + 10 driver units the cells of 1, 2 and 4 agreed within 10 ps on SN at tt, and the
+   cells of 8 and 16 came 43 and 117 ps early. Their 18 and 26 units had been drawn with wider
+   fingers to fit the slot, and a wider finger gives more current per micrometre than the unit
+   finger, which the schematic's m = u does not show. Drivers are now drawn with unit fingers
+   only, so the cell of 16 keeps 16 units and the smaller cells get their fixed share in
+   proportion, u = 16 (k + 10) / 26 rounded. The spread was 15.7 and 38.2 ps at tt and 18.6 and
+   50.1 ps at slow_cold.
+
+9.3 The clock leaf drove 37 fF
+   Each leaf inverter is sized for 7 fF of latch input and 3 fF of wire, and its drawn clock line
+   ran from the bottom of the slot to the flip-flop's tail device above the set-reset latch,
+   37 fF in all. CLK to gate took 2.22 ns at tt and settling 6.17 ns at slow_cold. The up-shift
+   and the flip-flop's NMOS devices now sit beside the leaves, which brings the clock line to
+   12 fF, SB from 33 to 17 fF and Q from 45 to 27 fF. CLK to gate fell to 1.95 ns at tt, but the
+   SN spread rose to 79 ps at tt and 99.9 ps at slow_cold. In the five slots with a branch
+   inverter the trunk ran on the track next to the leaf's line and added 3.4 fF to it, and
+   those cells came 19 ps late. The cell of 1 still came 50 ps after the cells of 16.
+
+9.4 Driver units and the trunk's track
+   The trunk and the leaf's clock line now have fixed tracks ten apart, the dummy leaf's line is
+   drawn as long as a latch's, and the fixed share is 14 units, u = 16 (k + 14) / 30 rounded
+   (8, 9, 10, 12 and 16 units for the cells of 1, 2, 4, 8 and 16). The results are in the
+   table below.
+
+   ======================  ======  =========
+   Figure                  tt      slow_cold
+   ======================  ======  =========
+   SP spread, ps           19.0    21.8
+   SN spread, ps           35.1    43.0
+   CLK to last gate, ns    1.92    2.36
+   Glitch area, pV*s       3.23    3.93
+   Settling, ns            5.13    5.86
+   ======================  ======  =========
+
+   The three cells on the last branch come about 10 ps early, because the dummy leaf's load is
+   lighter than a latch's. The cell of 1 comes 25 ps after the cells of 16 on SN.
