@@ -45,7 +45,9 @@ build/layout/rhoda_array.gds: layout/rhoda_array.py
 build/layout/rhoda_latches.gds: layout/rhoda_latches.py layout/rhoda_array.py
 	$(PYTHON) layout/rhoda_latches.py --gds $@
 
-## extract: Magic's extraction of the drawn blocks (signoff extract), parallel devices merged
+## extract: Magic's extraction of the drawn blocks (signoff extract), parallel devices merged;
+## the latch row's couplings under 0.5 fF between signal nets go to VSS, which keeps every
+## net's capacitance and saves about 7 % of a bench's time
 extract: build/extracted/rhoda_array.merged.spice build/extracted/rhoda_latches.merged.spice
 
 build/extracted/rhoda_array.merged.spice: build/layout/rhoda_array.gds layout/merge_extracted.py ip/rhoda_array.spice
@@ -54,7 +56,7 @@ build/extracted/rhoda_array.merged.spice: build/layout/rhoda_array.gds layout/me
 
 build/extracted/rhoda_latches.merged.spice: build/layout/rhoda_latches.gds layout/merge_extracted.py ip/rhoda_latches.spice
 	signoff extract signoff/rhoda_latches.toml -D merged= rhoda_latches
-	$(PYTHON) layout/merge_extracted.py build/extracted/rhoda_latches.spice $@
+	$(PYTHON) layout/merge_extracted.py build/extracted/rhoda_latches.spice $@ --ground VSS --below 0.5f
 
 ## sim: the whole circuit at one corner (default tt): reset, calibration, conversion; its
 ## figures, and a PNG of the calibration and the output in build/sim/. rhoda.watch prints the

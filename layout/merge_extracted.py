@@ -2,7 +2,8 @@
 # ==============================================================================
 # merge_extracted.py   Parallel devices of an extracted block as one
 # ==============================================================================
-"""usage: python3 layout/merge_extracted.py EXTRACTED OUT"""
+"""usage: python3 layout/merge_extracted.py EXTRACTED OUT [--ground NET --below FARAD]"""
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -24,9 +25,16 @@ def value(text):
 
 
 def main():
-    if len(sys.argv) != 3:
-        fail(__doc__.strip())
-    source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("source", type=Path)
+    parser.add_argument("target", type=Path)
+    parser.add_argument("--ground", help="net that takes the small coupling capacitors")
+    parser.add_argument("--below", type=value, default=0.0,
+                        help="couplings smaller than this between two other nets go to ground at both ends")
+    args = parser.parse_args()
+    source, target = args.source, args.target
+    if args.below and not args.ground:
+        fail("--below needs --ground")
     if not source.is_file():
         fail(f"no extracted netlist {source}")
     header, devices, capacitors, order = None, {}, {}, []
@@ -84,6 +92,17 @@ def main():
         ad, as_, pd, ps = (sum(item[i] for item in group) / len(group) for i in range(4))
         lines.append(f"X{index} {drain} {gate} {src} {bulk} {model} {others} m={len(group)}"
                      f" ad={ad:.5g} as={as_:.5g} pd={pd:.5g} ps={ps:.5g}")
+    # Every net keeps its whole capacitance: a small coupling is moved to ground at both of its
+    # ends. It saves the simulator the matrix entries between signal nets.
+    grounded = {}
+    for (a, b), farad in list(capacitors.items()):
+        if farad < args.below and args.ground not in (a, b):
+            del capacitors[(a, b)]
+            for net in (a, b):
+                pair = tuple(sorted((net, args.ground)))
+                grounded[pair] = grounded.get(pair, 0.0) + farad
+    for pair, farad in grounded.items():
+        capacitors[pair] = capacitors.get(pair, 0.0) + farad
     for index, ((a, b), farad) in enumerate(sorted(capacitors.items())):
         lines.append(f"Cw{index} {a} {b} {farad:.6g}")
     lines.append(f".ends {name}")
@@ -93,7 +112,7 @@ def main():
     partial.replace(target)
     total = sum(len(group) for group in devices.values())
     print(f"merge_extracted.py: {total} devices as {len(devices)}, {dropped} dummies dropped,"
-          f" {len(capacitors)} capacitors, wrote {target}")
+          f" {len(capacitors)} capacitors ({len(grounded)} nets took small couplings), wrote {target}")
 
 
 if __name__ == "__main__":

@@ -79,13 +79,10 @@ def driver_units():
 def slot_bands(number, branch, dummy, units):
     """Bands from the bottom of one slot, as regions of one kind: (kind, [bands])."""
     spare = 17 - units
-    p = f"x{number}_"
-    latch = {net: p + net for net in ("A", "AB", "T", "X1", "X2", "SB", "RB", "Q", "QB", "Q1", "Q2",
-                                      "B1", "B2", "P1", "N1", "SPB", "SPD", "SNB", "SND")}
+    n = {net: f"x{number}_{net}" for net in ("A", "AB", "T", "X1", "X2", "SB", "RB", "Q", "QB", "Q1",
+                                              "Q2", "B1", "B2", "P1", "N1", "SPB", "SPD", "SNB", "SND")}
     ckh = "CKHD" if dummy else f"CKH{number}"
     br = f"BR{branch}"
-
-    n = latch
     sp, sn = f"SP{number}", f"SN{number}"
 
     # leaf and branch inverters between the up-shift and the flip-flop, which they clock
