@@ -475,18 +475,31 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
 9.4 Driver units and the trunk's track
    The trunk and the leaf's clock line now have fixed tracks ten apart, the dummy leaf's line is
    drawn as long as a latch's, and the fixed share is 14 units, u = 16 (k + 14) / 30 rounded
-   (8, 9, 10, 12 and 16 units for the cells of 1, 2, 4, 8 and 16). The results are in the
-   table below.
+   (8, 9, 10, 12 and 16 units for the cells of 1, 2, 4, 8 and 16). The SN spread came to
+   35.1 ps at tt and 43.0 ps at slow_cold.
+
+9.5 The extracted row added about 10 % to the dynamic bench
+   Magic's netlist of the row, its parallel fingers merged, holds the schematic's 926 devices
+   and 3,845 capacitors, and the dynamic bench took about 10 % longer than with the schematic
+   row (the run times varied by as much between two runs of one netlist). Every coupling under
+   0.5 fF between two signal nets now goes to VSS at both of its ends, which keeps each net's
+   capacitance and leaves 1,683 capacitors. A run took 7 % less time than with every coupling,
+   and the SN spread moved from 35.1 to 40.4 ps at tt. The figures of the row as signed off are
+   given in the table below.
 
    ======================  ======  =========
    Figure                  tt      slow_cold
    ======================  ======  =========
-   SP spread, ps           19.0    21.8
-   SN spread, ps           35.1    43.0
+   SP spread, ps           19.2    21.8
+   SN spread, ps           40.4    48.4
    CLK to last gate, ns    1.92    2.36
-   Glitch area, pV*s       3.23    3.93
-   Settling, ns            5.13    5.86
+   Glitch area, pV*s       3.34    4.05
+   Settling, ns            5.12    5.85
    ======================  ======  =========
 
    The three cells on the last branch come about 10 ps early, because the dummy leaf's load is
-   lighter than a latch's. The cell of 1 comes 25 ps after the cells of 16 on SN.
+   lighter than a latch's, and the cell of 1 comes 30 ps after the cells of 16 on SN. With the
+   schematic row (no wire loads, the same driver units) the same bench gave 1.40 pV*s of glitch
+   area, 1.26 ns from CLK to the last gate and 296 ps from the mean SP edge to the mean SN edge.
+   The drawn row's wires slow the interlock, and SN now rises 502 ps after SP falls, which
+   accounts for most of the larger glitch area.

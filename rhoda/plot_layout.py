@@ -1,5 +1,5 @@
 # ==============================================================================
-# plot_layout.py   Datasheet plot of the drawn array
+# plot_layout.py   Datasheet plot of a drawn block
 # ==============================================================================
 """usage: python3 -m rhoda.plot_layout --gds build/layout/rhoda_array.gds --out FILE.png
 """
@@ -38,7 +38,7 @@ def main(argv=None):
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
     ax.set_ylabel("y (um)")
-    ax.set_title(f"{top[0].name}, drawn (layout/rhoda_array.py)")
+    ax.set_title(f"{top[0].name}, drawn (layout/{top[0].name}.py)")
     ax.legend(loc="upper right", fontsize=7, framealpha=0.9)
     return save(fig, args.out, "rhoda.plot_layout")
 
