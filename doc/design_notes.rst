@@ -501,5 +501,5 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
    lighter than a latch's, and the cell of 1 comes 30 ps after the cells of 16 on SN. With the
    schematic row (no wire loads, the same driver units) the same bench gave 1.40 pV*s of glitch
    area, 1.26 ns from CLK to the last gate and 296 ps from the mean SP edge to the mean SN edge.
-   The drawn row's wires slow the interlock, and SN now rises 502 ps after SP falls, which
-   accounts for most of the larger glitch area.
+   The drawn row's wires slow the interlock, and SN now rises 502 ps after SP falls. The longer
+   overlap is the likely cause of the larger glitch area; no run has separated the two.

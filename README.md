@@ -28,7 +28,7 @@ it by a row. What is not met stands in `signoff/pending`.
  D[7:0] ──► rhoda_decoder ──T/TB[18:0]──► rhoda_latches ──SP/SN[18:0]──► rhoda_array ──► OUTP ─┬─► rhoda_load
  (1.2 V)    4-to-15 thermometer,          DCVSL up-shift,  (3.3 V)       15 unary + 8,4,2,1  OUTN ─┤   2 x 250 ohm rppd
             matched binary paths          flip-flop, SR latch            Vth-compensated cells     │
-                                          (FRC sets it), driver k + 6    cascode, PMOS switches    │
+                                          (FRC sets it), driver ∝ k + 14 cascode, PMOS switches    │
  CLK 100 MHz ──► rhoda_clkls: sg13g2_lgcp_1 (CKEN), 1.2 → 3.3 V, root ──► trunk CKR                │
                  FORCE_FS → FRC, FRCB to the 19 latches                                            │
  IREF 10 uA ──► rhoda_bias: follower-driven mirror, 48 + 5-bit + half-step trim legs, self-ending   │
