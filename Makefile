@@ -42,7 +42,7 @@ layout: build/layout/rhoda_array.gds build/layout/rhoda_latches.gds
 build/layout/rhoda_array.gds: layout/rhoda_array.py
 	$(PYTHON) layout/rhoda_array.py --gds $@
 
-build/layout/rhoda_latches.gds: layout/rhoda_latches.py layout/rhoda_array.py
+build/layout/rhoda_latches.gds: layout/rhoda_latches.py layout/rhoda_array.py ip/rhoda_latches.spice
 	$(PYTHON) layout/rhoda_latches.py --gds $@
 
 ## extract: Magic's extraction of the drawn blocks (signoff extract), parallel devices merged;
