@@ -483,23 +483,26 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
    and 3,845 capacitors, and the dynamic bench took about 10 % longer than with the schematic
    row (the run times varied by as much between two runs of one netlist). Every coupling under
    0.5 fF between two signal nets now goes to VSS at both of its ends, which keeps each net's
-   capacitance and leaves 1,683 capacitors. A run took 7 % less time than with every coupling,
-   and the SN spread moved from 35.1 to 40.4 ps at tt. The figures of the row as signed off are
-   given in the table below.
+   capacitance and leaves about 1,700 capacitors. A run took 7 % less time than with every
+   coupling, and the SN spread moved from 35.1 to 40.4 ps at tt.
+
+9.6 The interlock's nets ran across the driver regions
+   The interlock's inverters stood at the two far ends of the driver regions, so SPB, SPD, SNB
+   and SND each carried 29 to 33 fF of wire. They now stand on both sides of the border between
+   the driver regions, with the drivers' upper pull-ups at the top, which takes SPB and SNB to
+   25 and 23 fF. The figures of the row as signed off are given in the table below.
 
    ======================  ======  =========
    Figure                  tt      slow_cold
    ======================  ======  =========
-   SP spread, ps           19.2    21.8
-   SN spread, ps           40.4    48.4
+   SP spread, ps           17.1    19.6
+   SN spread, ps           30.2    35.8
    CLK to last gate, ns    1.92    2.36
-   Glitch area, pV*s       3.34    4.05
-   Settling, ns            5.12    5.85
+   Glitch area, pV*s       3.13    3.83
+   Settling, ns            5.13    5.86
    ======================  ======  =========
 
-   The three cells on the last branch come about 10 ps early, because the dummy leaf's load is
-   lighter than a latch's, and the cell of 1 comes 30 ps after the cells of 16 on SN. With the
-   schematic row (no wire loads, the same driver units) the same bench gave 1.40 pV*s of glitch
-   area, 1.26 ns from CLK to the last gate and 296 ps from the mean SP edge to the mean SN edge.
-   The drawn row's wires slow the interlock, and SN now rises 502 ps after SP falls. The longer
-   overlap is the likely cause of the larger glitch area; no run has separated the two.
+   With the schematic row (no wire loads, the same driver units) the same bench gave 1.40 pV*s
+   of glitch area at tt, 1.26 ns from CLK to the last gate and 296 ps from the mean SP edge to
+   the mean SN edge. On the drawn row SN rises 504 ps after SP falls. The longer overlap is the
+   likely cause of the larger glitch area; no run has separated the two.

@@ -139,31 +139,31 @@ def slot_bands(number, branch, dummy, units):
         mos("n", "FRCB", "VSS", n["Q2"], 1.5, 0.45),
     ]
 
-    # drivers and interlock in the last two regions, the bands on SP and SN next to the pins
+    # drivers and interlock in the last two regions, the interlock on both sides of their border
     drive_n = [
         mos("n", n["Q"], "VSS", "VSS", 0.4 * spare, 0.45, spare),
         mos("n", n["QB"], "VSS", "VSS", 0.4 * spare, 0.45, spare),
         tap("n", "VSS"),
-        mos("n", n["SPB"], "VSS", n["SPD"], 0.3 * units, 0.45, units),
-        mos("n", n["SNB"], "VSS", n["SND"], 0.3 * units, 0.45, units),
         mos("n", n["Q"], "VSS", sp, 0.4 * units, 0.45, units),
         mos("n", n["QB"], "VSS", sn, 0.4 * units, 0.45, units),
-        tap("n", "VSS"),
         mos("n", n["SND"], "VSS", sp, 0.3 * units, 0.45, units),
         mos("n", n["SPD"], "VSS", sn, 0.3 * units, 0.45, units),
+        tap("n", "VSS"),
+        mos("n", n["SPB"], "VSS", n["SPD"], 0.3 * units, 0.45, units),
+        mos("n", n["SNB"], "VSS", n["SND"], 0.3 * units, 0.45, units),
         mos("n", sp, "VSS", n["SPB"], 0.3 * units, 0.45, units),
         mos("n", sn, "VSS", n["SNB"], 0.3 * units, 0.45, units),
     ]
     drive_p = [
-        mos("p", n["Q"], "VDDA", n["P1"], 0.3 * units, 0.4, units),
-        mos("p", n["QB"], "VDDA", n["N1"], 0.3 * units, 0.4, units),
+        mos("p", sp, "VDDA", n["SPB"], 0.3 * units, 0.4, units),
+        mos("p", sn, "VDDA", n["SNB"], 0.3 * units, 0.4, units),
         mos("p", n["SPB"], "VDDA", n["SPD"], 0.3 * units, 0.4, units),
         mos("p", n["SNB"], "VDDA", n["SND"], 0.3 * units, 0.4, units),
         tap("p", "VDDA"),
         mos("p", n["SND"], n["P1"], sp, 0.4 * units, 0.4, units),
         mos("p", n["SPD"], n["N1"], sn, 0.4 * units, 0.4, units),
-        mos("p", sp, "VDDA", n["SPB"], 0.3 * units, 0.4, units),
-        mos("p", sn, "VDDA", n["SNB"], 0.3 * units, 0.4, units),
+        mos("p", n["Q"], "VDDA", n["P1"], 0.3 * units, 0.4, units),
+        mos("p", n["QB"], "VDDA", n["N1"], 0.3 * units, 0.4, units),
     ]
     return [("n", clock_n), ("p", clock_p + core_p), ("n", core_n + drive_n), ("p", drive_p)]
 
