@@ -27,7 +27,7 @@ XMPB B A     VDDA VDDA sg13_hv_pmos w=0.5u l=1u    ng=1 as=0.17p ad=0.17p ps=1.6
 
 *---- root, with a copy on B for equal load -----------------------------------
 * CKR is the trunk along the latch row, which carries the five branches and their wire.
-XR  A CKR VDDA VSS rhoda_clkls_inv wn=2u wp=5u  $ 5 branches and the trunk, fan-out 3
+XR  A CKR VDDA VSS rhoda_clkls_inv wn=2u wp=5u  $ 5 branches and the drawn trunk (44 fF), fan-out 6
 XRD B RD  VDDA VSS rhoda_clkls_inv wn=2u wp=5u
 
 *==============================================================================
@@ -44,7 +44,7 @@ XMPG FB FA     VDDA VDDA sg13_hv_pmos w=0.3u l=1u    ng=1 as=0.102p ad=0.102p ps
 
 *---- force buffers to the 19 latches -----------------------------------------
 XF1 FA  FAI  VDDA VSS rhoda_clkls_inv wn=0.5u wp=1.25u  $ light load on the shifter node
-XF2 FAI FRCB VDDA VSS rhoda_clkls_inv wn=2u   wp=5u     $ 19 latches, 0.12 pF with wire
+XF2 FAI FRCB VDDA VSS rhoda_clkls_inv wn=2u   wp=5u     $ 19 latches, 0.35 pF with the drawn row
 XG1 FB  FBI  VDDA VSS rhoda_clkls_inv wn=0.5u wp=1.25u
-XG2 FBI FRC  VDDA VSS rhoda_clkls_inv wn=2u   wp=5u     $ 19 latches, 0.33 pF with wire
+XG2 FBI FRC  VDDA VSS rhoda_clkls_inv wn=2u   wp=5u     $ 19 latches, 0.55 pF with the drawn row
 .ends rhoda_clkls
