@@ -271,9 +271,13 @@ def draw_band(top, devices, band, x0, y0):
 # SP and SN keep fixed tracks four apart (their pins are 2.4 um apart), and the tracks beside
 # them stay empty over the drivers. Supply shields there doubled the lines' fixed capacitance,
 # and a neighbour at one pitch coupled the interlock's inverse onto each line. The trunk keeps
-# clear of the leaf clock, which it loaded by 3.4 fF in the five slots with a branch.
-FIXED_TRACKS = {"BR": 0, "CKH": 2, "CKR": 12, "SP": 17, "SN": 21}
-GUARD_TRACKS = (16, 18, 20, 22)
+# clear of the leaf clock, which it loaded by 3.4 fF in the five slots with a branch. The
+# flip-flop's and the latch's complementary nets sit in pairs between empty tracks: packed
+# among the others, RB and QB drew 10 and 13 fF more than SB and Q, and the cells' off edges
+# came 77 ps after their on edges.
+FIXED_TRACKS = {"BR": 0, "CKH": 2, "x_SB": 4, "x_RB": 6, "x_Q": 9, "x_QB": 11, "CKR": 12,
+                "SP": 17, "SN": 21}
+GUARDS = {("SP", "SN"): (16, 18, 20, 22), ("x_SB", "x_RB"): (3, 5, 7), ("x_Q", "x_QB"): (8, 10)}
 
 
 def generic(net):
@@ -284,12 +288,14 @@ def generic(net):
     return "x_" + net.split("_", 1)[1] if net.startswith("x") else net
 
 
-def pack_tracks(needs, guard):
+def pack_tracks(needs):
     """needs: net -> (y_low, y_high). Returns net -> track index, packed from the left."""
     tracks = {net: index for net, index in FIXED_TRACKS.items() if net in needs}
     taken = {index: [needs[net]] for net, index in tracks.items()}
-    for index in GUARD_TRACKS:
-        taken.setdefault(index, []).append(guard)
+    for pair, indices in GUARDS.items():
+        span = (min(needs[net][0] for net in pair) - 1.0, max(needs[net][1] for net in pair) + 1.0)
+        for index in indices:
+            taken.setdefault(index, []).append(span)
     for net, (low, high) in sorted(needs.items(), key=lambda item: item[1][0]):
         if net in tracks:
             continue
@@ -355,8 +361,7 @@ def draw(devices, slots, band_y, spans, y_bands):
     needs["TB"] = (0.0, needs["TB"][1])
     needs["SP"] = (needs["SP"][0], y_slot_top)
     needs["SN"] = (needs["SN"][0], y_slot_top)
-    guard = (min(needs["SP"][0], needs["SN"][0]) - 1.0, y_slot_top)
-    tracks = pack_tracks(needs, guard)
+    tracks = pack_tracks(needs)
 
     jog_wires, branch_x = [], {}
     for number, found in lines.items():
