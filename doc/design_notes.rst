@@ -490,19 +490,34 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
    The interlock's inverters stood at the two far ends of the driver regions, so SPB, SPD, SNB
    and SND each carried 29 to 33 fF of wire. They now stand on both sides of the border between
    the driver regions, with the drivers' upper pull-ups at the top, which takes SPB and SNB to
-   25 and 23 fF. The figures of the row as signed off are given in the table below.
+   25 and 23 fF. The SN spread fell to 30.2 ps at tt and 35.8 ps at slow_cold, and SN still rose
+   504 ps after SP fell at tt (296 ps on the schematic row). Interlock inverters of twice the
+   unit width gave 528 ps, so the overlap is not the interlock's, and they were taken back.
+
+9.7 The model's second harmonic rose from -76.5 to -57.7 dBc
+   The model bench (``signoff sim signoff/rhoda.toml model --corner tt --samples 0``) gave an
+   SFDR of 57.7 dBc with the drawn row, set by H2, against 69.2 dBc and an H2 of -76.5 dBc with
+   the schematic row of the commit before this block (the same command on an export of that
+   commit). The unary cells' off edges came 77 ps after their on edges, against 16 ps before
+   them. The flip-flop's RB and the latch's QB, which carry the off transition, had been packed
+   among the other tracks and drew 10 and 13 fF more than SB and Q. Each pair now has fixed
+   tracks between empty ones, which brings SB and RB to 15.0 and 16.6 fF and Q and QB to 30.9 and
+   33.6 fF. The unary cells' on edges now come 16 ps after their off edges, as on the schematic
+   row, and the model gives 66.6 dBc with an H2 of -66.6 dBc. The binary cells' on and off
+   delays match those of the schematic row within 15 ps. The dynamic bench gave the figures in
+   the table below.
 
    ======================  ======  =========
    Figure                  tt      slow_cold
    ======================  ======  =========
-   SP spread, ps           17.1    19.6
-   SN spread, ps           30.2    35.8
-   CLK to last gate, ns    1.92    2.36
-   Glitch area, pV*s       3.13    3.83
-   Settling, ns            5.13    5.86
+   SP spread, ps           14.7    17.2
+   SN spread, ps           16.0    18.6
+   CLK to last gate, ns    1.94    2.38
+   Glitch area, pV*s       1.53    1.42
+   Settling, ns            5.17    5.91
    ======================  ======  =========
 
    With the schematic row (no wire loads, the same driver units) the same bench gave 1.40 pV*s
-   of glitch area at tt, 1.26 ns from CLK to the last gate and 296 ps from the mean SP edge to
-   the mean SN edge. On the drawn row SN rises 504 ps after SP falls. The longer overlap is the
-   likely cause of the larger glitch area; no run has separated the two.
+   of glitch area at tt and 1.26 ns from CLK to the last gate. The remaining 10 dB of H2 against
+   the schematic row was not traced; the binary cells' on areas are 15 to 25 % smaller than
+   there.
