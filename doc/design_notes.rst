@@ -503,9 +503,9 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
    among the other tracks and drew 10 and 13 fF more than SB and Q. Each pair now has fixed
    tracks between empty ones, which brings SB and RB to 15.0 and 16.6 fF and Q and QB to 30.9 and
    33.6 fF. The unary cells' on edges now come 16 ps after their off edges, as on the schematic
-   row, and the model gives 66.6 dBc with an H2 of -66.6 dBc. The binary cells' on and off
-   delays match those of the schematic row within 15 ps. The dynamic bench gave the figures in
-   the table below.
+   row, and the model gives 66.6 dBc with an H2 of -66.6 dBc. Between their on and off edges the
+   binary cells differ as they did on the schematic row, within 12 ps. The dynamic bench gave
+   the figures in the table below.
 
    ======================  ======  =========
    Figure                  tt      slow_cold
@@ -519,5 +519,5 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
 
    With the schematic row (no wire loads, the same driver units) the same bench gave 1.40 pV*s
    of glitch area at tt and 1.26 ns from CLK to the last gate. The remaining 10 dB of H2 against
-   the schematic row was not traced; the binary cells' on areas are 15 to 25 % smaller than
+   the schematic row was not traced; the binary cells' on areas are 12 to 24 % smaller than
    there.
