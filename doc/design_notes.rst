@@ -526,8 +526,8 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
    With the drawn row the tone bench (``signoff sim signoff/rhoda.toml tone --corner tt
    --samples 0``, commit a23870a) gave an SFDR of 64.95 dBc at transistor level, at the record's
    floor of 64.99 dBc, with an H2 of -68.2 dBc. The model, built in the same run from the
-   single-cell events after the record, gave an H2 of -63.8 dBc, so the agreement row read
-   4.46 dB against its 3 dB. The datasheet gives 0.11 dB for the schematic row (the CI run of
-   3d152f0). The cause is not traced. The model adds up cells switched one at a time, and the drawn row couples the
-   cells' gate lines in the jog region and shares its supply tracks among the drivers, which
-   the single-cell events do not see. The miss stands on the pending list.
+   single-cell events after the record, gave an H2 of -63.8 dBc, so the agreement row read 4.46
+   dB against its 3 dB. The datasheet gives 0.11 dB for the schematic row (the CI run of
+   3d152f0). The cause is not traced. The model adds up cells switched one at a time, and the
+   drawn row couples the cells' gate lines in the jog region and shares its supply tracks among
+   the drivers, which the single-cell events do not see. The miss stands on the pending list.
