@@ -35,30 +35,38 @@ build/rtl/rhoda_cal.spice: build/rtl/rhoda_cal.v rtl/v2spice.py
 flow:
 	sh flow/cal_flow.sh
 
-## layout: the drawings of the array (with its tile map) and the loads, gdstk and the kit's
-## PCells, never committed; doc/img/layout.png is drawn by `python3 -m rhoda.plot_layout`
-layout: build/layout/rhoda_array.gds build/layout/rhoda_load.gds
+## layout: the drawings of the array (with its tile map), the latch row and the loads, gdstk
+## and the kit's PCells, never committed; doc/img/layout.png is drawn by `python3 -m rhoda.plot_layout`
+layout: build/layout/rhoda_array.gds build/layout/rhoda_latches.gds build/layout/rhoda_load.gds
 
 build/layout/rhoda_array.gds: layout/rhoda_array.py
 	$(PYTHON) layout/rhoda_array.py --gds $@
 
+build/layout/rhoda_latches.gds: layout/rhoda_latches.py layout/rhoda_array.py ip/rhoda_latches.spice
+	$(PYTHON) layout/rhoda_latches.py --gds $@
+
 build/layout/rhoda_load.gds: layout/rhoda_load.py
 	$(PYTHON) layout/rhoda_load.py --gds $@
 
-## extract: Magic's extraction of the drawn blocks (signoff extract), the array's parallel
-## tiles merged
-extract: build/extracted/rhoda_array.merged.spice build/extracted/rhoda_load.spice
+## extract: Magic's extraction of the drawn blocks (signoff extract), parallel devices merged;
+## the latch row's couplings under 0.5 fF between signal nets go to VSS, which keeps every
+## net's capacitance and saves about 7 % of a bench's time
+extract: build/extracted/rhoda_array.merged.spice build/extracted/rhoda_latches.merged.spice build/extracted/rhoda_load.spice
 
 build/extracted/rhoda_array.merged.spice: build/layout/rhoda_array.gds layout/merge_extracted.py ip/rhoda_array.spice
 	signoff extract signoff/rhoda_array.toml -D merged= rhoda_array
 	$(PYTHON) layout/merge_extracted.py build/extracted/rhoda_array.spice $@
+
+build/extracted/rhoda_latches.merged.spice: build/layout/rhoda_latches.gds layout/merge_extracted.py ip/rhoda_latches.spice
+	signoff extract signoff/rhoda_latches.toml -D merged= rhoda_latches
+	$(PYTHON) layout/merge_extracted.py build/extracted/rhoda_latches.spice $@ --ground VSS --below 0.5f
 
 # the LVS behind the extraction takes the port order from the LEF
 build/extracted/rhoda_load.spice: build/layout/rhoda_load.gds build/lef/rhoda_load.lef ip/rhoda_load.spice
 	signoff extract signoff/rhoda_load.toml rhoda_load
 
 ## lef: LEF abstracts of the drawn blocks in build/lef, never committed
-lef: build/lef/rhoda_array.lef build/lef/rhoda_load.lef
+lef: build/lef/rhoda_array.lef build/lef/rhoda_latches.lef build/lef/rhoda_load.lef
 
 build/lef/%.lef: build/layout/%.gds layout/write_lef.py
 	$(PYTHON) layout/write_lef.py $< $* $@
@@ -165,6 +173,7 @@ crossings: synth
 signoff: synth extract lef
 	signoff run $(CONFIG)
 	signoff run signoff/rhoda_array.toml
+	signoff run signoff/rhoda_latches.toml
 	signoff run signoff/rhoda_load.toml
 
 ## pending: the list of what is not met yet

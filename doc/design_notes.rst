@@ -447,7 +447,7 @@ static SR stage.
    moved the model's H2 by 1 dB and, in the tone bench, its H3 by 4 dB, and was not kept.
 
 9. Drawn loads
-==============
+=======
 
 9.1 Metal3 endcap errors at the output tracks
    The first DRC run of the loads gave 8 M3.c1 errors, four at each output. The Metal3 piece
@@ -472,3 +472,99 @@ static SR stage.
    on both ends. The sign-off's ngspice options now carry rshunt=1e12, which gives every node
    1 Tohm to ground (3.6 pA at most). All six runs then converged without a warning, and the
    dynamic bench at slow_cold moved from 5.411 to 5.412 ns.
+=======
+
+10. Drawn latch row
+===================
+
+The figures in these notes come from ``signoff sim signoff/rhoda_latches.toml dynamic`` with
+the extracted latch row and the extracted array, every other block as schematic. The spread of
+switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7).
+
+10.1 The first drawn row spread the SN edges over 2.2 ns
+   The first row that passed DRC and LVS gave 448 ps of SP spread and 2217 ps of SN spread at
+   tt, with 4.20 ns from CLK to the last gate. Each slot's tracks had been packed on their
+   own, so every slot had other wire neighbours (the flip-flop node SB carried 17 fF in one slot
+   and 28 fF in the next), and each gate line carried about 23 fF of fixed wire, with VDDA and
+   VSS tracks beside it as shields, which the one-unit driver of cell 0 drove alone. Every slot
+   now takes one track plan, and the SP and SN tracks have empty tracks beside them over the
+   drivers in place of the shields. The spread fell to 237 and 1506 ps.
+
+10.2 Drivers of k + 10 units left the cells of 8 and 16 early
+   With k + 10 driver units the cells of 1, 2 and 4 agreed within 10 ps on SN at tt, and the
+   cells of 8 and 16 came 43 and 117 ps early. Their 18 and 26 units had been drawn with wider
+   fingers to fit the slot, and a wider finger gives more current per micrometre than the unit
+   finger, which the schematic's m = u does not show. Drivers are now drawn with unit fingers
+   only, so the cell of 16 keeps 16 units and the smaller cells get their fixed share in
+   proportion, u = 16 (k + 10) / 26 rounded. The spread was 15.7 and 38.2 ps at tt and 18.6 and
+   50.1 ps at slow_cold.
+
+10.3 The clock leaf drove 37 fF
+   Each leaf inverter is sized for 7 fF of latch input and 3 fF of wire, and its drawn clock line
+   ran from the bottom of the slot to the flip-flop's tail device above the set-reset latch,
+   37 fF in all. CLK to gate took 2.22 ns at tt and settling 6.17 ns at slow_cold. The up-shift
+   and the flip-flop's NMOS devices now sit beside the leaves, which brings the clock line to
+   12 fF, SB from 33 to 17 fF and Q from 45 to 27 fF. CLK to gate fell to 1.95 ns at tt, but the
+   SN spread rose to 79 ps at tt and 99.9 ps at slow_cold. In the five slots with a branch
+   inverter the trunk ran on the track next to the leaf's line and added 3.4 fF to it, and
+   those cells came 19 ps late. The cell of 1 still came 50 ps after the cells of 16.
+
+10.4 Driver units and the trunk's track
+   The trunk and the leaf's clock line now have fixed tracks ten apart, the dummy leaf's line is
+   drawn as long as a latch's, and the fixed share is 14 units, u = 16 (k + 14) / 30 rounded
+   (8, 9, 10, 12 and 16 units for the cells of 1, 2, 4, 8 and 16). The SN spread came to
+   35.1 ps at tt and 43.0 ps at slow_cold.
+
+10.5 The extracted row added about 10 % to the dynamic bench
+   Magic's netlist of the row, its parallel fingers merged, holds the schematic's 926 devices
+   and 3,845 capacitors, and the dynamic bench took about 10 % longer than with the schematic
+   row (the run times varied by as much between two runs of one netlist). Every coupling under
+   0.5 fF between two signal nets now goes to VSS at both of its ends, which keeps each net's
+   capacitance and leaves about 1,700 capacitors. A run took 7 % less time than with every
+   coupling, and the SN spread moved from 35.1 to 40.4 ps at tt.
+
+10.6 The interlock's nets ran across the driver regions
+   The interlock's inverters stood at the two far ends of the driver regions, so SPB, SPD, SNB
+   and SND each carried 29 to 33 fF of wire. They now stand on both sides of the border between
+   the driver regions, with the drivers' upper pull-ups at the top, which takes SPB and SNB to
+   25 and 23 fF. The SN spread fell to 30.2 ps at tt and 35.8 ps at slow_cold, and SN still rose
+   504 ps after SP fell at tt (296 ps on the schematic row). Interlock inverters of twice the
+   unit width gave 528 ps, so the overlap is not the interlock's, and they were taken back.
+
+10.7 The model's second harmonic rose from -76.5 to -57.7 dBc
+   The model bench (``signoff sim signoff/rhoda.toml model --corner tt --samples 0``) gave an
+   SFDR of 57.7 dBc with the drawn row, set by H2, against 69.2 dBc and an H2 of -76.5 dBc with
+   the schematic row of the commit before this block (the same command on an export of that
+   commit). The unary cells' off edges came 77 ps after their on edges, against 16 ps before
+   them. The flip-flop's RB and the latch's QB, which carry the off transition, had been packed
+   among the other tracks and drew 10 and 13 fF more than SB and Q. Each pair now has fixed
+   tracks between empty ones, which brings SB and RB to 15.0 and 16.6 fF and Q and QB to 30.9 and
+   33.6 fF. The unary cells' on edges now come 16 ps after their off edges, as on the schematic
+   row, and the model gives 66.6 dBc with an H2 of -66.6 dBc. Between their on and off edges the
+   binary cells differ as they did on the schematic row, within 12 ps. The dynamic bench gave
+   the figures in the table below.
+
+   ======================  ======  =========
+   Figure                  tt      slow_cold
+   ======================  ======  =========
+   SP spread, ps           14.7    17.2
+   SN spread, ps           16.0    18.6
+   CLK to last gate, ns    1.94    2.38
+   Glitch area, pV*s       1.53    1.42
+   Settling, ns            5.17    5.91
+   ======================  ======  =========
+
+   With the schematic row (no wire loads, the same driver units) the same bench gave 1.40 pV*s
+   of glitch area at tt and 1.26 ns from CLK to the last gate. The remaining 10 dB of H2 against
+   the schematic row was not traced; the binary cells' on areas are 12 to 24 % smaller than
+   there.
+
+10.8 The model and the transistors disagree on H2 by 4.5 dB
+   With the drawn row the tone bench (``signoff sim signoff/rhoda.toml tone --corner tt
+   --samples 0``, commit a23870a) gave an SFDR of 64.95 dBc at transistor level, at the record's
+   floor of 64.99 dBc, with an H2 of -68.2 dBc. The model, built in the same run from the
+   single-cell events after the record, gave an H2 of -63.8 dBc, so the agreement row read 4.46
+   dB against its 3 dB. The datasheet gives 0.11 dB for the schematic row (the CI run of
+   3d152f0). The cause is not traced. The model adds up cells switched one at a time, and the
+   drawn row couples the cells' gate lines in the jog region and shares its supply tracks among
+   the drivers, which the single-cell events do not see. The miss stands on the pending list.

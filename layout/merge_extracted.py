@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# merge_extracted.py   Parallel devices of the extracted array as one
+# merge_extracted.py   Parallel devices of an extracted block as one
 # ==============================================================================
-"""usage: python3 layout/merge_extracted.py EXTRACTED OUT"""
+"""usage: python3 layout/merge_extracted.py EXTRACTED OUT [--ground NET --below FARAD]"""
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -24,9 +25,16 @@ def value(text):
 
 
 def main():
-    if len(sys.argv) != 3:
-        fail(__doc__.strip())
-    source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("source", type=Path)
+    parser.add_argument("target", type=Path)
+    parser.add_argument("--ground", help="net that takes the small coupling capacitors")
+    parser.add_argument("--below", type=value, default=0.0,
+                        help="couplings smaller than this between two other nets go to ground at both ends")
+    args = parser.parse_args()
+    source, target = args.source, args.target
+    if args.below and not args.ground:
+        fail("--below needs --ground")
     if not source.is_file():
         fail(f"no extracted netlist {source}")
     header, devices, capacitors, order = None, {}, {}, []
@@ -54,11 +62,16 @@ def main():
             # same nets, model and other parameters: one device, m = count, mean junctions
             others = " ".join(f"{name}={text}" for name, text in params.items()
                               if name not in ("ad", "as", "pd", "ps"))
+            # drain and source swap from finger to finger, and the model is symmetric
+            junctions = ("ad", "as", "pd", "ps")
+            if src < drain:
+                drain, src = src, drain
+                junctions = ("as", "ad", "ps", "pd")
             key = (drain, gate, src, bulk, model, others)
             if key not in devices:
                 devices[key] = []
                 order.append(key)
-            devices[key].append([value(params[name]) for name in ("ad", "as", "pd", "ps")])
+            devices[key].append([value(params[name]) for name in junctions])
             continue
         capacitor = CAPACITOR.match(text)
         if capacitor:
@@ -70,7 +83,8 @@ def main():
     if not header or not devices:
         fail(f"{source}: no subcircuit with devices")
 
-    lines = [f"* rhoda_array, extracted by Magic; parallel devices merged by {Path(__file__).name}",
+    name = header.split()[1]
+    lines = [f"* {name}, extracted by Magic; parallel devices merged by {Path(__file__).name}",
              header]
     for index, key in enumerate(order):
         drain, gate, src, bulk, model, others = key
@@ -78,16 +92,27 @@ def main():
         ad, as_, pd, ps = (sum(item[i] for item in group) / len(group) for i in range(4))
         lines.append(f"X{index} {drain} {gate} {src} {bulk} {model} {others} m={len(group)}"
                      f" ad={ad:.5g} as={as_:.5g} pd={pd:.5g} ps={ps:.5g}")
+    # Every net keeps its whole capacitance: a small coupling is moved to ground at both of its
+    # ends. It saves the simulator the matrix entries between signal nets.
+    grounded = {}
+    for (a, b), farad in list(capacitors.items()):
+        if farad < args.below and args.ground not in (a, b):
+            del capacitors[(a, b)]
+            for net in (a, b):
+                pair = tuple(sorted((net, args.ground)))
+                grounded[pair] = grounded.get(pair, 0.0) + farad
+    for pair, farad in grounded.items():
+        capacitors[pair] = capacitors.get(pair, 0.0) + farad
     for index, ((a, b), farad) in enumerate(sorted(capacitors.items())):
         lines.append(f"Cw{index} {a} {b} {farad:.6g}")
-    lines.append(".ends rhoda_array")
+    lines.append(f".ends {name}")
     target.parent.mkdir(parents=True, exist_ok=True)
     partial = target.with_suffix(".partial")
     partial.write_text("\n".join(lines) + "\n")
     partial.replace(target)
     total = sum(len(group) for group in devices.values())
     print(f"merge_extracted.py: {total} devices as {len(devices)}, {dropped} dummies dropped,"
-          f" {len(capacitors)} capacitors, wrote {target}")
+          f" {len(capacitors)} capacitors ({len(grounded)} nets took small couplings), wrote {target}")
 
 
 if __name__ == "__main__":
