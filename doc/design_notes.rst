@@ -559,12 +559,34 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
    the schematic row was not traced; the binary cells' on areas are 12 to 24 % smaller than
    there.
 
-10.8 The model and the transistors disagree on H2 by 4.5 dB
+10.8 The model and the transistors disagreed on H2 by 4.5 dB
    With the drawn row the tone bench (``signoff sim signoff/rhoda.toml tone --corner tt
    --samples 0``, commit a23870a) gave an SFDR of 64.95 dBc at transistor level, at the record's
    floor of 64.99 dBc, with an H2 of -68.2 dBc. The model, built in the same run from the
    single-cell events after the record, gave an H2 of -63.8 dBc, so the agreement row read 4.46
-   dB against its 3 dB. The datasheet gives 0.11 dB for the schematic row (the CI run of
-   3d152f0). The cause is not traced. The model adds up cells switched one at a time, and the
-   drawn row couples the cells' gate lines in the jog region and shares its supply tracks among
-   the drivers, which the single-cell events do not see. The miss stands on the pending list.
+   dB against its 3 dB (0.11 dB with the schematic row in the CI run of 3d152f0). A switching
+   run that turned every unary cell on and off in turn (codes 0 to 240 and back in steps of
+   16, the model's deck at tt) showed cells 16, 17 and 18, the last clock branch, 6 to 28 ps
+   ahead of the other unary cells, and cell 18 the furthest. The model takes the unary family
+   from cells 4 and 18 and reads the gap as a trend with the output level. Built from every
+   unary cell of that run the model gave an H2 of -65.8 dBc, 2.4 dB from the transistors, so the
+   early branch set the miss. Its cause and fix are in note 10.9.
+
+10.9 The last clock branch was 3.5 fF light
+   The extracted branch lines carried 34.2 fF each and BR4, whose fourth leaf is the dummy,
+   30.7 fF. A gate of 1.5 um on BR4 in the dummy slot made the three cells 12 to 17 ps late. A
+   gate of 0.3 um, the smallest, with its wire brought BR4 to the others, and the walk above
+   gave cells 16 to 18 within the other unary cells' spread (on edges 2172 to 2182 ps, off edges
+   2148 to 2170 ps). With that row the model at tt gave an SFDR of 69.21 dBc and an H2 of
+   -74.0 dBc, the tone bench 64.97 dBc at transistor level (H2 -70.05 dBc) against 65.05 dBc
+   from the model, an agreement of 0.08 dB, and the dynamic bench (row, array and loads
+   extracted) a spread of gate edges of 12.4 ps at tt and 14.6 ps at slow_cold. The device sat
+   first in the dummy slot's NMOS band, where its gate stack came 0.15 um from the BR track's
+   (M3.b), and now sits second.
+
+10.10 The row's own sign-off stopped at slow_cold on its operating point
+   With the loads as rppd strings, ``signoff/rhoda_latches.toml``, which then simulated the
+   schematic loads without rshunt, stopped the dynamic bench at slow_cold with "timestep too
+   small" at node iref before the first time point. The latch row's and the loads'
+   configurations now simulate the array, the row and the loads extracted, as the models
+   configuration does, and every configuration carries rshunt (note 9.3).

@@ -51,6 +51,7 @@ XLD  BR4 CKHD  VDDA VSS rhoda_latches_inv wn=0.6u wp=1.5u
 *---- dummy latch clock input, the last branch's fourth leaf ------------------
 XDT VSS  CKHD VSS  VSS  sg13_hv_nmos w=2u   l=0.45u ng=1     as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the latch's tail
 XDC VDDA CKHD VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u  ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ its two precharge gates
+XBD VSS  BR4  VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1     as=0.102p ad=0.102p ps=1.28u pd=1.28u $ the last branch's line is 3.5 fF short of the others'
 
 *---- latches and drivers -----------------------------------------------------
 * A cell of weight k gets u = 16 (k + 14) / 30 driver units, rounded. Each gate line carries

@@ -87,7 +87,7 @@ def slot_bands(number, branch, dummy, units):
 
     # leaf and branch inverters between the up-shift and the flip-flop, which they clock
     if dummy:
-        clock_n = [None, None, tap("n", "VSS"), mos("n", br, "VSS", ckh, 0.6, 0.45),
+        clock_n = [None, mos("n", br, "VSS", "VSS", 0.3, 0.45), tap("n", "VSS"), mos("n", br, "VSS", ckh, 0.6, 0.45),
                    mos("n", ckh, "VSS", "VSS", 2.0, 0.45, 2)]
         clock_p = [mos("p", br, "VDDA", ckh, 1.5, 0.4), mos("p", ckh, "VDDA", "VDDA", 1.0, 0.4, 2),
                    tap("p", "VDDA")]
