@@ -690,8 +690,9 @@ SFDR of the model
    Each binary cell is switched on and off, and the first and last unary cells at their own
    output levels. The delay is from the CLK edge to the output's crossing of the midpoint
    of the step, and the area is the signed error against the step delayed to that crossing.
-   The unary cells share one layout and driver, and a unary cell takes the values at its own
-   output level from the two measured. A step h and an area A at time t add
+   The unary cells share one layout and driver, and their delays and areas differ with their
+   place in the row and the array rather than with the output level, so every unary cell takes
+   the mean delay and area of the two measured and its own step height at its output level. A step h and an area A at time t add
    exp(-j omega t) (h / (j omega) + A) / (N T) to the spectral bin at omega.
 
 SFDR at transistor level

@@ -6,9 +6,9 @@ tree, the latches and the drivers into the array.
 
 Each event gives the cell's step height h, its delay d from the clock edge to the output's
 midpoint crossing, and its error area A against the ideal step delayed to that crossing (the
-glitch row's definition, signed). Delay and area are kept per direction as functions of the
-base code, for each binary cell and for the unary family, so each cell switches with the
-timing of its own kind at its own output level.
+glitch row's definition, signed). Each binary cell keeps its own delay and area per direction
+against the base code. The unary cells switch with the family's mean delay and area, and every
+cell steps by its own height at its own output level.
 """
 import numpy as np
 
@@ -118,7 +118,8 @@ class Switching:
     and for the unary cells as one family.
 
     The unary cells are one layout and driver repeated, so the family's table holds the events
-    of the unary cells measured, and a unary cell takes the values at its own base code."""
+    of the unary cells measured. A unary cell takes the family's step height at its own base
+    code, and the mean delay and area of the cells measured."""
 
     def __init__(self, rows):
         self.table = {}
@@ -138,7 +139,12 @@ class Switching:
         return cell if WEIGHTS[cell] < 16 else "unary"
 
     def _at(self, cell, on, base, column):
-        points = self.table[(self._key(cell), on)]
+        key = self._key(cell)
+        points = self.table[(key, on)]
+        if key == "unary":
+            # The unary cells' delays and areas differ by their place in the row and array, not
+            # with the output level, so the family takes the mean of the cells measured.
+            return float(np.mean(points[:, column]))
         return float(np.interp(base, points[:, 0], points[:, column]))
 
     def delay(self, cell, on, base):

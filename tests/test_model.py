@@ -122,6 +122,18 @@ def test_events_of_known_exponential_steps():
         switching.measure_events(time, v, edges[:10], codes)
 
 
+def test_unary_cells_take_the_mean_delay_and_area():
+    rows = [(cell, on, 0, 1e-3, 1e-9, 1e-15) for cell in range(4) for on in (True, False)]
+    rows += [(4, True, 0, 16e-3, 2.0e-9, -4e-15), (18, True, 224, 16e-3, 2.2e-9, -6e-15),
+             (4, False, 16, -16e-3, 1.9e-9, 5e-15), (18, False, 240, -16e-3, 1.7e-9, 3e-15)]
+    events = switching.Switching(rows)
+    for cell, base in ((5, 16), (11, 112), (18, 224)):
+        assert events.delay(cell, True, base) == pytest.approx(2.1e-9)
+        assert events.area(cell, True, base) == pytest.approx(-5e-15)
+        assert events.delay(cell, False, base) == pytest.approx(1.8e-9)
+    assert events.delay(2, True, 100) == pytest.approx(1e-9)
+
+
 def test_switching_needs_every_cell_both_ways():
     codes = switching.sequence()
     time, v, edges = _stepped_output(codes, 0.5e-9, 1.5e-9)
