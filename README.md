@@ -10,18 +10,19 @@ transistor's gate by its own threshold, so threshold shifts that the two share c
 section III).
 
 State: the whole circuit at transistor level, calibrating without the sample clock, at every
-corner and at the crossings of the ranges. The current-cell array (`layout/rhoda_array.py`)
-and the two output loads (`layout/rhoda_load.py`, interleaved rppd strings) are drawn in
-common-centroid order, DRC and LVS clean and extracted, and every bench that holds them
-simulates their extracted netlists; the other blocks are schematics with junction areas and
-estimated wire loads. The calibration logic passes a reset test in Icarus and goes through the
-kit's stock OpenROAD flow. The Python model (`model/`) takes each cell's current and output
-conductance, the loads, the trim legs and the noise from ngspice runs at each corner and seed,
-and each cell's switching delay and error area from single cells switched through the clock
-tree, the latches and the drivers. It gives SFDR, its INL against the transistors of the same
-run and a replay of the calibration. A tone bench runs the whole signal path at transistor
-level with a coherent 128-sample record, and the model's prediction of that record is held to
-it by a row. What is not met stands in `signoff/pending`.
+corner and at the crossings of the ranges. The current-cell array (`layout/rhoda_array.py`),
+the row of 19 latches and drivers with the clock tree's last branches
+(`layout/rhoda_latches.py`) and the two output loads (`layout/rhoda_load.py`, interleaved rppd
+strings) are drawn, DRC and LVS clean and extracted, each with its own sign-off and a LEF view,
+and every bench that holds them simulates their extracted netlists. The other blocks are
+schematics with junction areas and estimated wire loads. The calibration logic passes a reset
+test in Icarus and goes through the kit's stock OpenROAD flow. The Python model (`model/`)
+takes each cell's current and output conductance, the loads, the trim legs and the noise from
+ngspice runs at each corner and seed, and each cell's switching delay and error area from
+single cells switched through the clock tree, the latches and the drivers. It gives SFDR, its
+INL against the transistors of the same run and a replay of the calibration. A tone bench runs
+the whole signal path at transistor level with a coherent 128-sample record, and the model's
+prediction of that record is held to it by a row. What is not met stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -217,18 +218,21 @@ On a fresh machine:
   stop time is added where the log holds ngspice's `Reference value` lines. The `.spiceinit`
   of `signoff sim` sets `norefvalue`, so for `make sim` the elapsed minutes are the measure of
   progress. `make sim` ends when the simulation ends, with the exit status of `signoff sim`.
-- `make test` builds from source (logic, drawing, extraction), runs the measurement code's
-  tests and the crossing check of the synthesised logic (pytest), `signoff run
-  signoff/rhoda.toml` and `signoff run signoff/rhoda_array.toml`, and prints the pending list.
+- `make test` builds from source (logic, drawings, extraction, LEF), runs the measurement
+  code's tests and the crossing check of the synthesised logic (pytest), `signoff run` on
+  `signoff/rhoda.toml`, `rhoda_array.toml`, `rhoda_latches.toml` and `rhoda_load.toml`, and
+  prints the pending list.
 - `make records` makes the recorded runs of `runs/` (whole circuit with CLK held low, CLK
   parked high, supplies ramping, IREF late, calibration at one temperature end and conversion
   at the other, and the device-stress checks at fast_hot); each also has its own target
   (`make record-ramp` and so on). `make crossings` runs each block's shortest bench at the
   crossings of the ranges. Neither is part of CI.
-- `make layout` draws the array and the loads (`build/layout/*.gds`, never committed) and
-  `make extract` extracts them with `signoff extract`, merging the array's parallel tiles
-  (`build/extracted/rhoda_array.merged.spice`); the benches simulate these netlists.
-  `make lef` writes the LEF abstracts of both (`build/lef/*.lef`) with `layout/write_lef.py`.
+- `make layout` draws the array, the latch row and the loads (`build/layout/*.gds`, never
+  committed) and `make extract` extracts them with `signoff extract`, merging parallel devices
+  of the array and the row (`build/extracted/*.merged.spice`); the benches simulate these
+  netlists. `make lef` writes the LEF abstracts of the three (`build/lef/*.lef`) with
+  `layout/write_lef.py`. Draw one checkout at a time: the kit's PCells write a file of one
+  fixed name in /tmp.
   `make gradient` is the recorded run of the array under a temperature gradient
   (runs/gradient.md).
 - `make sizing` regenerates the gm/ID tables in `sizing/tables/`.
@@ -253,14 +257,14 @@ On a fresh machine:
 | Path | What |
 |---|---|
 | `ip/` | the blocks, one SPICE subcircuit a file |
-| `layout/` | the drawings of the array and the loads (gdstk and the kit's PCells), the merge of the array's extracted netlist, the LEF writer |
+| `layout/` | the drawings of the array, the latch row and the loads (gdstk and the kit's PCells), the merge of extracted netlists, the LEF writer |
 | `rtl/` | calibration logic, its synthesis script, the netlist-to-SPICE converter and the check that CAL_DONE enters the CLK domain straight from a CALCLK flop (`check_cdc.py`) |
 | `flow/` | the calibration logic's stock OpenROAD flow: its script, `config.mk` and SDC |
 | `benches/` | plain ngspice decks (and the logic bench), named as the sign-off rows name them, and the decks of the recorded runs |
 | `rhoda/` | measurement code (INL/DNL, settling, glitch, excursion, the tone's record and spectrum), the plots and the progress watcher of `make sim` |
 | `runs/` | records of the runs outside CI, with their drivers (`run_deck.py`, `crossings.py`) |
 | `sizing/` | gm/ID sweep script and its generated tables |
-| `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), `rhoda_array.toml` (the drawn array), `rhoda_load.toml` (the drawn loads), the locked limits, `pending` |
+| `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), `rhoda_array.toml`, `rhoda_latches.toml` and `rhoda_load.toml` (the drawn blocks), the locked limits, `pending` |
 | `model/` | the behavioural model, its command bench, its characterisation and switching decks, the I/Q gain match, its plots |
 | `tests/` | pytest tests of `rhoda/`, `model/`, the LEF writer, the reset test and the crossing check; `tests/faults/` planted faults (patches), `tests/cases/` the tests' own inputs |
 | `doc/` | datasheet, design review, design notes, block interfaces, plots |
