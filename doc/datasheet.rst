@@ -298,19 +298,22 @@ fixed seeds at each corner.
 5. Specifications
 =================
 
-The table gives the figures of the CI run of commit 3d152f0 (2026-12-24). Typ is the
+The table gives the figures of the CI run of commit 1603fe3 (2026-12-24). Typ is the
 figure at tt. Min and max are the extremes over the three corners and, where mismatch applies,
 over the 10 seeds at each corner. A row run at fewer corners names them in its conditions.
 Limits are the specification's, except those marked as a project row (a row that the project
 added, judged alike) and those marked as a budget (a design target that gates nothing). Reported
 rows have no limit. The source names the bench and one of three kinds of netlist. Transistors is
 the whole circuit at transistor level (the ``top`` bench), with the drawn and extracted array,
-the other blocks as schematics and the calibration logic as synthesised cells. Extracted is the
-drawn and extracted array with the other blocks of the bench as schematics. Schematic is
-schematic netlists only. Model is the behavioural model, with its block data simulated on the
-extracted array and the schematic bias, loads and comparator in the same run.
+latch row and loads, the other blocks as schematics and the calibration logic as synthesised
+cells. Extracted is the drawn and extracted blocks of the bench with its other blocks as
+schematics. Schematic is schematic netlists only. Model is the behavioural model, with its
+block data simulated on the extracted array, latch row and loads and the schematic bias and
+comparator in the same run. The CLK edge to switch gate delay misses its 2.0 ns budget at
+slow_cold with the drawn latch row, while the settling row it serves is met (design review
+R20).
 
-.. list-table:: Specifications (CI of 3d152f0, signoff run)
+.. list-table:: Specifications (CI of 1603fe3, signoff run)
    :header-rows: 1
    :widths: 20 22 8 10 8 7 10 15
 
@@ -326,15 +329,15 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - Worse of OUTP and OUTN against 250 mV
      - -0.05
      - -0.05
-     - +0.36
+     - +0.32
      - %
      - -3 to 3
      - top, transistors
    * - Full-scale error before calibration
      - Trim code 16
-     - -8.18
-     - -0.05
-     - +8.69
+     - -8.22
+     - -0.04
+     - +8.59
      - %
      - reported
      - top, transistors
@@ -364,33 +367,33 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - top, transistors
    * - Settled code error
      - Code sequence at 100 MS/s, end-point line
-     - 0.0018
-     - 0.0018
-     - 0.0028
+     - 0.0019
+     - 0.0019
+     - 0.0060
      - LSB
      - 0.5 max
      - top, transistors
    * - Power
      - tt only, VDDA and VDDD, converting at 100 MS/s
      -
-     - 6.30
+     - 7.58
      -
      - mW
      - 9 max
      - top, transistors
    * - DNL, largest magnitude
      - 10 seeds a corner
-     - 0.049
-     - 0.054 to 0.152
-     - 0.162
+     - 0.046
+     - 0.049 to 0.126
+     - 0.132
      - LSB
      - 0.6 max
      - linearity, extracted
    * - INL, largest magnitude
      - 10 seeds a corner, end-point line
-     - 0.079
-     - 0.081 to 0.138
-     - 0.146
+     - 0.059
+     - 0.069 to 0.160
+     - 0.174
      - LSB
      - 1.0 max (stretch 0.5)
      - linearity, extracted
@@ -398,38 +401,38 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - Code 0 to 255, slow_cold only
      -
      -
-     - 5.41
+     - 5.96
      - ns
      - 8 max
      - dynamic, extracted
    * - Glitch area
      - Code 127 to 128, tt only
      -
-     - 1.33
+     - 1.53
      -
      - pV·s
      - 10 max
      - dynamic, extracted
    * - Excursion with the code held
      - Codes 0 and 255, tt and slow_cold
-     - 0.047
-     - 0.056
-     - 0.056
+     - 0.015
+     - 0.020
+     - 0.020
      - LSB
      - 0.1 max, project row
      - dynamic, extracted
    * - CLK edge to switch gate
      - tt and slow_cold
      -
-     - 1.52
-     - 1.92
+     - 1.97
+     - 2.41
      - ns
      - 2.0 max, budget
      - dynamic, extracted
    * - Output capacitance of the IP
      - tt, OUTP and OUTN, 2 pF load not included
      -
-     - 132, 193
+     - 146, 206
      -
      - fF
      - 500 max, budget
@@ -438,7 +441,7 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - 10 seeds a corner, input networks and kickback included
      - -0.53
      - -0.41 to 0.88
-     - 1.07
+     - 1.08
      - mV
      - -4 to 4
      - comp_offset, schematic
@@ -469,16 +472,16 @@ extracted array and the schematic bias, loads and comparator in the same run.
 
    * - SFDR
      - 409/4096 x 100 MHz, 4096 samples, 5 seeds
-     - 69.14
+     - 69.17
      - 69.20
-     - 69.28
+     - 69.20
      - dBc
      - 48 min (stretch 56)
      - model
    * - SFDR, transistor level
      - 13 cycles in 128 samples (10.16 MHz), record floor 65.0 dBc, tt only
      -
-     - 64.96
+     - 65.08
      -
      - dBc
      - reported
@@ -486,7 +489,7 @@ extracted array and the schematic bias, loads and comparator in the same run.
    * - Tone agreement
      - Model against transistors on the same record and run, tt only
      -
-     - 0.11
+     - 0.13
      -
      - dB
      - 3 max, project row
@@ -501,9 +504,9 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - model against extracted
    * - Full-scale error, calibration replayed
      - Worse side, each seed's offset, cells and loads, 5 seeds
-     - -0.85
+     - -0.78
      -
-     - +0.94
+     - +0.74
      - %
      - ±3, project row
      - model
@@ -533,9 +536,9 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - model
    * - Load match
      - abs R(OUTP)/R(OUTN) - 1, 5 seeds at tt
-     - 0.028
+     - 0.009
      -
-     - 0.131
+     - 0.113
      - %
      - 0.3 max, project row
      - model
@@ -543,7 +546,7 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - Code 128, 10 kHz to 50 MHz, estimate from .noise
      - 22.6
      - 23.4
-     - 24.5
+     - 24.6
      - uV rms
      - reported
      - model
@@ -565,7 +568,7 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - cal_flow
    * - Logic setup slack
      - Slow and fast Liberty corners, 5 % derate
-     - 7.11
+     - 7.085
      -
      -
      - ns
@@ -573,7 +576,7 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - cal_flow
    * - Logic hold slack
      - Slow and fast Liberty corners, 5 % derate
-     - 0.115
+     - 0.116
      -
      -
      - ns
@@ -581,7 +584,9 @@ extracted array and the schematic bias, loads and comparator in the same run.
      - cal_flow
 
 The same CI run passed the self-checking bench of the calibration logic (165 cases, RTL in
-Icarus), and the four planted faults of its two sign-off configurations were caught. Outside
+Icarus), and the six planted faults of its four sign-off configurations were caught. The
+crossings and the whole-circuit runs with other passives below were made before the latch row
+and the loads were drawn. Outside
 CI, the shortest bench of each block was run once at the crossings of the ranges, on schematic
 netlists (the record "The crossings of the specification's ranges"). The worst figures there
 are a settling time of 5.60 ns, a CLK to switch gate delay of 2.30 ns and a start-up time of
@@ -745,8 +750,8 @@ Figure 1 shows INL and DNL against code for the 10 mismatch seeds at tt.
 .. figure:: img/linearity_tt.png
    :width: 600
 
-   Figure 1. INL and DNL at tt, 10 seeds, with the limits dotted. Extracted array with the bias
-   and loads as schematics, from the ``linearity`` runs of the CI of 3d152f0. Drawn by
+   Figure 1. INL and DNL at tt, 10 seeds, with the limits dotted. Extracted array and loads with
+   the bias as schematic, from the ``linearity`` runs of the CI of 1603fe3. Drawn by
    ``python3 -m rhoda.plot_linearity`` from those run folders.
 
 Figure 2 shows the full-scale step at slow_cold that sets the settling time.
@@ -755,9 +760,9 @@ Figure 2 shows the full-scale step at slow_cold that sets the settling time.
    :width: 600
 
    Figure 2. Code 0 to 255 at slow_cold, with the trim code held at 16 (so one LSB is
-   2.13 mV), and the error against the final value with the 0.5 LSB band. Extracted array with
-   the VCAS shield, other blocks as schematics, from ``signoff sim signoff/rhoda.toml dynamic
-   --corner slow_cold --samples 0`` on commit 9f2de3a. The run gave 5.41 ns. Drawn by
+   2.13 mV), and the error against the final value with the 0.5 LSB band. Extracted array, latch
+   row and loads, other blocks as schematics, from the ``dynamic`` run at slow_cold of the CI of
+   1603fe3. The run gave 5.96 ns. Drawn by
    ``python3 -m rhoda.plot_dynamic``.
 
 Figure 3 shows the whole circuit through reset, calibration and the code sequence at tt.
@@ -767,8 +772,8 @@ Figure 3 shows the whole circuit through reset, calibration and the code sequenc
 
    Figure 3. OUTP and OUTN, the trim code and CAL_DONE through calibration, then the
    differential output of the code sequence at 100 MS/s. Transistors, whole circuit (extracted
-   array, other blocks as schematics, the calibration logic as synthesised cells), from the
-   ``top`` run at tt of the CI of 3d152f0. Drawn by ``python3 -m rhoda.plot_top``.
+   array, latch row and loads, other blocks as schematics, the calibration logic as synthesised
+   cells), from the ``top`` run at tt of the CI of 1603fe3. Drawn by ``python3 -m rhoda.plot_top``.
 
 Figure 4 shows the drawn current-cell array.
 
@@ -788,13 +793,13 @@ the transistors on the same seed.
 
    Figure 5. Model spectrum at tt, seed 1, over 4096 samples. The largest spurs are the
    record's quantisation (69.2 dBc for ideal codes), and the harmonics from mismatch and
-   switching lie below them. From the ``model`` run at tt, seed 1, of the CI of 3d152f0, drawn by
+   switching lie below them. From the ``model`` run at tt, seed 1, of the CI of 1603fe3, drawn by
    ``make model-plots``.
 
 .. figure:: img/model_inl_tt.png
    :width: 600
 
-   Figure 6. INL of the model and of the transistor sweep (extracted array) in the same run, tt,
+   Figure 6. INL of the model and of the transistor sweep (extracted blocks) in the same run, tt,
    seed 1. Same run and drawing as Figure 5.
 
 Figure 7 shows the tone bench's record at tt: the circuit, the model's prediction from the
@@ -804,10 +809,10 @@ same run and the ideal codes.
    :width: 600
 
    Figure 7. Spectrum of the continuous differential output over one record of 13 cycles in
-   128 samples at tt, in dBc. Transistors with the extracted array and the other blocks as
-   schematics, the model from the same run's switching events, and the ideal codes (the
-   record's floor). From ``make tone`` at tt on commit 96b99aa (SFDR 64.96 dBc, model
-   65.07 dBc), drawn by ``python3 -m rhoda.plot_tone``. The slow_cold and fast_hot runs are
+   128 samples at tt, in dBc. Transistors with the extracted array, latch row and loads and the
+   other blocks as schematics, the model from the same run's switching events, and the ideal
+   codes (the record's floor). From the ``tone`` run of the CI of 1603fe3 (SFDR 65.08 dBc,
+   model 65.22 dBc), drawn by ``python3 -m rhoda.plot_tone``. The slow_cold and fast_hot runs are
    in the record "Tone at transistor level at the three corners".
 
 Figure 8 shows the three drawn blocks placed together.

@@ -602,3 +602,11 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
    takes the mean delay and area of the two cells measured, and keeps its own step height at
    its output level. On the same three runs the agreement is 0.08, 0.20 and 0.08 dB at tt,
    slow_cold and fast_hot, and the model's H2 -69.5, -72.9 and -69.0 dBc.
+
+10.12 The drawn row raised the power to 7.58 mW
+   The CI run of 1603fe3, the first with the row, the array and the loads all extracted, gave
+   7.58 mW at tt converting at 100 MS/s, against 6.30 mW with the schematic row and its
+   estimated wires (CI of 3d152f0), and over the plan's 7.0 mW budget, inside the 9 mW limit.
+   The row carries 6.2 pF of wire, and the clock leaves, the flip-flops' SB and RB and the
+   drivers' interlock nodes among it switch every period: 1.28 mW at 3.3 V and 100 MHz is
+   about 1.2 pF switched each period. The row was not changed for it.

@@ -17,7 +17,8 @@ row's margin or leaves a requirement unshown, and low where it concerns form.
 Unless a row says otherwise, the figures are schematic figures (transistor netlists with
 junction areas and estimated wire loads, the calibration logic as synthesised sg13g2 cells)
 from the runs named in the row. Where a row says extracted, the array is the drawn and
-extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged).
+extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged). Figures of
+the CI of 1603fe3 and later have the latch row and the loads drawn and extracted as well.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -82,14 +83,25 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        definition leaves about 0.8 pV*s at zero skew.
      - medium
      - Each driver is the unit driver times the cell's weight.
-     - Row ``glitch``; the dynamic bench prints the spread of switch-gate edges. On the extracted array (CI of d8b5176): glitch 1.36 pV*s at tt against 10; spread of switch-gate edges 30 ps (SP) and 107 ps (SN) at tt, 132 ps (SN) at slow_cold, over the 100 ps budget (0.70 pV*s and 39 ps on the schematic array). The budget is missed on the drawing and the glitch row is still met with margin; the SN wiring was not changed.
+     - Row ``glitch`` here and in the latch row's own sign-off; the dynamic bench prints the
+       spread of switch-gate edges. With the array alone drawn (CI of d8b5176) the spread was
+       107 ps on SN at tt and 132 ps at slow_cold, over the 100 ps budget. The latch row is now
+       drawn (``layout/rhoda_latches.py``): one track plan in every slot, SP and SN over jogs
+       of one length, clock branches of one length and load (design notes 10.1 to 10.9), and
+       drivers of 16 (k + 14) / 30 units for the fixed wire of each gate line. With the array,
+       the row and the loads extracted (CI of 1603fe3): spread 11.2 ps (SP) and 12.4 ps (SN)
+       at tt, 13.2 and 14.6 ps at slow_cold; glitch 1.53 pV*s at tt against 10.
    * - R8
      - Switch drains and the comparator input add 0.5 to 1 pF per output, so settling at
        slow_cold approaches 8 ns.
      - medium
      - Output capacitance budget of 2.5 pF per output; switches sized against it.
      - The dynamic bench carries the isolated comparator and its dummy and prints the output
-       capacitance; row ``settling``. On the extracted array (CI of d8b5176) the IP's own output capacitance is 132 fF on OUTP and 193 fF on OUTN at tt (89 and 79 fF on the schematic), against the 2.5 pF budget with the 2 pF load; settling 5.40 ns at slow_cold against 8 ns.
+       capacitance; row ``settling`` here and in the loads' own sign-off. With the array, the
+       latch row and the loads extracted (CI of 1603fe3) the IP's own output capacitance is
+       146 fF on OUTP and 206 fF on OUTN at tt (132 and 193 fF with the array alone drawn, 89
+       and 79 fF on the schematic), against the 2.5 pF budget with the 2 pF load; settling
+       5.96 ns at slow_cold against 8 ns.
    * - R9
      - At fast_hot every full-swing node puts 3.6 V across hv gates and drains, above the
        kit's 3.3 V rating (its SOA checks warn above 3.0 V).
@@ -179,7 +191,12 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
      - The clock gate and the SR stage lengthen CLK to switch gate to about 2.0 ns.
      - low
      - Budget of 2.0 ns with both stages counted.
-     - The dynamic bench's ``clk_to_gate_ns``; row ``settling``. CLK to switch gate 1.44 ns at tt and 1.83 ns at slow_cold against the 2.0 ns budget; 2.30 ns slow and hot at the crossings, where settling is 5.60 ns (runs/crossings.md).
+     - The dynamic bench's ``clk_to_gate_ns``; row ``settling``. With the latch row drawn and
+       extracted (CI of 1603fe3): CLK to switch gate 1.97 ns at tt and 2.41 ns at slow_cold,
+       over the 2.0 ns budget at slow_cold (1.52 and 1.92 ns with the schematic row and its
+       estimated wires). The row's wire on the clock leaves, the flip-flop and the drivers
+       adds about 0.45 ns. Settling is 5.96 ns at slow_cold against the 8 ns limit. The budget
+       is missed and recorded; the crossings (runs/crossings.md) were run on the schematic row.
    * - S1
      - A CLK-edge detector built as a toggle flop and sampled by CALCLK shows the same value
        at every sample, so one parity of reset release never starts the calibration.
@@ -203,15 +220,17 @@ extracted one (layout/rhoda_array.py, Magic's capacitance, parallel tiles merged
        samples (quantisation floor 65.0 dBc), and the same run ends with the model's switching
        sequence, so the model predicts the record from the same netlist and corner.
      - Row ``tone_agreement`` (at most 3 dB, tt) and the reported row ``tone_sfdr``; the other
-       corners are recorded (the record "Tone at transistor level at the three corners").
-       ``make tone`` at tt, slow_cold and fast_hot on commit 96b99aa (extracted array with the
-       shield of R23, no mismatch, 2026-12-23): the circuit gives SFDR 64.96, 65.06 and
-       64.97 dBc, the record's floor of 65.0 dBc, with H2 at -70.0, -70.8 and -68.4 dBc and H3
-       at -73.6, -73.5 and -73.5 dBc; the model gives 65.07, 65.08 and 65.03 dBc with H2
-       within 1.1 dB and H3 within 0.6 dB, an agreement of 0.11, 0.03 and 0.06 dB. In the CI of 3d152f0 at
-       tt: SFDR 64.96 dBc, H2 -70.0 dBc, model 65.07 dBc, agreement 0.11 dB; the model over
-       4096 samples gives 69.14 to 69.28 dBc at every corner and seed, that record's floor
-       (69.2 dBc), where it gave 52.5 to 54.5 dBc before.
+       corners are recorded (the record "Tone at transistor level at the three corners"). With
+       the array, the latch row and the loads drawn and extracted, in the CI of 1603fe3 at tt:
+       SFDR 65.08 dBc (the record's floor of 65.0 dBc), H2 -69.4 dBc, H3 -73.3 dBc; the model
+       65.22 dBc, an agreement of 0.13 dB. ``make tone`` at slow_cold and fast_hot on the same
+       netlists: 65.05 and 65.07 dBc at transistor level, agreement 0.20 and 0.08 dB. With the
+       drawn row the model first disagreed by 4.0 to 5.4 dB, because it read the unary cells'
+       places in the row as a trend with the output level; the last clock branch was loaded as
+       the others, and the unary family now takes the mean delay and area of the cells measured
+       (design notes 10.8 to 10.11). The model over 4096 samples gives 69.17 to 69.20 dBc at
+       every corner and seed, that record's floor (69.2 dBc), where it gave 52.5 to 54.5 dBc
+       before this finding.
    * - R22
      - CAL_DONE was a decode of the two state bits and fed the first CLK flop's D. SEARCH to
        FINAL changes both bits on one CALCLK edge (34), so a false pulse could be captured:

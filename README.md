@@ -56,35 +56,35 @@ and the ports of the leaf blocks in `doc/interfaces.rst`. The design review is
 
 ## Results
 
-Every figure below comes from one run: the CI of commit 3d152f0 on 2026-12-24 (`.ci/run` in a
-fresh clone with an empty HOME on this machine, 8 cores; `signoff run signoff/rhoda.toml` and
-`signoff run signoff/rhoda_array.toml`). Both configurations gave SIGNOFF PASS, 26 of 26 rows
-of the first. That run took 35 min 48 s of wall time and 124 CPU-minutes of all its processes
-(user time, ngspice the most of it), over the 112 CPU-minutes of the run before the tone bench
-and the 90 aimed at (pending row `ci_time`). The current-cell array is the drawn and extracted
-one (Magic, capacitance only, parallel tiles merged, with the VDDA shield between its cascodes
-and OUTP switches) in every bench that holds it; the other blocks are schematics with junction
-areas and estimated wire loads, and the calibration logic runs as synthesised sg13g2 cells.
-Model rows come from the model bench, whose block data and switching events are simulated in
-the same run. Where a row asks for mismatch, 10 fixed seeds per corner (5 for the model rows);
-the figure is the range over them. The settling, glitch and excursion rows name tt and
-slow_cold only, and the tone rows tt only.
+Every figure below comes from one run: the CI of commit 1603fe3 on 2026-12-24 (`.ci/run` in a
+fresh clone with an empty HOME on this machine, 8 cores; `signoff run` on
+`signoff/rhoda.toml`, `rhoda_array.toml`, `rhoda_latches.toml` and `rhoda_load.toml`). All four
+configurations gave SIGNOFF PASS, 26 of 26 rows of the first. That run took 46 min 2 s of wall
+time and 144 CPU-minutes of all its processes (user time, ngspice the most of it), over the
+112 CPU-minutes of the run before the tone bench and the 90 aimed at (pending row `ci_time`).
+The current-cell array, the latch row and the loads are the drawn and extracted ones (Magic,
+capacitance only, parallel devices merged) in every bench that holds them; the other blocks are
+schematics with junction areas and estimated wire loads, and the calibration logic runs as
+synthesised sg13g2 cells. Model rows come from the model bench, whose block data and switching
+events are simulated in the same run. Where a row asks for mismatch, 10 fixed seeds per corner
+(5 for the model rows); the figure is the range over them. The settling, glitch and excursion
+rows name tt and slow_cold only, and the tone rows tt only.
 
 | Row (limit) | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| Full-scale error after calibration, worse side (±3 %) | -0.05 % | +0.24 % | +0.36 % | top, whole circuit |
-| Full-scale error before calibration (reported) | -0.05 % | +8.69 % | -8.18 % | top |
+| Full-scale error after calibration, worse side (±3 %) | -0.05 % | +0.15 % | +0.32 % | top, whole circuit |
+| Full-scale error before calibration (reported) | -0.04 % | +8.59 % | -8.22 % | top |
 | Full-scale current after calibration (reported) | 1.000 mA | 0.921 mA | 1.093 mA | top |
 | Calibration clocks from reset release (≤ 48) | 36 | 36 | 36 | top |
 | Trim code left by calibration (1 .. 30) | 16 | 11 | 22 | top |
-| Power, both supplies, converting at 100 MS/s (≤ 9 mW at tt) | 6.30 mW | — | — | top |
-| Worst settled code error, end-point line (≤ 0.5 LSB) | 0.0018 LSB | 0.0021 LSB | 0.0028 LSB | top |
-| Comparator offset (±4 mV) | -0.41 mV .. 0.88 mV | -0.53 mV .. 0.76 mV | -0.33 mV .. 1.07 mV | comp_offset |
-| Largest abs DNL (≤ 0.6 LSB) | 0.054 .. 0.152 | 0.058 .. 0.162 | 0.049 .. 0.138 | linearity |
-| Largest abs INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.081 .. 0.138 | 0.081 .. 0.146 | 0.079 .. 0.129 | linearity |
-| Settling 0 → 255 to 0.5 LSB (≤ 8 ns at slow_cold, extracted array) | — | 5.41 ns | — | dynamic |
-| Glitch 127 → 128 (≤ 10 pV·s at tt, extracted array) | 1.33 pV·s | — | — | dynamic |
-| Largest excursion with the code held (own row, R13, ≤ 0.1 LSB) | 0.056 LSB | 0.047 LSB | — | dynamic |
+| Power, both supplies, converting at 100 MS/s (≤ 9 mW at tt) | 7.58 mW | — | — | top |
+| Worst settled code error, end-point line (≤ 0.5 LSB) | 0.0019 LSB | 0.0060 LSB | 0.0026 LSB | top |
+| Comparator offset (±4 mV) | -0.41 mV .. 0.88 mV | -0.53 mV .. 0.76 mV | -0.33 mV .. 1.08 mV | comp_offset |
+| Largest abs DNL (≤ 0.6 LSB) | 0.049 .. 0.126 | 0.052 .. 0.132 | 0.046 .. 0.116 | linearity |
+| Largest abs INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.069 .. 0.160 | 0.075 .. 0.174 | 0.059 .. 0.146 | linearity |
+| Settling 0 → 255 to 0.5 LSB (≤ 8 ns at slow_cold) | — | 5.96 ns | — | dynamic |
+| Glitch 127 → 128 (≤ 10 pV·s at tt) | 1.53 pV·s | — | — | dynamic |
+| Largest excursion with the code held (own row, R13, ≤ 0.1 LSB) | 0.020 LSB | 0.015 LSB | — | dynamic |
 | Every trim code within 1 % of (48 + c)/64 (own row, R1) | 0.21 % | 0.17 % | 0.26 % | bias_trim |
 | Start-up from supplies and IREF ramping, to 0.1 % (own row, R11, ≤ 900 ns) | 778 ns | 794 ns | 784 ns | startup |
 | Trim step settling to 0.1 % (own row, R18, ≤ 250 ns) | 171 ns | 142 ns | 218 ns | startup |
@@ -93,60 +93,65 @@ slow_cold only, and the tone rows tt only.
 | Violations after routing, stock OpenROAD flow (0) | 0 | — | — | cal_flow |
 | Worst setup slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 7.085 ns | — | — | cal_flow |
 | Worst hold slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.116 ns | — | — | cal_flow |
-| SFDR, 409/4096 x 100 MHz, 4096 samples (≥ 48 dBc; stretch 56) | 69.20 .. 69.28 dBc | 69.14 .. 69.26 dBc | 69.20 .. 69.27 dBc | model |
-| Largest abs INL(model) - INL(transistors), same seed (≤ 0.15 LSB) | 3.1e-6 LSB | 4.3e-7 LSB | 9.9e-4 LSB | model |
-| Full-scale error after the calibration replayed per seed, worse side (own row, R2, ±3 %) | -0.85 .. +0.89 % | -0.80 .. +0.94 % | -0.15 .. +0.91 % | model |
-| Load match on the seeds (own row, R2, ≤ 0.3 %) | 0.028 .. 0.131 % | — | — | model |
-| Tone, model against transistors on the same record (own row, R21, ≤ 3 dB) | 0.11 dB | — | — | tone, extracted array |
-| SFDR at transistor level, 13 in 128 samples, floor 65.0 dBc (reported) | 64.96 dBc | — | — | tone, extracted array |
+| SFDR, 409/4096 x 100 MHz, 4096 samples (≥ 48 dBc; stretch 56) | 69.17 .. 69.20 dBc | 69.17 .. 69.20 dBc | 69.17 .. 69.20 dBc | model |
+| Largest abs INL(model) - INL(transistors), same seed (≤ 0.15 LSB) | 3.0e-6 LSB | 4.6e-7 LSB | 9.9e-4 LSB | model |
+| Full-scale error after the calibration replayed per seed (own row, R2, ±3 %) | -0.58 .. +0.74 % | -0.78 .. +0.42 % | -0.45 .. +0.45 % | model |
+| Load match on the seeds (own row, R2, ≤ 0.3 %) | 0.009 .. 0.113 % | — | — | model |
+| Tone, model against transistors on the same record (own row, R21, ≤ 3 dB) | 0.13 dB | — | — | tone |
+| SFDR at transistor level, 13 in 128 samples, floor 65.0 dBc (reported) | 65.08 dBc | — | — | tone |
 
-From the dynamic bench of the same run (extracted array): CLK to switch gate 1.52 ns at tt and
-1.92 ns at slow_cold (R20, budget 2.0 ns); the IP's own output capacitance 132 fF on OUTP and
-193 fF on OUTN at tt (R8, budget 2.5 pF with the 2 pF load); the change of the settled level
-over the three periods that hold 255, 0.0004 LSB at tt and 0.0011 LSB at slow_cold (R23); the
-spread of switch-gate edges 30 ps on SP and 107 ps on SN at tt, 132 ps on SN at slow_cold, over
-the design review's 100 ps budget (R7, recorded, not mended). The drawn array is 234 um x
-299 um with its cascode row, DRC clean and LVS matched in the same run; the planted layout fault
-(M6u sources left off VB2) is caught by LVS. The table predates the drawn loads. The loads are
-78 um x 35 um, DRC clean and LVS matched (`signoff run signoff/rhoda_load.toml --only
-drc,lvs,pex,lef` on commit bda8380), and their planted fault (a segment of OUTP wired into the
-OUTN string) is caught by LVS. With the loads extracted, `signoff sim signoff/rhoda_load.toml
-dynamic --corner slow_cold` gave 5.41 ns of settling and an IP output capacitance of 147 fF on
-OUTP and 207 fF on OUTN, 17 fF more on each side than with the schematic loads in the same
-bench, and `signoff sim signoff/rhoda.toml model --corner tt` gave a load match of 0.011 to
-0.144 % on its 5 seeds and 0 % without mismatch.
+From the dynamic bench of the same run: the spread of switch-gate edges 11.2 ps on SP and
+12.4 ps on SN at tt, 13.2 and 14.6 ps at slow_cold (R7, budget 100 ps; 107 and 132 ps on SN
+with the schematic latch row beside the drawn array); CLK to switch gate 1.97 ns at tt and
+2.41 ns at slow_cold, over the 2.0 ns budget at slow_cold (R20; 1.52 and 1.92 ns with the
+schematic row and its estimated wires); the IP's own output capacitance 146 fF on OUTP and
+206 fF on OUTN at tt (R8, budget 2.5 pF with the 2 pF load); the change of the settled level
+over the three periods that hold 255, 0.0007 LSB at tt and 0.0023 LSB at slow_cold (R23). The
+power rose from 6.30 to 7.58 mW at tt with the drawn row, whose 6.2 pF of wire includes the
+clock tree's last branches and the flip-flops' nodes, which switch every period.
+
+The three drawn blocks are DRC clean and LVS matched, and their LEF views pass signoff's lef
+check, in their own configurations of the same run: the array 234 um x 299 um with its
+cascode row, the latch row 291 um x 205 um and the loads 78 um x 35 um. Each configuration
+runs its locked row with all three blocks extracted (the array's with the other blocks as
+schematics): glitch 1.53 pV·s at tt (latch row), settling 5.96 ns at slow_cold (loads). All
+six planted faults of the four sign-offs were caught: three layout faults (the array's M6u
+sources left off VB2, one driver's SN pull-down drawn onto its SP line, a segment of OUTP wired
+into the OUTN string) and the loads' schematic length typo by LVS, and the bias trim leg and
+the calibration logic's force fault by their rows.
 
 One `top` run (3.99 us of the whole circuit, with CLK running only for the last 0.64 us, at
-most 1 ns a step) took about 10 minutes at each corner in that CI run, the three corners side
-by side with the other benches, and the tone run about 19 minutes at the end of it. From the
-times of the run folders' files, the CPU time went to model (about 39 minutes), top (31), tone
-(19), comp_offset (13), linearity (9), dynamic (4) and the rest (startup, bias_trim, the stock
-flow, the planted faults) under 10; this stands on the pending list (`ci_time`).
-All four planted faults of the two sign-offs were caught.
+most 1 ns a step) took about 13 minutes at each corner in that CI run, the three corners side
+by side with the other benches, and the tone run about 21 minutes at the end of it. From the
+times of the run folders' files, the CPU time went to model (about 42 minutes), top (38), tone
+(21), comp_offset (12), the dynamic bench in the four configurations (15), linearity (6) and
+the rest (startup, bias_trim, the stock flow, the planted faults) under 5. Against the CI of
+3d152f0 the extracted latch row added about 7 minutes to top, 3 to model, 2 to tone and 1 to
+each dynamic run, and the latch row's and the loads' own dynamic runs 6; this stands on the
+pending list (`ci_time`).
 
 The `tone` bench (tt in CI) drives the whole signal path with 13 cycles in 128 samples
 (10.16 MHz), a record whose quantisation floor is 65.0 dBc, and reads the spectrum of the
-continuous differential output over exactly one record. The circuit gives SFDR 64.96 dBc, the
-floor, with its own H2 at -70.0 dBc and H3 at -73.6 dBc; the model, from the switching events at
-the end of the same run, gives 65.07 dBc (row `tone_agreement`, 0.11 dB against at most 3).
-Run once at slow_cold and fast_hot outside CI, the circuit gives 65.06 and 64.97 dBc with H2 at
--70.8 and -68.4 dBc, and the model agrees within 0.03 and 0.06 dB (runs/tone.md). The model's
-4096-sample tone gives 69.1 to 69.3 dBc at every corner and seed, the quantisation floor of that
-record (69.2 dBc for ideal codes), with H2 from -79.5 to -69.4 dBc and H3 from -78.1 to -69.1 dBc;
-with the static levels alone it gives the same. In the model's switching runs the output
-delay from the CLK edge spreads by 465 to 497 ps over the cells when they turn on and by 168
-to 205 ps when they turn off. Most of it is the binary cells, whose small steps cross their
-midpoint later than the unary cells' (the LSB cell about 460 ps after a unary cell at tt); the
-unary cells lie within 6 ps of each other. The model bench also gives an output noise
-estimate from .noise at code 128, 10 kHz to 50 MHz, of 22.6 to 24.5 uV rms, and the comparator offset
-of each seed, 0.039 mV steps of the bisection, from -0.10 to +0.92 mV. The cal_flow run (the kit's ORFS for ihp-sg13g2, synthesis to
+continuous differential output over exactly one record. The circuit gives SFDR 65.08 dBc, the
+floor, with its own H2 at -69.4 dBc and H3 at -73.3 dBc; the model, from the switching events at
+the end of the same run, gives 65.22 dBc (row `tone_agreement`, 0.13 dB against at most 3).
+Run once at slow_cold and fast_hot outside CI with the three blocks drawn, the circuit gives
+65.05 and 65.07 dBc with H2 at -69.1 and -68.1 dBc, and the model agrees within 0.20 and
+0.08 dB (runs/tone.md). The model's 4096-sample tone gives 69.2 dBc at every corner and seed,
+the quantisation floor of that record (69.2 dBc for ideal codes). In the model's switching runs
+the binary cells' small steps cross their midpoint later than the unary cells' (the LSB cell
+about 460 ps after a unary cell at tt), and the unary cells differ with their place in the row
+and array rather than with the output level, so the model gives each unary cell the mean delay
+and area of the two measured (design note 10.11). The model bench also gives an output noise
+estimate from .noise at code 128, 10 kHz to 50 MHz, and the comparator offset of each seed,
+0.039 mV steps of the bisection. The cal_flow run (the kit's ORFS for ihp-sg13g2, synthesis to
 GDS, two threads) took about 2 minutes. Its slack is the worst of the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty corners of sg13g2_stdcell after routing. The setup figure is the
 path to CKEN against a 2 ns output budget in the 10 ns CLK period, and the hold figure is a
 synchroniser stage, which the flow repairs to its 0.1 ns margin.
 Runs outside CI (CLK held low or parked high, ramping supplies, late IREF, drift over
 temperature, device stress, the crossings of the ranges, the I/Q gain match) are recorded in
-`runs/`.
+`runs/`; they were made before the latch row and the loads were drawn.
 
 The gain match of two instances calibrated against one VREF (I and Q) is the model's figure,
 from its calibration replay with every pair of seeds taken as one I/Q pair, in a run outside CI
@@ -157,27 +162,28 @@ rejection of 39.7, 36.0 and 41.9 dB, and the worst pair of seeds (1.67 % apart a
 
 ![Calibration and output of the whole circuit at tt](doc/img/top_tt.png)
 
-*The whole circuit at tt (extracted array, other blocks schematic): reset, calibration (trim code against time, CAL_DONE at
-cycle 36), then the code sequence at 100 MS/s. From the `top` run of the CI of 3d152f0,
+*The whole circuit at tt (extracted array, latch row and loads, other blocks schematic): reset,
+calibration (trim code against time, CAL_DONE at cycle 36), then the code sequence at
+100 MS/s. From the `top` run of the CI of 1603fe3,
 drawn by `python3 -m rhoda.plot_top`.*
 
 ![INL and DNL at tt over 10 seeds](doc/img/linearity_tt.png)
 
-*INL and DNL against code at tt, 10 mismatch seeds (extracted array), from the `linearity` runs of
-the CI of 3d152f0, drawn by `python3 -m rhoda.plot_linearity`.*
+*INL and DNL against code at tt, 10 mismatch seeds (extracted array and loads), from the
+`linearity` runs of the CI of 1603fe3, drawn by `python3 -m rhoda.plot_linearity`.*
 
 ![Tone at transistor level, tt](doc/img/tone_tt.png)
 
-*The tone bench's record at tt: the circuit (transistors, extracted array, other blocks as
-schematics), the model's prediction from the switching events of the same run, and the ideal
-codes (the record's floor). From `make tone` at tt on commit 96b99aa, drawn by
+*The tone bench's record at tt: the circuit (transistors, extracted array, latch row and loads,
+other blocks as schematics), the model's prediction from the switching events of the same run,
+and the ideal codes (the record's floor). From the `tone` run of the CI of 1603fe3, drawn by
 `python3 -m rhoda.plot_tone`.*
 
 ![Model spectrum at tt, seed 1](doc/img/spectrum_tt.png)
 
 *The model's spectrum of the 409/4096 x 100 MHz tone over 4096 samples, at tt, seed 1 (model,
-from block data and switching events of the extracted array with the other blocks as
-schematics), from the model run of the CI of 3d152f0, drawn by `make model-plots`. The
+from block data and switching events of the extracted array, latch row and loads with the
+other blocks as schematics), from the model run of the CI of 1603fe3, drawn by `make model-plots`. The
 largest spurs are the record's quantisation.*
 
 ![Model INL against the transistors](doc/img/model_inl_tt.png)
@@ -185,11 +191,13 @@ largest spurs are the record's quantisation.*
 *INL of the model and of the 256-code transistor sweep in the same ngspice run, tt, seed 1
 (same run and drawing as above).*
 
-![The drawn array](doc/img/layout.png)
+![The drawn blocks](doc/img/layout_blocks.png)
 
-*The drawn current-cell array: 16 x 16 unit tiles in a ring of dummies, the Metal2 trunks
-below it and the cascode and switch row along the output buses. Drawn by
-`python3 -m rhoda.plot_layout` from `make layout`.*
+*The three drawn blocks: the array of 16 x 16 unit tiles in a ring of dummies with its cascode
+and switch row, the latch row under it (SP and SN meet at the array's lower edge) and the loads
+beside them, placed for the figure. Drawn by `python3 -m rhoda.plot_layout --gds
+build/layout/rhoda_array.gds --gds build/layout/rhoda_latches.gds --gds
+build/layout/rhoda_load.gds@285,-120` from `make layout` on commit 1603fe3.*
 
 ## Set-up and commands
 
