@@ -610,3 +610,10 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
    The row carries 6.2 pF of wire, and the clock leaves, the flip-flops' SB and RB and the
    drivers' interlock nodes among it switch every period: 1.28 mW at 3.3 V and 100 MHz is
    about 1.2 pF switched each period. The row was not changed for it.
+
+10.13 Grounding every coupling of the row saved no time
+   Toward the CI time, the row's netlist was merged with every coupling between two signal nets
+   moved to VSS at both ends (466 capacitors in place of 1,625, each net's total kept). The
+   dynamic bench of ``signoff/rhoda_latches.toml`` at tt took 243 s of CPU against 231 s with
+   the couplings under 0.5 fF alone moved, run side by side, and the spread of gate edges rose
+   from 12.4 to 17.9 ps. The couplings are not what the row costs, and the netlist keeps them.
