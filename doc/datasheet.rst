@@ -39,21 +39,22 @@ a PMOS-input StrongARM comparator compares OUTP with VREF. The search needs the 
 calibration clock only, and it ends 36 calibration clocks after the reset is released.
 
 The current-cell array, the row of latches and drivers and the output loads are drawn, DRC
-clean and LVS matched, and every bench simulates their extracted netlists. The array is
-234 um x 299 um with its cascode and switch row. In that row a VDDA strip in Metal1 and poly separates the cascodes from the OUTP
-switches, so that a full-scale step of the switch gates does not disturb VCAS. Each load is a
-string of four rppd segments of 62.5 ohm (22.58 um wide, 5.16 um long), and the eight segments
-lie in one row in the order A B B A B A A B between two dummies, so that the two loads share
-their centroid and their second moment along the row. The OUTN string is wired as the OUTP
-string turned by 180 degrees about the centre, where VSS returns (78 um x 35 um). The latch row
-(291 um x 205 um) sits under the array's switch row with one slot for each of the 19 cells in
-the array's column order, every slot on one track plan, and the clock tree's five branches of
-four leaves hanging on Metal4 lines of one length from one trunk. Each slot's SP and SN reach
-the array's pins over jogs padded to one length. A driver has 16 (k + 14) / 30 units, rounded
-(8, 9, 10, 12 and 16 for weights 1, 2, 4, 8 and 16), because each gate line carries about 14
-units' worth of fixed wire, and dummy inputs keep Q and QB at 17 unit loads. Each drawn block is
-handed over with a LEF view written from its layout (its size, every pin on its own net's
-metal and all other metal as obstruction). The other blocks are schematics, simulated with junction areas and estimated wire loads. The calibration
+clean and LVS matched, and every bench simulates their extracted netlists. The array is 234 um
+x 299 um with its cascode and switch row. In that row a VDDA strip in Metal1 and poly separates
+the cascodes from the OUTP switches, so that a full-scale step of the switch gates does not
+disturb VCAS. Each load is a string of four rppd segments of 62.5 ohm (22.58 um wide, 5.16 um
+long), and the eight segments lie in one row in the order A B B A B A A B between two dummies,
+so that the two loads share their centroid and their second moment along the row. The OUTN
+string is wired as the OUTP string turned by 180 degrees about the centre, where VSS returns
+(78 um x 35 um). The latch row (291 um x 205 um) sits under the array's switch row with one
+slot for each of the 19 cells in the array's column order, every slot on one track plan, and
+the clock tree's five branches of four leaves hanging on Metal4 lines of one length from one
+trunk. Each slot's SP and SN reach the array's pins over jogs padded to one length. A driver
+has 16 (k + 14) / 30 units, rounded (8, 9, 10, 12 and 16 for weights 1, 2, 4, 8 and 16),
+because each gate line carries about 14 units' worth of fixed wire, and dummy inputs keep Q and
+QB at 17 unit loads. Each drawn block is handed over with a LEF view written from its layout
+(its size, every pin on its own net's metal and all other metal as obstruction). The other
+blocks are schematics, simulated with junction areas and estimated wire loads. The calibration
 logic is synthesised to 115 sg13g2_stdcell cells and simulated as transistors. The kit's stock
 OpenROAD flow places and routes it with no violation and positive slack at the slow and fast
 Liberty corners, but that layout is not part of the IP's drawing.
