@@ -617,3 +617,13 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
    dynamic bench of ``signoff/rhoda_latches.toml`` at tt took 243 s of CPU against 231 s with
    the couplings under 0.5 fF alone moved, run side by side, and the spread of gate edges rose
    from 12.4 to 17.9 ps. The couplings are not what the row costs, and the netlist keeps them.
+
+10.14 Where the top bench's added time goes
+   The top bench at tt took 916 s of CPU with the array, the latch row and the loads extracted
+   (commit cc7bf68), 821 s with the latch row as its schematic (no wire estimates) and 826 s
+   with the loads as their schematic, three runs side by side on this machine with 8,771,
+   8,739 and 8,786 time points. Each drawn block costs about a tenth of the run at the same
+   number of time points, so the cost is in each point. The loads' extracted netlist holds,
+   besides the eight segments, two shorted dummy segments and nine floating nets that Magic
+   ties to ground through 1e15 ohm. Whether these raise the Newton iterations was not looked
+   into; the runs are the starting point for the CI time (pending row ci_time).
