@@ -625,5 +625,8 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
    8,739 and 8,786 time points. Each drawn block costs about a tenth of the run at the same
    number of time points, so the cost is in each point. The loads' extracted netlist holds,
    besides the eight segments, two shorted dummy segments and nine floating nets that Magic
-   ties to ground through 1e15 ohm. Whether these raise the Newton iterations was not looked
-   into; the runs are the starting point for the CI time (pending row ci_time).
+   ties to ground through 1e15 ohm. A copy of the netlist without the floating nets, and one
+   with their capacitors taken to VSS, kept 59 and 81 fF of the 198 fF of wiring that Magic
+   finds, and the sign-off refuses a netlist with less than half, so neither was simulated.
+   Whether the floating nets raise the Newton iterations was not looked into; these runs are
+   the starting point for the CI time (pending row ci_time).
