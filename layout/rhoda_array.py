@@ -85,8 +85,9 @@ WEIGHTS = [1, 2, 4, 8] + [16] * 15
 CASCODE_FINGER, SWITCH_FINGER = 0.88, 0.78     # finger pitch of the PCells at l 0.5u and 0.4u
 
 
-def kit_devices():
-    """The kit's PCells, drawn by KLayout one at a time and read back as gdstk cells."""
+def draw_pcells(wanted, prefix):
+    """The kit's PCells {name: (pcell, params)}, drawn by KLayout one at a time and read back as
+    gdstk cells named prefix_name."""
     import os
     import tempfile
     base = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
@@ -94,24 +95,12 @@ def kit_devices():
     import pya
     import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 
-    wanted = dict(UNIT)
-    wanted["ptap"] = ("ptap1", None, None, None)
-    wanted["ntap"] = ("ntap1", "1u", "1u", None)
-    for k in sorted(set(WEIGHTS)):
-        wanted[f"cascode{k}"] = ("pmosHV", f"{2 * k}u", "0.5u", k)
-        wanted[f"switch{k}"] = ("pmosHV", f"{0.5 * k:g}u", "0.4u", k)
-
     layout = pya.Layout()
-    for name, (pcell, w, l, ng) in wanted.items():
-        params = {}
-        if pcell in ("pmosHV", "nmosHV"):
-            params = {"w": w, "l": l, "ng": str(ng)}
-        elif pcell == "ntap1":
-            params = {"w": w, "l": l}
+    for name, (pcell, params) in wanted.items():
         variant = layout.create_cell(pcell, "SG13_dev", params)
         if variant is None:
-            sys.exit(f"rhoda_array.py: the kit has no PCell {pcell}")
-        holder = layout.create_cell(f"rhoda_{name}")
+            sys.exit(f"layout: the kit has no PCell {pcell} ({prefix})")
+        holder = layout.create_cell(f"{prefix}_{name}")
         holder.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
         holder.flatten(True)
     with tempfile.TemporaryDirectory() as folder:
@@ -119,7 +108,17 @@ def kit_devices():
         layout.write(str(path))
         library = gdstk.read_gds(str(path))
     cells = {cell.name: cell for cell in library.cells}
-    return {name: cells[f"rhoda_{name}"] for name in wanted}
+    return {name: cells[f"{prefix}_{name}"] for name in wanted}
+
+
+def kit_devices():
+    wanted = {name: (pcell, {"w": w, "l": l, "ng": str(ng)}) for name, (pcell, w, l, ng) in UNIT.items()}
+    wanted["ptap"] = ("ptap1", {})
+    wanted["ntap"] = ("ntap1", {"w": "1u", "l": "1u"})
+    for k in sorted(set(WEIGHTS)):
+        wanted[f"cascode{k}"] = ("pmosHV", {"w": f"{2 * k}u", "l": "0.5u", "ng": str(k)})
+        wanted[f"switch{k}"] = ("pmosHV", {"w": f"{0.5 * k:g}u", "l": "0.4u", "ng": str(k)})
+    return draw_pcells(wanted, "rhoda")
 
 
 # ==============================================================================

@@ -4,10 +4,8 @@
 # ==============================================================================
 """usage: python3 layout/rhoda_latches.py [--gds build/layout/rhoda_latches.gds]"""
 import argparse
-import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 import gdstk
@@ -33,26 +31,7 @@ JOG_PITCH = 1.0
 # Kit devices
 # ==============================================================================
 def kit_devices(wanted):
-    """The kit's PCells, drawn by KLayout one at a time and read back as gdstk cells."""
-    base = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-    sys.path[:0] = [str(base), str(base / "pycell4klayout-api/source/python")]
-    import pya
-    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
-
-    layout = pya.Layout()
-    for name, (pcell, params) in wanted.items():
-        variant = layout.create_cell(pcell, "SG13_dev", params)
-        if variant is None:
-            sys.exit(f"rhoda_latches.py: the kit has no PCell {pcell}")
-        holder = layout.create_cell(f"rhoda_latches_{name}")
-        holder.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
-        holder.flatten(True)
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "devices.gds"
-        layout.write(str(path))
-        library = gdstk.read_gds(str(path))
-    cells = {cell.name: cell for cell in library.cells}
-    return {name: cells[f"rhoda_latches_{name}"] for name in wanted}
+    return array.draw_pcells(wanted, "rhoda_latches")
 
 
 # ==============================================================================

@@ -10,6 +10,8 @@ import sys
 import gdstk
 from pathlib import Path
 
+from rhoda_array import draw_pcells
+
 SEGMENT_W, SEGMENT_L = "22.58u", "5.16u"     # as in ip/rhoda_load.spice
 
 # Segments from left to right, dummies at both ends. OUTP takes 1, 4, 6, 7 and OUTN 2, 3, 5, 8
@@ -37,32 +39,10 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 
 def kit_devices():
     """The rppd segment and the tap strip, drawn by KLayout one at a time, as gdstk cells."""
-    import os
-    import tempfile
-    base = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-    sys.path[:0] = [str(base), str(base / "pycell4klayout-api/source/python")]
-    import pya
-    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
-
     wanted = {"segment": ("rppd", {"w": SEGMENT_W, "l": SEGMENT_L, "b": "0"}),
               "tap": ("ptap1", {"w": f"{TAP_W:g}u", "l": f"{TAP_L:g}u"})}
-    layout = pya.Layout()
-    for name, (pcell, params) in wanted.items():
-        variant = layout.create_cell(pcell, "SG13_dev", params)
-        if variant is None:
-            sys.exit(f"rhoda_load.py: the kit has no PCell {pcell}")
-        holder = layout.create_cell(f"rhoda_load_{name}")
-        holder.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
-        holder.flatten(True)
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "devices.gds"
-        layout.write(str(path))
-        library = gdstk.read_gds(str(path))
-    cells = {cell.name: cell for cell in library.cells}
-    devices = {}
-    for name in wanted:
-        cell = cells[f"rhoda_load_{name}"]
-
+    devices = draw_pcells(wanted, "rhoda_load")
+    for cell in devices.values():
         # The PCells' texts (the value, sub!) would name nets in the extraction: drop them,
         # with the unlabelled pin shapes.
         for text in list(cell.labels):
@@ -70,7 +50,6 @@ def kit_devices():
         for shape in list(cell.polygons):
             if (shape.layer, shape.datatype) == PIN[1]:
                 cell.remove(shape)
-        devices[name] = cell
     return devices
 
 
