@@ -215,8 +215,9 @@ On a fresh machine:
     python3 -m pip install -r requirements.txt && make test   # what CI runs (.ci/run)
 
 - `make sim` is the first run to make. It synthesises the calibration logic, draws and
-  extracts the array, and runs the `top` bench through `signoff sim` at one corner (tt, or
-  `make sim CORNER=slow_cold` and so on): the whole circuit at transistor level through reset,
+  extracts the array, the latch row and the loads, and runs the `top` bench through `signoff
+  sim` at one corner (tt, or `make sim CORNER=slow_cold` and so on): the whole circuit at
+  transistor level through reset,
   calibration by the synthesised logic and a code sequence at 100 MS/s. It prints the bench's
   figures (also kept in `build/sim_top_tt.log`) and writes `build/sim/top_tt.png`, the
   calibration and the output. The run takes about 12 to 14 minutes a corner on one core.
