@@ -7,7 +7,8 @@
 // Every register of the copy starts at X. RST_N, the clocks and CMP stay X until T_ASSERT;
 // the clocks start at T_CLOCKS (before T_ASSERT where it is smaller) and CMP takes 0, 1 and X
 // in turn while RST_N is asserted. After the release CMP stays X until the first decision,
-// as the comparator's output latch does.
+// as the comparator's output latch does. SLEEP is low from the start, high from T_SLEEP to
+// T_WAKE where T_SLEEP is not negative.
 module cal_reset_run #(
     parameter real T_ASSERT   = 20.0,
     parameter real T_CLOCKS   = 300.0,
@@ -16,6 +17,8 @@ module cal_reset_run #(
     parameter real T_CLK      = 10.0,
     parameter real CLK_PHASE  = 3.3,
     parameter real T_CLK_LATE = 0.0,
+    parameter real T_SLEEP    = -1.0,
+    parameter real T_WAKE     = 0.0,
     parameter real T_REPORT   = 7999.0,
     parameter int  RUN        = 0,
     parameter int  SEED       = 1
@@ -30,11 +33,12 @@ module cal_reset_run #(
   logic clk    = 1'bx;
   logic rst_n  = 1'bx;
   logic cmp    = 1'bx;
+  logic sleep  = 1'b0;
 
   wire [4:0] trim;
   wire       trim_h, ckc, cal_done, cken, force_fs;
 
-  rhoda_cal dut (.calclk(calclk), .rst_n(rst_n), .cmp(cmp), .clk(clk), .trim(trim),
+  rhoda_cal dut (.calclk(calclk), .rst_n(rst_n), .sleep(sleep), .cmp(cmp), .clk(clk), .trim(trim),
                  .trim_h(trim_h), .ckc(ckc), .cal_done(cal_done), .cken(cken),
                  .force_fs(force_fs));
 
@@ -72,6 +76,13 @@ module cal_reset_run #(
     rst_n = 1'b0;
     #(T_RELEASE - T_ASSERT);
     rst_n = 1'b1;
+  end
+
+  initial if (T_SLEEP >= 0.0) begin
+    #(T_SLEEP);
+    sleep = 1'b1;
+    #(T_WAKE - T_SLEEP);
+    sleep = 1'b0;
   end
 
   int seed = SEED;
@@ -123,7 +134,7 @@ endmodule
 
 //---- runs ---------------------------------------------------------------------
 module cal_reset_tb;
-  localparam int  RUNS  = 4;
+  localparam int  RUNS  = 6;
   localparam real T_END = 8000.0;
 
   // run 0: clocks start during reset, release 23 ns after a CALCLK edge
@@ -131,6 +142,8 @@ module cal_reset_tb;
   //        CALCLK edge
   // run 2: no CLK until well after CAL_DONE
   // run 3: release on a CALCLK and a CLK rising edge, short reset
+  // run 4: SLEEP rises during reset and falls after the release
+  // run 5: SLEEP rises before the clocks and RST_N and falls during reset
   logic [9:0] unknown [RUNS];
   logic [9:0] known_at_start [RUNS];
 
@@ -145,6 +158,12 @@ module cal_reset_tb;
   cal_reset_run #(.T_ASSERT(30.0), .T_CLOCKS(40.0), .T_RELEASE(190.0), .CLK_PHASE(0.0),
                   .RUN(3), .SEED(41))
     run3 (.unknown(unknown[3]), .known_at_start(known_at_start[3]));
+  cal_reset_run #(.T_ASSERT(20.0), .T_CLOCKS(300.0), .T_RELEASE(973.0), .T_SLEEP(140.0),
+                  .T_WAKE(1717.0), .RUN(4), .SEED(43))
+    run4 (.unknown(unknown[4]), .known_at_start(known_at_start[4]));
+  cal_reset_run #(.T_ASSERT(200.0), .T_CLOCKS(450.0), .T_RELEASE(1210.0), .T_SLEEP(60.0),
+                  .T_WAKE(818.0), .RUN(5), .SEED(47))
+    run5 (.unknown(unknown[5]), .known_at_start(known_at_start[5]));
 
   initial begin
     logic [9:0] any;

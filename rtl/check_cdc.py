@@ -3,9 +3,11 @@
 # check_cdc.py   Clock-domain crossing check of a gate netlist
 # ==============================================================================
 """Check that every flop of the receiving clock which takes data from another domain has its
-D pin driven straight by a flop of the sending clock, with no gate between.
+D pin driven straight by a flop of the sending clock, with no gate between. A flop that takes
+a pin named asynchronous (SLEEP by default) passes only with D on that pin, no gate between.
 
 usage: python3 rtl/check_cdc.py NETLIST.v [--liberty LIB] [--from CLOCK] [--to CLOCK]
+                                          [--async-input PORT ...]
 
 NETLIST.v is a Yosys gate netlist (write_verilog -noattr -noexpr) of cells in LIB, by default
 the kit's sg13g2_stdcell typical Liberty under $PDK_ROOT. Exits 0 when the check passes, 1
@@ -231,7 +233,7 @@ def read_netlist(path):
 # ------------------------------------------------------------------------------
 # Check
 # ------------------------------------------------------------------------------
-def check(netlist, cells, source_clock, target_clock):
+def check(netlist, cells, source_clock, target_clock, async_inputs=()):
     """Return (report lines, violations)."""
     driver = {}
     for name in netlist.inputs:
@@ -311,7 +313,7 @@ def check(netlist, cells, source_clock, target_clock):
         outputs = [netlist.net(pins[p]) for p in pins if cells[kind]["pins"][p] == "output"]
         return f"{name} ({kind}, {', '.join(outputs)})"
 
-    lines, violations, crossings = [], 0, 0
+    lines, violations, crossings, synchronised = [], 0, 0, 0
     for kind, name, pins in netlist.instances:
         if flops.get(name) != target_clock:
             continue
@@ -324,12 +326,21 @@ def check(netlist, cells, source_clock, target_clock):
         foreign = sorted(domain(s) for s in sources if domain(s) != target_clock)
         if not foreign:
             continue
+        net = netlist.net(pins[data[0]])
+        source = driver.get(net)
+
+        # first flop of an asynchronous pin's synchroniser
+        if (len(data) == 1 and source is not None and source[0] == "port"
+                and source[1] in async_inputs and sources == {("port", source[1])}):
+            synchronised += 1
+            lines.append(f"pass {target_clock} flop {describe(name)}: D straight from asynchronous "
+                         f"input port {source[1]}, no gate between")
+            continue
+
         crossings += 1
         problems = []
         if len(data) != 1:
             problems.append(f"its next state is a function of pins {', '.join(data)}")
-        net = netlist.net(pins[data[0]])
-        source = driver.get(net)
         if source is None or source[0] != "cell":
             problems.append(f"D is net {net}, driven by {source[0] if source else 'nothing'}")
         else:
@@ -351,6 +362,7 @@ def check(netlist, cells, source_clock, target_clock):
         raise CheckError(f"no {target_clock} flop takes data from another domain: "
                          "the synchroniser was not found")
     lines.append(f"crossings = {crossings}")
+    lines.append(f"async_inputs = {synchronised}")
     lines.append(f"violations = {violations}")
     return lines, violations
 
@@ -361,11 +373,15 @@ def main(argv=None):
     parser.add_argument("--liberty")
     parser.add_argument("--from", dest="source", default="calclk")
     parser.add_argument("--to", dest="target", default="clk")
+    parser.add_argument("--async-input", dest="async_inputs", action="append", metavar="PORT",
+                        help="an input port asynchronous to both clocks (repeatable; "
+                             "default sleep)")
     args = parser.parse_args(argv)
+    async_inputs = args.async_inputs if args.async_inputs is not None else ["sleep"]
     liberty = args.liberty or str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / DEFAULT_LIBERTY)
     try:
         lines, violations = check(read_netlist(args.netlist), liberty_cells(liberty),
-                                  args.source, args.target)
+                                  args.source, args.target, async_inputs)
     except CheckError as error:
         print(f"check_cdc.py: error: {error}", file=sys.stderr)
         return 2

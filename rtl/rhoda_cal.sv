@@ -4,6 +4,7 @@
 module rhoda_cal (
     input  logic       calclk,
     input  logic       rst_n,
+    input  logic       sleep,
     input  logic       cmp,
     input  logic       clk,
     output logic [4:0] trim,
@@ -28,6 +29,17 @@ module rhoda_cal (
   logic rst_i_n;
   assign rst_i_n = rst_sync[1];
 
+  //---- sleep flag ------------------------------------------------------------
+  // Set at once by SLEEP, so a pulse shorter than a CALCLK period is caught, and released
+  // two CALCLK edges after SLEEP falls, as the reset synchroniser is.
+  logic [1:0] sleep_flag;
+  always_ff @(posedge calclk or posedge sleep)
+    if (sleep) sleep_flag <= 2'b11;
+    else       sleep_flag <= {sleep_flag[0], 1'b0};
+
+  logic asleep;
+  assign asleep = sleep_flag[1];
+
   //---- search --------------------------------------------------------------
   typedef enum logic [1:0] {WAIT, SEARCH, FINAL, DONE} state_t;
   state_t     state;
@@ -44,6 +56,18 @@ module rhoda_cal (
       trim_h   <= 1'b0;
       cmp_en   <= 1'b0;
       cal_done <= 1'b0;
+    end else if (cal_done) begin
+      // hold the code through any SLEEP
+    end else if (asleep) begin
+      // restart from the wait. The flag rises asynchronously, so the flops may split on that
+      // edge. On the edge that would raise CAL_DONE the code is kept: were it reset there,
+      // CAL_DONE could rise over a half-reset code. The next edge, still asleep, resets it.
+      state  <= WAIT;
+      count  <= '0;
+      step   <= '0;
+      trim_h <= 1'b0;
+      cmp_en <= 1'b0;
+      if (!(state == FINAL && count == 4'(FINAL_CYCLES - 1))) trim <= TRIM_RESET;
     end else begin
       cmp_en <= 1'b0;
       unique case (state)
@@ -93,9 +117,10 @@ module rhoda_cal (
     end
   end
 
-  // cmp_en changes just after a rising CALCLK edge, while not-CALCLK is already low, so the
-  // comparator clock has no glitch
-  assign ckc = cmp_en & ~calclk;
+  // cmp_en and the sleep flag's release change just after a rising CALCLK edge, while
+  // not-CALCLK is already low, so the comparator clock has no glitch. A SLEEP that rises
+  // during a pulse cuts it short, with the comparator powering down anyway.
+  assign ckc = cmp_en & ~calclk & ~asleep;
 
   //---- release in the CLK domain ---------------------------------------------
   // CAL_DONE is a CALCLK flop of its own and crosses two flops, then opens the clock gate.
@@ -113,6 +138,12 @@ module rhoda_cal (
       release_q <= {release_q[0], done_sync[1]};
     end
 
-  assign cken  = done_sync[1];
+  // SLEEP closes the gate and leaves FORCE_FS low, so the latches show their code at wake
+  logic [1:0] sleep_sync;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) sleep_sync <= 2'b00;
+    else        sleep_sync <= {sleep_sync[0], sleep};
+
+  assign cken  = done_sync[1] & ~sleep_sync[1];
   assign force_fs = ~release_q[1];
 endmodule

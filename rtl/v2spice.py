@@ -7,8 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = ["calclk", "rst_n", "cmp", "clk", "trim[0]", "trim[1]", "trim[2]", "trim[3]", "trim[4]",
-         "trim_h", "ckc", "cal_done", "cken", "force_fs"]
+PORTS = ["calclk", "rst_n", "sleep", "cmp", "clk", "trim[0]", "trim[1]", "trim[2]", "trim[3]",
+         "trim[4]", "trim_h", "ckc", "cal_done", "cken", "force_fs"]
 SUPPLY = {"VDD": "VDDD", "VSS": "VSS"}
 
 
@@ -41,8 +41,17 @@ def parse(text):
     module = re.search(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule", text, re.S)
     if not module or module[1] != "rhoda_cal":
         fail("no module rhoda_cal in the netlist")
-    body, alias, cells = module[3], {}, []
+    body, alias, cells, ports = module[3], {}, [], []
     for statement in (s.strip() for s in body.split(";")):
+        declaration = re.fullmatch(r"(input|output)\s*(?:\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(\w+)",
+                                   statement)
+        if declaration:
+            if declaration[2] is None:
+                ports.append(declaration[4])
+            else:
+                ends = sorted((int(declaration[2]), int(declaration[3])))
+                ports += [f"{declaration[4]}[{i}]" for i in range(ends[0], ends[1] + 1)]
+            continue
         if not statement or re.match(r"(input|output|wire)\b", statement):
             continue
         if statement.startswith("assign"):
@@ -58,7 +67,7 @@ def parse(text):
         if not conns or any("'" in net for net in conns.values()):
             fail(f"cell {match[2]} has no connections or a constant on a pin: {match[3][:80]}")
         cells.append((match[1], match[2], conns))
-    return alias, cells
+    return alias, cells, ports
 
 
 def main():
@@ -69,7 +78,11 @@ def main():
         if not Path(path).is_file():
             fail(f"no file {path}")
     pins = kit_pins(kit)
-    alias, cells = parse(Path(netlist).read_text())
+    alias, cells, ports = parse(Path(netlist).read_text())
+
+    # a port missing from PORTS would become an inner net of the subcircuit, left floating
+    if sorted(ports) != sorted(PORTS):
+        fail(f"the netlist's ports {sorted(ports)} are not the subcircuit's {sorted(PORTS)}")
 
     def resolve(net):
         seen = set()
@@ -86,7 +99,7 @@ def main():
     inner_to_port = {right: left for left, right in alias.items() if left in PORTS}
     lines = ["* rhoda_cal: the calibration search, synthesized from rtl/rhoda_cal.sv by Yosys (rtl/synth.tcl)",
              "* to sg13g2_stdcell cells; written by rtl/v2spice.py. Generated: do not edit.",
-             "* Ports: CALCLK RST_N CMP CLK (in, VDDD), TRIM0..TRIM4 TRIM_H CKC CAL_DONE CKEN FORCE_FS (out, VDDD), VDDD VSS.",
+             "* Ports: CALCLK RST_N SLEEP CMP CLK (in, VDDD), TRIM0..TRIM4 TRIM_H CKC CAL_DONE CKEN FORCE_FS (out, VDDD), VDDD VSS.",
              ".subckt rhoda_cal " + " ".join(spice_name(p) for p in PORTS) + " VDDD VSS"]
     driven = set()
     for kind, name, conns in cells:

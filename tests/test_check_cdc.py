@@ -27,6 +27,9 @@ def test_synthesised_crossing_is_direct():
     assert "violations = 0" in result.stdout
     assert "(sg13g2_dfrbpq_1, done_sync[0]): D from calclk flop" in result.stdout
     assert "cal_done), pin Q, no gate between" in result.stdout
+    assert "async_inputs = 1" in result.stdout
+    assert ("(sg13g2_dfrbpq_1, sleep_sync[0]): D straight from asynchronous input port sleep, "
+            "no gate between") in result.stdout
 
 
 def test_decoded_done_is_rejected():
@@ -44,6 +47,48 @@ def test_planted_netlist_passes_without_the_gate(tmp_path):
     result = run_check(direct)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "violations = 0" in result.stdout
+
+
+# the planted netlist with a SLEEP pin into a CLK flop, straight or through an AND gate
+def sleep_netlist(tmp_path, gated):
+    gate = ("  sg13g2_and2_1 sleep_gate (\n    .A(sleep),\n    .B(rst_n),\n    .X(sleep_gated)\n"
+            "  );\n") if gated else ""
+    flop = ("  sg13g2_dfrbpq_1 sleep_sync_0 (\n    .CLK(clk),\n"
+            f"    .D({'sleep_gated' if gated else 'sleep'}),\n"
+            "    .Q(sleep_sync_q),\n    .RESET_B(rst_n)\n  );\n")
+    text = PLANTED.read_text().replace(".D(cal_done)", ".D(state[1])")
+    text = text.replace("(calclk, clk, rst_n,", "(calclk, clk, rst_n, sleep,")
+    text = text.replace("  wire rst_n;\n", "  wire rst_n;\n  input sleep;\n  wire sleep;\n"
+                        "  wire sleep_gated;\n  wire sleep_sync_q;\n")
+    text = text.replace("  assign cken", gate + flop + "  assign cken")
+    netlist = tmp_path / "sleep.v"
+    netlist.write_text(text)
+    return netlist
+
+
+def test_sleep_pin_straight_into_its_synchroniser_passes(tmp_path):
+    result = run_check(sleep_netlist(tmp_path, gated=False))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "sleep_sync_0 (sg13g2_dfrbpq_1, sleep_sync_q): D straight from asynchronous" in result.stdout
+    assert "crossings = 1" in result.stdout
+    assert "async_inputs = 1" in result.stdout
+
+
+def test_sleep_pin_not_named_asynchronous_is_rejected(tmp_path):
+    result = run_check(sleep_netlist(tmp_path, gated=False), "--async-input", "rst_n")
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "FAIL clk flop sleep_sync_0" in result.stdout
+    assert "D is net sleep, driven by port" in result.stdout
+    assert "violations = 1" in result.stdout
+
+
+def test_gated_sleep_pin_is_rejected(tmp_path):
+    result = run_check(sleep_netlist(tmp_path, gated=True))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "FAIL clk flop sleep_sync_0" in result.stdout
+    assert "gate sleep_gate (sg13g2_and2_1" in result.stdout
+    assert "async_inputs = 0" in result.stdout
+    assert "violations = 1" in result.stdout
 
 
 def test_missing_netlist_cannot_pass(tmp_path):
