@@ -5,7 +5,10 @@
 // the cells show the code OUT = FORCE_FS ? 0xFF : HELD, where HELD is what the latches sampled
 // from the data at the rising edges of the gated clock (the kit's latch clock gate: enable
 // latched while CLK is low). The comparator samples OUTP > VREF at CKC's rising edge and holds
-// it from 20 ns later. Comparisons are exact in integers, so designed ties stay ties.
+// it from 20 ns later. Comparisons are exact in integers, so designed ties stay ties. SLEEP
+// powers the comparator and the bias down: its output goes X when SLEEP rises, and a decision
+// that overlaps SLEEP or starts within 1 us of SLEEP falling (the bias not yet back) is the
+// wrong one, so a calibration that used it ends on a wrong code.
 `timescale 1ns / 1ps
 
 module cal_rtl_tb;
@@ -19,6 +22,8 @@ module cal_rtl_tb;
   localparam int FINAL_EDGE = 34;
   localparam int DONE_EDGE  = 36;
   localparam int HOLD_AFTER_DONE = 12;
+  localparam int FLAG_TO_DONE = 35;            // the flag falls at edge 1, as the reset does
+  localparam real T_WAKE   = 1000.0;           // bias back after SLEEP falls
 
   //---- stimuli -------------------------------------------------------------
   logic calclk = 1'b0;
@@ -27,14 +32,15 @@ module cal_rtl_tb;
   bit   clk_run = 1'b1;
   bit   clk_park_high = 1'b0;
   logic rst_n = 1'b0;
+  logic sleep = 1'b0;
   logic cmp = 1'bx;
   logic [7:0] data = 8'h00;
 
   wire [4:0] trim;
   wire       trim_h, ckc, cal_done, cken, force_fs;
 
-  rhoda_cal dut (.calclk(calclk), .rst_n(rst_n), .cmp(cmp), .clk(clk), .trim(trim),
-                 .trim_h(trim_h), .ckc(ckc), .cal_done(cal_done), .cken(cken),
+  rhoda_cal dut (.calclk(calclk), .rst_n(rst_n), .sleep(sleep), .cmp(cmp), .clk(clk),
+                 .trim(trim), .trim_h(trim_h), .ckc(ckc), .cal_done(cal_done), .cken(cken),
                  .force_fs(force_fs));
 
   initial forever #(T_CAL / 2) calclk = ~calclk;
@@ -91,11 +97,26 @@ module cal_rtl_tb;
     return best_c;
   endfunction
 
+  realtime t_sleep_rise = -1.0e9;
+  realtime t_sleep_fall = -1.0e9;
+
   always @(posedge ckc) begin : comparator
     logic decision;
+    realtime t_fire;
+    t_fire = $realtime;
     decision = above_vref(out_code, trim, trim_h);
-    cmp <= #(T_DECIDE) decision;
+    #(T_DECIDE);
+    if (sleep !== 1'b0 || t_sleep_rise >= t_fire || t_fire - t_sleep_fall < T_WAKE)
+      decision = ~decision;
+    cmp = decision;
   end
+
+  always @(posedge sleep) begin
+    t_sleep_rise = $realtime;
+    cmp = 1'bx;
+  end
+
+  always @(negedge sleep) t_sleep_fall = $realtime;
 
   //---- case bookkeeping ----------------------------------------------------
   string case_name = "";
@@ -133,9 +154,13 @@ module cal_rtl_tb;
   int         clk_since_done = -1; // CLK rising edges since CAL_DONE rose
   int         clk_since_cken = -1; // CLK rising edges since CKEN rose
   int         gclk_since_cken = 0;
+  int         cken_rises = 0;
+  int         clk_since_sleep = -1; // CLK rising edges since SLEEP rose
+  int         clk_since_wake = -1;  // CLK rising edges since SLEEP fell
   bit         released = 0;        // FORCE_FS fell in this run
   realtime    t_done = -1;
   realtime    t_trim = 0;
+  realtime    t_code_kept = -1;    // a sleeping edge that kept the code for one edge
   logic [4:0] trim_final = '0;
 
   task automatic start_run();
@@ -145,6 +170,7 @@ module cal_rtl_tb;
     clk_since_done = -1;
     clk_since_cken = -1;
     gclk_since_cken = 0;
+    cken_rises = 0;
     released = 0;
     t_done = -1;
     run_on = 1;
@@ -165,7 +191,8 @@ module cal_rtl_tb;
       fail($sformatf("CAL_DONE high after edge %0d", n));
     if (n >= DONE_EDGE && cal_done !== 1'b1)
       fail($sformatf("CAL_DONE low after edge %0d", n));
-    if (n < FIRST_FIRE + 1 && (trim !== TRIM_RESET || trim_h !== 1'b0))
+    if (n < FIRST_FIRE + 1 && (trim !== TRIM_RESET || trim_h !== 1'b0)
+        && !(n == 0 && t_code_kept == $realtime - 1.0 && trim_h === 1'b0))
       fail($sformatf("TRIM %b/%b after edge %0d, before the first decision", trim, trim_h, n));
     if (n == FINAL_EDGE) trim_final = trim;
     if (n > FINAL_EDGE && trim !== trim_final)
@@ -193,11 +220,19 @@ module cal_rtl_tb;
   // the release order: CKEN at the second CLK edge after CAL_DONE, FORCE_FS two edges later
   // with at least one gated edge between, so the cells never show a code from before
   always @(posedge cken) if (run_on && rst_n) begin
-    if (clk_since_done != 2)
+    if (cken_rises == 0 && clk_since_done != 2)
       fail($sformatf("CKEN rose %0d CLK edges after CAL_DONE, expected 2", clk_since_done));
+    if (cken_rises > 0 && clk_since_wake != 2)
+      fail($sformatf("CKEN rose again %0d CLK edges after SLEEP fell, expected 2", clk_since_wake));
+    cken_rises++;
     clk_since_cken = 0;
     gclk_since_cken = 0;
   end
+
+  always @(negedge cken) if (run_on && rst_n && clk_since_sleep != 2)
+    fail($sformatf("CKEN fell %0d CLK edges after SLEEP rose, expected 2", clk_since_sleep));
+
+  always @(posedge force_fs) if (run_on && rst_n) fail("FORCE_FS rose without a reset");
 
   always @(negedge force_fs) if (run_on && rst_n) begin
     released = 1;
@@ -224,6 +259,71 @@ module cal_rtl_tb;
     t_trim = $realtime;
     if (run_on && rst_n && t_done >= 0 && $realtime > t_done)
       fail("TRIM or TRIM_H changed after CAL_DONE");
+  end
+
+  //---- monitor of the sleep flag ---------------------------------------------
+  // The flag as the search sees it at a CALCLK edge: set by SLEEP, released by the second
+  // edge that finds SLEEP low. At every edge that sees it high the search must sit at its
+  // reset values, or hold after CAL_DONE. The edge that would have raised CAL_DONE may keep
+  // the code for one edge.
+  bit      flag = 0;
+  int      low_edges = 0;
+  int      flagged_edges = 0;
+  int      edge_of_sleep = -100;     // last run edge before SLEEP rose
+  realtime t_flag_fall = -1;
+  int      gclk_count = 0;
+
+  always @(posedge sleep) begin
+    flag = 1;
+    low_edges = 0;
+    flagged_edges = 0;
+    edge_of_sleep = run_on ? n : -100;
+    clk_since_sleep = 0;
+    #0.1;
+    if (ckc !== 1'b0) fail("CKC high 0.1 ns after SLEEP rose");
+  end
+
+  always @(negedge sleep) clk_since_wake = 0;
+
+  always @(posedge clk) begin
+    if (clk_since_sleep >= 0) clk_since_sleep++;
+    if (clk_since_wake >= 0) clk_since_wake++;
+  end
+
+  always @(posedge gclk) gclk_count++;
+
+  always @(posedge ckc) if (flag) fail("CKC rose with the sleep flag high");
+
+  always @(posedge calclk) begin : flag_monitor
+    bit         flagged;
+    bit         was_done;
+    logic [4:0] trim_was;
+    flagged = flag;
+    was_done = (cal_done === 1'b1);
+    trim_was = trim;
+    if (flag && sleep === 1'b0) begin
+      low_edges++;
+      if (low_edges == 2) begin
+        flag = 0;
+        t_flag_fall = $realtime;
+      end
+    end
+    if (flagged) flagged_edges++;
+    if (flagged && !was_done && flagged_edges == 1 && edge_of_sleep + 1 == DONE_EDGE)
+      t_code_kept = $realtime;
+    #1;
+    if (flagged && rst_n === 1'b1) begin
+      if (was_done && (cal_done !== 1'b1 || trim !== trim_was || trim_h !== 1'b0))
+        fail($sformatf("asleep after CAL_DONE: DONE %b TRIM %b/%b, was %b", cal_done, trim,
+                       trim_h, trim_was));
+      if (!was_done && {cal_done, ckc, cken, force_fs, trim_h} !== 5'b00010)
+        fail($sformatf("asleep before CAL_DONE: DONE %b CKC %b CKEN %b FORCE %b TRIM_H %b",
+                       cal_done, ckc, cken, force_fs, trim_h));
+      if (!was_done && trim !== TRIM_RESET
+          && !(t_code_kept == $realtime - 1.0 && trim === trim_was))
+        fail($sformatf("asleep before CAL_DONE: TRIM %b at the sleeping edge %0d", trim,
+                       flagged_edges));
+    end
   end
 
   //---- drivers -------------------------------------------------------------
@@ -380,6 +480,274 @@ module cal_rtl_tb;
     end_case();
   endtask
 
+  //---- SLEEP cases ---------------------------------------------------------
+  // CKEN must reach `level` at the `edges`-th CLK edge from now and not before
+  task automatic expect_cken(input int edges, input logic level, input string after);
+    for (int i = 1; i <= edges; i++) begin
+      @(posedge clk);
+      #0.5;
+      if (i < edges && cken !== ~level)
+        fail($sformatf("CKEN %b at CLK edge %0d after %s", cken, i, after));
+      if (i == edges && cken !== level)
+        fail($sformatf("CKEN %b at CLK edge %0d after %s, expected %b", cken, i, after, level));
+    end
+  endtask
+
+  // CLK edges after the gate opens: the cells keep `shown` through the `shut` edges whose
+  // gated pulse is blocked, then show the data of each edge
+  task automatic expect_data_again(input logic [7:0] shown, input int shut);
+    logic [7:0] sampled;
+    for (int i = 1; i <= shut + 3; i++) begin
+      @(posedge clk);
+      sampled = data;
+      #0.5;
+      if (i <= shut && out_code !== shown)
+        fail($sformatf("cells at %h, not the held %h, at CLK edge %0d after wake", out_code,
+                       shown, i));
+      if (i > shut && out_code !== sampled)
+        fail($sformatf("cells at %h, not the data %h, at CLK edge %0d after wake", out_code,
+                       sampled, i));
+    end
+  endtask
+
+  // a calibration to CAL_DONE with CLK running, then `edges` CALCLK edges of conversion
+  task automatic calibrate(input int p_milli, input int edges);
+    assert_reset();
+    set_gain(p_milli);
+    repeat (2) @(posedge calclk);
+    release_at(50.0);
+    finish_run(ideal_code(), 1);
+    await_edge(n + edges);
+  endtask
+
+  // SLEEP after CAL_DONE, rising `phase` ns after a CLK edge, for `width_ns`. The gain moves
+  // while asleep, which a new calibration would follow.
+  task automatic sleep_hold_case(input string name, input int p_milli, input real phase,
+                                 input real width_ns);
+    logic [4:0] code;
+    logic [7:0] shown;
+    realtime    t_rise;
+    int         gated;
+    begin_case(name);
+    calibrate(p_milli, 3);
+    code = trim;
+    @(posedge clk);
+    #(phase);
+    sleep = 1'b1;
+    t_rise = $realtime;
+    set_gain(p_milli + 6000);
+    expect_cken(2, 1'b0, "SLEEP rose");
+    shown = held;
+    gated = gclk_count;
+    #(t_rise + width_ns - $realtime);
+    if (gclk_count != gated) fail($sformatf("%0d gated CLK edges asleep", gclk_count - gated));
+    if (out_code !== shown || force_fs !== 1'b0)
+      fail($sformatf("asleep: cells at %h, not %h, FORCE %b", out_code, shown, force_fs));
+    sleep = 1'b0;
+    expect_cken(2, 1'b1, "SLEEP fell");
+    expect_data_again(shown, 0);
+    await_edge(n + 40);
+    if (trim !== code || trim_h !== 1'b0 || cal_done !== 1'b1 || done_rises != 1 || ckc_n != 6)
+      fail($sformatf("after wake: TRIM %0d/%b, was %0d, DONE %b rose %0d times, %0d CKC",
+                     trim, trim_h, code, cal_done, done_rises, ckc_n));
+    run_on = 0;
+    end_case();
+  endtask
+
+  // SLEEP after CAL_DONE for `width_ns` from `phase` ns after a CLK edge, across no CLK edge
+  // (the gate stays open) or across one (it closes for one CLK cycle)
+  task automatic sleep_pulse_done_case(input string name, input int p_milli, input real phase,
+                                       input real width_ns, input bit across);
+    logic [4:0] code;
+    logic [7:0] shown;
+    begin_case(name);
+    calibrate(p_milli, 3);
+    code = trim;
+    @(posedge clk);
+    #(phase);
+    sleep = 1'b1;
+    #(width_ns);
+    sleep = 1'b0;
+    if (across) begin
+      expect_cken(1, 1'b0, "a SLEEP across one CLK edge");
+      shown = held;
+      expect_cken(1, 1'b1, "CKEN fell");
+      if (out_code !== shown) fail("a gated CLK edge came with the gate closed");
+      expect_data_again(shown, 0);
+    end else begin
+      repeat (4) begin
+        @(posedge clk);
+        #0.5;
+        if (cken !== 1'b1) fail("CKEN fell after a SLEEP that no CLK edge saw");
+      end
+    end
+    await_edge(n + 20);
+    if (trim !== code || cal_done !== 1'b1 || force_fs !== 1'b0 || ckc_n != 6)
+      fail($sformatf("after the pulse: TRIM %0d, was %0d, DONE %b FORCE %b, %0d CKC", trim, code,
+                     cal_done, force_fs, ckc_n));
+    run_on = 0;
+    end_case();
+  endtask
+
+  // SLEEP at run edge at_edge + at_ns for width_ns during the calibration, with the gain moved
+  // at SLEEP; a second SLEEP at edge `again` of the new run where not negative. CAL_DONE must
+  // rise FLAG_TO_DONE edges after the flag falls, with the new ideal code.
+  task automatic sleep_cal_case(input string name, input int p1, input int p2, input int at_edge,
+                                input real at_ns, input real width_ns, input int again,
+                                input bit clk_on);
+    real first;
+    begin_case(name);
+    assert_reset();
+    set_gain(p1);
+    clk_run = clk_on;
+    repeat (2) @(posedge calclk);
+    release_at(50.0);
+    for (int pulse = 0; pulse < 2; pulse++) begin
+      await_edge(pulse == 0 ? at_edge : again);
+      #(at_ns - 2.0);
+      sleep = 1'b1;
+      set_gain(pulse == 0 ? p2 : p1);
+      first = width_ns < 1.0 ? width_ns / 2 : 0.5;
+      #(first);
+      run_on = 0;
+      #(width_ns - first);
+      sleep = 1'b0;
+      start_run();
+      if (again < 0) break;
+    end
+    finish_run(ideal_code(), clk_on);
+    if (t_done < 0 || t_done - t_flag_fall > FLAG_TO_DONE * T_CAL + 0.5
+        || t_done - t_flag_fall < FLAG_TO_DONE * T_CAL - 0.5)
+      fail($sformatf("CAL_DONE %0.1f CALCLK periods after the flag fell, expected %0d",
+                     (t_done - t_flag_fall) / T_CAL, FLAG_TO_DONE));
+    if (!clk_on) begin
+      clk_run = 1'b1;
+      repeat (6) @(posedge clk);
+      #1;
+      if (cken !== 1'b1 || force_fs !== 1'b0 || !released)
+        fail($sformatf("CLK started after done: CKEN %b FORCE %b", cken, force_fs));
+    end
+    run_on = 0;
+    end_case();
+  endtask
+
+  // SLEEP at run edge at_edge + 30 ns, RST_N asserted 500 ns later, then released at t_rst
+  // and SLEEP at t_wake, both measured from one CALCLK edge four edges into the reset
+  task automatic sleep_reset_case(input string name, input int p1, input int p2, input int at_edge,
+                                  input real t_rst, input real t_wake);
+    begin_case(name);
+    calibrate(p1, 0);
+    await_edge(at_edge);
+    #28.0;
+    sleep = 1'b1;
+    #500.0;
+    assert_reset();
+    set_gain(p2);
+    repeat (4) @(posedge calclk);
+    if (t_rst < t_wake) begin
+      #(t_rst);
+      if (!reset_state()) fail("outputs left their reset values during reset");
+      rst_n = 1'b1;
+      #(t_wake - t_rst);
+      sleep = 1'b0;
+      start_run();
+    end else begin
+      #(t_wake);
+      sleep = 1'b0;
+      #(t_rst - t_wake);
+      release_now();
+    end
+    finish_run(ideal_code(), 1);
+    if (t_done - t_flag_fall > FLAG_TO_DONE * T_CAL + 0.5 && t_wake > t_rst)
+      fail($sformatf("CAL_DONE %0.1f CALCLK periods after the flag fell, expected %0d",
+                     (t_done - t_flag_fall) / T_CAL, FLAG_TO_DONE));
+    run_on = 0;
+    end_case();
+  endtask
+
+  // SLEEP after CAL_DONE with CLK stopped low or parked high while it rises, falls, or both
+  task automatic sleep_clk_stopped_case(input string name, input int p_milli, input bit high,
+                                        input bit stop_before_sleep);
+    logic [4:0] code;
+    logic [7:0] shown;
+    begin_case(name);
+    calibrate(p_milli, 3);
+    code = trim;
+    if (!stop_before_sleep) begin
+      @(posedge clk);
+      #3.0;
+      sleep = 1'b1;
+      expect_cken(2, 1'b0, "SLEEP rose");
+    end
+    shown = held;
+    @(posedge clk);
+    #1.0;
+    if (high) clk_park_high = 1'b1;
+    else      clk_run = 1'b0;
+    #(T_CLK);
+    if (!stop_before_sleep && held !== shown) fail("bench error: a gated edge came asleep");
+    shown = held;
+    sleep = 1'b1;
+    set_gain(p_milli - 4000);
+    #(2 * T_WAKE);
+    sleep = 1'b0;
+    #(T_WAKE);
+    if (cken !== (stop_before_sleep ? 1'b1 : 1'b0))
+      fail($sformatf("CKEN %b with CLK stopped through SLEEP", cken));
+    if (out_code !== shown || force_fs !== 1'b0)
+      fail($sformatf("CLK stopped: cells at %h, not %h, FORCE %b", out_code, shown, force_fs));
+    clk_park_high = 1'b0;
+    clk_run = 1'b1;
+    if (stop_before_sleep) begin
+      repeat (3) begin
+        @(posedge clk);
+        #0.5;
+        if (cken !== 1'b1) fail("CKEN fell after a SLEEP that no CLK edge saw");
+      end
+    end else begin
+      expect_cken(2, 1'b1, "CLK started");
+      expect_data_again(shown, 0);
+    end
+    await_edge(n + 20);
+    if (trim !== code || cal_done !== 1'b1 || force_fs !== 1'b0 || ckc_n != 6)
+      fail($sformatf("after wake: TRIM %0d, was %0d, DONE %b FORCE %b, %0d CKC", trim, code,
+                     cal_done, force_fs, ckc_n));
+    run_on = 0;
+    end_case();
+  endtask
+
+  // CLK stopped low from before the reset; SLEEP after CAL_DONE; CLK started after the wake
+  task automatic sleep_no_clk_case(input string name, input int p_milli);
+    logic [4:0] code;
+    begin_case(name);
+    assert_reset();
+    set_gain(p_milli);
+    clk_run = 1'b0;
+    repeat (2) @(posedge calclk);
+    release_at(50.0);
+    finish_run(ideal_code(), 0);
+    code = trim;
+    #333.0;
+    sleep = 1'b1;
+    set_gain(p_milli + 5000);
+    #(3 * T_WAKE);
+    sleep = 1'b0;
+    #(T_WAKE);
+    if (cken !== 1'b0 || force_fs !== 1'b1 || out_code !== 8'hff)
+      fail($sformatf("CLK stopped: CKEN %b FORCE %b cells at %h", cken, force_fs, out_code));
+    clk_run = 1'b1;
+    repeat (6) @(posedge clk);
+    #1;
+    if (cken !== 1'b1 || force_fs !== 1'b0 || !released)
+      fail($sformatf("CLK started after the wake: CKEN %b FORCE %b", cken, force_fs));
+    await_edge(n + 20);
+    if (trim !== code || cal_done !== 1'b1 || done_rises != 1 || ckc_n != 6)
+      fail($sformatf("after wake: TRIM %0d, was %0d, DONE %b rose %0d times, %0d CKC", trim,
+                     code, cal_done, done_rises, ckc_n));
+    run_on = 0;
+    end_case();
+  endtask
+
   //---- cases ---------------------------------------------------------------
   int c, k;
   real ph_list[10] = '{1.0, 12.0, 23.0, 34.0, 45.0, 56.0, 67.0, 78.0, 89.0, 97.0};
@@ -434,6 +802,44 @@ module cal_rtl_tb;
     rereset_case("reset at CAL_DONE", 16000, 8800, 36, 3.0, 10.0);
     rereset_case("reset between CKEN and the release", 19300, 4700, 36, 22.0, 15.0);
     rereset_case("reset while converting", 22200, 13300, 45, 33.0, 60.0);
+
+    // SLEEP after CAL_DONE: code held, the gate closed and opened on the synchroniser
+    sleep_hold_case("SLEEP 2 us after CAL_DONE, 3.3 ns after CLK", 12400, 3.3, 2000.0);
+    sleep_hold_case("SLEEP 5 us after CAL_DONE, 8.8 ns after CLK", 26600, 8.8, 5000.0);
+    sleep_hold_case("SLEEP 10 us after CAL_DONE, 0.4 ns after CLK", 1700, 0.4, 10000.0);
+    sleep_pulse_done_case("SLEEP of 4 ns after CAL_DONE between CLK edges", 17100, 2.0, 4.0, 0);
+    sleep_pulse_done_case("SLEEP of 6 ns after CAL_DONE across a CLK edge", 8300, 7.0, 6.0, 1);
+
+    // SLEEP before CAL_DONE: the search restarts from its wait
+    sleep_cal_case("SLEEP in the reset synchroniser", 5200, 23300, 0, 40.0, 150.0, -1, 1);
+    sleep_cal_case("SLEEP in the wait", 21000, 4100, 5, 37.0, 800.0, -1, 1);
+    sleep_cal_case("SLEEP pulse of 2 ns in the wait", 9900, 28400, 9, 55.0, 2.0, -1, 1);
+    sleep_cal_case("SLEEP during the first CKC", 14500, 6600, 18, 60.0, 250.0, -1, 1);
+    sleep_cal_case("SLEEP mid search", 30200, 11800, 25, 30.0, 1500.0, -1, 1);
+    sleep_cal_case("SLEEP pulse of 30 ns mid search", 2600, 19700, 27, 20.0, 30.0, -1, 1);
+    sleep_cal_case("SLEEP pulse of 20 ns across a CALCLK edge", 16900, 7300, 21, 90.0, 20.0, -1, 1);
+    sleep_cal_case("SLEEP in the last comparison", 7000, 27100, 33, 60.0, 300.0, -1, 1);
+    sleep_cal_case("SLEEP in FINAL just before CAL_DONE", 24800, 3500, 35, 97.0, 400.0, -1, 1);
+    sleep_cal_case("SLEEP pulse of 3 ns just before CAL_DONE", 13600, 25900, 35, 96.0, 3.0, -1, 1);
+    sleep_cal_case("SLEEP twice, the second in the new search", 19100, 10200, 12, 45.0, 600.0, 30,
+                   1);
+
+    // reset while asleep
+    sleep_reset_case("reset asleep after CAL_DONE, SLEEP falls 5 edges after RST_N", 22900, 6900,
+                     40, 50.0, 540.0);
+    sleep_reset_case("reset asleep mid search, SLEEP falls during reset", 4600, 29900, 24, 260.0,
+                     70.0);
+    sleep_reset_case("reset asleep, SLEEP falls 30 ns after RST_N", 15300, 800, 40, 20.0, 50.0);
+    sleep_reset_case("reset asleep, SLEEP falls 30 ns before RST_N", 28700, 12100, 30, 50.0, 20.0);
+
+    // SLEEP with CLK stopped
+    sleep_no_clk_case("SLEEP after CAL_DONE, CLK low from reset until after the wake", 18200);
+    sleep_cal_case("SLEEP mid search, CLK low until after CAL_DONE", 25300, 9100, 26, 30.0, 700.0,
+                   -1, 0);
+    sleep_clk_stopped_case("CLK stopped low while asleep", 6300, 0, 0);
+    sleep_clk_stopped_case("CLK parked high while asleep", 20900, 1, 0);
+    sleep_clk_stopped_case("SLEEP with CLK stopped low throughout", 11200, 0, 1);
+    sleep_clk_stopped_case("SLEEP with CLK parked high throughout", 27400, 1, 1);
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
