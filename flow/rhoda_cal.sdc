@@ -18,6 +18,11 @@ set_input_transition 0.2 [all_inputs]
 # CLK-domain flops see it only while their D inputs are 0.
 set_false_path -from [get_ports rst_n]
 
+# SLEEP is asynchronous to both clocks. It sets the CALCLK flag at once and enters the CLK
+# domain through a two-flop synchroniser. Its release can leave only the flag's first flop
+# undecided, as the reset synchroniser's release can.
+set_false_path -from [get_ports sleep]
+
 # CMP is decided within 20 ns of CKC rising, which is the falling CALCLK edge.
 set_input_delay -max 25.0 -clock calclk -clock_fall [get_ports cmp]
 set_input_delay -min  0.0 -clock calclk -clock_fall [get_ports cmp]

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_check_cdc.py   The CAL_DONE crossing in the synthesised netlist
+# test_check_cdc.py   Clock-domain crossings of the synthesised netlist
 # ==============================================================================
 import subprocess
 import sys
@@ -69,7 +69,8 @@ def sleep_netlist(tmp_path, gated):
 def test_sleep_pin_straight_into_its_synchroniser_passes(tmp_path):
     result = run_check(sleep_netlist(tmp_path, gated=False))
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "sleep_sync_0 (sg13g2_dfrbpq_1, sleep_sync_q): D straight from asynchronous" in result.stdout
+    assert ("sleep_sync_0 (sg13g2_dfrbpq_1, sleep_sync_q): D straight from asynchronous"
+            in result.stdout)
     assert "crossings = 1" in result.stdout
     assert "async_inputs = 1" in result.stdout
 
