@@ -4,7 +4,8 @@
 # ==============================================================================
 """Check that every flop of the receiving clock which takes data from another domain has its
 D pin driven straight by a flop of the sending clock, with no gate between. A flop that takes
-a pin named asynchronous (SLEEP by default) passes only with D on that pin, no gate between.
+a pin named asynchronous (SLEEP by default) passes only with D on that pin, straight or through
+the placement flow's port buffers, never through a gate that inverts or combines.
 
 usage: python3 rtl/check_cdc.py NETLIST.v [--liberty LIB] [--from CLOCK] [--to CLOCK]
                                           [--async-input PORT ...]
@@ -100,7 +101,7 @@ def liberty_cells(path):
         for group in library[3]:
             if group[0] != "cell":
                 continue
-            cell = {"pins": {}, "kind": "gate", "clock": None, "data": []}
+            cell = {"pins": {}, "functions": {}, "kind": "gate", "clock": None, "data": []}
             # a clock gate or any cell with a state table counts as a latch
             if "clock_gating_integrated_cell" in group[2]:
                 cell["kind"] = "latch"
@@ -108,6 +109,8 @@ def liberty_cells(path):
                 kind, name, attributes = child[0], child[1], child[2]
                 if kind == "pin":
                     cell["pins"][name] = attributes.get("direction", "")
+                    if "function" in attributes:
+                        cell["functions"][name] = attributes["function"]
                 elif kind == "ff":
                     cell["kind"] = "flop"
                     cell["clock"] = attributes.get("clocked_on", "")
@@ -308,6 +311,18 @@ def check(netlist, cells, source_clock, target_clock, async_inputs=()):
             return f"port {source[1]}"
         return flops.get(source[1], "<latch>")
 
+    # the input net of a cell whose one output repeats its one input, else None
+    def buffer_input_net(name):
+        kind, pins = instance[name]
+        if cells[kind]["kind"] != "gate":
+            return None
+        inputs = [p for p in pins if cells[kind]["pins"][p] == "input"]
+        outputs = [p for p in pins if cells[kind]["pins"][p] == "output"]
+        if len(inputs) != 1 or len(outputs) != 1:
+            return None
+        function = re.sub(r"[\s()]", "", cells[kind]["functions"].get(outputs[0], ""))
+        return netlist.net(pins[inputs[0]]) if function == inputs[0] else None
+
     def describe(name):
         kind, pins = instance[name]
         outputs = [netlist.net(pins[p]) for p in pins if cells[kind]["pins"][p] == "output"]
@@ -330,11 +345,20 @@ def check(netlist, cells, source_clock, target_clock, async_inputs=()):
         source = driver.get(net)
 
         # first flop of an asynchronous pin's synchroniser
-        if (len(data) == 1 and source is not None and source[0] == "port"
-                and source[1] in async_inputs and sources == {("port", source[1])}):
+        buffers, origin = [], source
+        while origin is not None and origin[0] == "cell" and len(buffers) < 64:
+            buffer_input = buffer_input_net(origin[1])
+            if buffer_input is None:
+                break
+            buffers.append(origin[1])
+            origin = driver.get(buffer_input)
+        if (len(data) == 1 and origin is not None and origin[0] == "port"
+                and origin[1] in async_inputs and sources == {("port", origin[1])}):
             synchronised += 1
-            lines.append(f"pass {target_clock} flop {describe(name)}: D straight from asynchronous "
-                         f"input port {source[1]}, no gate between")
+            how = (f"from asynchronous input port {origin[1]} through buffer "
+                   f"{', '.join(describe(b) for b in buffers)}" if buffers else
+                   f"straight from asynchronous input port {origin[1]}, no gate between")
+            lines.append(f"pass {target_clock} flop {describe(name)}: D {how}")
             continue
 
         crossings += 1

@@ -49,25 +49,31 @@ def test_planted_netlist_passes_without_the_gate(tmp_path):
     assert "violations = 0" in result.stdout
 
 
-# the planted netlist with a SLEEP pin into a CLK flop, straight or through an AND gate
-def sleep_netlist(tmp_path, gated):
-    gate = ("  sg13g2_and2_1 sleep_gate (\n    .A(sleep),\n    .B(rst_n),\n    .X(sleep_gated)\n"
-            "  );\n") if gated else ""
+# the planted netlist with a SLEEP pin into a CLK flop, straight or through one cell
+GATES = {
+    "and": "  sg13g2_and2_1 sleep_gate (\n    .A(sleep),\n    .B(rst_n),\n    .X(sleep_gated)\n"
+           "  );\n",
+    "buffer": "  sg13g2_buf_1 sleep_gate (\n    .A(sleep),\n    .X(sleep_gated)\n  );\n",
+    "inverter": "  sg13g2_inv_1 sleep_gate (\n    .A(sleep),\n    .Y(sleep_gated)\n  );\n",
+}
+
+
+def sleep_netlist(tmp_path, gate=None):
     flop = ("  sg13g2_dfrbpq_1 sleep_sync_0 (\n    .CLK(clk),\n"
-            f"    .D({'sleep_gated' if gated else 'sleep'}),\n"
+            f"    .D({'sleep_gated' if gate else 'sleep'}),\n"
             "    .Q(sleep_sync_q),\n    .RESET_B(rst_n)\n  );\n")
     text = PLANTED.read_text().replace(".D(cal_done)", ".D(state[1])")
     text = text.replace("(calclk, clk, rst_n,", "(calclk, clk, rst_n, sleep,")
     text = text.replace("  wire rst_n;\n", "  wire rst_n;\n  input sleep;\n  wire sleep;\n"
                         "  wire sleep_gated;\n  wire sleep_sync_q;\n")
-    text = text.replace("  assign cken", gate + flop + "  assign cken")
+    text = text.replace("  assign cken", GATES.get(gate, "") + flop + "  assign cken")
     netlist = tmp_path / "sleep.v"
     netlist.write_text(text)
     return netlist
 
 
 def test_sleep_pin_straight_into_its_synchroniser_passes(tmp_path):
-    result = run_check(sleep_netlist(tmp_path, gated=False))
+    result = run_check(sleep_netlist(tmp_path))
     assert result.returncode == 0, result.stdout + result.stderr
     assert ("sleep_sync_0 (sg13g2_dfrbpq_1, sleep_sync_q): D straight from asynchronous"
             in result.stdout)
@@ -76,7 +82,7 @@ def test_sleep_pin_straight_into_its_synchroniser_passes(tmp_path):
 
 
 def test_sleep_pin_not_named_asynchronous_is_rejected(tmp_path):
-    result = run_check(sleep_netlist(tmp_path, gated=False), "--async-input", "rst_n")
+    result = run_check(sleep_netlist(tmp_path), "--async-input", "rst_n")
     assert result.returncode == 1, result.stdout + result.stderr
     assert "FAIL clk flop sleep_sync_0" in result.stdout
     assert "D is net sleep, driven by port" in result.stdout
@@ -84,11 +90,27 @@ def test_sleep_pin_not_named_asynchronous_is_rejected(tmp_path):
 
 
 def test_gated_sleep_pin_is_rejected(tmp_path):
-    result = run_check(sleep_netlist(tmp_path, gated=True))
+    result = run_check(sleep_netlist(tmp_path, "and"))
     assert result.returncode == 1, result.stdout + result.stderr
     assert "FAIL clk flop sleep_sync_0" in result.stdout
     assert "gate sleep_gate (sg13g2_and2_1" in result.stdout
     assert "async_inputs = 0" in result.stdout
+    assert "violations = 1" in result.stdout
+
+
+# the placement flow buffers every input port
+def test_buffered_sleep_pin_passes(tmp_path):
+    result = run_check(sleep_netlist(tmp_path, "buffer"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert ("D from asynchronous input port sleep through buffer sleep_gate (sg13g2_buf_1"
+            in result.stdout)
+    assert "async_inputs = 1" in result.stdout
+
+
+def test_inverted_sleep_pin_is_rejected(tmp_path):
+    result = run_check(sleep_netlist(tmp_path, "inverter"))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "gate sleep_gate (sg13g2_inv_1" in result.stdout
     assert "violations = 1" in result.stdout
 
 
