@@ -630,3 +630,36 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
    finds, and the sign-off refuses a netlist with less than half, so neither was simulated.
    Whether the floating nets raise the Newton iterations was not looked into; these runs are
    the starting point for the CI time (pending row ci_time).
+
+11. Sleep mode
+==============
+
+11.20 SLEEP became an inner net of the logic's subcircuit
+   With SLEEP added to the module, ``make synth`` wrote the SPICE subcircuit without it. The
+   converter ``rtl/v2spice.py`` takes the port order from a fixed list, and a port missing from
+   the list became the inner net ``nsleep``, which would have left the sleep flag and the CLK
+   synchroniser floating in every deck. The list now carries SLEEP after RST_N, and the
+   converter refuses a netlist whose ports differ from it.
+
+11.21 The crossing check failed the SLEEP synchroniser
+   The first CLK flop of the SLEEP synchroniser takes the pin itself, and ``rtl/check_cdc.py``
+   failed it as a crossing with D driven by a port. On the routed netlist of the stock flow an
+   input buffer also sits between the pin and that flop. The check now takes a list of
+   asynchronous pins (SLEEP by default), whose first flop passes with D on the pin straight or
+   through buffers alone. Any gate that inverts or combines still fails it, and the CAL_DONE
+   crossing is judged as before. The tests plant a SLEEP pin through an AND gate and through an
+   inverter, which fail, and through a buffer, which passes.
+
+11.22 A SLEEP at the edge that raises CAL_DONE could hold a broken code
+   This was found on reading the restart against the end of FINAL, not in a run, because the
+   RTL bench cannot show a flop that misses its setup time. The sleep flag is set
+   asynchronously, so on the CALCLK edge that would raise CAL_DONE some flops may restart and
+   others not. With the code reset on that edge and the hold decided by the state, the edge
+   could leave CAL_DONE high over a half-reset code, or the state at DONE with CAL_DONE low,
+   which no later restart would leave. The hold is now decided by CAL_DONE itself, and on that
+   one edge the restart keeps the code, which is already final there. The next edge still sees
+   the flag (it is released two edges after SLEEP falls at the earliest) and resets the code,
+   so in this case alone TRIM returns to 10000 one CALCLK period after the other registers.
+   A 3 ns SLEEP just before CAL_DONE then failed the bench's check that TRIM is 10000 at the
+   first edge of the new run. The bench now accepts the kept code on exactly the edge where
+   its sleep monitor found it, and only if it equals the code before that edge.

@@ -13,9 +13,15 @@ to 18 for the 15 unary cells of 16 LSB (thermometer outputs T1 to T15 of D[7:4])
 
 Each leaf block's subcircuit line is given with a note on the ports that are not obvious.
 
-``rhoda_cal CALCLK RST_N CMP CLK TRIM0 .. TRIM4 TRIM_H CKC CAL_DONE CKEN FORCE_FS VDDD VSS``
+``rhoda_cal CALCLK RST_N SLEEP CMP CLK TRIM0 .. TRIM4 TRIM_H CKC CAL_DONE CKEN FORCE_FS VDDD VSS``
    Synthesised from ``rtl/rhoda_cal.sv``. CKC clocks the comparator (high = evaluate).
    CKEN opens the clock gate and FORCE_FS holds every cell on OUTP; both are in the CLK domain.
+   SLEEP is asynchronous to both clocks. After CAL_DONE it leaves TRIM, TRIM_H, CAL_DONE and
+   FORCE_FS as they are, and CKEN falls at the second CLK edge after SLEEP rises and rises
+   again at the second CLK edge after it falls, so the latches show their held code at wake.
+   With CLK stopped, CKEN does not move. Before CAL_DONE, a SLEEP of any length restarts the
+   calibration, and CAL_DONE rises at CALCLK edge 36 counted from the first edge that finds
+   SLEEP low, as it does from the release of RST_N.
 
 ``rhoda_bias IREF TRIM0 .. TRIM4 TRIM_H VB2 VB1 VCAS VBPC VDDA VDDD VSS``
    Trim code c sets the full scale to (48 + c)/64 of nominal, code 16 being 1.0 mA; TRIM_H adds

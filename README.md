@@ -267,7 +267,7 @@ On a fresh machine:
 |---|---|
 | `ip/` | the blocks, one SPICE subcircuit a file |
 | `layout/` | the drawings of the array, the latch row and the loads (gdstk and the kit's PCells), the merge of extracted netlists, the LEF writer |
-| `rtl/` | calibration logic, its synthesis script, the netlist-to-SPICE converter and the check that CAL_DONE enters the CLK domain straight from a CALCLK flop (`check_cdc.py`) |
+| `rtl/` | calibration logic, its synthesis script, the netlist-to-SPICE converter and the check that CAL_DONE enters the CLK domain straight from a CALCLK flop and SLEEP straight from its pin (`check_cdc.py`) |
 | `flow/` | the calibration logic's stock OpenROAD flow: its script, `config.mk` and SDC |
 | `benches/` | plain ngspice decks (and the logic bench), named as the sign-off rows name them, and the decks of the recorded runs |
 | `rhoda/` | measurement code (INL/DNL, settling, glitch, excursion, the tone's record and spectrum), the plots and the progress watcher of `make sim` |
