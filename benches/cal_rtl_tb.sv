@@ -481,8 +481,10 @@ module cal_rtl_tb;
   endtask
 
   //---- SLEEP cases ---------------------------------------------------------
-  // CKEN must reach `level` at the `edges`-th CLK edge from now and not before
-  task automatic expect_cken(input int edges, input logic level, input string after);
+  // CKEN must reach `level` at the `edges`-th CLK edge from now and not before. Where `shown`
+  // is not X, the cells must show it at each of those edges, the gate being closed.
+  task automatic expect_cken(input int edges, input logic level, input string after,
+                             input logic [7:0] shown);
     for (int i = 1; i <= edges; i++) begin
       @(posedge clk);
       #0.5;
@@ -490,23 +492,22 @@ module cal_rtl_tb;
         fail($sformatf("CKEN %b at CLK edge %0d after %s", cken, i, after));
       if (i == edges && cken !== level)
         fail($sformatf("CKEN %b at CLK edge %0d after %s, expected %b", cken, i, after, level));
+      if (shown !== 8'hxx && out_code !== shown)
+        fail($sformatf("cells at %h, not the held %h, at CLK edge %0d after %s", out_code, shown,
+                       i, after));
     end
   endtask
 
-  // CLK edges after the gate opens: the cells keep `shown` through the `shut` edges whose
-  // gated pulse is blocked, then show the data of each edge
-  task automatic expect_data_again(input logic [7:0] shown, input int shut);
+  // the gate open again: the cells show the data of each CLK edge
+  task automatic expect_data_again();
     logic [7:0] sampled;
-    for (int i = 1; i <= shut + 3; i++) begin
+    for (int i = 1; i <= 3; i++) begin
       @(posedge clk);
       sampled = data;
       #0.5;
-      if (i <= shut && out_code !== shown)
-        fail($sformatf("cells at %h, not the held %h, at CLK edge %0d after wake", out_code,
-                       shown, i));
-      if (i > shut && out_code !== sampled)
-        fail($sformatf("cells at %h, not the data %h, at CLK edge %0d after wake", out_code,
-                       sampled, i));
+      if (out_code !== sampled)
+        fail($sformatf("cells at %h, not the data %h, at CLK edge %0d after the gate opened",
+                       out_code, sampled, i));
     end
   endtask
 
@@ -536,7 +537,7 @@ module cal_rtl_tb;
     sleep = 1'b1;
     t_rise = $realtime;
     set_gain(p_milli + 6000);
-    expect_cken(2, 1'b0, "SLEEP rose");
+    expect_cken(2, 1'b0, "SLEEP rose", 8'hxx);
     shown = held;
     gated = gclk_count;
     #(t_rise + width_ns - $realtime);
@@ -544,8 +545,8 @@ module cal_rtl_tb;
     if (out_code !== shown || force_fs !== 1'b0)
       fail($sformatf("asleep: cells at %h, not %h, FORCE %b", out_code, shown, force_fs));
     sleep = 1'b0;
-    expect_cken(2, 1'b1, "SLEEP fell");
-    expect_data_again(shown, 0);
+    expect_cken(2, 1'b1, "SLEEP fell", shown);
+    expect_data_again();
     await_edge(n + 40);
     if (trim !== code || trim_h !== 1'b0 || cal_done !== 1'b1 || done_rises != 1 || ckc_n != 6)
       fail($sformatf("after wake: TRIM %0d/%b, was %0d, DONE %b rose %0d times, %0d CKC",
@@ -569,11 +570,10 @@ module cal_rtl_tb;
     #(width_ns);
     sleep = 1'b0;
     if (across) begin
-      expect_cken(1, 1'b0, "a SLEEP across one CLK edge");
+      expect_cken(1, 1'b0, "a SLEEP across one CLK edge", 8'hxx);
       shown = held;
-      expect_cken(1, 1'b1, "CKEN fell");
-      if (out_code !== shown) fail("a gated CLK edge came with the gate closed");
-      expect_data_again(shown, 0);
+      expect_cken(1, 1'b1, "CKEN fell", shown);
+      expect_data_again();
     end else begin
       repeat (4) begin
         @(posedge clk);
@@ -658,7 +658,8 @@ module cal_rtl_tb;
       release_now();
     end
     finish_run(ideal_code(), 1);
-    if (t_done - t_flag_fall > FLAG_TO_DONE * T_CAL + 0.5 && t_wake > t_rst)
+    if (t_wake > t_rst && (t_done - t_flag_fall > FLAG_TO_DONE * T_CAL + 0.5
+                           || t_done - t_flag_fall < FLAG_TO_DONE * T_CAL - 0.5))
       fail($sformatf("CAL_DONE %0.1f CALCLK periods after the flag fell, expected %0d",
                      (t_done - t_flag_fall) / T_CAL, FLAG_TO_DONE));
     run_on = 0;
@@ -677,7 +678,7 @@ module cal_rtl_tb;
       @(posedge clk);
       #3.0;
       sleep = 1'b1;
-      expect_cken(2, 1'b0, "SLEEP rose");
+      expect_cken(2, 1'b0, "SLEEP rose", 8'hxx);
     end
     shown = held;
     @(posedge clk);
@@ -705,8 +706,8 @@ module cal_rtl_tb;
         if (cken !== 1'b1) fail("CKEN fell after a SLEEP that no CLK edge saw");
       end
     end else begin
-      expect_cken(2, 1'b1, "CLK started");
-      expect_data_again(shown, 0);
+      expect_cken(2, 1'b1, "CLK started", shown);
+      expect_data_again();
     end
     await_edge(n + 20);
     if (trim !== code || cal_done !== 1'b1 || force_fs !== 1'b0 || ckc_n != 6)
@@ -819,6 +820,7 @@ module cal_rtl_tb;
     sleep_cal_case("SLEEP pulse of 30 ns mid search", 2600, 19700, 27, 20.0, 30.0, -1, 1);
     sleep_cal_case("SLEEP pulse of 20 ns across a CALCLK edge", 16900, 7300, 21, 90.0, 20.0, -1, 1);
     sleep_cal_case("SLEEP in the last comparison", 7000, 27100, 33, 60.0, 300.0, -1, 1);
+    sleep_cal_case("SLEEP as the final code settles", 29300, 1400, 34, 40.0, 500.0, -1, 1);
     sleep_cal_case("SLEEP in FINAL just before CAL_DONE", 24800, 3500, 35, 97.0, 400.0, -1, 1);
     sleep_cal_case("SLEEP pulse of 3 ns just before CAL_DONE", 13600, 25900, 35, 96.0, 3.0, -1, 1);
     sleep_cal_case("SLEEP twice, the second in the new search", 19100, 10200, 12, 45.0, 600.0, 30,
