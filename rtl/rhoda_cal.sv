@@ -59,9 +59,9 @@ module rhoda_cal (
     end else if (cal_done) begin
       // hold the code through any SLEEP
     end else if (asleep) begin
-      // restart from the wait. The flag rises asynchronously, so the flops may split on that
-      // edge. On the edge that would raise CAL_DONE the code is kept: were it reset there,
-      // CAL_DONE could rise over a half-reset code. The next edge, still asleep, resets it.
+      // Restart from the wait. The flag rises asynchronously, so the flops may split on that
+      // edge. The edge that would raise CAL_DONE keeps the code, because a split there could
+      // raise CAL_DONE over a half-reset code. The next edge, still asleep, resets it.
       state  <= WAIT;
       count  <= '0;
       step   <= '0;
