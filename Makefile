@@ -86,7 +86,7 @@ sim: synth extract
 RUN       := $(PYTHON) runs/run_deck.py
 SLOW_COLD := --process ss --res wcs --cap wcs --temp -40 --param vdd=3.0 --param vddd=1.08
 FAST_HOT  := --process ff --res bcs --cap bcs --temp 125 --param vdd=3.6 --param vddd=1.32
-RECORDS   := record-cal-no-clk record-clk-high record-ramp record-iref-late record-drift record-soa
+RECORDS   := record-cal-no-clk record-clk-high record-ramp record-iref-late record-drift record-soa record-sleep
 .PHONY: $(RECORDS)
 .PHONY: gradient
 
@@ -126,6 +126,12 @@ record-soa:
 	$(RUN) benches/dynamic.sp build/runs/soa_dynamic $(FAST_HOT) --soa
 	$(RUN) benches/comp_offset.sp build/runs/soa_comp $(FAST_HOT) --soa
 	$(RUN) benches/bias_trim.sp build/runs/soa_bias $(FAST_HOT) --soa
+
+# sleep mode: calibration, conversion, 2 us of sleep, wake and conversion, drawn blocks
+# extracted; doc/img/sleep_run.png is drawn from it
+record-sleep: synth extract
+	$(RUN) benches/record_sleep.sp build/runs/sleep
+	$(PYTHON) -m rhoda.plot_sleep --run build/runs/sleep --out doc/img/sleep_run.png
 
 ## gradient: linearity of the tile-expanded array under a linear temperature gradient, at the
 ## drawing's tile positions, compensated and uncompensated (design review R4, runs/gradient.md)

@@ -44,7 +44,7 @@ XCN outn 0 cap_cmim w=36.5u l=36.5u
 VRF vref_s 0 0.25
 RRF vref_s vref 10
 
-XC outp_c outn vref ckc done vbpc cmp vdda vddd 0 rhoda_comp
+XC outp_c outn vref ckc done 0 vbpc cmp vdda vddd 0 rhoda_comp
 
 * Each transient starts with Q held low (CMP low). The SR latch has no reset, and its
 * symmetric solution, Q = QB at mid-supply, is an operating point the solver can land on.

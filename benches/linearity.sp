@@ -33,7 +33,7 @@ rt2 t2s t2 50
 rt3 t3s t3 50
 rt4 t4s t4 50
 rth ths th 50
-xb iref t0 t1 t2 t3 t4 th vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
+xb iref t0 t1 t2 t3 t4 th 0 vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
 
 * Code bits blend linearly over the middle 0.8 of each step, and the sweep goes in eighths of
 * a code, so no point moves a gate by more than a fifth of the swing. Whole-code steps fell

@@ -29,7 +29,7 @@ rt2 t2s t2 50
 rt3 t3s t3 50
 rt4 t4s t4 50
 rth ths th 50
-xb iref t0 t1 t2 t3 t4 th vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
+xb iref t0 t1 t2 t3 t4 th 0 vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
 
 *---- every cell on OUTP through the driver's 2 kohm / k ----------------------
 vgl gl 0 0

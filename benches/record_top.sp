@@ -74,7 +74,7 @@ vtstop tstop 0 {t_stop * 1e9}
 rtstop tstop 0 1meg
 
 *---- the IP, current meters, loads -------------------------------------------
-xcore d0 d1 d2 d3 d4 d5 d6 d7 clk calclk rst_n iref vref outpc outnc cal_done vdda vddd 0 rhoda_core
+xcore d0 d1 d2 d3 d4 d5 d6 d7 clk calclk rst_n 0 iref vref outpc outnc cal_done vdda vddd 0 rhoda_core
 vip outpc outp 0
 vin outnc outn 0
 xload outp outn 0 rhoda_load

@@ -210,7 +210,7 @@ rd7 ds7 d7 50
 *---- end of drive ----
 
 *---- circuit -----------------------------------------------------------------
-xbias iref trim0 trim1 trim2 trim3 trim4 trimh vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
+xbias iref trim0 trim1 trim2 trim3 trim4 trimh 0 vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
 xdec d0 d1 d2 d3 d4 d5 d6 d7 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17 tb18 vddd 0 rhoda_decoder
 xclk clk cken force ckr frc frcb vdda vddd 0 rhoda_clkls
@@ -222,7 +222,7 @@ xlat ckr frc frcb
 + vdda 0 rhoda_latches
 xarr sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 vb2 vb1 vcas outp outn vdda 0 rhoda_array
-xcmp outp outn vref ckc done vbpc cmp vdda vddd 0 rhoda_comp
+xcmp outp outn vref ckc done 0 vbpc cmp vdda vddd 0 rhoda_comp
 ccmp cmp 0 10f
 xload outp outn 0 rhoda_load
 cop outp 0 2p

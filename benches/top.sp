@@ -66,7 +66,7 @@ vmark mark 0 pwl(0 0 3851n 0 3851.5n 0 3852n 0 3861n 0 3861.5n 0 3862n 0 3871n 0
 rmark mark 0 1meg
 
 * the IP: core, 0 V sources reading the output currents, loads; 2 pF on each output
-xcore d0 d1 d2 d3 d4 d5 d6 d7 clk calclk rst_n iref vref outpc outnc cal_done vdda vddd 0 rhoda_core
+xcore d0 d1 d2 d3 d4 d5 d6 d7 clk calclk rst_n 0 iref vref outpc outnc cal_done vdda vddd 0 rhoda_core
 vip outpc outp 0
 vin outnc outn 0
 xload outp outn 0 rhoda_load

@@ -139,6 +139,66 @@ clock gate. FORCE_FS falls two CLK cycles later, once the latches hold real code
 the output stays at full scale (OUTP at 250 mV, OUTN at 0 V) until CLK starts. A new reset
 forces all cells back to OUTP and calibrates again.
 
+2.4 Sleep mode
+--------------
+
+SLEEP powers the converter down between bursts and keeps its calibration. While SLEEP is high
+the bias, the current-cell array and the comparator's tail draw no current, the clock gate is
+closed and the calibration logic holds the trim code and CAL_DONE. IREF may stay on. Its 10 uA
+then flows through the input diode of the bias, so that its pin stays near its operating point,
+and it is not counted in the sleep current. When SLEEP falls, the full scale returns to its
+calibrated value without a new calibration. The modes are listed below.
+
+.. list-table:: Operating modes
+   :header-rows: 1
+   :widths: 18 30 20 32
+
+   * - Mode
+     - Entered by
+     - Supply current at tt
+     - Output
+   * - Calibrating
+     - RST_N rising, or SLEEP falling before CAL_DONE
+     - 1.25 mA
+     - Full scale on OUTP
+   * - Converting
+     - CAL_DONE, with CLK running
+     - 1.25 mA
+     - The sampled code
+   * - Sleep
+     - SLEEP high
+     - 24 nA (VDDA and VDDD)
+     - Both outputs at VSS
+
+SLEEP is asynchronous to both clocks and reaches the bias and the comparator directly, so the
+analog part powers down and up with the pin itself. The logic takes it as follows.
+
+- In the CLK domain SLEEP crosses two flops and closes the clock gate (CKEN low) two CLK
+  edges after it rises. The latches keep the code they hold and show it again at wake. CKEN
+  rises two CLK edges after SLEEP falls. FORCE_FS does not change.
+- After CAL_DONE, SLEEP changes nothing in the CALCLK domain, so the trim code and CAL_DONE
+  are held and no calibration follows the wake.
+- A SLEEP before CAL_DONE, however short, sets a flag in the CALCLK domain that restarts the
+  calibration from the start of its wait. The flag is released two CALCLK edges after SLEEP
+  falls, and CAL_DONE then rises 36 CALCLK cycles later, as after a reset. CALCLK must run for
+  the restart to be seen.
+- RST_N works in sleep as at any other time. If SLEEP is still high when RST_N rises, the
+  calibration waits at the start of its wait until SLEEP falls.
+
+The wake time is at most 582 ns over the three corners, and codes sampled before then are
+converted with a full scale that is still settling. The timing is sketched below (not to
+scale).
+
+.. code-block:: text
+
+   SLEEP     ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________
+   CLK       _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_ ... _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_
+   CKEN      ‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+                  |<- 2 CLK ->|                |<- 2 CLK ->|
+   I(OUTP)   ‾‾‾‾‾\___________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+                                             |<-- wake time -->|
+   CAL_DONE  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+
 3. Pins
 =======
 
@@ -170,6 +230,10 @@ inside ``rhoda_top``.
      - VDDD
      - Active-low reset, asserted asynchronously and released inside rhoda_cal after two
        CALCLK edges
+   * - SLEEP
+     - in
+     - VDDD
+     - Active-high power-down with the trim code held (section 2.4), asynchronous
    * - IREF
      - in
      - VDDA

@@ -634,6 +634,50 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
 11. Sleep mode
 ==============
 
+11.1 The operating point with SLEEP high did not converge
+   The first sleep bench took the transient's operating point with SLEEP high, as a long sleep
+   would leave the circuit. ngspice failed it at tt through gmin stepping, source stepping and
+   the transient operating point, with NaN on most nodes. In sleep VB2, GR and the gate nodes
+   of the cells hang on leakage alone. The bench now starts awake and goes to sleep in the
+   transient, and its sleep current is the supply current averaged over the last 100 ns of a
+   2 us sleep. A 50 us sleep gave 24 nA against 26 nA at tt, and the same wake time within
+   1 ns at tt and at slow_cold (schematic bias and comparator, drawn blocks extracted).
+
+11.2 With VN grounded, IREF's pin took 170 ns to return
+   The first power-down grounded VN and sank IREF to VSS straight from Y, so the pin fell to
+   one VGS, about 1 V below its operating point. At wake the 10 uA source recharged the pin's
+   1.7 pF before the follower could lift VN, and VN was back only some 180 ns after SLEEP fell
+   at fast_hot. Now Mrm is made a diode in sleep and keeps the pin and VN near their operating
+   point, and only the mirrors' gate line VNM is parted from VN and grounded. At wake VNM takes
+   its charge from the follower within about 40 ns.
+
+11.3 Wake took 850 to 944 ns, limited by VB1 and VCAS
+   With the reference kept up, the wake time after a 2 us sleep was 873 ns at tt, 848 ns at
+   slow_cold and 944 ns at fast_hot. VCAS slewed back from VDDA on its 9.8 uA into about
+   1.2 pF (220 ns at fast_hot), and VB1 came back from VSS with a time constant near 100 ns,
+   because its line carries the gates of all 255 M7u tiles (about 12 pF) against a diode of
+   120 uS. The output's last approach followed VB1. The VB1 reference (Mxb and Mmd) and the
+   VCAS branch (Mcl, Mct, Mcc) were doubled at the same current densities, so VB1, VCAS and Ib
+   are unchanged. The wake time fell to 518, 500 and 582 ns, and the start-up from the supply
+   ramp to 626, 702 and 642 ns (from 778, 794 and 784 ns). The two branches draw 29 uA more.
+
+11.4 The comparator's SR latch sat at its balanced point
+   At fast_hot the sleep bench read 395 uA in sleep, 348 uA of it from VDDA and 47 uA from
+   VDDD, and the excess vanished at wake. The operating point had put the comparator's NAND
+   latch at its balanced state (Q and QB both at 1.59 V), which draws current through the
+   latch and through both pull-downs of the down-shift, and the transient kept it there until
+   the wake upset it. A .nodeset was released by the operating point and did not hold. The
+   bench now sets the latch with .ic (Q low), as any earlier decision leaves it.
+
+11.5 The power-down devices sit in the bias
+   Every static current of the VDDA domain comes from a mirror on VNM or from VPU, so the
+   switches on VN, VNM, Y, Mf's drain, VPU, VB1 and VCAS stop the bias and the array together.
+   The array's current stops because VCAS goes to VDDA and turns every cascode off. That
+   pull-up sits in the bias beside the VCAS generator, so the drawn array keeps its tiles and
+   its pins. The comparator holds its own tail off by pulling VBPC to VDDA. The start-up
+   chain is opened and SU grounded, because with IREF switched off in sleep S would otherwise
+   rise and its kicks would draw current from VDDA.
+
 11.20 SLEEP became an inner net of the logic's subcircuit
    With SLEEP added to the module, ``make synth`` wrote the SPICE subcircuit without it. The
    converter ``rtl/v2spice.py`` takes the port order from a fixed list, and a port missing from

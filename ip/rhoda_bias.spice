@@ -1,7 +1,7 @@
 *==============================================================================
 * rhoda_bias.spice   Bias generator with 5-bit and half-step full-scale trim
 *==============================================================================
-.subckt rhoda_bias IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_H VB2 VB1 VCAS VBPC VDDA VDDD VSS
+.subckt rhoda_bias IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_H SLEEP VB2 VB1 VCAS VBPC VDDA VDDD VSS
 
 *---- reference ---------------------------------------------------------------
 * IREF enters at the legs' cascode gate and flows through Mrc into Mrm, whose gate VN is
@@ -10,7 +10,7 @@
 xmrc IREF IREF Y    VSS  sg13_hv_nmos w=0.5u l=1u   ng=1 m=21 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.48 uA each, the legs' cascode density
 xmrm Y    VN   VSS  VSS  sg13_hv_nmos w=0.5u l=8u   ng=1 m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ with Mrf 20.4 units: 0.49 uA a unit
 xmrf Y    VN   VSS  VSS  sg13_hv_nmos w=0.5u l=17.5u ng=1 m=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.46 of a unit: 1.000 mA at tt, code 16
-xmf  VDDA IREF VN   VSS  sg13_hv_nmos w=0.5u l=1u   ng=1 m=10 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4.9 uA at the Mrc density: Mrm sees VDS = VN
+xmf  FD   IREF VN   VSS  sg13_hv_nmos w=0.5u l=1u   ng=1 m=10 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4.9 uA at the Mrc density: Mrm sees VDS = VN
 xmfd VN   VN   VSS  VSS  sg13_hv_nmos w=0.5u l=8u   ng=1 m=10 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ Mf's load
 xcpi IREF VSS  cap_cmim w=22u l=22u                                                               $ 0.73 pF, 12 % peaking without the source's 1 pF
 
@@ -19,37 +19,37 @@ xcpi IREF VSS  cap_cmim w=22u l=22u                                             
 * trim step injects no charge into VN.
 * fixed 48 units
 xc48 D48 IREF M48 VSS sg13_hv_nmos w=0.5u l=1u  ng=1 m=48 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm48 M48 VN  VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=48 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit 0.49 uA, 0.98 uA/um, gm/ID 4.9
+xm48 M48 VNM VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=48 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unit 0.49 uA, 0.98 uA/um, gm/ID 4.9
 xg48 GR  VDDA D48 VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=48 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * TRIM0: 1 unit
 xc1 D1 IREF M1 VSS sg13_hv_nmos w=0.5u l=1u  ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1 M1 VN  VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm1 M1 VNM VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xg1 GR   T0H  D1 VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd1 VDDA T0L  D1 VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * TRIM1: 2 units
 xc2 D2 IREF M2 VSS sg13_hv_nmos w=0.5u l=1u  ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2 M2 VN  VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm2 M2 VNM VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xg2 GR   T1H  D2 VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd2 VDDA T1L  D2 VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * TRIM2: 4 units
 xc4 D4 IREF M4 VSS sg13_hv_nmos w=0.5u l=1u  ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm4 M4 VN  VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm4 M4 VNM VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xg4 GR   T2H  D4 VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd4 VDDA T2L  D4 VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * TRIM3: 8 units
 xc8 D8 IREF M8 VSS sg13_hv_nmos w=0.5u l=1u  ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm8 M8 VN  VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm8 M8 VNM VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xg8 GR   T3H  D8 VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd8 VDDA T3L  D8 VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * TRIM4: 16 units
 xc16 D16 IREF M16 VSS sg13_hv_nmos w=0.5u l=1u  ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm16 M16 VN  VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm16 M16 VNM VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xg16 GR   T4H  D16 VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd16 VDDA T4L  D16 VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * TRIM_H: half unit = two unit mirrors in series
 xch  DH   IREF MH1 VSS sg13_hv_nmos w=0.5u l=1u  ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmh1 MH1  VN  MH2 VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmh2 MH2  VN  VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmh1 MH1  VNM MH2 VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmh2 MH2  VNM VSS VSS sg13_hv_nmos w=0.5u l=8u  ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xgh  GR   THH  DH  VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdh  VDDA THL  DH  VSS sg13_hv_nmos w=1u  l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -68,21 +68,21 @@ xmpu VB2 VPU  VDDA VDDA sg13_hv_pmos w=2.5u  l=1u    ng=1 m=54  as=0.85p  ad=0.8
 
 *---- VB1 ---------------------------------------------------------------------
 * Ib and the pull-up are ratios of one PMOS reference, so M6r's share holds at every corner.
-xmxb VB1 VPU  VDDA VDDA sg13_hv_pmos w=2.5u  l=1u    ng=1 m=8   as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u  $ 19.6 uA
-xmd  VB1 VB1  VSS  VSS  sg13_hv_nmos w=0.87u l=9.3u  ng=1 m=55  as=0.296p ad=0.296p ps=2.42u  pd=2.42u  $ 55 M7u tiles: Ib 0.357 uA, VB1 settles in 55 ns
+xmxb VB1 VPU  VDDA VDDA sg13_hv_pmos w=2.5u  l=1u    ng=1 m=16  as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u  $ 39 uA
+xmd  VB1 VB1  VSS  VSS  sg13_hv_nmos w=0.87u l=9.3u  ng=1 m=110 as=0.296p ad=0.296p ps=2.42u  pd=2.42u  $ 110 M7u tiles: Ib 0.357 uA
 xmpr VPU VPU  VDDA VDDA sg13_hv_pmos w=2.5u  l=1u    ng=1 m=2   as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
-xmpl VPU VN   VSS  VSS  sg13_hv_nmos w=0.5u  l=8u    ng=1 m=10  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ 4.9 uA
+xmpl VPU VNM  VSS  VSS  sg13_hv_nmos w=0.5u  l=8u    ng=1 m=10  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ 4.9 uA
 
 *---- VCAS --------------------------------------------------------------------
 * The array's M1 drains sit at VDDA - VSG(Mct) ~ VDDA - 0.9 V.
-xmct CT   CT   VDDA VDDA sg13_hv_pmos w=5u   l=2u   ng=1 m=4  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u $ 0.5 uA/um: VSG 0.9 V
-xmcc VCAS VCAS CT   VDDA sg13_hv_pmos w=5u   l=0.5u ng=1 m=1  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u $ the M3u density
-xmcl VCAS VN   VSS  VSS  sg13_hv_nmos w=0.5u l=8u   ng=1 m=20 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ 9.8 uA
+xmct CT   CT   VDDA VDDA sg13_hv_pmos w=5u   l=2u   ng=1 m=8  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u $ 0.5 uA/um: VSG 0.9 V
+xmcc VCAS VCAS CT   VDDA sg13_hv_pmos w=5u   l=0.5u ng=1 m=2  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u $ the M3u density
+xmcl VCAS VNM  VSS  VSS  sg13_hv_nmos w=0.5u l=8u   ng=1 m=40 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ 19.6 uA
 
 *---- VBPC --------------------------------------------------------------------
 xmbp VBPC VBPC VDDA VDDA sg13_hv_pmos w=4u   l=1u   ng=1 m=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u $ comparator tail reference
 xcbp VBPC IREF DBP  VSS  sg13_hv_nmos w=0.5u l=1u   ng=1 m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbl DBP  VN   VSS  VSS  sg13_hv_nmos w=0.5u l=8u   ng=1 m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 9.8 uA
+xmbl DBP  VNM  VSS  VSS  sg13_hv_nmos w=0.5u l=8u   ng=1 m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 9.8 uA
 
 *---- decoupling --------------------------------------------------------------
 xcd2 VB2  VDDA cap_cmim w=30u l=30u $ 1.35 pF
@@ -97,7 +97,7 @@ xcd1 VB1  VSS  cap_cmim w=15u l=15u $ 0.34 pF
 * the VB1 kick draws more Ib than the partial Mpu supplies, VB2 and the gates collapse, and
 * the output takes over 1 us to recover. Once up, every kick device is off and only SU's
 * 1.5 uA pull-up keeps flowing, so a later loss of IREF re-arms S.
-xsu1 SU1  VSS  VDDA VDDA sg13_hv_pmos w=0.5u l=8u   ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 in series: 1.5 uA
+xsu1 SU1  VSS  SUT  VDDA sg13_hv_pmos w=0.5u l=8u   ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 4 in series: 1.5 uA
 xsu2 SU2  VSS  SU1  VDDA sg13_hv_pmos w=0.5u l=8u   ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsu3 SU3  VSS  SU2  VDDA sg13_hv_pmos w=0.5u l=8u   ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsu4 SU   VSS  SU3  VDDA sg13_hv_pmos w=0.5u l=8u   ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -114,6 +114,24 @@ xkup K    VPU  VDDA VDDA sg13_hv_pmos w=2.5u l=1u   ng=1 m=2 as=0.85p ad=0.85p p
 xck  K    VSS  cap_cmim w=5u l=5u
 xkb1 VB1  K    VDDA VDDA sg13_hv_pmos w=0.5u l=2u   ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 13 uA, two thirds of Ix
 xkb2 VB2  K    VDDA VDDA sg13_hv_pmos w=2u   l=1u   ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.1 mA, carries the Ib that the VB1 kick draws
+
+*---- sleep -------------------------------------------------------------------
+* SLH is high in sleep. Mf is cut and Mrm becomes a diode, so IREF keeps its pin and VN near
+* their operating point, while the mirrors' gate line VNM is parted from VN and grounded. At
+* wake VNM takes its charge from Mf in a few ns. The start-up flags are held off, since with
+* IREF lost in sleep they would fire the kicks. Each pull-up and pull-down only meets a line
+* whose own source is already off, so nothing fights in sleep.
+xlss SLEEP SLH SLL VDDA VDDD VSS rhoda_bias_ls
+xsmf FD   SLH  VDDA VDDA sg13_hv_pmos w=2u  l=0.4u  ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 4.9 uA at 20 mV
+xsy  Y    SLH  VN   VSS  sg13_hv_nmos w=2u  l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA at 30 mV
+xsvs VN   SLL  VNM  VSS  sg13_hv_nmos w=4u  l=0.45u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 kohm into the 2 pF line: 4 ns
+xsvn VNM  SLH  VSS  VSS  sg13_hv_nmos w=1u  l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ every mirror off
+xssu SUT  SLH  VDDA VDDA sg13_hv_pmos w=1u  l=0.4u  ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the 1.5 uA chain
+xssd SU   SLH  VSS  VSS  sg13_hv_nmos w=1u  l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ S low: no kick
+xsk  K    SLL  VDDA VDDA sg13_hv_pmos w=1u  l=0.4u  ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xspu VPU  SLL  VDDA VDDA sg13_hv_pmos w=1u  l=0.4u  ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Mpu, Mxb, Mkup off
+xsb1 VB1  SLH  VSS  VSS  sg13_hv_nmos w=1u  l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ every M7u off
+xsca VCAS SLL  VDDA VDDA sg13_hv_pmos w=2u  l=0.4u  ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ every cascode off: the array's current stops
 
 *---- trim bits VDDD -> VDDA --------------------------------------------------
 xls0 TRIM0  T0H T0L VDDA VDDD VSS rhoda_bias_ls

@@ -28,7 +28,7 @@ XP2 OUT  OUTB VDDA VDDA sg13_hv_pmos w=0.3u l=2u    ng=1 as=0.102p ad=0.102p ps=
 *==============================================================================
 * Comparator
 *==============================================================================
-.subckt rhoda_comp OUTP OUTN VREF CKC DONE VBPC CMP VDDA VDDD VSS
+.subckt rhoda_comp OUTP OUTN VREF CKC DONE SLEEP VBPC CMP VDDA VDDD VSS
 
 *---- clock and DONE in -------------------------------------------------------
 XUCK  CKC  CKH  CKHB VDDA VDDD VSS rhoda_comp_ups
@@ -49,6 +49,11 @@ XUDN  DONE DNH  DNHB VDDA VDDD VSS rhoda_comp_ups
 XIDN1 DNH  DN1  VDDA VSS rhoda_comp_invh wn=1u wp=2u
 XIDN2 DN1  ISO  VDDA VSS rhoda_comp_invh wn=1u wp=2u
 XIDN3 ISO  CON  VDDA VSS rhoda_comp_invh wn=1u wp=2u
+
+*---- sleep -------------------------------------------------------------------
+* VBPC goes to VDDA, so MT is off whatever the clock does. The bias's VBPC leg is off in sleep.
+XUSL  SLEEP SLH SLL VDDA VDDD VSS rhoda_comp_ups
+XSBP  VBPC  SLL VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 *==============================================================================
 * Input networks
