@@ -73,7 +73,7 @@ rt2 t2s t2 50
 rt3 t3s t3 50
 rt4 t4s t4 50
 rth ths th 50
-xbias iref t0 t1 t2 t3 t4 th vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
+xbias iref t0 t1 t2 t3 t4 th 0 vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
 
 *---- switch gates, through the latch driver's 2 kOhm / k ----------------------
 bp0  sp0s  0 v = gate(bonp(v(code), 1), alone(v(cell), 0), others(v(cell), 0))

@@ -206,7 +206,7 @@ rtb18 tb18s tb18 50
 *---- end of drive ----
 
 *---- circuit -----------------------------------------------------------------
-xbias iref trim0 trim1 trim2 trim3 trim4 trimh vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
+xbias iref trim0 trim1 trim2 trim3 trim4 trimh 0 vb2 vb1 vcas vbpc vdda vddd 0 rhoda_bias
 xclk clk cken force ckr frc frcb vdda vddd 0 rhoda_clkls
 xlat ckr frc frcb
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
@@ -216,7 +216,7 @@ xlat ckr frc frcb
 + vdda 0 rhoda_latches
 xarr sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 vb2 vb1 vcas outp outn vdda 0 rhoda_array
-xcmp outp outn vref ckc done vbpc cmp vdda vddd 0 rhoda_comp
+xcmp outp outn vref ckc done 0 vbpc cmp vdda vddd 0 rhoda_comp
 ccmp cmp 0 10f
 xload outp outn 0 rhoda_load
 cop outp 0 2p
