@@ -743,6 +743,15 @@ Start-up time and trim step settling
    all-ones, then steps the trim code (16 to 24, 24 to 16, 16 to 8 and the half step). Each
    figure is the time until the full-scale current stays within 0.1 % of its operating point.
 
+Sleep current and wake time
+   The ``sleep`` bench holds the bias, decoder, clock tree, latch row, array, comparator and
+   loads at trim code 16 with the comparator isolated, CLK stopped and the clock gate closed,
+   as the logic leaves them in sleep, and FORCE_FS high, so that every cell is on OUTP as with
+   a held code 255. SLEEP rises 20 ns into the run and falls 2 us later. The sleep current is
+   the sum of the VDDA and VDDD currents over the last 100 ns of the sleep, without IREF's
+   10 uA. The wake time runs from SLEEP's fall to the last exit of OUTP from a band of 0.1 %
+   about its value at the operating point before the sleep.
+
 SFDR
    SFDR is the ratio of the fundamental to the largest other spectral component from DC
    (excluded) to 50 MHz, in dBc, of the differential output for a coherent tone of 409/4096 x 100 MHz (about
