@@ -10,6 +10,8 @@
 .include ../ip/rhoda_comp.spice
 
 .param vdd=3.3 vddd=1.2
+.param decision_trial=1
+.csparam decision_trial={decision_trial}
 
 *---- supplies ----------------------------------------------------------------
 * The bias diode has its own VDDA (VDDB), so idle_ua holds the comparator alone.
@@ -145,39 +147,41 @@ if $ok > 0.5
   set offset = $&offset
   set trip = $&trip
 
-  * decision time at 1 mV overdrive
-  * trip + 1 mV from 200 ns (CMP rises at 250 ns), trip - 1 mV from 300 ns (falls at 350 ns)
-  let va = $trip - 1m
-  let vb = $trip + 1m
-  set va = $&va
-  set vb = $&vb
-  alter @vop[pulse] = [ $va $vb 200n 200p 200p 99.8n 400n ]
-  destroy all
-  tran 0.1n 400n 0 1n
-  * a failed measurement keeps its -1 here and is reported as 999 ns, never as an old value
-  let tck1 = -1
-  let tcm1 = -1
-  let tck2 = -1
-  let tcm2 = -1
-  meas tran tck1 when v(ckc)=$vd/2 rise=3
-  meas tran tcm1 when v(cmp)=$vd/2 rise=1 from=250n
-  meas tran tck2 when v(ckc)=$vd/2 rise=4
-  meas tran tcm2 when v(cmp)=$vd/2 fall=1 from=350n
-  let dec1 = (tcm1 - tck1) * 1e9
-  let dec2 = (tcm2 - tck2) * 1e9
-  if tcm1 < 0
-    let dec1 = 999
+  * decision time at 1 mV overdrive (decision_trial = 0 leaves it out)
+  if decision_trial > 0.5
+    * trip + 1 mV from 200 ns (CMP rises at 250 ns), trip - 1 mV from 300 ns (falls at 350 ns)
+    let va = $trip - 1m
+    let vb = $trip + 1m
+    set va = $&va
+    set vb = $&vb
+    alter @vop[pulse] = [ $va $vb 200n 200p 200p 99.8n 400n ]
+    destroy all
+    tran 0.1n 400n 0 1n
+    * a failed measurement keeps its -1 here and is reported as 999 ns, never as an old value
+    let tck1 = -1
+    let tcm1 = -1
+    let tck2 = -1
+    let tcm2 = -1
+    meas tran tck1 when v(ckc)=$vd/2 rise=3
+    meas tran tcm1 when v(cmp)=$vd/2 rise=1 from=250n
+    meas tran tck2 when v(ckc)=$vd/2 rise=4
+    meas tran tcm2 when v(cmp)=$vd/2 fall=1 from=350n
+    let dec1 = (tcm1 - tck1) * 1e9
+    let dec2 = (tcm2 - tck2) * 1e9
+    if tcm1 < 0
+      let dec1 = 999
+    end
+    if tcm2 < 0
+      let dec2 = 999
+    end
+    let dec = dec1
+    if dec2 > dec1
+      let dec = dec2
+    end
+    echo "decision_rise_ns = $&dec1"
+    echo "decision_fall_ns = $&dec2"
+    echo "decision_ns = $&dec"
   end
-  if tcm2 < 0
-    let dec2 = 999
-  end
-  let dec = dec1
-  if dec2 > dec1
-    let dec = dec2
-  end
-  echo "decision_rise_ns = $&dec1"
-  echo "decision_fall_ns = $&dec2"
-  echo "decision_ns = $&dec"
 end
 if $tfail > 0.5
   echo "comp_offset: a transient stopped short: no offset figure"

@@ -16,8 +16,9 @@
 
 *---- parameters, set by runs/run_deck.py -------------------------------------
 .param vdd=3.3 vddd=1.2
-* SLEEP high from t_sleep for t_nap
-.param t_sleep=4.6u t_nap=2u
+* SLEEP high from t_sleep for t_nap; CLK and D held low while it is high (clk_still = 1) or
+* running on (0)
+.param t_sleep=4.6u t_nap=2u clk_still=1
 .param t_stop=8u tmax=2n
 
 .options klu reltol=1e-3 abstol=1e-9 vntol=1e-4 rshunt=1e12
@@ -34,7 +35,11 @@ vvref vrefs 0 0.25
 rvref vrefs vref 50
 
 *---- clocks, reset, sleep -----------------------------------------------------
-vclk clks 0 pulse(0 {vddd} 3352.5n 0.2n 0.2n 4.8n 10n)
+vclk clkfree 0 pulse(0 {vddd} 3352.5n 0.2n 0.2n 4.8n 10n)
+vrun run 0 pwl(0 1 {t_sleep - 10n} 1 {t_sleep - 9.9n} {1 - clk_still} {t_sleep + t_nap - 10n} {1 - clk_still}
++ {t_sleep + t_nap - 9.9n} 1)
+rrun run 0 1meg
+bclk clks 0 v = v(clkfree) * v(run)
 rclk clks clk 50
 vcal calclks 0 pulse(0 {vddd} 200n 0.2n 0.2n 49.8n 100n)
 rcal calclks calclk 50
@@ -45,11 +50,16 @@ rslp slps sleep 50
 
 *---- data: a ramp of 32 codes in steps of 8, one code a CLK period ------------
 * D changes on falling CLK edges; D0 to D2 stay low.
-vd3 d3s 0 pulse(0 {vddd} 3357.5n 0.2n 0.2n 9.8n 20n)
-vd4 d4s 0 pulse(0 {vddd} 3367.5n 0.2n 0.2n 19.8n 40n)
-vd5 d5s 0 pulse(0 {vddd} 3387.5n 0.2n 0.2n 39.8n 80n)
-vd6 d6s 0 pulse(0 {vddd} 3427.5n 0.2n 0.2n 79.8n 160n)
-vd7 d7s 0 pulse(0 {vddd} 3507.5n 0.2n 0.2n 159.8n 320n)
+vd3 d3f 0 pulse(0 {vddd} 3357.5n 0.2n 0.2n 9.8n 20n)
+bd3 d3s 0 v = v(d3f) * v(run)
+vd4 d4f 0 pulse(0 {vddd} 3367.5n 0.2n 0.2n 19.8n 40n)
+bd4 d4s 0 v = v(d4f) * v(run)
+vd5 d5f 0 pulse(0 {vddd} 3387.5n 0.2n 0.2n 39.8n 80n)
+bd5 d5s 0 v = v(d5f) * v(run)
+vd6 d6f 0 pulse(0 {vddd} 3427.5n 0.2n 0.2n 79.8n 160n)
+bd6 d6s 0 v = v(d6f) * v(run)
+vd7 d7f 0 pulse(0 {vddd} 3507.5n 0.2n 0.2n 159.8n 320n)
+bd7 d7s 0 v = v(d7f) * v(run)
 rd3 d3s d3 50
 rd4 d4s d4 50
 rd5 d5s d5 50
@@ -116,20 +126,19 @@ let on_current_ma = -(ia_on + id_on) * 1e3
 let sleep_current_ua = -(ia_sl + id_sl) * 1e6
 
 *---- the ramp before the sleep and after the wake ----------------------------
-* Top of the ramp (code 248), 2 ns before the sample edge, one period before sleep and the
-* same phase of the ramp after the wake.
 let vd = v(outp) - v(outn)
-let t1 = t_sleep - 320n * floor((t_sleep - 3.5u) / 320n) - 320n + 311.5n
-meas tran top_before find vd at=$&t1
+* one period of the ramp before the sleep and whole periods later, 1 ns before a CLK edge
+let t1 = 3351.5n + 10n * floor((t_sleep - 330n - 3352.5n) / 10n)
+meas tran lvb find vd at=$&t1
 let k = 1
-let top_after = 0
+let lva = 0
 let t2 = t1
 while t2 < t_wake + 1u
   let t2 = t1 + 320n * k
   let k = k + 1
 end
-meas tran top_after find vd at=$&t2
-let top_change_pct = (top_after / top_before - 1) * 100
+meas tran lva find vd at=$&t2
+let level_change_lsb = (lva - lvb) / (0.5 / 255)
 
 echo "cal_done_ns = $&t_done"
 echo "trim_before = $&trim_before"
@@ -137,9 +146,9 @@ echo "trim_after = $&trim_after"
 echo "cal_done_held = $&cal_done_held"
 echo "on_current_ma = $&on_current_ma"
 echo "sleep_current_ua = $&sleep_current_ua"
-echo "top_before_v = $&top_before"
-echo "top_after_v = $&top_after"
-echo "top_change_pct = $&top_change_pct"
+echo "level_before_v = $&lvb"
+echo "level_after_v = $&lva"
+echo "level_change_lsb = $&level_change_lsb"
 linearize outp outn sleep cal_done xcore.cken i(vdda) i(vddd)
 wrdata record_sleep.txt v(outp) v(outn) v(sleep) v(cal_done) v(xcore.cken) i(vdda) i(vddd)
 .endc

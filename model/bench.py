@@ -38,25 +38,35 @@ SAMPLES = 4096
 INCLUDE = re.compile(r"^\s*\.(lib|include)\b", re.I)
 
 
-def deck(source, header, netlist):
-    """A deck with its own models and cells dropped and the corner's header and netlist in."""
+def deck(source, header, netlist, params=None):
+    """A deck with its own models and cells dropped, the corner's header and netlist in, and
+    each of `params` set in place of the deck's own `.param NAME=VALUE` line."""
     lines = [line for line in Path(source).read_text().splitlines() if not INCLUDE.match(line)]
+    for name, value in (params or {}).items():
+        own = re.compile(rf"^\.param\s+{name}\s*=\s*\S+\s*$", re.I)
+        found = [k for k, line in enumerate(lines) if own.match(line)]
+        if len(found) != 1:
+            raise MeasureError(f"{source} has {len(found)} lines .param {name}=..., expected one")
+        lines[found[0]] = f".param {name}={value}"
     return "\n".join(lines[:1] + [f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
 def ngspice(name, text, folder):
+    # ngspice's notes go to stderr and could land inside a printed line, so the two streams
+    # are kept in files of their own and only the printed lines are parsed
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=err)
     output = (folder / f"{name}.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted", output,
+    both = output + (folder / f"{name}.err").read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted", both,
                                            re.I | re.M):
-        raise MeasureError(f"ngspice failed on {name}.sp (exit {result.returncode}); see {name}.log")
+        raise MeasureError(f"ngspice failed on {name}.sp (exit {result.returncode}); "
+                           f"see {name}.log and {name}.err")
     # a failed operating point falls back to a transient one, which can land the bias in its
     # zero-current state and still give numbers
-    if "source stepping failed" in output:
-        raise MeasureError(f"an operating point of {name}.sp did not converge; see {name}.log")
+    if "source stepping failed" in both:
+        raise MeasureError(f"an operating point of {name}.sp did not converge; see {name}.err")
     return output
 
 
@@ -82,7 +92,9 @@ def main():
 def run(folder, header, netlist):
     log = ngspice("characterise", deck(ROOT / "model/characterise.sp", header, netlist), folder)
     ngspice("switching", deck(ROOT / "model/switching.sp", header, netlist), folder)
-    comparator = ngspice("comp_offset", deck(ROOT / "benches/comp_offset.sp", header, netlist), folder)
+    # the offset is all the replay needs: the decision-time trial is left out
+    comparator = ngspice("comp_offset", deck(ROOT / "benches/comp_offset.sp", header, netlist,
+                                             {"decision_trial": 0}), folder)
 
     #---- block data
     sweep = measure.read_table(folder / "cells_p.txt", ["v(cell)", "v(outp)", "i(vsp)"])

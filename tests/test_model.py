@@ -220,3 +220,15 @@ def test_garbled_and_missing_files(tmp_path):
         measure.tagged_points("trim_point 0 1e-3\ntrim_point 1 x\n", "trim_point", 2)
     with pytest.raises(MeasureError):
         measure.tagged_points("trim_point 0 1e-3\n", "trim_point", 8)
+
+
+#---- bench decks -----------------------------------------------------------------
+def test_deck_sets_a_param_in_place_and_refuses_a_missing_one(tmp_path):
+    from model import bench
+    source = tmp_path / "a.sp"
+    source.write_text("* title\n.lib x.lib tt\n.param decision_trial=1\nr1 a 0 1k\n")
+    text = bench.deck(source, "h.spice", "n.spice", {"decision_trial": 0})
+    assert text.splitlines() == ["* title", ".include h.spice", ".include n.spice",
+                                 ".param decision_trial=0", "r1 a 0 1k"]
+    with pytest.raises(measure.MeasureError):
+        bench.deck(source, "h.spice", "n.spice", {"other": 0})

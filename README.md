@@ -233,7 +233,8 @@ On a fresh machine:
   prints the pending list.
 - `make records` makes the recorded runs of `runs/` (whole circuit with CLK held low, CLK
   parked high, supplies ramping, IREF late, calibration at one temperature end and conversion
-  at the other, and the device-stress checks at fast_hot); each also has its own target
+  at the other, the device-stress checks at fast_hot, and calibration, conversion, sleep and
+  wake with the drawn blocks extracted); each also has its own target
   (`make record-ramp` and so on). `make crossings` runs each block's shortest bench at the
   crossings of the ranges. Neither is part of CI.
 - `make layout` draws the array, the latch row and the loads (`build/layout/*.gds`, never
@@ -275,5 +276,5 @@ On a fresh machine:
 | `sizing/` | gm/ID sweep script and its generated tables |
 | `signoff/` | `rhoda.toml` (benches, cells, own rows, planted faults), `rhoda_array.toml`, `rhoda_latches.toml` and `rhoda_load.toml` (the drawn blocks), the locked limits, `pending` |
 | `model/` | the behavioural model, its command bench, its characterisation and switching decks, the I/Q gain match, its plots |
-| `tests/` | pytest tests of `rhoda/`, `model/`, the LEF writer, the reset test and the crossing check; `tests/faults/` planted faults (patches), `tests/cases/` the tests' own inputs |
+| `tests/` | pytest tests of `rhoda/` (the sleep run's plot among them), `model/`, the LEF writer, the reset test and the crossing check; `tests/faults/` planted faults (patches), `tests/cases/` the tests' own inputs |
 | `doc/` | datasheet, design review, design notes, block interfaces, plots |
