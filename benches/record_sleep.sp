@@ -36,8 +36,8 @@ rvref vrefs vref 50
 
 *---- clocks, reset, sleep -----------------------------------------------------
 vclk clkfree 0 pulse(0 {vddd} 3352.5n 0.2n 0.2n 4.8n 10n)
-vrun run 0 pwl(0 1 {t_sleep - 10n} 1 {t_sleep - 9.9n} {1 - clk_still} {t_sleep + t_nap - 10n} {1 - clk_still}
-+ {t_sleep + t_nap - 9.9n} 1)
+vrun run 0 pwl(0 1 {t_sleep - 10n} 1 {t_sleep - 9.9n} {1 - clk_still} {t_sleep + t_nap} {1 - clk_still}
++ {t_sleep + t_nap + 0.1n} 1)
 rrun run 0 1meg
 bclk clks 0 v = v(clkfree) * v(run)
 rclk clks clk 50
