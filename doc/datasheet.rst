@@ -55,7 +55,7 @@ because each gate line carries about 14 units' worth of fixed wire, and dummy in
 QB at 17 unit loads. Each drawn block is handed over with a LEF view written from its layout
 (its size, every pin on its own net's metal and all other metal as obstruction). The other
 blocks are schematics, simulated with junction areas and estimated wire loads. The calibration
-logic is synthesised to 115 sg13g2_stdcell cells and simulated as transistors. The kit's stock
+logic is synthesised to 139 sg13g2_stdcell cells and simulated as transistors. The kit's stock
 OpenROAD flow places and routes it with no violation and positive slack at the slow and fast
 Liberty corners, but that layout is not part of the IP's drawing.
 
@@ -149,26 +149,33 @@ then flows through the input diode of the bias, so that its pin stays near its o
 and it is not counted in the sleep current. When SLEEP falls, the full scale returns to its
 calibrated value without a new calibration. The modes are listed below.
 
-.. list-table:: Operating modes
+.. list-table:: Operating modes (tt)
    :header-rows: 1
-   :widths: 18 30 20 32
+   :widths: 16 30 24 30
 
    * - Mode
      - Entered by
-     - Supply current at tt
+     - Supplies (VDDA and VDDD)
      - Output
    * - Calibrating
      - RST_N rising, or SLEEP falling before CAL_DONE
-     - 1.25 mA
+     - 1.25 mA, CLK still
      - Full scale on OUTP
    * - Converting
      - CAL_DONE, with CLK running
-     - 1.25 mA
+     - 7.68 mW at 100 MS/s
      - The sampled code
    * - Sleep
      - SLEEP high
-     - 24 nA (VDDA and VDDD)
+     - 26 nA, CLK and D still
      - Both outputs at VSS
+
+The sleep current is 13 nA at slow_cold and 2.7 uA at fast_hot (125 C), most of it leakage
+of the logic on VDDD there. It holds with CLK and D still. Inputs that keep running still
+switch the logic behind them: in a recorded run with CLK at 100 MHz and a ramp on D through
+the sleep, VDDA drew 22 uA and VDDD 22 uA (not split by block). IREF may be switched off in
+sleep, but it must be back before SLEEP falls, since the wake time is counted from SLEEP's fall
+with IREF present.
 
 SLEEP is asynchronous to both clocks and reaches the bias and the comparator directly, so the
 analog part powers down and up with the pin itself. The logic takes it as follows.
@@ -185,8 +192,12 @@ analog part powers down and up with the pin itself. The logic takes it as follow
 - RST_N works in sleep as at any other time. If SLEEP is still high when RST_N rises, the
   calibration waits at the start of its wait until SLEEP falls.
 
-The wake time is at most 582 ns over the three corners, and codes sampled before then are
-converted with a full scale that is still settling. The timing is sketched below (not to
+The behavioural model holds no leakage and no time constant of the bias, so it gives no sleep
+current or wake time. What it states of the mode is that the trim code is held, so the full
+scale after a wake is the one of its calibration replay on each seed (row fs_error_replay).
+
+The wake time is 516 ns at tt and at most 581 ns over the three corners (bench ``sleep``), and
+codes sampled before then are converted with a full scale that is still settling. The timing is sketched below (not to
 scale).
 
 .. code-block:: text
@@ -363,7 +374,7 @@ fixed seeds at each corner.
 5. Specifications
 =================
 
-The table gives the figures of the CI run of commit 1603fe3 (2026-12-24). Typ is the
+The table gives the figures of the CI run of commit a0215c1 (2026-12-24). Typ is the
 figure at tt. Min and max are the extremes over the three corners and, where mismatch applies,
 over the 10 seeds at each corner. A row run at fewer corners names them in its conditions.
 Limits are the specification's, except those marked as a project row (a row that the project
@@ -378,7 +389,7 @@ comparator in the same run. The CLK edge to switch gate delay misses its 2.0 ns 
 slow_cold with the drawn latch row, while the settling row it serves is met (design review
 R20).
 
-.. list-table:: Specifications (CI of 1603fe3, signoff run)
+.. list-table:: Specifications (CI of a0215c1, signoff run)
    :header-rows: 1
    :widths: 20 22 8 10 8 7 10 15
 
@@ -432,33 +443,33 @@ R20).
      - top, transistors
    * - Settled code error
      - Code sequence at 100 MS/s, end-point line
-     - 0.0019
-     - 0.0019
-     - 0.0060
+     - 0.0024
+     - 0.0024
+     - 0.0058
      - LSB
      - 0.5 max
      - top, transistors
    * - Power
      - tt only, VDDA and VDDD, converting at 100 MS/s
      -
-     - 7.58
+     - 7.68
      -
      - mW
      - 9 max
      - top, transistors
    * - DNL, largest magnitude
      - 10 seeds a corner
-     - 0.046
-     - 0.049 to 0.126
-     - 0.132
+     - 0.051
+     - 0.055 to 0.106
+     - 0.116
      - LSB
      - 0.6 max
      - linearity, extracted
    * - INL, largest magnitude
      - 10 seeds a corner, end-point line
-     - 0.059
-     - 0.069 to 0.160
-     - 0.174
+     - 0.069
+     - 0.073 to 0.203
+     - 0.206
      - LSB
      - 1.0 max (stretch 0.5)
      - linearity, extracted
@@ -504,9 +515,9 @@ R20).
      - dynamic, extracted
    * - Comparator offset
      - 10 seeds a corner, input networks and kickback included
-     - -0.53
-     - -0.41 to 0.88
-     - 1.08
+     - -1.15
+     - -0.80 to 1.70
+     - 2.17
      - mV
      - -4 to 4
      - comp_offset, schematic
@@ -520,9 +531,9 @@ R20).
      - bias_trim, extracted
    * - Start-up time
      - Supplies and IREF ramping from 0 V in 100 ns, to 0.1 %
-     - 778
-     - 778
-     - 794
+     - 626
+     - 626
+     - 702
      - ns
      - 900 max, project row
      - startup, extracted
@@ -534,12 +545,28 @@ R20).
      - ns
      - 250 max, project row
      - startup, extracted
+   * - Sleep current
+     - VDDA and VDDD after 2 us of sleep, CLK and D still, IREF not counted
+     - 0.013
+     - 0.026
+     - 2.66
+     - uA
+     - 1 max at tt, project row
+     - sleep, extracted
+   * - Wake time
+     - From SLEEP falling to the full scale within 0.1 %, no new calibration
+     - 499
+     - 516
+     - 581
+     - ns
+     - 1000 max, project row
+     - sleep, extracted
 
    * - SFDR
      - 409/4096 x 100 MHz, 4096 samples, 5 seeds
-     - 69.17
-     - 69.20
-     - 69.20
+     - 64.13
+     - 64.79 to 69.26
+     - 69.26
      - dBc
      - 48 min (stretch 56)
      - model
@@ -569,9 +596,9 @@ R20).
      - model against extracted
    * - Full-scale error, calibration replayed
      - Worse side, each seed's offset, cells and loads, 5 seeds
-     - -0.78
+     - -1.09
      -
-     - +0.74
+     - +0.28
      - %
      - ±3, project row
      - model
@@ -601,9 +628,9 @@ R20).
      - model
    * - Load match
      - abs R(OUTP)/R(OUTN) - 1, 5 seeds at tt
-     - 0.009
+     - 0.042
      -
-     - 0.113
+     - 0.147
      - %
      - 0.3 max, project row
      - model
@@ -633,7 +660,7 @@ R20).
      - cal_flow
    * - Logic setup slack
      - Slow and fast Liberty corners, 5 % derate
-     - 7.085
+     - 6.974
      -
      -
      - ns
@@ -641,17 +668,17 @@ R20).
      - cal_flow
    * - Logic hold slack
      - Slow and fast Liberty corners, 5 % derate
-     - 0.116
+     - 0.113
      -
      -
      - ns
      - 0 min
      - cal_flow
 
-The same CI run passed the self-checking bench of the calibration logic (165 cases, RTL in
-Icarus), and the six planted faults of its four sign-off configurations were caught. The
-crossings and the whole-circuit runs with other passives below were made before the latch row
-and the loads were drawn. Outside
+The same CI run passed the self-checking bench of the calibration logic (192 cases, the SLEEP
+cases among them, RTL in Icarus), and the seven planted faults of its four sign-off
+configurations were caught. The crossings and the whole-circuit runs with other passives below
+were made before the latch row and the loads were drawn and before the sleep mode. Outside
 CI, the shortest bench of each block was run once at the crossings of the ranges, on schematic
 netlists (the record "The crossings of the specification's ranges"). The worst figures there
 are a settling time of 5.60 ns, a CLK to switch gate delay of 2.30 ns and a start-up time of
@@ -825,7 +852,7 @@ Figure 1 shows INL and DNL against code for the 10 mismatch seeds at tt.
    :width: 600
 
    Figure 1. INL and DNL at tt, 10 seeds, with the limits dotted. Extracted array and loads with
-   the bias as schematic, from the ``linearity`` runs of the CI of 1603fe3. Drawn by
+   the bias as schematic, from the ``linearity`` runs of the CI of a0215c1. Drawn by
    ``python3 -m rhoda.plot_linearity`` from those run folders.
 
 Figure 2 shows the full-scale step at slow_cold that sets the settling time.
@@ -836,7 +863,7 @@ Figure 2 shows the full-scale step at slow_cold that sets the settling time.
    Figure 2. Code 0 to 255 at slow_cold, with the trim code held at 16 (so one LSB is
    2.13 mV), and the error against the final value with the 0.5 LSB band. Extracted array, latch
    row and loads, other blocks as schematics, from the ``dynamic`` run at slow_cold of the CI of
-   1603fe3. The run gave 5.96 ns. Drawn by
+   a0215c1. The run gave 5.96 ns. Drawn by
    ``python3 -m rhoda.plot_dynamic``.
 
 Figure 3 shows the whole circuit through reset, calibration and the code sequence at tt.
@@ -847,7 +874,7 @@ Figure 3 shows the whole circuit through reset, calibration and the code sequenc
    Figure 3. OUTP and OUTN, the trim code and CAL_DONE through calibration, then the
    differential output of the code sequence at 100 MS/s. Transistors, whole circuit (extracted
    array, latch row and loads, other blocks as schematics, the calibration logic as synthesised
-   cells), from the ``top`` run at tt of the CI of 1603fe3. Drawn by ``python3 -m rhoda.plot_top``.
+   cells), from the ``top`` run at tt of the CI of a0215c1. Drawn by ``python3 -m rhoda.plot_top``.
 
 Figure 4 shows the drawn current-cell array.
 
@@ -867,7 +894,7 @@ the transistors on the same seed.
 
    Figure 5. Model spectrum at tt, seed 1, over 4096 samples. The largest spurs are the
    record's quantisation (69.2 dBc for ideal codes), and the harmonics from mismatch and
-   switching lie below them. From the ``model`` run at tt, seed 1, of the CI of 1603fe3, drawn by
+   switching lie below them. From the ``model`` run at tt, seed 1, of the CI of a0215c1, drawn by
    ``make model-plots``.
 
 .. figure:: img/model_inl_tt.png

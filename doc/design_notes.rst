@@ -697,7 +697,16 @@ switch-gate edges must stay within 100 ps at tt and slow_cold (design review R7)
    to stderr, landed inside the printed line in the shared log. The model's wrapper now keeps
    stderr in a file of its own (``NAME.err``) and parses the printed lines only, while the
    error checks read both.
- of the logic's subcircuit
+
+11.8 The recorded run's sleep current included the clock's restart
+   The first recorded run with CLK and D held in sleep (make record-sleep) printed 170 uA of
+   sleep current. CLK and D started again 10 ns before SLEEP fell, inside the 100 ns window
+   that the deck averages, and the first data edges switched every latch's input stage on VDDA
+   (about 1 mA for some nanoseconds). Over the quiet part of the window the run drew 17 nA on
+   VDDA and 35 nA on VDDD, the whole circuit with the calibration logic. CLK and D now start
+   again with SLEEP's fall, and the run was made again.
+
+11.20 SLEEP became an inner net of the logic's subcircuit
    With SLEEP added to the module, ``make synth`` wrote the SPICE subcircuit without it. The
    converter ``rtl/v2spice.py`` takes the port order from a fixed list, and a port missing from
    the list became the inner net ``nsleep``, which would have left the sleep flag and the CLK

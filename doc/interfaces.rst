@@ -23,9 +23,11 @@ Each leaf block's subcircuit line is given with a note on the ports that are not
    calibration, and CAL_DONE rises at CALCLK edge 36 counted from the first edge that finds
    SLEEP low, as it does from the release of RST_N.
 
-``rhoda_bias IREF TRIM0 .. TRIM4 TRIM_H VB2 VB1 VCAS VBPC VDDA VDDD VSS``
+``rhoda_bias IREF TRIM0 .. TRIM4 TRIM_H SLEEP VB2 VB1 VCAS VBPC VDDA VDDD VSS``
    Trim code c sets the full scale to (48 + c)/64 of nominal, code 16 being 1.0 mA; TRIM_H adds
    half a step. VBPC is the gate of a 10 uA diode PMOS W=4u L=1u for the comparator's tail.
+   SLEEP high (VDDD level) stops every mirror and holds VB1 at VSS and VPU, VCAS at VDDA, so
+   the array's cascodes are off. IREF then flows through the input diode to VSS.
 
 ``rhoda_decoder D0 .. D7 T0 .. T18 TB0 .. TB18 VDDD VSS``
    Ti = 1 steers cell i to OUTP, and TBi is its complement. All 19 outputs pass six gates. Each
@@ -48,9 +50,10 @@ Each leaf block's subcircuit line is given with a note on the ports that are not
    VB2 feeds the sources of the compensation diodes, VB1 the gates of the Ib sinks and VCAS
    the cascodes.
 
-``rhoda_comp OUTP OUTN VREF CKC DONE VBPC CMP VDDA VDDD VSS``
+``rhoda_comp OUTP OUTN VREF CKC DONE SLEEP VBPC CMP VDDA VDDD VSS``
    CMP = 1 when OUTP > VREF at the last evaluation, held until the next one. DONE high opens
-   the isolation switch on OUTP and its dummy on OUTN.
+   the isolation switch on OUTP and its dummy on OUTN. SLEEP high pulls VBPC to VDDA, so the
+   tail is off whatever CKC does.
 
 ``rhoda_load OUTP OUTN VSS``
    Two loads of 250 ohm to VSS, each a string of four rppd segments drawn interleaved with

@@ -22,7 +22,10 @@ ngspice runs at each corner and seed, and each cell's switching delay and error 
 single cells switched through the clock tree, the latches and the drivers. It gives SFDR, its
 INL against the transistors of the same run and a replay of the calibration. A tone bench runs
 the whole signal path at transistor level with a coherent 128-sample record, and the model's
-prediction of that record is held to it by a row. What is not met stands in `signoff/pending`.
+prediction of that record is held to it by a row. A SLEEP input powers the bias, the array and
+the comparator down between bursts with the trim code held (26 nA at tt) and brings the full
+scale back within 0.1 % in at most 581 ns, with no new calibration. What is not met stands in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -56,12 +59,15 @@ and the ports of the leaf blocks in `doc/interfaces.rst`. The design review is
 
 ## Results
 
-Every figure below comes from one run: the CI of commit 1603fe3 on 2026-12-24 (`.ci/run` in a
+Every figure below comes from one run: the CI of commit a0215c1 on 2026-12-24 (`.ci/run` in a
 fresh clone with an empty HOME on this machine, 8 cores; `signoff run` on
 `signoff/rhoda.toml`, `rhoda_array.toml`, `rhoda_latches.toml` and `rhoda_load.toml`). All four
-configurations gave SIGNOFF PASS, 26 of 26 rows of the first. That run took 46 min 2 s of wall
-time and 144 CPU-minutes of all its processes (user time, ngspice the most of it), over the
-112 CPU-minutes of the run before the tone bench and the 90 aimed at (pending row `ci_time`).
+configurations gave SIGNOFF PASS, 28 of 28 rows of the first. That run took 45 min 57 s of wall
+time and 143 CPU-minutes of all its processes (user time, ngspice the most of it), against 149
+for the CI before the sleep mode, over the 112 CPU-minutes of the run before the tone bench
+and the 90 aimed at (pending row `ci_time`). The comparator's and the bias's new devices
+changed the order of the mismatch draws, so every seed drew new values against the earlier
+runs (design note 11.6).
 The current-cell array, the latch row and the loads are the drawn and extracted ones (Magic,
 capacitance only, parallel devices merged) in every bench that holds them; the other blocks are
 schematics with junction areas and estimated wire loads, and the calibration logic runs as
@@ -77,28 +83,30 @@ rows name tt and slow_cold only, and the tone rows tt only.
 | Full-scale current after calibration (reported) | 1.000 mA | 0.921 mA | 1.093 mA | top |
 | Calibration clocks from reset release (≤ 48) | 36 | 36 | 36 | top |
 | Trim code left by calibration (1 .. 30) | 16 | 11 | 22 | top |
-| Power, both supplies, converting at 100 MS/s (≤ 9 mW at tt) | 7.58 mW | — | — | top |
-| Worst settled code error, end-point line (≤ 0.5 LSB) | 0.0019 LSB | 0.0060 LSB | 0.0026 LSB | top |
-| Comparator offset (±4 mV) | -0.41 mV .. 0.88 mV | -0.53 mV .. 0.76 mV | -0.33 mV .. 1.08 mV | comp_offset |
-| Largest abs DNL (≤ 0.6 LSB) | 0.049 .. 0.126 | 0.052 .. 0.132 | 0.046 .. 0.116 | linearity |
-| Largest abs INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.069 .. 0.160 | 0.075 .. 0.174 | 0.059 .. 0.146 | linearity |
+| Power, both supplies, converting at 100 MS/s (≤ 9 mW at tt) | 7.68 mW | — | — | top |
+| Worst settled code error, end-point line (≤ 0.5 LSB) | 0.0024 LSB | 0.0058 LSB | 0.0028 LSB | top |
+| Comparator offset (±4 mV) | -0.80 mV .. 1.70 mV | -0.64 mV .. 1.46 mV | -1.15 mV .. 2.17 mV | comp_offset |
+| Largest abs DNL (≤ 0.6 LSB) | 0.055 .. 0.106 | 0.057 .. 0.116 | 0.051 .. 0.094 | linearity |
+| Largest abs INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.073 .. 0.203 | 0.079 .. 0.206 | 0.069 .. 0.196 | linearity |
 | Settling 0 → 255 to 0.5 LSB (≤ 8 ns at slow_cold) | — | 5.96 ns | — | dynamic |
 | Glitch 127 → 128 (≤ 10 pV·s at tt) | 1.53 pV·s | — | — | dynamic |
 | Largest excursion with the code held (own row, R13, ≤ 0.1 LSB) | 0.020 LSB | 0.015 LSB | — | dynamic |
 | Every trim code within 1 % of (48 + c)/64 (own row, R1) | 0.21 % | 0.17 % | 0.26 % | bias_trim |
-| Start-up from supplies and IREF ramping, to 0.1 % (own row, R11, ≤ 900 ns) | 778 ns | 794 ns | 784 ns | startup |
+| Start-up from supplies and IREF ramping, to 0.1 % (own row, R11, ≤ 900 ns) | 626 ns | 702 ns | 642 ns | startup |
 | Trim step settling to 0.1 % (own row, R18, ≤ 250 ns) | 171 ns | 142 ns | 218 ns | startup |
-| Calibration logic bench (0 failures) | 0 of 165 cases | — | — | cal_rtl (RTL in Icarus) |
+| Calibration logic bench (0 failures) | 0 of 192 cases | — | — | cal_rtl (RTL in Icarus) |
 | Outputs unknown after reset from an unknown start (0) | 0 | — | — | cal_reset (RTL in Icarus) |
 | Violations after routing, stock OpenROAD flow (0) | 0 | — | — | cal_flow |
-| Worst setup slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 7.085 ns | — | — | cal_flow |
-| Worst hold slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.116 ns | — | — | cal_flow |
-| SFDR, 409/4096 x 100 MHz, 4096 samples (≥ 48 dBc; stretch 56) | 69.17 .. 69.20 dBc | 69.17 .. 69.20 dBc | 69.17 .. 69.20 dBc | model |
+| Worst setup slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 6.974 ns | — | — | cal_flow |
+| Worst hold slack, slow and fast Liberty, 5 % derate (≥ 0 ns) | 0.113 ns | — | — | cal_flow |
+| SFDR, 409/4096 x 100 MHz, 4096 samples (≥ 48 dBc; stretch 56) | 64.79 .. 69.26 dBc | 64.93 .. 69.26 dBc | 64.13 .. 69.26 dBc | model |
 | Largest abs INL(model) - INL(transistors), same seed (≤ 0.15 LSB) | 3.0e-6 LSB | 4.6e-7 LSB | 9.9e-4 LSB | model |
-| Full-scale error after the calibration replayed per seed (own row, R2, ±3 %) | -0.58 .. +0.74 % | -0.78 .. +0.42 % | -0.45 .. +0.45 % | model |
-| Load match on the seeds (own row, R2, ≤ 0.3 %) | 0.009 .. 0.113 % | — | — | model |
+| Full-scale error after the calibration replayed per seed (own row, R2, ±3 %) | -1.09 .. -0.04 % | -0.95 .. +0.25 % | -0.76 .. +0.28 % | model |
+| Load match on the seeds (own row, R2, ≤ 0.3 %) | 0.042 .. 0.147 % | — | — | model |
 | Tone, model against transistors on the same record (own row, R21, ≤ 3 dB) | 0.13 dB | — | — | tone |
 | SFDR at transistor level, 13 in 128 samples, floor 65.0 dBc (reported) | 65.08 dBc | — | — | tone |
+| Sleep current, VDDA and VDDD, CLK and D still (own row, ≤ 1 µA at tt; reported elsewhere) | 26 nA | 13 nA | 2.66 µA | sleep |
+| Wake time to 0.1 % of the full scale, no new calibration (own row, ≤ 1 µs) | 516 ns | 499 ns | 581 ns | sleep |
 
 From the dynamic bench of the same run: the spread of switch-gate edges 11.2 ps on SP and
 12.4 ps on SN at tt, 13.2 and 14.6 ps at slow_cold (R7, budget 100 ps; 107 and 132 ps on SN
@@ -108,27 +116,28 @@ schematic row and its estimated wires); the IP's own output capacitance 146 fF o
 206 fF on OUTN at tt (R8, budget 2.5 pF with the 2 pF load); the change of the settled level
 over the three periods that hold 255, 0.0007 LSB at tt and 0.0023 LSB at slow_cold (R23). The
 power rose from 6.30 to 7.58 mW at tt with the drawn row, whose 6.2 pF of wire includes the
-clock tree's last branches and the flip-flops' nodes, which switch every period.
+clock tree's last branches and the flip-flops' nodes, which switch every period, and to
+7.68 mW with the VB1 and VCAS branches doubled for the wake from sleep (design note 11.3).
 
 The three drawn blocks are DRC clean and LVS matched, and their LEF views pass signoff's lef
 check, in their own configurations of the same run: the array 234 um x 299 um with its
 cascode row, the latch row 291 um x 205 um and the loads 78 um x 35 um. Each configuration
 runs its locked row with all three blocks extracted (the array's with the other blocks as
 schematics): glitch 1.53 pV·s at tt (latch row), settling 5.96 ns at slow_cold (loads). All
-six planted faults of the four sign-offs were caught: three layout faults (the array's M6u
+seven planted faults of the four sign-offs were caught: three layout faults (the array's M6u
 sources left off VB2, one driver's SN pull-down drawn onto its SP line, a segment of OUTP wired
-into the OUTN string) and the loads' schematic length typo by LVS, and the bias trim leg and
-the calibration logic's force fault by their rows.
+into the OUTN string) and the loads' schematic length typo by LVS, and the bias trim leg, the
+calibration logic's force fault and the sleep pull-down drawn on VN instead of VNM (row
+sleep_current, 24.5 uA in a run of the patched copy) by their rows.
 
 One `top` run (3.99 us of the whole circuit, with CLK running only for the last 0.64 us, at
-most 1 ns a step) took about 13 minutes at each corner in that CI run, the three corners side
+most 1 ns a step) took about 14 minutes at each corner in that CI run, the three corners side
 by side with the other benches, and the tone run about 21 minutes at the end of it. From the
-times of the run folders' files, the CPU time went to model (about 42 minutes), top (38), tone
-(21), comp_offset (12), the dynamic bench in the four configurations (15), linearity (6) and
-the rest (startup, bias_trim, the stock flow, the planted faults) under 5. Against the CI of
-3d152f0 the extracted latch row added about 7 minutes to top, 3 to model, 2 to tone and 1 to
-each dynamic run, and the latch row's and the loads' own dynamic runs 6; this stands on the
-pending list (`ci_time`).
+times of the run folders' files, the CPU time went to model (about 43 minutes), top (41), tone
+(21), comp_offset (15), the dynamic bench in the four configurations (14), linearity (8), sleep
+(3) and the rest (startup, bias_trim, the stock flow, the planted faults) under 3 each. A
+recorded run shared the machine for part of that CI run, so these times are a little long.
+This stands on the pending list (`ci_time`).
 
 The `tone` bench (tt in CI) drives the whole signal path with 13 cycles in 128 samples
 (10.16 MHz), a record whose quantisation floor is 65.0 dBc, and reads the spectrum of the
@@ -137,8 +146,10 @@ floor, with its own H2 at -69.4 dBc and H3 at -73.3 dBc; the model, from the swi
 the end of the same run, gives 65.22 dBc (row `tone_agreement`, 0.13 dB against at most 3).
 Run once at slow_cold and fast_hot outside CI with the three blocks drawn, the circuit gives
 65.05 and 65.07 dBc with H2 at -69.1 and -68.1 dBc, and the model agrees within 0.20 and
-0.08 dB (runs/tone.md). The model's 4096-sample tone gives 69.2 dBc at every corner and seed,
-the quantisation floor of that record (69.2 dBc for ideal codes). In the model's switching runs
+0.08 dB (runs/tone.md). The model's 4096-sample tone gives 69.2 to 69.3 dBc, the quantisation
+floor of that record (69.2 dBc for ideal codes), on three seeds of five at each corner, and
+64.1 to 66.7 dBc on seeds 3 and 4, where H2 from the seed's static mismatch stands above the
+floor. In the model's switching runs
 the binary cells' small steps cross their midpoint later than the unary cells' (the LSB cell
 about 460 ps after a unary cell at tt), and the unary cells differ with their place in the row
 and array rather than with the output level, so the model gives each unary cell the mean delay
@@ -151,7 +162,9 @@ path to CKEN against a 2 ns output budget in the 10 ns CLK period, and the hold 
 synchroniser stage, which the flow repairs to its 0.1 ns margin.
 Runs outside CI (CLK held low or parked high, ramping supplies, late IREF, drift over
 temperature, device stress, the crossings of the ranges, the I/Q gain match) are recorded in
-`runs/`; they were made before the latch row and the loads were drawn.
+`runs/`; they were made before the latch row and the loads were drawn and before the sleep
+mode. The recorded sleep run (`make record-sleep`, runs/sleep.md) takes the whole circuit with
+the three drawn blocks extracted through calibration, conversion, 2 us of sleep and the wake.
 
 The gain match of two instances calibrated against one VREF (I and Q) is the model's figure,
 from its calibration replay with every pair of seeds taken as one I/Q pair, in a run outside CI
@@ -164,13 +177,13 @@ rejection of 39.7, 36.0 and 41.9 dB, and the worst pair of seeds (1.67 % apart a
 
 *The whole circuit at tt (extracted array, latch row and loads, other blocks schematic): reset,
 calibration (trim code against time, CAL_DONE at cycle 36), then the code sequence at
-100 MS/s. From the `top` run of the CI of 1603fe3,
+100 MS/s. From the `top` run of the CI of a0215c1,
 drawn by `python3 -m rhoda.plot_top`.*
 
 ![INL and DNL at tt over 10 seeds](doc/img/linearity_tt.png)
 
 *INL and DNL against code at tt, 10 mismatch seeds (extracted array and loads), from the
-`linearity` runs of the CI of 1603fe3, drawn by `python3 -m rhoda.plot_linearity`.*
+`linearity` runs of the CI of a0215c1, drawn by `python3 -m rhoda.plot_linearity`.*
 
 ![Tone at transistor level, tt](doc/img/tone_tt.png)
 
@@ -183,7 +196,7 @@ and the ideal codes (the record's floor). From the `tone` run of the CI of 1603f
 
 *The model's spectrum of the 409/4096 x 100 MHz tone over 4096 samples, at tt, seed 1 (model,
 from block data and switching events of the extracted array, latch row and loads with the
-other blocks as schematics), from the model run of the CI of 1603fe3, drawn by `make model-plots`. The
+other blocks as schematics), from the model run of the CI of a0215c1, drawn by `make model-plots`. The
 largest spurs are the record's quantisation.*
 
 ![Model INL against the transistors](doc/img/model_inl_tt.png)
