@@ -127,11 +127,12 @@ record-soa:
 	$(RUN) benches/comp_offset.sp build/runs/soa_comp $(FAST_HOT) --soa
 	$(RUN) benches/bias_trim.sp build/runs/soa_bias $(FAST_HOT) --soa
 
-# sleep mode: calibration, conversion, 2 us of sleep, wake and conversion, drawn blocks
-# extracted; doc/img/sleep_run.png is drawn from it
+# sleep mode: calibration, conversion, 2 us of sleep with CLK and D held, wake and conversion,
+# drawn blocks extracted; doc/img/sleep_run.png is drawn from it
 record-sleep: synth extract
 	$(RUN) benches/record_sleep.sp build/runs/sleep
-	$(PYTHON) -m rhoda.plot_sleep --run build/runs/sleep --out doc/img/sleep_run.png
+	$(PYTHON) -m rhoda.plot_sleep --run build/runs/sleep --out doc/img/sleep_run.png \
+	    --title "RHODA whole circuit, tt: calibration, conversion, 2 us sleep (CLK and D held), wake"
 
 ## gradient: linearity of the tile-expanded array under a linear temperature gradient, at the
 ## drawing's tile positions, compensated and uncompensated (design review R4, runs/gradient.md)

@@ -167,14 +167,18 @@ calibrated value without a new calibration. The modes are listed below.
      - The sampled code
    * - Sleep
      - SLEEP high
-     - 26 nA, CLK and D still
+     - 26 nA, CLK, CALCLK and D still
      - Both outputs at VSS
 
 The sleep current is 13 nA at slow_cold and 2.7 uA at fast_hot (125 C), most of it leakage
-of the logic on VDDD there. It holds with CLK and D still. Inputs that keep running still
-switch the logic behind them: in a recorded run with CLK at 100 MHz and a ramp on D through
-the sleep, VDDA drew 22 uA and VDDD 22 uA (not split by block). IREF may be switched off in
-sleep, but it must be back before SLEEP falls, since the wake time is counted from SLEEP's fall
+of the logic on VDDD there. It holds with CLK, CALCLK and D still; the sleep bench holds
+neither the calibration logic nor the decoder. Inputs that keep running still switch the logic
+behind them. In the recorded run "Calibration, conversion, sleep and wake" (Figure 9) CALCLK
+ran at 10 MHz through the sleep and its edges added about 3.5 uA on VDDD, while between the
+edges the whole circuit, calibration logic and decoder included, drew 17 nA on VDDA and 35 nA
+on VDDD. In an earlier run of that deck with CLK at 100 MHz and a ramp on D through the sleep,
+VDDA drew 22 uA and VDDD 22 uA (not split by block). IREF may be switched off in sleep, but it
+must be back before SLEEP falls, since the wake time is counted from SLEEP's fall
 with IREF present.
 
 SLEEP is asynchronous to both clocks and reaches the bias and the comparator directly, so the
@@ -928,6 +932,19 @@ Figure 8 shows the three drawn blocks placed together.
    Metal4 strap at the centre. Drawn by ``python3 -m rhoda.plot_layout --gds
    build/layout/rhoda_array.gds --gds build/layout/rhoda_latches.gds --gds
    build/layout/rhoda_load.gds@285,-120`` from ``make layout`` on commit 1603fe3.
+
+Figure 9 shows the whole circuit through calibration, conversion, a sleep of 2 us and the
+wake.
+
+.. figure:: img/sleep_run.png
+   :width: 600
+
+   Figure 9. SLEEP, CAL_DONE and CKEN, the outputs and both supply currents at tt: calibration,
+   a ramp at 100 MS/s, 2 us of sleep with CLK and D held (CALCLK running) and the ramp again
+   after the wake, with the trim code held at 16. Transistors, with the array, the latch row
+   and the loads extracted and the other blocks as schematics. From ``make record-sleep`` on
+   commit 215d72b (the record "Calibration, conversion, sleep and wake"), drawn by
+   ``python3 -m rhoda.plot_sleep``.
 
 8. Application notes
 ====================

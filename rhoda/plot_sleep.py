@@ -49,8 +49,9 @@ def main(argv=None):
     axes[1].legend(loc="upper left", fontsize=8)
 
     # supply currents, drawn currents positive
-    axes[2].semilogy(t, np.maximum(-ia, 1e-10) * 1e6, lw=0.8, label="VDDA")
-    axes[2].semilogy(t, np.maximum(-id_, 1e-10) * 1e6, lw=0.8, label="VDDD")
+    # VDDD's clock spikes are drawn first, so VDDA stays visible over them
+    axes[2].semilogy(t, np.maximum(-id_, 1e-10) * 1e6, lw=0.5, color="tab:orange", label="VDDD")
+    axes[2].semilogy(t, np.maximum(-ia, 1e-10) * 1e6, lw=0.9, color="tab:blue", label="VDDA")
     axes[2].set_ylabel("supply current (uA)")
     axes[2].set_xlabel("time (us)")
     axes[2].set_ylim(1e-3, 1e4)

@@ -164,7 +164,10 @@ Runs outside CI (CLK held low or parked high, ramping supplies, late IREF, drift
 temperature, device stress, the crossings of the ranges, the I/Q gain match) are recorded in
 `runs/`; they were made before the latch row and the loads were drawn and before the sleep
 mode. The recorded sleep run (`make record-sleep`, runs/sleep.md) takes the whole circuit with
-the three drawn blocks extracted through calibration, conversion, 2 us of sleep and the wake.
+the three drawn blocks extracted through calibration, conversion, 2 us of sleep and the wake:
+the trim code stays at 16, the output level at one code after the wake equals the one before
+within 5.1e-5 LSB, and between CALCLK edges the sleeping circuit drew 17 nA on VDDA and 35 nA
+on VDDD (3.48 uA over 100 ns with CALCLK's edges, which keep running at 10 MHz).
 
 The gain match of two instances calibrated against one VREF (I and Q) is the model's figure,
 from its calibration replay with every pair of seeds taken as one I/Q pair, in a run outside CI
@@ -211,6 +214,13 @@ and switch row, the latch row under it (SP and SN meet at the array's lower edge
 beside them, placed for the figure. Drawn by `python3 -m rhoda.plot_layout --gds
 build/layout/rhoda_array.gds --gds build/layout/rhoda_latches.gds --gds
 build/layout/rhoda_load.gds@285,-120` from `make layout` on commit 1603fe3.*
+
+![Calibration, sleep and wake of the whole circuit at tt](doc/img/sleep_run.png)
+
+*The whole circuit at tt (extracted array, latch row and loads, other blocks schematic):
+calibration, a ramp at 100 MS/s, 2 us of sleep with CLK and D held, and the ramp again after
+the wake with the trim code held at 16; both supply currents below. From `make record-sleep` on
+commit 215d72b (runs/sleep.md), drawn by `python3 -m rhoda.plot_sleep`.*
 
 ## Set-up and commands
 
