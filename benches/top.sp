@@ -36,10 +36,11 @@ rvref vrefs vref 50
 * RST_N rises at 150 ns, CALCLK edge 0 is at 200 ns, CAL_DONE follows edge 36 (3.8 us) and
 * the cells are released 3 to 4 CLK cycles later. D changes on falling CLK edges: code j of
 * the sequence from 3837.5 ns + 10 ns j.
-* CLK starts at 3.3525 us, so the last comparison and the release run with CLK toggling into
-* the closed clock gate. A running CLK doubles the simulation time of the still circuit, and
-* the calibration does not need it; the recorded clk_high run calibrates with CLK running.
-vclk clks 0 pulse(0 {vddd} 3352.5n 0.2n 0.2n 4.8n 10n)
+* CLK starts at 3.5025 us, 4.5 cycles before the last comparison (CKC from 3.55 us), so that
+* comparison and the release run with CLK toggling into the closed clock gate. A running CLK
+* doubles the simulation time of the still circuit, and the calibration does not need it; the
+* recorded clk_high run calibrates with CLK running.
+vclk clks 0 pulse(0 {vddd} 3502.5n 0.2n 0.2n 4.8n 10n)
 rclk clks clk 50
 vcal calclks 0 pulse(0 {vddd} 200n 0.2n 0.2n 49.8n 100n)
 rcal calclks calclk 50
@@ -78,7 +79,17 @@ ccd cal_done 0 10f
 set num_threads=1
 save vdda vddd outp outn cal_done calclk rst_n i(vdda) i(vddd) i(vip) i(vin)
 + xcore.trim0 xcore.trim1 xcore.trim2 xcore.trim3 xcore.trim4 xcore.force_fs
-tran 0.5n 3.99u 0 1n
+* The maximum step is 80 ns (a fiftieth of the run) through reset and the start-up wait, to
+* 1.75 us (CALCLK edge 15, 300 ns before the first comparison), and 1 ns from there on: ngspice
+* takes tstep as the maximum step unless nostepsizelimit is set, and reads that again when a
+* stopped transient resumes. The 80 ns step between the comparisons stopped the run at
+* slow_cold and fast_hot with a time step too small at node iref (design note 6.16).
+set nostepsizelimit
+stop when time > 1.75u
+tran 1n 3.99u
+unset nostepsizelimit
+delete all
+resume
 let vd = v(outp) - v(outn)
 let pw = -(v(vdda) * i(vdda) + v(vddd) * i(vddd))
 let hv = vecmax(v(vddd)) / 2

@@ -222,6 +222,15 @@ static SR stage.
    A transient that failed at its operating point left the previous plot in place. Each
    trial destroys the old plot and presets its end time.
 
+5.10 Trials of two comparisons moved the offsets by up to 0.6 mV
+   Toward the CI time, each trial of the bisection was cut from three comparisons at one level
+   to two, ending at 199 ns in place of 299 ns (``signoff sim signoff/rhoda.toml comp_offset
+   --corner tt``, ten seeds, both decks side by side). The bench took 217 s of CPU against
+   314 s, but the offsets moved on every seed, by up to 0.6 mV (seed 4: -0.25 mV with three
+   comparisons, -0.84 mV with two; seed 10: 1.70 and 1.11 mV). The decision at a level thus
+   still depends on the comparisons before it at the same level, and three comparisons are
+   kept. How far a fourth would move the figure was not run.
+
 6. Whole-circuit bench
 ======================
 
@@ -309,6 +318,27 @@ static SR stage.
    16, 11 and 22, as the runs with the tighter pair gave where they ran (tt of that CI run,
    slow_cold of the run before it). The settled code error at tt moved from 0.00182 to
    0.00177 LSB and the power from 6.29865 to 6.2983 mW. The bench now takes that pair.
+
+6.15 The 80 ns step through the wait and a later CLK ran through at every corner
+   Toward the CI time, the two cuts of notes 6.10 and 6.12 were run again with the tolerances
+   of note 6.14 (abstol 1e-9, vntol 1e-4), the three drawn blocks extracted and the sleep mode
+   in the circuit: an 80 ns maximum step to 1.75 us and 1 ns after it, and CLK from 3.5025 us,
+   still 4.5 cycles before the last comparison's CKC at 3.55 us. ``signoff sim
+   signoff/rhoda.toml top`` at each corner, five runs side by side on this machine, took 934,
+   941 and 969 s of CPU at tt, slow_cold and fast_hot against 1048, 1042 and 1066 s for the
+   bench as it was. Codes (16, 11, 22), full-scale errors (-0.046, +0.151, +0.319 %) and the
+   untrimmed errors were the same, the power moved in its fifth digit (7.68288 to 7.68253 mW at
+   tt) and the settled code error at fast_hot from 0.00280 to 0.00275 LSB. The bench takes both.
+   CLK from 3.6525 us saved about 30 s more a corner, but would leave the last comparison with
+   CLK still, and was not kept.
+
+6.16 The 80 ns step between the comparisons stopped the run again
+   With the tolerances of note 6.14, an 80 ns step on to 3.5 us stopped the top bench at
+   slow_cold at 2.5 us with "timestep too small" at node iref, on a CALCLK edge with a trim
+   step, and at fast_hot at 3.5 us, a CALCLK edge, at node calclk. An 80 ns step only outside 1
+   ns windows from 10 ns before each comparison's CKC to 40 ns after the next trim step stopped
+   slow_cold at 2.9 us in the same way. The comparisons keep the 1 ns step throughout, as in
+   note 6.11.
 
 7. Drawn array
 ==============
@@ -446,8 +476,20 @@ static SR stage.
    transistor figures unchanged. A maximum step of 0.5 ns in the same transient cut 14 % but
    moved the model's H2 by 1 dB and, in the tone bench, its H3 by 4 dB, and was not kept.
 
+8.10 The loads' match without mismatch has a bench of its own
+   The row load_sizing (the loads as sized, no mismatch, tt) read the model's load_match_pct,
+   so the sign-off ran the whole model bench once more without mismatch for that one figure
+   (about 220 s of CPU at tt: 43 s of characterisation, 125 s of switching, 29 s of comparator,
+   ``signoff sim signoff/rhoda.toml model --corner tt --samples 0``). The bench ``load_iv``
+   takes the same I-V on the loads alone, each from 0 to 1.2 mA with the other idle, and the
+   same chord resistance, in about 2 s. On the extracted loads it gives 249.94 ohm on both
+   sides and a match of 2.7e-5 %, where the model's run without mismatch printed 0 % (both
+   curves equal to ten digits at 1.2 mA). The array's output resistance (above 10 Gohm), which the
+   model's I-V has in parallel, is left out. The row load_match on the five seeds stays on the
+   model.
+
 9. Drawn loads
-=======
+==============
 
 9.1 Metal3 endcap errors at the output tracks
    The first DRC run of the loads gave 8 M3.c1 errors, four at each output. The Metal3 piece
@@ -472,7 +514,6 @@ static SR stage.
    on both ends. The sign-off's ngspice options now carry rshunt=1e12, which gives every node
    1 Tohm to ground (3.6 pA at most). All six runs then converged without a warning, and the
    dynamic bench at slow_cold moved from 5.411 to 5.412 ns.
-=======
 
 10. Drawn latch row
 ===================
