@@ -378,7 +378,7 @@ fixed seeds at each corner.
 5. Specifications
 =================
 
-The table gives the figures of the CI run of commit a0215c1 (2026-12-24). Typ is the
+The table gives the figures of the CI run of commit 02f171d (2026-12-24). Typ is the
 figure at tt. Min and max are the extremes over the three corners and, where mismatch applies,
 over the 10 seeds at each corner. A row run at fewer corners names them in its conditions.
 Limits are the specification's, except those marked as a project row (a row that the project
@@ -393,7 +393,7 @@ comparator in the same run. The CLK edge to switch gate delay misses its 2.0 ns 
 slow_cold with the drawn latch row, while the settling row it serves is met (design review
 R20).
 
-.. list-table:: Specifications (CI of a0215c1, signoff run)
+.. list-table:: Specifications (CI of 02f171d, signoff run)
    :header-rows: 1
    :widths: 20 22 8 10 8 7 10 15
 
@@ -543,9 +543,9 @@ R20).
      - startup, extracted
    * - Trim step settling
      - Calibration steps, to 0.1 %
-     - 142
-     - 171
-     - 218
+     - 141
+     - 170
+     - 216
      - ns
      - 250 max, project row
      - startup, extracted
@@ -638,6 +638,14 @@ R20).
      - %
      - 0.3 max, project row
      - model
+   * - Load match as drawn
+     - abs R(OUTP)/R(OUTN) - 1, no mismatch, tt
+     - 0.00003
+     -
+     -
+     - %
+     - 0.3 max, project row
+     - load_iv, extracted
    * - Output noise
      - Code 128, 10 kHz to 50 MHz, estimate from .noise
      - 22.6

@@ -156,7 +156,12 @@ the CI of 1603fe3 and later have the latch row and the loads drawn and extracted
        comp_offset 13, linearity 9 and dynamic 4 from the run folders' file times; the top
        bench is back to its 1 ns step with looser abstol and vntol (design notes 6.10, 6.14),
        and the comparator offset trials end before the third comparison's reset (6 to 13 %
-       less per seed).
+       less per seed). With the latch row, the loads and the sleep mode the CI of a0215c1 took
+       143 CPU-minutes on the machine of that day. On the machine of the next session the CI
+       of 215d72b (the same benches) took 173 and the CI of 02f171d 167 CPU-minutes, with the
+       top bench's 80 ns step through the start-up wait and CLK from 3.5025 us (design note
+       6.15) and the loads' match without mismatch on its own bench (note 8.10); top went from
+       43 to 39 CPU-minutes by the run folders' file times.
    * - R15
      - The comparator was a double-tail latch; the specification names a PMOS-input
        StrongARM.
@@ -179,7 +184,7 @@ the CI of 1603fe3 and later have the latch row and the loads drawn and extracted
        was compared 1.9 % low.
      - medium
      - Three cycles per comparison (250 ns) and a dominant time constant of at most 50 ns.
-     - Row ``trim_settling`` at every corner. Met: a calibration step settles to 0.1 % in 171, 142 and 218 ns at tt, slow_cold and fast_hot with the extracted array (154, 129 and 196 ns on the schematic array) against 250 ns.
+     - Row ``trim_settling`` at every corner. Met: a calibration step settles to 0.1 % in 170, 141 and 216 ns at tt, slow_cold and fast_hot with the extracted array (CI of 02f171d; 171, 142 and 218 ns in the CI of a0215c1 on another machine) (154, 129 and 196 ns on the schematic array) against 250 ns.
    * - R19
      - CLK stopped high leaves the clock gate's latch closed and every flip-flop on its last
        decision; a FORCE that only sets the latch leaves data-0 cells split.

@@ -59,15 +59,21 @@ and the ports of the leaf blocks in `doc/interfaces.rst`. The design review is
 
 ## Results
 
-Every figure below comes from one run: the CI of commit a0215c1 on 2026-12-24 (`.ci/run` in a
+Every figure below comes from one run: the CI of commit 02f171d on 2026-12-24 (`.ci/run` in a
 fresh clone with an empty HOME on this machine, 8 cores; `signoff run` on
 `signoff/rhoda.toml`, `rhoda_array.toml`, `rhoda_latches.toml` and `rhoda_load.toml`). All four
-configurations gave SIGNOFF PASS, 28 of 28 rows of the first. That run took 45 min 57 s of wall
-time and 143 CPU-minutes of all its processes (user time, ngspice the most of it), against 149
-for the CI before the sleep mode, over the 112 CPU-minutes of the run before the tone bench
-and the 90 aimed at (pending row `ci_time`). The comparator's and the bias's new devices
-changed the order of the mismatch draws, so every seed drew new values against the earlier
-runs (design note 11.6).
+configurations gave SIGNOFF PASS, 28 of 28 rows of the first. That run took 53 min 19 s of wall
+time and 167 CPU-minutes of all its processes (user time, ngspice the most of it). The machine
+of this run is slower than the one of the CI of a0215c1 (143 CPU-minutes): the CI of 215d72b,
+the commit before the cuts of design notes 6.15 and 8.10 and the same benches as a0215c1, took
+173 CPU-minutes and 52 min 29 s on it, the same day. Either way the run stays over the 112
+CPU-minutes of the run before the tone bench and the 90 aimed at (pending row `ci_time`). The
+figures are those of a0215c1 except the settled code error at fast_hot (0.00275 LSB against
+0.00280, from the top bench's new time steps) and the trim step settling (170, 141 and 216 ns
+against 171, 142 and 218 ns, which the CI of 215d72b on this machine gave as well, so the
+machine's arithmetic moves it, not the change). The comparator's and the bias's sleep devices
+changed the order of the mismatch draws, so every seed drew new values against the runs before
+the sleep mode (design note 11.6).
 The current-cell array, the latch row and the loads are the drawn and extracted ones (Magic,
 capacitance only, parallel devices merged) in every bench that holds them; the other blocks are
 schematics with junction areas and estimated wire loads, and the calibration logic runs as
@@ -84,7 +90,7 @@ rows name tt and slow_cold only, and the tone rows tt only.
 | Calibration clocks from reset release (≤ 48) | 36 | 36 | 36 | top |
 | Trim code left by calibration (1 .. 30) | 16 | 11 | 22 | top |
 | Power, both supplies, converting at 100 MS/s (≤ 9 mW at tt) | 7.68 mW | — | — | top |
-| Worst settled code error, end-point line (≤ 0.5 LSB) | 0.0024 LSB | 0.0058 LSB | 0.0028 LSB | top |
+| Worst settled code error, end-point line (≤ 0.5 LSB) | 0.0024 LSB | 0.0058 LSB | 0.0027 LSB | top |
 | Comparator offset (±4 mV) | -0.80 mV .. 1.70 mV | -0.64 mV .. 1.46 mV | -1.15 mV .. 2.17 mV | comp_offset |
 | Largest abs DNL (≤ 0.6 LSB) | 0.055 .. 0.106 | 0.057 .. 0.116 | 0.051 .. 0.094 | linearity |
 | Largest abs INL (≤ 1.0 LSB; stretch ≤ 0.5) | 0.073 .. 0.203 | 0.079 .. 0.206 | 0.069 .. 0.196 | linearity |
@@ -93,7 +99,7 @@ rows name tt and slow_cold only, and the tone rows tt only.
 | Largest excursion with the code held (own row, R13, ≤ 0.1 LSB) | 0.020 LSB | 0.015 LSB | — | dynamic |
 | Every trim code within 1 % of (48 + c)/64 (own row, R1) | 0.21 % | 0.17 % | 0.26 % | bias_trim |
 | Start-up from supplies and IREF ramping, to 0.1 % (own row, R11, ≤ 900 ns) | 626 ns | 702 ns | 642 ns | startup |
-| Trim step settling to 0.1 % (own row, R18, ≤ 250 ns) | 171 ns | 142 ns | 218 ns | startup |
+| Trim step settling to 0.1 % (own row, R18, ≤ 250 ns) | 170 ns | 141 ns | 216 ns | startup |
 | Calibration logic bench (0 failures) | 0 of 192 cases | — | — | cal_rtl (RTL in Icarus) |
 | Outputs unknown after reset from an unknown start (0) | 0 | — | — | cal_reset (RTL in Icarus) |
 | Violations after routing, stock OpenROAD flow (0) | 0 | — | — | cal_flow |
@@ -103,6 +109,7 @@ rows name tt and slow_cold only, and the tone rows tt only.
 | Largest abs INL(model) - INL(transistors), same seed (≤ 0.15 LSB) | 3.0e-6 LSB | 4.6e-7 LSB | 9.9e-4 LSB | model |
 | Full-scale error after the calibration replayed per seed (own row, R2, ±3 %) | -1.09 .. -0.04 % | -0.95 .. +0.25 % | -0.76 .. +0.28 % | model |
 | Load match on the seeds (own row, R2, ≤ 0.3 %) | 0.042 .. 0.147 % | — | — | model |
+| Load match as drawn, no mismatch (own row, ≤ 0.3 %) | 0.00003 % | — | — | load_iv (extracted loads) |
 | Tone, model against transistors on the same record (own row, R21, ≤ 3 dB) | 0.13 dB | — | — | tone |
 | SFDR at transistor level, 13 in 128 samples, floor 65.0 dBc (reported) | 65.08 dBc | — | — | tone |
 | Sleep current, VDDA and VDDD, CLK and D still (own row, ≤ 1 µA at tt; reported elsewhere) | 26 nA | 13 nA | 2.66 µA | sleep |
@@ -114,7 +121,7 @@ with the schematic latch row beside the drawn array); CLK to switch gate 1.97 ns
 2.41 ns at slow_cold, over the 2.0 ns budget at slow_cold (R20; 1.52 and 1.92 ns with the
 schematic row and its estimated wires); the IP's own output capacitance 146 fF on OUTP and
 206 fF on OUTN at tt (R8, budget 2.5 pF with the 2 pF load); the change of the settled level
-over the three periods that hold 255, 0.0007 LSB at tt and 0.0023 LSB at slow_cold (R23). The
+over the three periods that hold 255, 0.0010 LSB at tt and 0.0026 LSB at slow_cold (R23). The
 power rose from 6.30 to 7.58 mW at tt with the drawn row, whose 6.2 pF of wire includes the
 clock tree's last branches and the flip-flops' nodes, which switch every period, and to
 7.68 mW with the VB1 and VCAS branches doubled for the wake from sleep (design note 11.3).
@@ -130,13 +137,16 @@ into the OUTN string) and the loads' schematic length typo by LVS, and the bias 
 calibration logic's force fault and the sleep pull-down drawn on VN instead of VNM (row
 sleep_current, 24.5 uA in a run of the patched copy) by their rows.
 
-One `top` run (3.99 us of the whole circuit, with CLK running only for the last 0.64 us, at
-most 1 ns a step) took about 14 minutes at each corner in that CI run, the three corners side
-by side with the other benches, and the tone run about 21 minutes at the end of it. From the
-times of the run folders' files, the CPU time went to model (about 43 minutes), top (41), tone
-(21), comp_offset (15), the dynamic bench in the four configurations (14), linearity (8), sleep
-(3) and the rest (startup, bias_trim, the stock flow, the planted faults) under 3 each. A
-recorded run shared the machine for part of that CI run, so these times are a little long.
+One `top` run (3.99 us of the whole circuit, with CLK running only for the last 0.49 us, an
+80 ns step through the start-up wait and at most 1 ns a step from 1.75 us) took about 13
+minutes at each corner in that CI run, the three corners side by side with the other benches,
+and the tone run about 26 minutes at the end of it. From the times of the run folders' files,
+the CPU time went to model (about 47 minutes, 15 runs), top (39), tone (26), comp_offset (15),
+the dynamic bench in the four configurations (16), linearity (8), sleep (3) and the rest
+(startup, bias_trim, the stock flow, the planted faults) under 3 each. In the CI of 215d72b
+on the same machine top took 43 and model 48 (16 runs, one of them without mismatch for the
+loads' match, now the bench load_iv). Between the two runs the same benches moved by up to
+7 % from run to run (tone 25 and 26).
 This stands on the pending list (`ci_time`).
 
 The `tone` bench (tt in CI) drives the whole signal path with 13 cycles in 128 samples
