@@ -82,8 +82,9 @@ save vdda vddd outp outn cal_done calclk rst_n i(vdda) i(vddd) i(vip) i(vin)
 * The maximum step is 80 ns (a fiftieth of the run) through reset and the start-up wait, to
 * 1.75 us (CALCLK edge 15, 300 ns before the first comparison), and 1 ns from there on: ngspice
 * takes tstep as the maximum step unless nostepsizelimit is set, and reads that again when a
-* stopped transient resumes. The 80 ns step between the comparisons stopped the run at
-* slow_cold and fast_hot with a time step too small at node iref (design note 6.16).
+* stopped transient resumes. The 80 ns step between the comparisons stopped the run with a
+* time step too small, at node iref at slow_cold and at node calclk at fast_hot (design note
+* 6.16).
 set nostepsizelimit
 stop when time > 1.75u
 tran 1n 3.99u
