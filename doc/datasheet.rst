@@ -163,7 +163,7 @@ calibrated value without a new calibration. The modes are listed below.
      - Full scale on OUTP
    * - Converting
      - CAL_DONE, with CLK running
-     - 7.68 mW at 100 MS/s
+     - 7.68 mW at 100 MS/s with the code sequence of section 6
      - The sampled code
    * - Sleep
      - SLEEP high
@@ -454,7 +454,7 @@ R20).
      - 0.5 max
      - top, transistors
    * - Power
-     - tt only, VDDA and VDDD, converting at 100 MS/s
+     - tt only, VDDA and VDDD, converting the code sequence at 100 MS/s
      -
      - 7.68
      -
@@ -768,6 +768,8 @@ Calibration time
 Power
    The average of VDDA x I(VDDA) + VDDD x I(VDDD) over the 14 periods of the code sequence. The
    IREF and VREF sources are fed apart and are not included.
+   Power rises with the number of cells that switch in a period. Codes alternating between 0
+   and 255 every period draw more than the specification's 9 mW at tt.
 
 Comparator offset
    The comparator runs with its level shifters and real input networks, clocked at 10 MHz. OUTP

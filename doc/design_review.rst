@@ -302,3 +302,9 @@ the CI of 1603fe3 and later have the latch row and the loads drawn and extracted
        CLK to switch gate 1.77 ns (budget 2.0 ns), no function, clock-gate or force error.
        The decoder's skew is the same 230 ps at slow_cold and 146 ps at tt, so its 50 ps
        budget is missed at every point run; the gate-edge spread is 48 ps and 39 ps there.
+   * - R26
+     - The power was given without its data; codes alternating 0 and 255 every period draw
+       over 9 mW at tt.
+     - low
+     - Datasheet and README name the code sequence; datasheet section 6 states the rise.
+     - Documents only; no run.

@@ -89,7 +89,7 @@ rows name tt and slow_cold only, and the tone rows tt only.
 | Full-scale current after calibration (reported) | 1.000 mA | 0.921 mA | 1.093 mA | top |
 | Calibration clocks from reset release (≤ 48) | 36 | 36 | 36 | top |
 | Trim code left by calibration (1 .. 30) | 16 | 11 | 22 | top |
-| Power, both supplies, converting at 100 MS/s (≤ 9 mW at tt) | 7.68 mW | — | — | top |
+| Power, both supplies, converting the code sequence at 100 MS/s (≤ 9 mW at tt) | 7.68 mW | — | — | top |
 | Worst settled code error, end-point line (≤ 0.5 LSB) | 0.0024 LSB | 0.0058 LSB | 0.0027 LSB | top |
 | Comparator offset (±4 mV) | -0.80 mV .. 1.70 mV | -0.64 mV .. 1.46 mV | -1.15 mV .. 2.17 mV | comp_offset |
 | Largest abs DNL (≤ 0.6 LSB) | 0.055 .. 0.106 | 0.057 .. 0.116 | 0.051 .. 0.094 | linearity |
@@ -122,9 +122,10 @@ with the schematic latch row beside the drawn array); CLK to switch gate 1.97 ns
 schematic row and its estimated wires); the IP's own output capacitance 146 fF on OUTP and
 206 fF on OUTN at tt (R8, budget 2.5 pF with the 2 pF load); the change of the settled level
 over the three periods that hold 255, 0.0010 LSB at tt and 0.0026 LSB at slow_cold (R23). The
-power rose from 6.30 to 7.58 mW at tt with the drawn row, whose 6.2 pF of wire includes the
-clock tree's last branches and the flip-flops' nodes, which switch every period, and to
-7.68 mW with the VB1 and VCAS branches doubled for the wake from sleep (design note 11.3).
+power, converting the code sequence at 100 MS/s, rose from 6.30 to 7.58 mW at tt with the
+drawn row, whose 6.2 pF of wire includes the clock tree's last branches and the flip-flops'
+nodes, which switch every period, and to 7.68 mW with the VB1 and VCAS branches doubled for
+the wake from sleep (design note 11.3).
 
 The three drawn blocks are DRC clean and LVS matched, and their LEF views pass signoff's lef
 check, in their own configurations of the same run: the array 234 um x 299 um with its
