@@ -394,6 +394,14 @@ static SR stage.
    array. Where that file is written was not traced. The array is drawn by one process at a
    time, as ``make test`` does.
 
+7.8 The VSS and VB1 rails stood 0.23 um apart
+   In each of the 18 tile rows the Metal2 rails of VSS and VB1, both 0.4 um wide, ran side by
+   side along the whole row 0.23 um apart, under the 0.24 um that the kit's rule M2.e asks
+   beside a line wider than 0.39 um over a run of more than 1.0 um. The kit's KLayout deck
+   reported none of the 18, as the sign-off runs it and as run on its own with every rule but
+   density, flat and deep. The VB1 rail now lies 10 nm higher, 0.24 um from VSS; the sign-off's
+   DRC, LVS, extraction and LEF of the three drawn blocks pass.
+
 8. Model and benches
 ====================
 

@@ -7,7 +7,7 @@ first built circuit was reviewed against its netlists, benches and CI waveforms 
 the plan's changes were reviewed again (R17 to R20), and the design with the drawn and
 extracted array, the model, the logic's reset test and flow and the datasheet was reviewed
 against its netlists, benches and the waveforms of a CI run (R21 to R25). A second reading of
-the plan found S1.
+the plan found S1. R26 and R27 were found in built commits after the sign-off.
 No limit was eased. The table gives, for each finding, the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it with its result.
 
@@ -308,3 +308,14 @@ the CI of 1603fe3 and later have the latch row and the loads drawn and extracted
      - low
      - Datasheet and README name the code sequence; datasheet section 6 states the rise.
      - Documents only; no run.
+   * - R27
+     - In each of the array's 18 tile rows the Metal2 rails of VSS and VB1, both 0.4 um wide,
+       ran 0.23 um apart, under the 0.24 um of the kit's rule M2.e (beside a line wider than
+       0.39 um, over a run of more than 1.0 um). The kit's KLayout deck reported none of them.
+     - high
+     - The VB1 rail lies 10 nm higher, 0.24 um from VSS (design note 7.8).
+     - A KLayout listing of the drawing's Metal2 spaces under 0.24 um over a run of more than
+       1.0 um gave the 18 pairs before the change and, on Metal2 to Metal5 of the array, the
+       latch row and the loads, none after it. The kit's deck (every rule but density, flat
+       and deep) found none before either. The sign-off's drc, lvs, pex and lef of the three
+       drawn configurations pass (``--only drawn``, 2026-12-26).

@@ -163,8 +163,10 @@ def poly_contact(cell, x, y):
 # ==============================================================================
 # Tile rows from the bottom: VSS and VB1 rails, M7u with its tap, the NWell with the VDDA
 # rail, M1u and the tap, M6u under the VB2 rail. Rails and the G and A stubs are drawn by
-# the array; the tile gives its G pad at G_PAD and its A pad at A_PAD on Metal2.
-RAIL = {"VSS": (0.05, 0.45), "VB1": (0.68, 1.08), "VDDA": (5.0, 5.4), "VB2": (12.68, 13.08)}
+# the array; the tile gives its G pad at G_PAD and its A pad at A_PAD on Metal2. The rails
+# are 0.4 um wide, over the 0.39 um of the kit's M2.e, so VSS and VB1, which run side by side
+# along the whole row, stand 0.24 um apart.
+RAIL = {"VSS": (0.05, 0.45), "VB1": (0.69, 1.09), "VDDA": (5.0, 5.4), "VB2": (12.68, 13.08)}
 A_PAD, G_PAD = (10.93, 8.0), (11.95, 10.3)
 TRACK_X0, TRACK_PITCH = 2.4, 0.8
 
